@@ -85,56 +85,74 @@ Rqo qo_source qo 50
 Vdut vdd_dut 0 {vdd}
 Xdut qe qo ck ckb re ro vdd_dut 0 rx_retimer
 
-* next stage
+* next stage inputs
+* rx_demux presents one clocked inverter gate of 0.75 um at re and ro, and
+* the delay cell's input is the nearest kit gate (0.84 um)
 Vload vdd_load 0 {vdd}
-Xload re ro ck q0 q1 q2 q3 q4 q5 q6 q7 ck250 vdd_load 0 rx_demux
+Xload_even delayed_even re vdd_load 0 sg13g2_dlygate4sd1_1
+Xload_odd delayed_odd ro vdd_load 0 sg13g2_dlygate4sd1_1
 
 .control
 foreach shift -100p 0 100p
   alterparam shift = $shift
   reset
-  tran 5p 129.5n
+  tran 5p 129.5n 0 50p
+  let moved = $shift
 
   * energy over 126 cycles, 252 bits
   let charge = 1
   meas tran charge integ i(vdut) from=2.025n to=128.025n
-  linearize
   let half = v(vdd_dut)[0] / 2
   let energy = -charge * 2 * half / 252 * 1e15
+  set half_vdd = $&half
 
-  * every bit of both streams
+  * re switches a flop delay after ck rises
+  let re_switch = -1
+  let ck_rise = -1
+  meas tran re_switch when v(re)=$half_vdd cross=4
+  meas tran ck_rise when v(ck)=$half_vdd rise=last to=$&re_switch
+  let delay = (re_switch - ck_rise) * 1e12
+  if moved eq 0
+    if charge lt 0
+      echo "energy_fj_per_bit = $&energy"
+    end
+    if ck_rise gt 0
+      echo "re_delay_ps = $&delay"
+    end
+  end
+
+  * every bit of both streams on a 5 ps grid
   * qe[j] reaches re and qo[j] reaches ro after the rising edge j + 1 of ck,
   * so both are read 100 ps before edge j + 2
+  linearize v(qe_source) v(qo_source) v(re) v(ro)
+  let half = $half_vdd
   let moved = $shift
   let errors = 0
   let ones = 0
   let j = 0
-  while j < 127
+  while j lt 127
     let now = floor((1.025n + (j + 2) * 1n - 100p) / 5p + 0.5)
     let even_index = floor((1.725n + j * 1n + moved) / 5p + 0.5)
     let odd_index = floor((2.225n + j * 1n + moved) / 5p + 0.5)
-    let even_sent = v(qe_source)[even_index] > half
-    let odd_sent = v(qo_source)[odd_index] > half
-    let even_got = v(re)[now] > half
-    let odd_got = v(ro)[now] > half
+    let even_sent = v(qe_source)[even_index] gt half
+    let odd_sent = v(qo_source)[odd_index] gt half
+    let even_got = v(re)[now] gt half
+    let odd_got = v(ro)[now] gt half
     let errors = errors + abs(even_got - even_sent) + abs(odd_got - odd_sent)
     let ones = ones + even_sent + odd_sent
     let j = j + 1
   end
 
-  if moved < 0
+  if moved lt 0
     echo "errors_early_100ps = $&errors"
   end
-  if moved > 0
+  if moved gt 0
     echo "errors_late_100ps = $&errors"
   end
-  if moved = 0
+  if moved eq 0
     echo "errors = $&errors"
     echo "bits = 254"
     echo "ones = $&ones"
-    if charge < 0
-      echo "energy_fj_per_bit = $&energy"
-    end
   end
   destroy all
 end

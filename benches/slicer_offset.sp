@@ -8,10 +8,17 @@ Vdd vdd 0 {vdd}
 Vck ckgen 0 pulse(0 {vdd} 0.45n 50p 50p 450p 1n)
 Rck ckgen ck 50
 
+* retimer clocks
+Vckr ckrgen 0 pulse(0 {vdd} 0.45n 50p 50p 450p 1n)
+Vckbr ckbrgen 0 pulse({vdd} 0 0.45n 50p 50p 450p 1n)
+Rckr ckrgen ckr 50
+Rckbr ckbrgen ckbr 50
+
 * dc level, plus a square wave for the timing run
 Vin ingen instep dc 0
 Vstep instep 0 pulse(0 0 1n 50p 50p 950p 2n)
 Rin ingen in 50
+Xpad in vdd 0 pad_esd
 
 * trim code
 Vt0 t0gen 0 dc 0
@@ -29,9 +36,8 @@ Rt5 t5gen t5 50
 
 Xdut in 0 ck t0 t1 t2 t3 t4 t5 q qb vdut 0 slicer
 
-* retimer input load
-Xloadq qload q vdd 0 sg13g2_inv_2
-Xloadqb qbload qb vdd 0 sg13g2_inv_2
+* retimer as the load of q and qb
+Xretimer q qb ckr ckbr re ro vdd 0 rx_retimer
 * wire estimate
 Cwq q 0 3f
 Cwqb qb 0 3f
@@ -77,7 +83,7 @@ repeat 10
   repeat 12
     let mid = (lo + hi)/2
     alter vin dc = $&mid
-    tran 2p 2.4n
+    tran 5p 2.4n
     let last = length(time) - 1
     let qend = v(q)[last] - v(qb)[last]
     set qsign = $&qend
@@ -106,16 +112,15 @@ if -minus < plus
   let range = -minus
 end
 
-* steps in the direction of a rising code
+* steps in the direction of a rising code, -0 to +0 included
 let steps = vector(5)
-let steps[0] = thr_mv[3] - thr_mv[4]
+let steps[0] = thr_mv[2] - thr_mv[3]
 let steps[1] = thr_mv[0] - thr_mv[1]
-let steps[2] = thr_mv[6] - thr_mv[5]
-let steps[3] = thr_mv[8] - thr_mv[7]
-let steps[4] = thr_mv[5] - thr_mv[0]
-let step_max = vecmax(abs(steps[0,3]))
-let step_min = vecmin(steps[0,3])
-let zero_split = abs(steps[4])
+let steps[2] = thr_mv[5] - thr_mv[0]
+let steps[3] = thr_mv[6] - thr_mv[5]
+let steps[4] = thr_mv[8] - thr_mv[7]
+let step_max = vecmax(abs(steps))
+let step_min = vecmin(steps)
 
 * decision time and energy, +-5 mV about the code-0 threshold
 alter vt0 dc = 0
@@ -148,7 +153,6 @@ if unbracketed = 0
   echo "trim_range_mv = $&range"
   echo "trim_step_max_mv = $&step_max"
   echo "trim_step_min_mv = $&step_min"
-  echo "trim_zero_split_mv = $&zero_split"
 end
 if t_q > 0 & t_qb > 0 & charge < 0
   let decision_ps = 1e12*decision

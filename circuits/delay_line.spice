@@ -1,10 +1,10 @@
 .subckt delay_line a y yb dly0 dly1 dly2 dly3 dly4 dly5 dly6 vdd vss
 
-* input stage
+* input stage, sized like the chain
 XMN0 n1 a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMP0 n1 a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* delay chain
+* delay chain, loaded on n1 to n32, then two plain stages
 Xstage1 n1 n2 vdd vss delay_line_inv
 Xstage2 n2 n3 vdd vss delay_line_inv
 Xstage3 n3 n4 vdd vss delay_line_inv
@@ -36,324 +36,225 @@ Xstage28 n28 n29 vdd vss delay_line_inv
 Xstage29 n29 n30 vdd vss delay_line_inv
 Xstage30 n30 n31 vdd vss delay_line_inv
 Xstage31 n31 n32 vdd vss delay_line_inv
+Xstage32 n32 n33 vdd vss delay_line_inv
+Xstage33 n33 n34 vdd vss delay_line_inv
 
-* switched loads, one pair of adjacent nodes per code step, filled in turn along the chain
-Xload0 n1 n2 t0 vdd vss delay_line_load
-Xload1 n3 n4 t1 vdd vss delay_line_load
-Xload2 n5 n6 t2 vdd vss delay_line_load
-Xload3 n7 n8 t3 vdd vss delay_line_load
-Xload4 n9 n10 t4 vdd vss delay_line_load
-Xload5 n11 n12 t5 vdd vss delay_line_load
-Xload6 n13 n14 t6 vdd vss delay_line_load
-Xload7 n15 n16 t7 vdd vss delay_line_load
-Xload8 n17 n18 t8 vdd vss delay_line_load
-Xload9 n19 n20 t9 vdd vss delay_line_load
-Xload10 n21 n22 t10 vdd vss delay_line_load
-Xload11 n23 n24 t11 vdd vss delay_line_load
-Xload12 n25 n26 t12 vdd vss delay_line_load
-Xload13 n27 n28 t13 vdd vss delay_line_load
-Xload14 n29 n30 t14 vdd vss delay_line_load
-Xload15 n31 n32 hgt0 vdd vss delay_line_load
-Xload16 n1 n2 t16 vdd vss delay_line_load
-Xload17 n3 n4 t17 vdd vss delay_line_load
-Xload18 n5 n6 t18 vdd vss delay_line_load
-Xload19 n7 n8 t19 vdd vss delay_line_load
-Xload20 n9 n10 t20 vdd vss delay_line_load
-Xload21 n11 n12 t21 vdd vss delay_line_load
-Xload22 n13 n14 t22 vdd vss delay_line_load
-Xload23 n15 n16 t23 vdd vss delay_line_load
-Xload24 n17 n18 t24 vdd vss delay_line_load
-Xload25 n19 n20 t25 vdd vss delay_line_load
-Xload26 n21 n22 t26 vdd vss delay_line_load
-Xload27 n23 n24 t27 vdd vss delay_line_load
-Xload28 n25 n26 t28 vdd vss delay_line_load
-Xload29 n27 n28 t29 vdd vss delay_line_load
-Xload30 n29 n30 t30 vdd vss delay_line_load
-Xload31 n31 n32 hgt1 vdd vss delay_line_load
-Xload32 n1 n2 t32 vdd vss delay_line_load
-Xload33 n3 n4 t33 vdd vss delay_line_load
-Xload34 n5 n6 t34 vdd vss delay_line_load
-Xload35 n7 n8 t35 vdd vss delay_line_load
-Xload36 n9 n10 t36 vdd vss delay_line_load
-Xload37 n11 n12 t37 vdd vss delay_line_load
-Xload38 n13 n14 t38 vdd vss delay_line_load
-Xload39 n15 n16 t39 vdd vss delay_line_load
-Xload40 n17 n18 t40 vdd vss delay_line_load
-Xload41 n19 n20 t41 vdd vss delay_line_load
-Xload42 n21 n22 t42 vdd vss delay_line_load
-Xload43 n23 n24 t43 vdd vss delay_line_load
-Xload44 n25 n26 t44 vdd vss delay_line_load
-Xload45 n27 n28 t45 vdd vss delay_line_load
-Xload46 n29 n30 t46 vdd vss delay_line_load
-Xload47 n31 n32 hgt2 vdd vss delay_line_load
-Xload48 n1 n2 t48 vdd vss delay_line_load
-Xload49 n3 n4 t49 vdd vss delay_line_load
-Xload50 n5 n6 t50 vdd vss delay_line_load
-Xload51 n7 n8 t51 vdd vss delay_line_load
-Xload52 n9 n10 t52 vdd vss delay_line_load
-Xload53 n11 n12 t53 vdd vss delay_line_load
-Xload54 n13 n14 t54 vdd vss delay_line_load
-Xload55 n15 n16 t55 vdd vss delay_line_load
-Xload56 n17 n18 t56 vdd vss delay_line_load
-Xload57 n19 n20 t57 vdd vss delay_line_load
-Xload58 n21 n22 t58 vdd vss delay_line_load
-Xload59 n23 n24 t59 vdd vss delay_line_load
-Xload60 n25 n26 t60 vdd vss delay_line_load
-Xload61 n27 n28 t61 vdd vss delay_line_load
-Xload62 n29 n30 t62 vdd vss delay_line_load
-Xload63 n31 n32 dly6 vdd vss delay_line_load
-Xload64 n1 n2 t64 vdd vss delay_line_load
-Xload65 n3 n4 t65 vdd vss delay_line_load
-Xload66 n5 n6 t66 vdd vss delay_line_load
-Xload67 n7 n8 t67 vdd vss delay_line_load
-Xload68 n9 n10 t68 vdd vss delay_line_load
-Xload69 n11 n12 t69 vdd vss delay_line_load
-Xload70 n13 n14 t70 vdd vss delay_line_load
-Xload71 n15 n16 t71 vdd vss delay_line_load
-Xload72 n17 n18 t72 vdd vss delay_line_load
-Xload73 n19 n20 t73 vdd vss delay_line_load
-Xload74 n21 n22 t74 vdd vss delay_line_load
-Xload75 n23 n24 t75 vdd vss delay_line_load
-Xload76 n25 n26 t76 vdd vss delay_line_load
-Xload77 n27 n28 t77 vdd vss delay_line_load
-Xload78 n29 n30 t78 vdd vss delay_line_load
-Xload79 n31 n32 hgt4 vdd vss delay_line_load
-Xload80 n1 n2 t80 vdd vss delay_line_load
-Xload81 n3 n4 t81 vdd vss delay_line_load
-Xload82 n5 n6 t82 vdd vss delay_line_load
-Xload83 n7 n8 t83 vdd vss delay_line_load
-Xload84 n9 n10 t84 vdd vss delay_line_load
-Xload85 n11 n12 t85 vdd vss delay_line_load
-Xload86 n13 n14 t86 vdd vss delay_line_load
-Xload87 n15 n16 t87 vdd vss delay_line_load
-Xload88 n17 n18 t88 vdd vss delay_line_load
-Xload89 n19 n20 t89 vdd vss delay_line_load
-Xload90 n21 n22 t90 vdd vss delay_line_load
-Xload91 n23 n24 t91 vdd vss delay_line_load
-Xload92 n25 n26 t92 vdd vss delay_line_load
-Xload93 n27 n28 t93 vdd vss delay_line_load
-Xload94 n29 n30 t94 vdd vss delay_line_load
-Xload95 n31 n32 hgt5 vdd vss delay_line_load
-Xload96 n1 n2 t96 vdd vss delay_line_load
-Xload97 n3 n4 t97 vdd vss delay_line_load
-Xload98 n5 n6 t98 vdd vss delay_line_load
-Xload99 n7 n8 t99 vdd vss delay_line_load
-Xload100 n9 n10 t100 vdd vss delay_line_load
-Xload101 n11 n12 t101 vdd vss delay_line_load
-Xload102 n13 n14 t102 vdd vss delay_line_load
-Xload103 n15 n16 t103 vdd vss delay_line_load
-Xload104 n17 n18 t104 vdd vss delay_line_load
-Xload105 n19 n20 t105 vdd vss delay_line_load
-Xload106 n21 n22 t106 vdd vss delay_line_load
-Xload107 n23 n24 t107 vdd vss delay_line_load
-Xload108 n25 n26 t108 vdd vss delay_line_load
-Xload109 n27 n28 t109 vdd vss delay_line_load
-Xload110 n29 n30 t110 vdd vss delay_line_load
-Xload111 n31 n32 hgt6 vdd vss delay_line_load
-Xload112 n1 n2 t112 vdd vss delay_line_load
-Xload113 n3 n4 t113 vdd vss delay_line_load
-Xload114 n5 n6 t114 vdd vss delay_line_load
-Xload115 n7 n8 t115 vdd vss delay_line_load
-Xload116 n9 n10 t116 vdd vss delay_line_load
-Xload117 n11 n12 t117 vdd vss delay_line_load
-Xload118 n13 n14 t118 vdd vss delay_line_load
-Xload119 n15 n16 t119 vdd vss delay_line_load
-Xload120 n17 n18 t120 vdd vss delay_line_load
-Xload121 n19 n20 t121 vdd vss delay_line_load
-Xload122 n21 n22 t122 vdd vss delay_line_load
-Xload123 n23 n24 t123 vdd vss delay_line_load
-Xload124 n25 n26 t124 vdd vss delay_line_load
-Xload125 n27 n28 t125 vdd vss delay_line_load
-Xload126 n29 n30 t126 vdd vss delay_line_load
+* coarse rows of 16 units, one unit on every node pair
+Xrow0_0 n1 n2 row0 vss delay_line_load
+Xrow0_1 n3 n4 row0 vss delay_line_load
+Xrow0_2 n5 n6 row0 vss delay_line_load
+Xrow0_3 n7 n8 row0 vss delay_line_load
+Xrow0_4 n9 n10 row0 vss delay_line_load
+Xrow0_5 n11 n12 row0 vss delay_line_load
+Xrow0_6 n13 n14 row0 vss delay_line_load
+Xrow0_7 n15 n16 row0 vss delay_line_load
+Xrow0_8 n17 n18 row0 vss delay_line_load
+Xrow0_9 n19 n20 row0 vss delay_line_load
+Xrow0_10 n21 n22 row0 vss delay_line_load
+Xrow0_11 n23 n24 row0 vss delay_line_load
+Xrow0_12 n25 n26 row0 vss delay_line_load
+Xrow0_13 n27 n28 row0 vss delay_line_load
+Xrow0_14 n29 n30 row0 vss delay_line_load
+Xrow0_15 n31 n32 row0 vss delay_line_load
+Xrow1_0 n1 n2 row1 vss delay_line_load
+Xrow1_1 n3 n4 row1 vss delay_line_load
+Xrow1_2 n5 n6 row1 vss delay_line_load
+Xrow1_3 n7 n8 row1 vss delay_line_load
+Xrow1_4 n9 n10 row1 vss delay_line_load
+Xrow1_5 n11 n12 row1 vss delay_line_load
+Xrow1_6 n13 n14 row1 vss delay_line_load
+Xrow1_7 n15 n16 row1 vss delay_line_load
+Xrow1_8 n17 n18 row1 vss delay_line_load
+Xrow1_9 n19 n20 row1 vss delay_line_load
+Xrow1_10 n21 n22 row1 vss delay_line_load
+Xrow1_11 n23 n24 row1 vss delay_line_load
+Xrow1_12 n25 n26 row1 vss delay_line_load
+Xrow1_13 n27 n28 row1 vss delay_line_load
+Xrow1_14 n29 n30 row1 vss delay_line_load
+Xrow1_15 n31 n32 row1 vss delay_line_load
+Xrow2_0 n1 n2 row2 vss delay_line_load
+Xrow2_1 n3 n4 row2 vss delay_line_load
+Xrow2_2 n5 n6 row2 vss delay_line_load
+Xrow2_3 n7 n8 row2 vss delay_line_load
+Xrow2_4 n9 n10 row2 vss delay_line_load
+Xrow2_5 n11 n12 row2 vss delay_line_load
+Xrow2_6 n13 n14 row2 vss delay_line_load
+Xrow2_7 n15 n16 row2 vss delay_line_load
+Xrow2_8 n17 n18 row2 vss delay_line_load
+Xrow2_9 n19 n20 row2 vss delay_line_load
+Xrow2_10 n21 n22 row2 vss delay_line_load
+Xrow2_11 n23 n24 row2 vss delay_line_load
+Xrow2_12 n25 n26 row2 vss delay_line_load
+Xrow2_13 n27 n28 row2 vss delay_line_load
+Xrow2_14 n29 n30 row2 vss delay_line_load
+Xrow2_15 n31 n32 row2 vss delay_line_load
+Xrow3_0 n1 n2 row3 vss delay_line_load
+Xrow3_1 n3 n4 row3 vss delay_line_load
+Xrow3_2 n5 n6 row3 vss delay_line_load
+Xrow3_3 n7 n8 row3 vss delay_line_load
+Xrow3_4 n9 n10 row3 vss delay_line_load
+Xrow3_5 n11 n12 row3 vss delay_line_load
+Xrow3_6 n13 n14 row3 vss delay_line_load
+Xrow3_7 n15 n16 row3 vss delay_line_load
+Xrow3_8 n17 n18 row3 vss delay_line_load
+Xrow3_9 n19 n20 row3 vss delay_line_load
+Xrow3_10 n21 n22 row3 vss delay_line_load
+Xrow3_11 n23 n24 row3 vss delay_line_load
+Xrow3_12 n25 n26 row3 vss delay_line_load
+Xrow3_13 n27 n28 row3 vss delay_line_load
+Xrow3_14 n29 n30 row3 vss delay_line_load
+Xrow3_15 n31 n32 row3 vss delay_line_load
+Xrow4_0 n1 n2 row4 vss delay_line_load
+Xrow4_1 n3 n4 row4 vss delay_line_load
+Xrow4_2 n5 n6 row4 vss delay_line_load
+Xrow4_3 n7 n8 row4 vss delay_line_load
+Xrow4_4 n9 n10 row4 vss delay_line_load
+Xrow4_5 n11 n12 row4 vss delay_line_load
+Xrow4_6 n13 n14 row4 vss delay_line_load
+Xrow4_7 n15 n16 row4 vss delay_line_load
+Xrow4_8 n17 n18 row4 vss delay_line_load
+Xrow4_9 n19 n20 row4 vss delay_line_load
+Xrow4_10 n21 n22 row4 vss delay_line_load
+Xrow4_11 n23 n24 row4 vss delay_line_load
+Xrow4_12 n25 n26 row4 vss delay_line_load
+Xrow4_13 n27 n28 row4 vss delay_line_load
+Xrow4_14 n29 n30 row4 vss delay_line_load
+Xrow4_15 n31 n32 row4 vss delay_line_load
+Xrow5_0 n1 n2 row5 vss delay_line_load
+Xrow5_1 n3 n4 row5 vss delay_line_load
+Xrow5_2 n5 n6 row5 vss delay_line_load
+Xrow5_3 n7 n8 row5 vss delay_line_load
+Xrow5_4 n9 n10 row5 vss delay_line_load
+Xrow5_5 n11 n12 row5 vss delay_line_load
+Xrow5_6 n13 n14 row5 vss delay_line_load
+Xrow5_7 n15 n16 row5 vss delay_line_load
+Xrow5_8 n17 n18 row5 vss delay_line_load
+Xrow5_9 n19 n20 row5 vss delay_line_load
+Xrow5_10 n21 n22 row5 vss delay_line_load
+Xrow5_11 n23 n24 row5 vss delay_line_load
+Xrow5_12 n25 n26 row5 vss delay_line_load
+Xrow5_13 n27 n28 row5 vss delay_line_load
+Xrow5_14 n29 n30 row5 vss delay_line_load
+Xrow5_15 n31 n32 row5 vss delay_line_load
+Xrow6_0 n1 n2 row6 vss delay_line_load
+Xrow6_1 n3 n4 row6 vss delay_line_load
+Xrow6_2 n5 n6 row6 vss delay_line_load
+Xrow6_3 n7 n8 row6 vss delay_line_load
+Xrow6_4 n9 n10 row6 vss delay_line_load
+Xrow6_5 n11 n12 row6 vss delay_line_load
+Xrow6_6 n13 n14 row6 vss delay_line_load
+Xrow6_7 n15 n16 row6 vss delay_line_load
+Xrow6_8 n17 n18 row6 vss delay_line_load
+Xrow6_9 n19 n20 row6 vss delay_line_load
+Xrow6_10 n21 n22 row6 vss delay_line_load
+Xrow6_11 n23 n24 row6 vss delay_line_load
+Xrow6_12 n25 n26 row6 vss delay_line_load
+Xrow6_13 n27 n28 row6 vss delay_line_load
+Xrow6_14 n29 n30 row6 vss delay_line_load
+Xrow6_15 n31 n32 row6 vss delay_line_load
+
+* fine units
+* a row turning on replaces 15 fine units on the same pairs, so every code step adds one unit
+Xfine0 n1 n2 fine0 vss delay_line_load
+Xfine1 n3 n4 fine1 vss delay_line_load
+Xfine2 n5 n6 fine2 vss delay_line_load
+Xfine3 n7 n8 fine3 vss delay_line_load
+Xfine4 n9 n10 fine4 vss delay_line_load
+Xfine5 n11 n12 fine5 vss delay_line_load
+Xfine6 n13 n14 fine6 vss delay_line_load
+Xfine7 n15 n16 fine7 vss delay_line_load
+Xfine8 n17 n18 fine8 vss delay_line_load
+Xfine9 n19 n20 fine9 vss delay_line_load
+Xfine10 n21 n22 fine10 vss delay_line_load
+Xfine11 n23 n24 fine11 vss delay_line_load
+Xfine12 n25 n26 fine12 vss delay_line_load
+Xfine13 n27 n28 fine13 vss delay_line_load
+Xfine14 n29 n30 fine14 vss delay_line_load
+* the last pair gets an idle unit to load it like the others
+Xidle n31 n32 vss vss delay_line_load
 
 * complementary outputs
-XMN1 ym n32 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMP1 ym n32 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMN2 ybm vdd n32 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMP2 ybm vss n32 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-XMN3 ybm ym vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMP3 ybm ym vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMN4 ym ybm vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMP4 ym ybm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMN5 y ym vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMP5 y ym vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-XMN6 yb ybm vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMP6 yb ybm vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* the buffer keeps the split off the last loaded pair
+XMN7 x n34 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMP7 x n34 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* the transmission gate matches one inverter, and the ratios set y and yb duty within a few ps
+XMN1 p x vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMP1 p x vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+XMN2 q vdd x vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMP2 q vss x vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* weak cross-coupled pair aligns the two phases
+XMN3 q p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMP3 q p vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMN4 p q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMP4 p q vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+* 2u/3.8u drive about 60 fF of slicer clock inputs
+XMN5 y q vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMP5 y q vdd vdd sg13_lv_pmos w=3.8u l=0.13u ng=1
+XMN6 yb p vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMP6 yb p vdd vdd sg13_lv_pmos w=3.8u l=0.13u ng=1
 
-* code inversions
-Xinv4 dlyn4 dly4 vdd vss sg13g2_inv_1
-Xinv5 dlyn5 dly5 vdd vss sg13g2_inv_1
-Xinv6 dlyn6 dly6 vdd vss sg13g2_inv_1
+* row controls, high while code[6:4] > h
+Xr0 row0 dly6 dly5 dly4 vdd vss sg13g2_or3_1
+Xr1 row1 dly6 dly5 vdd vss sg13g2_or2_1
+Xr2 row2 dly5 dly4 dly6 vdd vss sg13g2_a21o_1
+Xr3 row3 dly6 vdd vss sg13g2_buf_1
+Xr4a row4_any dly5 dly4 vdd vss sg13g2_or2_1
+Xr4 row4 dly6 row4_any vdd vss sg13g2_and2_1
+Xr5 row5 dly6 dly5 vdd vss sg13g2_and2_1
+Xr6 row6 dly6 dly5 dly4 vdd vss sg13g2_and3_1
 
-* low nibble compare, code[3:0] > l
-Xc0 cgt0 dly1 dly0 vdd vss sg13g2_or2_1
-Xc2 cgt2 dly1 dly0 vdd vss sg13g2_and2_1
-Xa0 agt0 dly3 dly2 vdd vss sg13g2_or2_1
-Xa2 agt2 dly3 dly2 vdd vss sg13g2_and2_1
-Xae0 aeq0 dly3 dly2 vdd vss sg13g2_nor2_1
-Xae1 aeq1 dly3 dly2 vdd vss sg13g2_nor2b_1
-Xae2 aeq2 dly2 dly3 vdd vss sg13g2_nor2b_1
-Xl0 lgt0 aeq0 cgt0 agt0 vdd vss sg13g2_a21o_1
-Xl1 lgt1 aeq0 dly1 agt0 vdd vss sg13g2_a21o_1
-Xl2 lgt2 aeq0 cgt2 agt0 vdd vss sg13g2_a21o_1
-Xl4 lgt4 aeq1 cgt0 dly3 vdd vss sg13g2_a21o_1
-Xl5 lgt5 aeq1 dly1 dly3 vdd vss sg13g2_a21o_1
-Xl6 lgt6 aeq1 cgt2 dly3 vdd vss sg13g2_a21o_1
-Xl8 lgt8 aeq2 cgt0 agt2 vdd vss sg13g2_a21o_1
-Xl9 lgt9 aeq2 dly1 agt2 vdd vss sg13g2_a21o_1
-Xl10 lgt10 aeq2 cgt2 agt2 vdd vss sg13g2_a21o_1
-Xl12 lgt12 agt2 cgt0 vdd vss sg13g2_and2_1
-Xl13 lgt13 agt2 dly1 vdd vss sg13g2_and2_1
-Xl14 lgt14 agt2 cgt2 vdd vss sg13g2_and2_1
+* fine controls, high while code[3:0] > l, from code[1:0] and code[3:2] compared first
+Xc0 lsb_above0 dly1 dly0 vdd vss sg13g2_or2_1
+Xc2 lsb_above2 dly1 dly0 vdd vss sg13g2_and2_1
+Xa0 msb_above0 dly3 dly2 vdd vss sg13g2_or2_1
+Xa2 msb_above2 dly3 dly2 vdd vss sg13g2_and2_1
+Xae0 msb_equal0 dly3 dly2 vdd vss sg13g2_nor2_1
+Xae1 msb_equal1 dly3 dly2 vdd vss sg13g2_nor2b_1
+Xae2 msb_equal2 dly2 dly3 vdd vss sg13g2_nor2b_1
+Xf0 fine0 msb_equal0 lsb_above0 msb_above0 vdd vss sg13g2_a21o_1
+Xf1 fine1 msb_equal0 dly1 msb_above0 vdd vss sg13g2_a21o_1
+Xf2 fine2 msb_equal0 lsb_above2 msb_above0 vdd vss sg13g2_a21o_1
+Xf3 fine3 dly3 dly2 vdd vss sg13g2_or2_1
+Xf4 fine4 msb_equal1 lsb_above0 dly3 vdd vss sg13g2_a21o_1
+Xf5 fine5 msb_equal1 dly1 dly3 vdd vss sg13g2_a21o_1
+Xf6 fine6 msb_equal1 lsb_above2 dly3 vdd vss sg13g2_a21o_1
+Xf7 fine7 dly3 vdd vss sg13g2_buf_1
+Xf8 fine8 msb_equal2 lsb_above0 msb_above2 vdd vss sg13g2_a21o_1
+Xf9 fine9 msb_equal2 dly1 msb_above2 vdd vss sg13g2_a21o_1
+Xf10 fine10 msb_equal2 lsb_above2 msb_above2 vdd vss sg13g2_a21o_1
+Xf11 fine11 dly3 dly2 vdd vss sg13g2_and2_1
+Xf12 fine12 msb_above2 lsb_above0 vdd vss sg13g2_and2_1
+Xf13 fine13 dly3 dly2 dly1 vdd vss sg13g2_and3_1
+Xf14 fine14 dly3 dly2 dly1 dly0 vdd vss sg13g2_and4_1
 
-* high bits compare and decode
-Xh0 hgt0 dly6 dly5 dly4 vdd vss sg13g2_or3_1
-Xh1 hgt1 dly6 dly5 vdd vss sg13g2_or2_1
-Xh2 hgt2 dly5 dly4 dly6 vdd vss sg13g2_a21o_1
-Xh4a hor54 dly5 dly4 vdd vss sg13g2_or2_1
-Xh4 hgt4 dly6 hor54 vdd vss sg13g2_and2_1
-Xh5 hgt5 dly6 dly5 vdd vss sg13g2_and2_1
-Xh6 hgt6 dly6 dly5 dly4 vdd vss sg13g2_and3_1
-Xe0 heq0 dlyn6 dlyn5 dlyn4 vdd vss sg13g2_and3_1
-Xe1 heq1 dlyn6 dlyn5 dly4 vdd vss sg13g2_and3_1
-Xe2 heq2 dlyn6 dly5 dlyn4 vdd vss sg13g2_and3_1
-Xe3 heq3 dlyn6 dly5 dly4 vdd vss sg13g2_and3_1
-Xe4 heq4 dly6 dlyn5 dlyn4 vdd vss sg13g2_and3_1
-Xe5 heq5 dly6 dlyn5 dly4 vdd vss sg13g2_and3_1
-Xe6 heq6 dly6 dly5 dlyn4 vdd vss sg13g2_and3_1
-Xe7 heq7 dly6 dly5 dly4 vdd vss sg13g2_and3_1
-
-* thermometer code, t(i) = code > i
-Xt0 t0 heq0 lgt0 hgt0 vdd vss sg13g2_a21o_1
-Xt1 t1 heq0 lgt1 hgt0 vdd vss sg13g2_a21o_1
-Xt2 t2 heq0 lgt2 hgt0 vdd vss sg13g2_a21o_1
-Xt3 t3 heq0 agt0 hgt0 vdd vss sg13g2_a21o_1
-Xt4 t4 heq0 lgt4 hgt0 vdd vss sg13g2_a21o_1
-Xt5 t5 heq0 lgt5 hgt0 vdd vss sg13g2_a21o_1
-Xt6 t6 heq0 lgt6 hgt0 vdd vss sg13g2_a21o_1
-Xt7 t7 heq0 dly3 hgt0 vdd vss sg13g2_a21o_1
-Xt8 t8 heq0 lgt8 hgt0 vdd vss sg13g2_a21o_1
-Xt9 t9 heq0 lgt9 hgt0 vdd vss sg13g2_a21o_1
-Xt10 t10 heq0 lgt10 hgt0 vdd vss sg13g2_a21o_1
-Xt11 t11 heq0 agt2 hgt0 vdd vss sg13g2_a21o_1
-Xt12 t12 heq0 lgt12 hgt0 vdd vss sg13g2_a21o_1
-Xt13 t13 heq0 lgt13 hgt0 vdd vss sg13g2_a21o_1
-Xt14 t14 heq0 lgt14 hgt0 vdd vss sg13g2_a21o_1
-Xt16 t16 heq1 lgt0 hgt1 vdd vss sg13g2_a21o_1
-Xt17 t17 heq1 lgt1 hgt1 vdd vss sg13g2_a21o_1
-Xt18 t18 heq1 lgt2 hgt1 vdd vss sg13g2_a21o_1
-Xt19 t19 heq1 agt0 hgt1 vdd vss sg13g2_a21o_1
-Xt20 t20 heq1 lgt4 hgt1 vdd vss sg13g2_a21o_1
-Xt21 t21 heq1 lgt5 hgt1 vdd vss sg13g2_a21o_1
-Xt22 t22 heq1 lgt6 hgt1 vdd vss sg13g2_a21o_1
-Xt23 t23 heq1 dly3 hgt1 vdd vss sg13g2_a21o_1
-Xt24 t24 heq1 lgt8 hgt1 vdd vss sg13g2_a21o_1
-Xt25 t25 heq1 lgt9 hgt1 vdd vss sg13g2_a21o_1
-Xt26 t26 heq1 lgt10 hgt1 vdd vss sg13g2_a21o_1
-Xt27 t27 heq1 agt2 hgt1 vdd vss sg13g2_a21o_1
-Xt28 t28 heq1 lgt12 hgt1 vdd vss sg13g2_a21o_1
-Xt29 t29 heq1 lgt13 hgt1 vdd vss sg13g2_a21o_1
-Xt30 t30 heq1 lgt14 hgt1 vdd vss sg13g2_a21o_1
-Xt32 t32 heq2 lgt0 hgt2 vdd vss sg13g2_a21o_1
-Xt33 t33 heq2 lgt1 hgt2 vdd vss sg13g2_a21o_1
-Xt34 t34 heq2 lgt2 hgt2 vdd vss sg13g2_a21o_1
-Xt35 t35 heq2 agt0 hgt2 vdd vss sg13g2_a21o_1
-Xt36 t36 heq2 lgt4 hgt2 vdd vss sg13g2_a21o_1
-Xt37 t37 heq2 lgt5 hgt2 vdd vss sg13g2_a21o_1
-Xt38 t38 heq2 lgt6 hgt2 vdd vss sg13g2_a21o_1
-Xt39 t39 heq2 dly3 hgt2 vdd vss sg13g2_a21o_1
-Xt40 t40 heq2 lgt8 hgt2 vdd vss sg13g2_a21o_1
-Xt41 t41 heq2 lgt9 hgt2 vdd vss sg13g2_a21o_1
-Xt42 t42 heq2 lgt10 hgt2 vdd vss sg13g2_a21o_1
-Xt43 t43 heq2 agt2 hgt2 vdd vss sg13g2_a21o_1
-Xt44 t44 heq2 lgt12 hgt2 vdd vss sg13g2_a21o_1
-Xt45 t45 heq2 lgt13 hgt2 vdd vss sg13g2_a21o_1
-Xt46 t46 heq2 lgt14 hgt2 vdd vss sg13g2_a21o_1
-Xt48 t48 heq3 lgt0 dly6 vdd vss sg13g2_a21o_1
-Xt49 t49 heq3 lgt1 dly6 vdd vss sg13g2_a21o_1
-Xt50 t50 heq3 lgt2 dly6 vdd vss sg13g2_a21o_1
-Xt51 t51 heq3 agt0 dly6 vdd vss sg13g2_a21o_1
-Xt52 t52 heq3 lgt4 dly6 vdd vss sg13g2_a21o_1
-Xt53 t53 heq3 lgt5 dly6 vdd vss sg13g2_a21o_1
-Xt54 t54 heq3 lgt6 dly6 vdd vss sg13g2_a21o_1
-Xt55 t55 heq3 dly3 dly6 vdd vss sg13g2_a21o_1
-Xt56 t56 heq3 lgt8 dly6 vdd vss sg13g2_a21o_1
-Xt57 t57 heq3 lgt9 dly6 vdd vss sg13g2_a21o_1
-Xt58 t58 heq3 lgt10 dly6 vdd vss sg13g2_a21o_1
-Xt59 t59 heq3 agt2 dly6 vdd vss sg13g2_a21o_1
-Xt60 t60 heq3 lgt12 dly6 vdd vss sg13g2_a21o_1
-Xt61 t61 heq3 lgt13 dly6 vdd vss sg13g2_a21o_1
-Xt62 t62 heq3 lgt14 dly6 vdd vss sg13g2_a21o_1
-Xt64 t64 heq4 lgt0 hgt4 vdd vss sg13g2_a21o_1
-Xt65 t65 heq4 lgt1 hgt4 vdd vss sg13g2_a21o_1
-Xt66 t66 heq4 lgt2 hgt4 vdd vss sg13g2_a21o_1
-Xt67 t67 heq4 agt0 hgt4 vdd vss sg13g2_a21o_1
-Xt68 t68 heq4 lgt4 hgt4 vdd vss sg13g2_a21o_1
-Xt69 t69 heq4 lgt5 hgt4 vdd vss sg13g2_a21o_1
-Xt70 t70 heq4 lgt6 hgt4 vdd vss sg13g2_a21o_1
-Xt71 t71 heq4 dly3 hgt4 vdd vss sg13g2_a21o_1
-Xt72 t72 heq4 lgt8 hgt4 vdd vss sg13g2_a21o_1
-Xt73 t73 heq4 lgt9 hgt4 vdd vss sg13g2_a21o_1
-Xt74 t74 heq4 lgt10 hgt4 vdd vss sg13g2_a21o_1
-Xt75 t75 heq4 agt2 hgt4 vdd vss sg13g2_a21o_1
-Xt76 t76 heq4 lgt12 hgt4 vdd vss sg13g2_a21o_1
-Xt77 t77 heq4 lgt13 hgt4 vdd vss sg13g2_a21o_1
-Xt78 t78 heq4 lgt14 hgt4 vdd vss sg13g2_a21o_1
-Xt80 t80 heq5 lgt0 hgt5 vdd vss sg13g2_a21o_1
-Xt81 t81 heq5 lgt1 hgt5 vdd vss sg13g2_a21o_1
-Xt82 t82 heq5 lgt2 hgt5 vdd vss sg13g2_a21o_1
-Xt83 t83 heq5 agt0 hgt5 vdd vss sg13g2_a21o_1
-Xt84 t84 heq5 lgt4 hgt5 vdd vss sg13g2_a21o_1
-Xt85 t85 heq5 lgt5 hgt5 vdd vss sg13g2_a21o_1
-Xt86 t86 heq5 lgt6 hgt5 vdd vss sg13g2_a21o_1
-Xt87 t87 heq5 dly3 hgt5 vdd vss sg13g2_a21o_1
-Xt88 t88 heq5 lgt8 hgt5 vdd vss sg13g2_a21o_1
-Xt89 t89 heq5 lgt9 hgt5 vdd vss sg13g2_a21o_1
-Xt90 t90 heq5 lgt10 hgt5 vdd vss sg13g2_a21o_1
-Xt91 t91 heq5 agt2 hgt5 vdd vss sg13g2_a21o_1
-Xt92 t92 heq5 lgt12 hgt5 vdd vss sg13g2_a21o_1
-Xt93 t93 heq5 lgt13 hgt5 vdd vss sg13g2_a21o_1
-Xt94 t94 heq5 lgt14 hgt5 vdd vss sg13g2_a21o_1
-Xt96 t96 heq6 lgt0 hgt6 vdd vss sg13g2_a21o_1
-Xt97 t97 heq6 lgt1 hgt6 vdd vss sg13g2_a21o_1
-Xt98 t98 heq6 lgt2 hgt6 vdd vss sg13g2_a21o_1
-Xt99 t99 heq6 agt0 hgt6 vdd vss sg13g2_a21o_1
-Xt100 t100 heq6 lgt4 hgt6 vdd vss sg13g2_a21o_1
-Xt101 t101 heq6 lgt5 hgt6 vdd vss sg13g2_a21o_1
-Xt102 t102 heq6 lgt6 hgt6 vdd vss sg13g2_a21o_1
-Xt103 t103 heq6 dly3 hgt6 vdd vss sg13g2_a21o_1
-Xt104 t104 heq6 lgt8 hgt6 vdd vss sg13g2_a21o_1
-Xt105 t105 heq6 lgt9 hgt6 vdd vss sg13g2_a21o_1
-Xt106 t106 heq6 lgt10 hgt6 vdd vss sg13g2_a21o_1
-Xt107 t107 heq6 agt2 hgt6 vdd vss sg13g2_a21o_1
-Xt108 t108 heq6 lgt12 hgt6 vdd vss sg13g2_a21o_1
-Xt109 t109 heq6 lgt13 hgt6 vdd vss sg13g2_a21o_1
-Xt110 t110 heq6 lgt14 hgt6 vdd vss sg13g2_a21o_1
-Xt112 t112 heq7 lgt0 vdd vss sg13g2_and2_1
-Xt113 t113 heq7 lgt1 vdd vss sg13g2_and2_1
-Xt114 t114 heq7 lgt2 vdd vss sg13g2_and2_1
-Xt115 t115 heq7 agt0 vdd vss sg13g2_and2_1
-Xt116 t116 heq7 lgt4 vdd vss sg13g2_and2_1
-Xt117 t117 heq7 lgt5 vdd vss sg13g2_and2_1
-Xt118 t118 heq7 lgt6 vdd vss sg13g2_and2_1
-Xt119 t119 heq7 dly3 vdd vss sg13g2_and2_1
-Xt120 t120 heq7 lgt8 vdd vss sg13g2_and2_1
-Xt121 t121 heq7 lgt9 vdd vss sg13g2_and2_1
-Xt122 t122 heq7 lgt10 vdd vss sg13g2_and2_1
-Xt123 t123 heq7 agt2 vdd vss sg13g2_and2_1
-Xt124 t124 heq7 lgt12 vdd vss sg13g2_and2_1
-Xt125 t125 heq7 lgt13 vdd vss sg13g2_and2_1
-Xt126 t126 heq7 lgt14 vdd vss sg13g2_and2_1
+* fine line decoupling
+* 150 fF keeps a fine line from bouncing more than a row line, which carries 32 devices
+Xdecap0 fine0 vss cap_cmim w=10u l=10u
+Xdecap1 fine1 vss cap_cmim w=10u l=10u
+Xdecap2 fine2 vss cap_cmim w=10u l=10u
+Xdecap3 fine3 vss cap_cmim w=10u l=10u
+Xdecap4 fine4 vss cap_cmim w=10u l=10u
+Xdecap5 fine5 vss cap_cmim w=10u l=10u
+Xdecap6 fine6 vss cap_cmim w=10u l=10u
+Xdecap7 fine7 vss cap_cmim w=10u l=10u
+Xdecap8 fine8 vss cap_cmim w=10u l=10u
+Xdecap9 fine9 vss cap_cmim w=10u l=10u
+Xdecap10 fine10 vss cap_cmim w=10u l=10u
+Xdecap11 fine11 vss cap_cmim w=10u l=10u
+Xdecap12 fine12 vss cap_cmim w=10u l=10u
+Xdecap13 fine13 vss cap_cmim w=10u l=10u
+Xdecap14 fine14 vss cap_cmim w=10u l=10u
 .ends
 
 .subckt delay_line_inv a y vdd vss
+* minimum-size pair, so the switched loads set the delay
 XMN y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMP y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends
 
-.subckt delay_line_load odd even on vdd vss
-XMN1 odd on cap1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMP1 vdd cap1 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
-XMN2 even on cap2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMP2 vdd cap2 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+.subckt delay_line_load odd even on vss
+* channel on the node, gate on the control, about 10 ps a code at typical
+* 0.15u keeps the off-state junction small, 0.7u sets the step
+XMN1 odd on odd vss sg13_lv_nmos w=0.15u l=0.7u ng=1
+XMN2 even on even vss sg13_lv_nmos w=0.15u l=0.7u ng=1
 .ends

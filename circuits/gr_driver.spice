@@ -14,12 +14,12 @@ XRseries line pad vss rppd w=10u l=1.27u b=0
 
 .subckt gr_driver_slot s pa pb en line vswing vdd vss
 
-* 33 pF keeps the droop under 8 mV at the pad at the fast corner's lowest mim value
+* 33 pF, so one bit's charge drops the plates by about 15 mV at typical
 XCfly top bot cap_cmim w=74.16u l=74.16u m=4
 
 * charge switches
-* wider than the bottom one because its source sits at vswing
-XMtopcharge top gtopcharge vswing vss sg13_lv_nmos w=140u l=0.13u ng=28
+* about 8 ohm with its source at vswing, so the capacitor recovers within three bits
+XMtopcharge top gtopcharge vswing vss sg13_lv_nmos w=110u l=0.13u ng=22
 * also the ground switch of a one, so 5 ohm of the 50 ohm source
 XMbotcharge bot gbotcharge vss vss sg13_lv_nmos w=125u l=0.13u ng=25
 
@@ -29,32 +29,37 @@ XMtopline top gtopline line vss sg13_lv_nmos w=150u l=0.13u ng=30
 XMtopground top gzero vss vss sg13_lv_nmos w=125u l=0.13u ng=25
 XMbotline bot gzero line vss sg13_lv_nmos w=100u l=0.13u ng=20
 
-* window
-Xwindow pa pb en windowb vdd vss gr_driver_nand3 wn=1.5u wp=1u
-Xsinv s sb vdd vss gr_driver_inv wn=0.5u wp=1u
+* window, gates sized for a fanout of about four
+Xwindow pa pb en windowb vdd vss gr_driver_nand3 wn=3u wp=2u
+Xsinv s sb vdd vss gr_driver_inv wn=2u wp=5u
 
 * charge gates, matched depth from chargeb to both switches
-Xcharge windowb drivenoneb chargeb vdd vss gr_driver_nand2 wn=1u wp=1u
+Xcharge windowb drivenoneb chargeb vdd vss gr_driver_nand2 wn=2u wp=2u
 Xtc1 chargeb tc1 vdd vss gr_driver_inv wn=1u wp=2.5u
 Xtc2 tc1 tc2 vdd vss gr_driver_inv wn=4u wp=10u
-Xtc3 tc2 gtopcharge vdd vss gr_driver_inv wn=16u wp=40u
+Xtc3 tc2 gtopcharge vdd vss gr_driver_inv wn=12u wp=30u
 Xbc1 chargeb sb bc1 vdd vss gr_driver_nand2 wn=2u wp=2u
 Xbc2 bc1 bc2 vdd vss gr_driver_inv wn=4u wp=10u
 Xbc3 bc2 gbotcharge vdd vss gr_driver_inv wn=16u wp=40u
 
-* drive waits until the charge switches it would short are off
-Xtopoff gtopcharge topoff vdd vss gr_driver_inv wn=0.5u wp=1u
-Xbothoff gtopcharge gbotcharge bothoff vdd vss gr_driver_nor2 wn=0.5u wp=2u
+* drive waits until the charge switches are off
+* the bottom charge chain is quicker than the top one, so the top gate stands for both
+Xtopoff gtopcharge topoff vdd vss gr_driver_inv wn=5u wp=12u
 
 * drive gates
-* delay on the window path lines up one slot's turn-off with the next slot's turn-on
+* seven inverters on the window path delay the turn-off to within 30 to 60 ps of the next slot's turn-on
+* the zero gates are skewed toward a fast turn-off because their 225 um load is the slowest to release
 Xw1 windowb w1 vdd vss gr_driver_inv wn=1u wp=2.5u
 Xw2 w1 w2 vdd vss gr_driver_inv wn=1u wp=2.5u
-Xw3 w2 window vdd vss gr_driver_inv wn=2u wp=5u
-Xone window s topoff oneb vdd vss gr_driver_nand3 wn=6u wp=5u
-Xonebuf oneb gtopline vdd vss gr_driver_inv wn=20u wp=50u
-Xzero window sb bothoff zerob vdd vss gr_driver_nand3 wn=8u wp=7u
-Xzerobuf zerob gzero vdd vss gr_driver_inv wn=28u wp=70u
+Xw3 w2 w3 vdd vss gr_driver_inv wn=1u wp=2.5u
+Xw4 w3 w4 vdd vss gr_driver_inv wn=1u wp=2.5u
+Xw5 w4 w5 vdd vss gr_driver_inv wn=1.5u wp=4u
+Xw6 w5 w6 vdd vss gr_driver_inv wn=2u wp=5u
+Xw7 w6 window vdd vss gr_driver_inv wn=5u wp=12u
+Xone window s topoff oneb vdd vss gr_driver_nand3 wn=12u wp=12u
+Xonebuf oneb gtopline vdd vss gr_driver_inv wn=28u wp=50u
+Xzero window sb topoff zerob vdd vss gr_driver_nand3 wn=20u wp=24u
+Xzerobuf zerob gzero vdd vss gr_driver_inv wn=50u wp=90u
 
 * charge waits until both drive gates are off
 Xdrivenone gtopline gzero drivenoneb vdd vss gr_driver_nor2 wn=0.5u wp=2u

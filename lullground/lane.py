@@ -31,6 +31,10 @@ SLICER_APERTURE = 40e-12
 # below one PRBS7 period, so the latency is unique
 ALIGN_SEARCH = 100
 
+# every run starts from zero and ramps its supplies, since the ring and the dividers have no reset
+POWER_UP = 1e-9
+TRAN = ".tran 10p {stop:.6e} 0 10p uic"
+
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -105,8 +109,12 @@ def includes(corner, route):
     return lines
 
 
+def ramp(level):
+    return f"pwl(0 0 {POWER_UP:.3e} {level})"
+
+
 def supplies(corner):
-    return [f"v{name} {name} 0 {corner.vdd}" for name in ("vdd_data", "vdd_clock", "vdd_clock_rx", "vdd_delay", "vdd_logic")]
+    return [f"v{name} {name} 0 {ramp(corner.vdd)}" for name in ("vdd_data", "vdd_clock", "vdd_clock_rx", "vdd_delay", "vdd_logic")]
 
 
 def code_sources(prefix, bits, vdd):
@@ -134,8 +142,9 @@ def slicer_trim(corner):
     body = (ROOT / "benches/slicer_offset.sp").read_text().split("\n", 1)[1]
     deck = "\n".join(["slicer offset for the lane", *includes_models(corner), f".param vdd={corner.vdd} vswing={corner.vswing}", body])
     text = run_ngspice(deck, corner.folder, "slicer_offset")
-    values = waveform.parse_measures(text, ["offset_raw_mv", "trim_step_mv"])
-    offset, step = values["offset_raw_mv"], values["trim_step_mv"]
+    values = waveform.parse_measures(text, ["offset_raw_mv", "trim_plus_mv", "trim_minus_mv"])
+    offset = values["offset_raw_mv"]
+    step = (values["trim_plus_mv"] - values["trim_minus_mv"]) / 62
     if not step > 0:
         raise LaneError(f"slicer trim step {step} mV is not positive")
     code = int(np.clip(np.round(-offset / step), -31, 31))
@@ -154,7 +163,7 @@ def clock_path_delay(corner, route, codes):
     lines = ["clock path delay for the lane", *includes_models(corner),
              f'.include "{ROOT}/benches/{route.clock_channel}.spice"',
              *supplies(corner),
-             f"vroute route 0 {corner.vdd if route.terminated else 0}",
+             f"vroute route 0 {ramp(corner.vdd if route.terminated else 0)}",
              f"vclock clock_src 0 {pwl(wave)}",
              f"rclock clock_src pad_tx {SOURCE_OHM}",
              "cpad_tx pad_tx 0 200f",
@@ -165,12 +174,11 @@ def clock_path_delay(corner, route, codes):
              "xdelay ckr ck ckb d0 d1 d2 d3 d4 d5 d6 vdd_delay 0 delay_line",
              "cw_ck ck 0 15f", "cw_ckb ckb 0 15f",
              *[f"xload{k} 0 0 {'ck' if k % 2 == 0 else 'ckb'} 0 0 0 0 0 0 q{k} qb{k} vdd_delay 0 slicer" for k in range(2)],
-             *[f"vd{k} d{k} 0 {{dly{k}}}" for k in range(7)],
-             *[f".param dly{k}=0" for k in range(7)],
-             f".tran 2p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames"]
+             *[f"vd{k} d{k} 0 dc 0" for k in range(7)],
+             TRAN.format(stop=stop), ".control", "set wr_singlescale", "set wr_vecnames"]
     for index, code in enumerate(codes):
-        lines += [f"alterparam dly{k}={corner.vdd if bit else 0}" for k, bit in enumerate(delay_bits(code))]
-        lines += ["reset", "run", f"wrdata clock_{index}.txt v(pad_rx) v(ck)"]
+        lines += [f"alter vd{k} dc = {corner.vdd if bit else 0}" for k, bit in enumerate(delay_bits(code))]
+        lines += ["run", f"wrdata clock_{index}.txt v(pad_rx) v(ck)", "destroy all"]
     lines += [".endc", ".end"]
     run_ngspice("\n".join(lines), corner.folder, "clock_path")
 
@@ -204,13 +212,13 @@ def word_clock_phase(corner):
     """Phase of tx_clkgen's ck250 rising edge against the bench clock, from a short run of the transmitter alone."""
     stop = 24e-9
     lines = ["transmit word clock phase", *includes_models(corner),
-             f"vdd_data vdd_data 0 {corner.vdd}",
+             f"vvdd_data vdd_data 0 {ramp(corner.vdd)}",
              f"vck ck_src 0 pulse(0 {corner.vdd} 0 {EDGE} {EDGE} {UI / 2 - EDGE} {UI})",
              f"rck ck_src ck2g {SOURCE_OHM}",
              "xclkgen ck2g ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ck250 vdd_data 0 tx_clkgen",
              "xserializer 0 0 0 0 0 0 0 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ck250 s0 s1 s2 s3 vdd_data 0 tx_serializer",
              *[f"cph{k} ph{k} 0 60f" for k in range(8)],
-             f".tran 2p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             TRAN.format(stop=stop), ".control", "set wr_singlescale", "set wr_vecnames", "run",
              "wrdata word_clock.txt v(ck250)", ".endc", ".end"]
     run_ngspice("\n".join(lines), corner.folder, "word_clock")
     data = waveform.read_wrdata(corner.folder / "word_clock.txt", ["v(ck250)"])
@@ -249,8 +257,8 @@ def lane_deck(plan):
     vdd, swing = corner.vdd, corner.vswing
     streams = prbs.split_words(plan.bits())
     lines = [f"lull-ground lane, {route.name} route, corner {corner.name}", *includes(corner, route), *supplies(corner),
-             f"vvswing_data vswing_data 0 {swing}", f"vvswing_clock vswing_clock 0 {swing}",
-             f"ven en 0 {vdd}", f"vroute route 0 {vdd if route.terminated else 0}",
+             f"vvswing_data vswing_data 0 {ramp(swing)}", f"vvswing_clock vswing_clock 0 {ramp(swing)}",
+             f"ven en 0 {ramp(vdd)}", f"vroute route 0 {ramp(vdd if route.terminated else 0)}",
              f"vck ck_src 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {UI / 2 - EDGE} {UI})", f"rck ck_src ck2g {SOURCE_OHM}"]
 
     # word streams, each word held from mid-word to mid-word of ck250
@@ -272,7 +280,7 @@ def lane_deck(plan):
 
     vectors = ["v(pad_rx_data)", "v(pad_rx_clock)", "v(ck250_rx)", "v(ck250_tx)", *[f"v(q{k})" for k in range(8)],
                *[f"i(v{name})" for name in ("vdd_data", "vswing_data", "vdd_clock", "vswing_clock", "vdd_clock_rx", "vdd_delay")]]
-    lines += [f".tran 2p {plan.stop:.6e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    lines += [TRAN.format(stop=plan.stop), ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata lane.txt " + " ".join(vectors), ".endc", ".end"]
     return "\n".join(lines), vectors
 

@@ -1,0 +1,110 @@
+clock receiver duty cycle
+.param amp=0.05 edge=180p
+
+* rails come up over the first nanosecond, so the bias is seen to settle
+vrx vrx 0 pwl(0 0 1n {vdd})
+vline vline 0 pwl(0 0 1n {vdd})
+
+* forwarded clock at 1 GHz through the source impedance, 200 fF of pad
+vclk clk 0 pulse({-amp} {amp} 0.5n {edge} {edge} {500p - edge} 1n)
+rclk clk pad 50
+cpad pad 0 200f
+
+xdut pad ck ckb vrx 0 clock_rx
+
+* ck drives the delay line at code 0, ckb an equal gate
+xline ck y yb 0 0 0 0 0 0 0 vline 0 delay_line
+XMNB lb ckb 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPB lb ckb vline vline sg13_lv_pmos w=1u l=0.13u ng=1
+XMNY ly y 0 0 sg13_lv_nmos w=10u l=0.13u ng=1
+XMPY ly y vline vline sg13_lv_pmos w=20u l=0.13u ng=1
+XMNYB lyb yb 0 0 sg13_lv_nmos w=10u l=0.13u ng=1
+XMPYB lyb yb vline vline sg13_lv_pmos w=20u l=0.13u ng=1
+
+.control
+set num_threads=1
+let misses = 0
+let duty_max = 0
+let duty_early_max = 0
+let delay_max = 0
+let skew_max = 0
+let energy_max = 0
+foreach case 50 200
+  if $case = 200
+    alterparam amp = 0.2
+    alterparam edge = 50p
+    reset
+  end
+  tran 10p 38n
+  let half = v(vrx)[length(v(vrx)) - 1]/2
+
+  * one cycle at 15 ns and one after 30 ns
+  foreach start 14.2n 30.2n
+    let tpad = -1
+    let tpadf = -1
+    let tpad2 = -1
+    let tck = -1
+    let tckf = -1
+    let tck2 = -1
+    let tckb = -1
+    let tckbr = -1
+    let tckb2 = -1
+    meas tran tpad when v(pad)=0 rise=1 td=$start
+    meas tran tpadf when v(pad)=0 fall=1 td=$start
+    meas tran tpad2 when v(pad)=0 rise=2 td=$start
+    meas tran tck when v(ck)=half rise=1 td=$&tpad
+    meas tran tckf when v(ck)=half fall=1 td=$&tck
+    meas tran tck2 when v(ck)=half rise=2 td=$&tpad
+    meas tran tckb when v(ckb)=half fall=1 td=$&tpad
+    meas tran tckbr when v(ckb)=half rise=1 td=$&tckb
+    meas tran tckb2 when v(ckb)=half fall=2 td=$&tpad
+    if (tpad < 0) | (tpadf < 0) | (tpad2 < 0) | (tck < 0) | (tckf < 0) | (tck2 < 0) | (tckb < 0) | (tckbr < 0) | (tckb2 < 0)
+      let misses = misses + 1
+    end
+
+    * duty error as half the difference of high and low time, less that of the pad
+    let pad_error = ((tpadf - tpad) - (tpad2 - tpadf))*0.5e12
+    let ck_error = ((tckf - tck) - (tck2 - tckf))*0.5e12 - pad_error
+    let ckb_error = ((tckb2 - tckbr) - (tckbr - tckb))*0.5e12 + pad_error
+    let delay = (tck - tpad)*1e12
+    let skew = abs(tckb - tck)*1e12
+    let worst = abs(ck_error)
+    if abs(ckb_error) > worst
+      let worst = abs(ckb_error)
+    end
+    echo amplitude $case mV, from $start, duty error ck $&ck_error ckb $&ckb_error ps, delay $&delay ps, skew $&skew ps
+    if $start = 14.2n
+      if worst > duty_early_max
+        let duty_early_max = worst
+      end
+    else
+      if worst > duty_max
+        let duty_max = worst
+      end
+      if delay > delay_max
+        let delay_max = delay
+      end
+      if skew > skew_max
+        let skew_max = skew
+      end
+    end
+  end
+
+  * eight cycles are sixteen bits
+  meas tran charge integ i(vrx) from=30n to=38n
+  let energy = -charge*v(vrx)[length(v(vrx)) - 1]/16*1e12
+  echo amplitude $case mV, energy $&energy pJ per bit
+  if energy > energy_max
+    let energy_max = energy
+  end
+end
+
+echo "missed_edges = $&misses"
+echo "duty_error_ps = $&duty_max"
+echo "duty_error_15ns_ps = $&duty_early_max"
+echo "delay_ps = $&delay_max"
+echo "skew_ps = $&skew_max"
+echo "energy_pj = $&energy_max"
+.endc
+
+.end

@@ -1,0 +1,98 @@
+# lull-ground
+
+lull-ground is a ground-referenced die-to-die lane at 2 Gb/s per wire for chiplets on an organic package, built in IHP SG13G2 1.2 V CMOS and specified from 1.14 V to 1.26 V and -40 °C to 125 °C. A lane carries one data wire and a forwarded 1 GHz half-rate clock on a second wire. Both wires are driven by the same ground-referenced driver, in which four flying MIM capacitors, charged from a swing rail, are switched across the pad in rotation through rppd series resistors, so the line swings ±200 mV open circuit about the package ground. The receiver samples the data pad against its own ground with two PMOS-input StrongARM slicers on both edges of the delayed clock. One design serves a short hop (3 mm, unterminated) and a long route (25 mm, 68 Ω termination) chosen by register.
+
+```
+          TX die                                                       RX die
+ d0..d7  +-------------+ s0..s3  +-----------+                    +---------+   +---------+
+ ------->|tx_serializer|-------->| gr_driver |-pad==long/short==pad+-| rx_term |   | slicer  |-qe-+
+         |    8:4      |<-+      |  (data)   |   + aggressor       | +---------+ +>| (even)  |    |
+         +-------------+  |      +-----------+                     +------------->| slicer  |-qo-+
+ ck2g  +-----------+ ph0,2,4,6 -------^                                         | | (odd)   |    v
+ ----->|tx_clkgen  |------+                                                     | +---------+ +----------+ +---------+
+       | 2 GHz ring| ph1,3,5,7 +-----------+                                   ck/ckb         |rx_retimer|-|rx_demux |-> q0..q7
+       +-----------+---------->| gr_driver |-pad==channel==pad->|clock_rx|->|delay_line|----+----------+ +---------+-> ck250
+                               |  (clock)  |                                dly0..dly6
+                               +-----------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Running
+
+The project needs ngspice 45, the ihp-sg13g2 PDK under `$PDK_ROOT`, Python 3 with `venv`, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+Set up the Python environment and run the lane at one corner:
+
+    make venv
+    make lane-long CORNER=tt
+
+Run the unit tests and the whole sign-off, as CI does:
+
+    make check
+
+`make check` runs `pytest` on `tests/` and then `signoff run signoff/lane.toml`, and prints the open items. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
+
+## Contents
+
+| folder | content |
+|---|---|
+| circuits/ | one transistor subcircuit per block, sizes explained beside each device |
+| benches/ | channel models, the lane's top level and the block testbenches (plain ngspice decks) |
+| lullground/ | channel generator, PRBS, waveform reader, eye, bit and energy measurement, and the lane bench |
+| signoff/ | the locked limits, the sign-off configuration and the list of open items |
+| tests/ | unit tests of the measurement and channel code |
+| doc/ | design review, design notes and plots |
+
+## Blocks
+
+| cell | function | ports |
+|---|---|---|
+| tx_clkgen | ring of four latches on the 2 GHz bench clock, eight 500 MHz phases 250 ps apart and a 250 MHz word clock | ck2g ph0..ph7 ck250 vdd vss |
+| tx_serializer | eight 250 Mb/s streams into four 500 Mb/s streams, each retimed to its capacitor's phase | d0..d7 ph0..ph7 ck250 s0..s3 vdd vss |
+| gr_driver | four flying 33 pF capacitors in rotation, each driving the pad for one bit through rppd | s0..s3 p0..p3 en pad vswing vdd vss |
+| pad_esd | the PDK's ESD diodes and the pad metal, 200 fF at 0 V | pad vdd vss |
+| rx_term | 68 Ω rppd to ground behind an NMOS switch | pad en vss |
+| slicer | PMOS-input StrongARM latch against ground with a 6-bit signed capacitive trim | in ref ck t0..t5 q qb vdd vss |
+| clock_rx | AC-coupled, self-biased 1 GHz clock receiver | pad ck ckb vdd vss |
+| delay_line | inverter chain with thermometer-switched MOS loads, 128 codes, complementary outputs | a y yb dly0..dly6 vdd vss |
+| rx_retimer | brings the odd slicer's result onto the even slicer's edge | qe qo ck ckb re ro vdd vss |
+| rx_demux | two 1:4 demultiplexers with their dividers | re ro ck q0..q7 ck250 vdd vss |
+
+The delay line has a complementary output yb beside y, because the odd slicer samples on the falling edge of the delayed clock and both slicers take their clock through the same internal buffer.
+
+The slicer trim code t5..t0 is signed magnitude. t5 = 1 raises the input threshold, so a slicer that decides one at too low an input is trimmed with t5 = 1.
+
+## Lane bench
+
+`python -m lullground.lane long|short` is the command bench of `lane_long` and `lane_short`. It reads the corner's model header and the blocks' netlist from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and runs in `$SIGNOFF_DIR`. Eight PRBS7 streams (serial bit 8n+k on dk) and the 2 GHz clock come from bench sources with 50 Ω source resistance and 50 ps edges. On the long route a neighbouring lane is a bench source running PRBS9 at the same levels into the coupled aggressor line. Every block of the lane is a transistor subcircuit. The bench finds the latency once from the first settled bits, compares every bit after 40 ns of settling, and prints errors, bits compared, the PRBS7 eye at the receiver pad and the energy per bit of each supply group over two whole PRBS7 periods.
+
+Until the logic trains on the model, the bench sets the codes itself. Each slicer's trim code cancels the offset that `benches/slicer_offset.sp` measures at that corner, and the delay code puts the even slicer's decision on a clock crossing at the pad, from the clock path's delay measured at nine codes. This stand-in is listed in `signoff/pending`.
+
+| supply group | blocks |
+|---|---|
+| data path | tx_clkgen, tx_serializer, data gr_driver with its swing rail, pad_esd, rx_term, both slicers, rx_retimer, rx_demux |
+| clock driver | clock gr_driver with its swing rail |
+| clock receiver | clock_rx |
+| delay line | delay_line |
+
+The capture register of the logic, which loads rx_demux, has its own supply and is not counted.
+
+## Channels
+
+The channels are the project's own RLGC ladders, generated by `python -m lullground.channel --write benches`, with skin-effect and dielectric branches. No compliance with any standard is claimed.
+
+| channel | length | loss at 1 GHz | DC resistance | receiver |
+|---|---|---|---|---|
+| short | 3 mm | 1.50 dB | 1.5 Ω | open, 200 fF pad |
+| long | 25 mm | 6.06 dB (victim, coupled), 6.00 dB (clock copy) | 8 Ω | 68 Ω rppd to ground, 200 fF pad |
+
+Loss is |S21| between 50 Ω ports with both 200 fF pads, from ngspice AC of the ladder (`tests/test_channel.py`). The aggressor's far-end crosstalk at the victim's receiver pad peaks at 3.0 % of its 200 mV open-circuit level over a whole PRBS9 period.
+
+![channel loss](doc/plots/channel_loss.png)
+
+## Python packages
+
+numpy, scipy, scikit-rf, matplotlib, pytest and cocotb are installed from PyPI into `.venv` by `make venv`.
