@@ -106,18 +106,35 @@ foreach shift -100p 0 100p
   let energy = -charge * 2 * half / 252 * 1e15
   set half_vdd = $&half
 
-  * re switches a flop delay after ck rises
-  let re_switch = -1
-  let ck_rise = -1
-  meas tran re_switch when v(re)=$half_vdd cross=4
-  meas tran ck_rise when v(ck)=$half_vdd rise=last to=$&re_switch
-  let delay = (re_switch - ck_rise) * 1e12
+  * rising and falling delays of re and ro after ck rises
+  let delay_min = 1000
+  let delay_max = -1
+  let found = 0
+  foreach output re ro
+    foreach edge rise fall
+      let switch = -1
+      let ck_rise = -1
+      meas tran switch when v($output)=$half_vdd $edge=2 from=10n
+      meas tran ck_rise when v(ck)=$half_vdd rise=last to=$&switch
+      if ck_rise gt 0
+        let delay = (switch - ck_rise) * 1e12
+        if delay lt delay_min
+          let delay_min = delay
+        end
+        if delay gt delay_max
+          let delay_max = delay
+        end
+        let found = found + 1
+      end
+    end
+  end
   if moved eq 0
     if charge lt 0
       echo "energy_fj_per_bit = $&energy"
     end
-    if ck_rise gt 0
-      echo "re_delay_ps = $&delay"
+    if found eq 4
+      echo "delay_min_ps = $&delay_min"
+      echo "delay_max_ps = $&delay_max"
     end
   end
 

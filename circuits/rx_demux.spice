@@ -1,7 +1,7 @@
 .subckt rx_demux re ro ck q0 q1 q2 q3 q4 q5 q6 q7 ck250 vdd vss
-* q0..q7 change about 0.2 ns after a rising edge of ck and are held for 4 ns.
-* ck250 rises about 1.6 ns after they change, so they are valid with about
-* 1.4 ns of setup and 2.4 ns of hold around its rising edge. q0 is the oldest
+* q0..q7 change about 0.25 ns after a rising edge of ck and are held for 4 ns.
+* ck250 rises about 1.4 ns after they change, so they are valid with about
+* 1.4 ns of setup and 2.6 ns of hold around its rising edge. q0 is the oldest
 * bit and q7 the newest.
 
 * local clock

@@ -43,11 +43,11 @@ Cwor out_ref vss 1.5f
 * before the latch decides.
 XMNS5 t5n t5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMPS5 t5n t5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-Xtrim0 out_in out_ref t0 t5 t5n vdd vss slicer_trim scale=1
-Xtrim1 out_in out_ref t1 t5 t5n vdd vss slicer_trim scale=2
-Xtrim2 out_in out_ref t2 t5 t5n vdd vss slicer_trim scale=4
-Xtrim3 out_in out_ref t3 t5 t5n vdd vss slicer_trim scale=8
-Xtrim4 out_in out_ref t4 t5 t5n vdd vss slicer_trim scale=16
+Xtrim0 out_in out_ref t0 t5 t5n vss slicer_trim scale=1
+Xtrim1 out_in out_ref t1 t5 t5n vss slicer_trim scale=2
+Xtrim2 out_in out_ref t2 t5 t5n vss slicer_trim scale=4
+Xtrim3 out_in out_ref t3 t5 t5n vss slicer_trim scale=8
+Xtrim4 out_in out_ref t4 t5 t5n vss slicer_trim scale=16
 
 * output buffers
 * Two inverters keep the latch outputs' load the same whatever the state of q,
@@ -74,12 +74,12 @@ XMNB2 nqb q vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 
 .ends slicer
 
-.subckt slicer_trim out_in out_ref bit sign sign_n vdd vss scale=1
+.subckt slicer_trim out_in out_ref bit sign sign_n vss scale=1
 * nmos gate capacitor, inverted while its node falls from vdd, channel switched to ground
 * equal units in parallel, as narrow devices scaled in width are not binary
 XMCI cap_in out_in cap_in vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m={scale}
 XMCR cap_ref out_ref cap_ref vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m={scale}
-* magnitude switch next to the capacitor, so codes +0 and -0 load both sides alike
+* magnitude switch next to the capacitor
 XMNMI cap_in bit mid_in vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m={scale}
 XMNMR cap_ref bit mid_ref vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m={scale}
 XMNSI mid_in sign_n vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m={scale}

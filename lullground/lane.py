@@ -21,9 +21,21 @@ SOURCE_OHM = 50
 PRBS7_PERIOD = 127
 
 # settling and run length
-SETTLE = 40e-9
+SETTLE = 25e-9
+
+# tx_serializer takes d0..d7 changing 0.5 to 1.5 ns after ck250 rises
+D_AFTER_CK250 = 1.0e-9
+
+# rx_demux holds q0..q7 from 1.4 ns before to 2.6 ns after each rising edge of ck250
+Q_AFTER_CK250 = 0.6e-9
 ENERGY_PERIODS = 2
-TAIL = 30e-9
+TAIL = 20e-9
+
+# clock_rx's coupling settles to 1 ps in this time
+CLOCK_SETTLE = 18e-9
+
+# codes a fraction of a UI apart at every corner
+STEP_CODES = 24
 
 # the slicer's own clock buffer, from the clock pin to the tail switch
 SLICER_APERTURE = 40e-12
@@ -138,17 +150,42 @@ def delay_bits(code):
 # stand-in codes until the logic trains on the model
 
 def slicer_trim(corner):
-    """Trim code that cancels the slicer's own offset at this corner, from benches/slicer_offset.sp."""
-    body = (ROOT / "benches/slicer_offset.sp").read_text().split("\n", 1)[1]
-    deck = "\n".join(["slicer offset for the lane", *includes_models(corner), f".param vdd={corner.vdd} vswing={corner.vswing}", body])
+    """Trim code that cancels the slicer's own offset at this corner.
+
+    The testbench of benches/slicer_offset.sp is searched at codes 0, +16 and -16 only,
+    which is enough for a lane without mismatch.
+    """
+    bench = (ROOT / "benches/slicer_offset.sp").read_text().split("\n", 1)[1]
+    circuit = bench.split(".control", 1)[0]
+    search = ["set num_threads=1", "let thr = vector(3)", "let n = 0"]
+    for index, (sign, magnitude) in enumerate(((0, 0), (1, 16), (0, 16))):
+        search += [f"alter vt{k} dc = {corner.vdd if (magnitude >> k) & 1 else 0}" for k in range(5)]
+        search += [f"alter vt5 dc = {corner.vdd * sign}", "let lo = -0.2", "let hi = 0.2",
+                   "repeat 12", "let mid = (lo + hi)/2", "alter vin dc = $&mid", "tran 5p 2.4n",
+                   "let last = length(time) - 1", "let qend = v(q)[last] - v(qb)[last]", "set qsign = $&qend", "destroy all",
+                   "if $qsign > 0", "let hi = mid", "else", "let lo = mid", "end", "end",
+                   f"let thr[{index}] = 500*(lo + hi)"]
+    search += ["let offset = thr[0]", "let plus = thr[1] - thr[0]", "let minus = thr[2] - thr[0]",
+               'echo "offset_raw_mv = $&offset"', 'echo "trim_plus16_mv = $&plus"', 'echo "trim_minus16_mv = $&minus"']
+    deck = "\n".join(["slicer offset for the lane", *includes_models(corner), f".param vdd={corner.vdd} vswing={corner.vswing}",
+                      circuit, ".control", *search, ".endc", ".end"])
     text = run_ngspice(deck, corner.folder, "slicer_offset")
-    values = waveform.parse_measures(text, ["offset_raw_mv", "trim_plus_mv", "trim_minus_mv"])
+    values = waveform.parse_measures(text, ["offset_raw_mv", "trim_plus16_mv", "trim_minus16_mv"])
     offset = values["offset_raw_mv"]
-    step = (values["trim_plus_mv"] - values["trim_minus_mv"]) / 62
+    step = (values["trim_plus16_mv"] - values["trim_minus16_mv"]) / 32
     if not step > 0:
-        raise LaneError(f"slicer trim step {step} mV is not positive")
-    code = int(np.clip(np.round(-offset / step), -31, 31))
-    return code, offset, step
+        raise LaneError(f"slicer trim step {step:.3f} mV is not positive, so t5 does not raise the threshold")
+    return trim_code(offset, step), offset, step
+
+
+def trim_code(offset_mv, step_mv):
+    """Signed code that cancels a threshold of offset_mv, for a trim that raises the threshold by step_mv a code."""
+    if not step_mv > 0:
+        raise LaneError(f"trim step {step_mv} mV must be positive")
+    code = int(np.round(-offset_mv / step_mv))
+    if abs(code) > 31:
+        raise LaneError(f"offset {offset_mv:.1f} mV is beyond the trim range of 31 steps of {step_mv:.2f} mV")
+    return code
 
 
 def includes_models(corner):
@@ -158,7 +195,7 @@ def includes_models(corner):
 def clock_path_delay(corner, route, codes):
     """Delay from the clock's zero crossing at the receiver pad to the rising edge of ck, for each code."""
     period = 2 * UI
-    stop = 40e-9
+    stop = CLOCK_SETTLE + 6e-9
     wave = nrz([k % 2 for k in range(int(stop / UI) + 2)], 0.3e-9, corner.vswing, -corner.vswing)
     lines = ["clock path delay for the lane", *includes_models(corner),
              f'.include "{ROOT}/benches/{route.clock_channel}.spice"',
@@ -188,7 +225,7 @@ def clock_path_delay(corner, route, codes):
         t = data[next(iter(data))]
         pad = measure.crossings(t, data["v(pad_rx)"], 0.0, "rise")
         ck = measure.crossings(t, data["v(ck)"], corner.vdd / 2, "rise")
-        pad, ck = pad[pad > stop / 2], ck[ck > stop / 2]
+        pad, ck = pad[pad > CLOCK_SETTLE], ck[ck > CLOCK_SETTLE]
         if len(pad) < 4 or len(ck) < 4:
             raise LaneError(f"the clock path gave no steady clock at code {code}")
         delay = np.median([ck[ck > edge][0] - edge for edge in pad[:-2]])
@@ -197,13 +234,28 @@ def clock_path_delay(corner, route, codes):
 
 
 def delay_code(corner, route):
-    """Code that puts the even slicer's decision on a clock crossing at the pad, which is the middle of a data eye."""
-    codes = list(range(0, 128, 16)) + [127]
+    """Lowest code that puts the even slicer's decision on a clock crossing at the pad, the middle of a data eye.
+
+    Any whole number of UI serves, so only the delay modulo one UI matters. Codes 0 and 24 lie less than
+    one UI apart at every corner, which fixes the step, and the lowest such code is reached within
+    about 50 codes of code 0, where extrapolating the step costs little.
+    """
+    codes = [0, STEP_CODES]
     delays = clock_path_delay(corner, route, codes)
-    fine = np.arange(128)
-    predicted = np.interp(fine, codes, np.unwrap(delays, period=2 * UI)) + SLICER_APERTURE
-    miss = (predicted + UI / 2) % UI - UI / 2
-    return int(fine[np.argmin(np.abs(miss))]), delays
+    step = ((delays[1] - delays[0]) % (2 * UI)) / STEP_CODES
+    if not step > 0:
+        raise LaneError("the delay line's delay does not rise with its code")
+    return centred_code(delays[0] + SLICER_APERTURE, step), delays[0], step
+
+
+def centred_code(delay, step):
+    """Lowest code whose decision, delay + code*step after a pad crossing, lies within half a step of a whole UI."""
+    if not step > 0:
+        raise LaneError(f"delay step {step} must be positive")
+    codes = np.arange(128)
+    miss = (delay + codes * step + UI / 2) % UI - UI / 2
+    centred = codes[np.abs(miss) <= step / 2 * (1 + 1e-9)]
+    return int(centred[0]) if len(centred) else int(codes[np.argmin(np.abs(miss))])
 
 
 # transmit word clock
@@ -327,7 +379,7 @@ def analyse(plan, path, word_phase):
     skip = int(np.ceil((SETTLE - plan.data_start) / UI))
     rx_edges = measure.crossings(t, data["v(ck250_rx)"], vdd / 2, "rise")
     rx_edges = rx_edges[(rx_edges > plan.data_start) & (rx_edges < t[-1] - WORD)]
-    received = received_bits(t, data, vdd, rx_edges, WORD / 2)
+    received = received_bits(t, data, vdd, rx_edges, Q_AFTER_CK250)
     latency = measure.align_bits(sent[skip:], received[skip:], ALIGN_SEARCH)
     errors, bits = measure.compare_bits(sent, received, latency, skip)
 
@@ -361,13 +413,13 @@ def main(argv=None):
     corner.folder.mkdir(parents=True, exist_ok=True)
 
     trim, offset, step = slicer_trim(corner)
-    delay, delays = delay_code(corner, route)
+    delay, clock_delay, step_delay = delay_code(corner, route)
     word_phase = word_clock_phase(corner)
-    data_start = word_phase + WORD / 2
+    data_start = word_phase + D_AFTER_CK250
     words = args.words or int(np.ceil((SETTLE + ENERGY_PERIODS * PRBS7_PERIOD * UI + TAIL - data_start) / WORD))
     plan = Plan(route, corner, words, data_start, trim, delay)
     print(f"stand-in trim code {trim} from offset {offset:.2f} mV, step {step:.2f} mV")
-    print(f"stand-in delay code {delay}, clock path {delays.min() * 1e12:.0f} to {delays.max() * 1e12:.0f} ps mod 1 ns")
+    print(f"stand-in delay code {delay}, clock path {clock_delay * 1e12:.0f} ps modulo 1 ns at code 0, step {step_delay * 1e12:.2f} ps")
 
     deck, _ = lane_deck(plan)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

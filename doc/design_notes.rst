@@ -1,0 +1,311 @@
+Design notes
+============
+
+Each design failure met while building the lane is kept here with its cause and its fix, or with the reason it is still open. Figures are from the schematic.
+
+Channels
+--------
+
+Coupled victim lost 0.12 dB too much
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the mutual capacitance added on top of the ground capacitance, the victim of
+channel_long read 6.12 dB at 1 GHz against 6.00 dB for the uncoupled copy. The extra
+capacitance lowered both the even and odd mode impedances, so the shift was first
+order. The mutual capacitance is now taken out of the ground capacitance, which keeps
+each line's self capacitance and leaves a second-order shift of 0.06 dB.
+
+Skin fit failed at zero scale
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The loss solver started at a skin scale of zero and the R-L pairs then gave 0/0, so
+brentq stopped on a NaN. The skin branches are now left out when the scale is zero.
+
+Pulse peak time off by one sample
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+On the short channel the 500 ps pulse has a flat top, so the time of its maximum moved
+5 ps between ladder and closed form although the waveforms agree within 0.4% of the
+peak. The test now times the 50% crossing of the rising edge and bounds the whole
+waveform error instead.
+
+Full PRBS9 crosstalk run too slow for a unit test
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+One PRBS9 period (511 bits) through the coupled ladder took 98 s of ngspice. The test
+now runs the 84 bits ending at the closed form's worst crossing, which gives the same
+peak (3.008% against 3.008% for the whole period) in about 20 s.
+
+AC tolerance too tight at 5 GHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The 0.5 mm ladder differs from the continuous line by up to 0.039 dB at 5 GHz on the
+long channel, which left 0.011 dB against a 0.05 dB tolerance. The tolerance is 0.1 dB,
+which still catches any wrong branch value by a wide margin.
+
+Line far from 50 ohm at 1 GHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Not a failure of the model but a property of the loss targets. The loss needs a skin
+resistance of 3.7 ohm/mm (long) and 5.6 ohm/mm (short) at 1 GHz, larger than the
+2.0 ohm/mm of external reactance, and a causal sqrt(f) law brings an equal internal
+reactance. At 1 GHz the lines therefore have 93 and 109 ohm of characteristic
+impedance and 11.5 and 13.4 ps/mm of phase delay. Z0 = 50 ohm and 6.5 ps/mm hold as the
+high-frequency limit sqrt(L/C) and sqrt(LC) only.
+
+tx_clkgen and tx_serializer
+---------------------------
+
+Slow latch output edge
+~~~~~~~~~~~~~~~~~~~~~~
+The first ring latch pulled only one node down through its clocked NMOS stack and left the
+other to rise through the keeper PMOS, so a latch node rose about 70 ps after it fell and every
+phase had 46% duty. Each latch now also has a clocked PMOS pull-up stack, driven by the
+opposite clock of the split, and the phases came to 49.3% to 50.4% duty.
+
+Clock split skew
+~~~~~~~~~~~~~~~~
+The pass gate in the complement path of the clock split was 1u/2u and made cklow 12 ps early
+against ckhigh, which put the odd phases 3 to 4 ps off their 250 ps spacing. A 0.5u/1u gate
+overshot by 9 ps, and 0.7u/1.4u leaves 2 ps of spacing error at typical.
+
+Bench comparison read as a redirection
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The serializer bench reported 64 errors out of 64 while the waveforms were correct. In an
+ngspice control line ``let x = a > b`` writes to a file named ``b`` rather than comparing, so the
+sampled bits held voltages. The control blocks now use ``gt`` and ``lt``.
+
+Serializer and driver loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The s outputs were first loaded with 15 fF, but the gr_driver's s input has an inverter and a
+12u/12u nand3 behind it, about 40 fF. The benches now load the phases and s0..s3 with the real
+gr_driver cells, and the window setup margin at typical fell from 293 ps to 269 ps.
+
+gr_driver, pad_esd and rx_term
+------------------------------
+
+Drive windows of 200 to 300 ps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut drove the pad for 204 ps (zero) and 293 ps (one) out of a 500 ps
+window, with 600 ps from the phase edge to the drive gate. The feedback and
+window gates were minimum-sized and drove NAND3 inputs and 70 um buffers at
+fanouts of 10 to 20, and the drive turn-on waited on seven stages of the charge
+chain while the turn-off took four. Every gate was resized to a fanout of about
+three to four and the window path was padded to seven inverters, which gives
+drive windows of 460 to 475 ps and a gap of 31 to 61 ps between slots at
+typical.
+
+Drive gates overlapping between slots
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After padding, a zero followed by a one overlapped the next slot's drive by
+14 ps, because the zero path (225 um of switch gate) turned off slower than the
+one path. The zero NAND3 and its buffer were skewed toward a fast turn-off
+(wider PMOS in the NAND3, wider NMOS in the buffer), which leaves every slot
+boundary with a gap of at least 31 ps at typical.
+
+Termination read as 61.7 ohm in the pulse bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pulse bench measured 61.7 ohm for rx_term against 67.8 ohm in its own DC
+probe. Its enable shared one 50 ohm resistor with the s inputs of two other
+driver instances, whose gate kickback put 15 mV spikes on the enable and a
+capacitive current through the switch at the sampling instant. Each instance
+now has its own static input resistors.
+
+Droop above 8 mV at the pad at the fast corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The droop at mid-UI, measured from the flying capacitor's voltage when its
+drive gate crosses vdd/2 to its voltage at mid-window and scaled by the far
+pad's division ratio, is 7.1 mV at typical, 5.3 mV at slow and 8.9 mV at fast
+over the long channel, against 8 mV wanted at fast. About 3 mV of the
+capacitor's 15 mV drop at typical is charge shared with the plate junctions
+of the five switches rather than load current. It is not fixed, because the
+33 pF capacitor is set by the plan, and a larger capacitor or smaller plate
+junctions are the two ways out.
+
+Slicer
+------
+
+Stacked StrongARM latch too slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first cut, a PMOS-input StrongARM with its latch stacked on the input
+pair, took 510 ps (tt) and over 700 ps (slow) to decide 5 mV. Its outputs
+stall near mid-rail, where both latch pairs sit close to the kit's 0.5 V
+thresholds. The latch was given its own NMOS tail and full supply (a
+double-tail latch driven by the integration nodes through PMOS devices).
+
+Set-reset latch hysteresis
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the NAND latch driven straight from the latch outputs, the threshold
+followed the previous decision by tens of millivolts (-80 mV measured). The
+NAND gates' input capacitance depends on the state of q. Two inverters now
+isolate each latch output from the set-reset latch.
+
+Trim on the integration nodes ran out of range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Capacitors on int_in and int_ref moved the threshold by at most 10 to 33 mV
+whatever their size, and series NMOS switches stop passing above vdd less one
+threshold. Both integration nodes reach vdd before the latch decides. The
+trim was moved to the latch outputs as NMOS gate capacitors whose channels
+are switched to ground, giving 57 mV (slow) to 95 mV (fast).
+
+Trim step bench indexing
+~~~~~~~~~~~~~~~~~~~~~~~~
+trim_step_max_mv read 38 mV because the bench took the excursion from code
+-16 to -31 as a step. The step indices were fixed, and the -0 to +0 step
+was added to the steps that are checked.
+
+Decision time at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Still open. A 5 mV input about the threshold takes 700 ps from ck to q at
+the slow corner (370 ps tt, 260 ps fast), against about 250 ps asked for.
+The off-state load of the trim on the latch outputs adds about 100 ps over
+the untrimmed latch.
+
+clock_rx and delay_line
+-----------------------
+
+Delay sweep too slow to simulate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first delay line had a switch and a MOS capacitor per load and a full
+127-output decoder of a21o cells, about 1700 transistors, and one code took
+about ten minutes at typical. Each PSP transistor costs about 12 us per Newton
+iteration here, so the transistor count sets the run time. The loads were
+regrouped as seven rows of 16 units plus 15 fine units (a segmented
+thermometer), each unit two devices, with a decoder of about 30 cells. A whole
+128-code sweep now takes about 28 minutes at typical.
+
+Off-state load delayed the line by several nanoseconds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Loads with the gate on the node and the control on source and drain kept about
+half of their capacitance when off, so code 0 was 2.5 ns at typical and 3.7 ns
+at slow. The off device is in depletion, not cut off. The unit was turned
+round (channel on the node, gate on the control line) and made 0.15u wide and
+0.7u long, which keeps the off-state junction to about a fifth of the on
+capacitance. Code 0 is now 1.59 ns at typical.
+
+Larger step where a row replaces the fine units
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The step from code 16k+15 to 16k+16 was 13.7 ps against 11.4 ps elsewhere.
+A fine line drives one unit and bounced more than a row line with 32 devices,
+and the last pair carried one unit fewer than the others. Each fine line got
+150 fF of cap_cmim and the last pair an idle unit, which brought the boundary
+step to about 1.15 times a normal step (12.2 ps against 10.6 ps at typical).
+
+Output duty cycle of 24 ps
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the usual 2.5 p/n ratio in the output split, y stayed high 24 ps longer
+than the input. The kit's PMOS is stronger than that ratio assumes. The final
+inverters were set to 2u/3.8u and the inverting branch to 1u/1.5u, which gives
+0.2 ps at code 0 at typical.
+
+Duty cycle that grows with the code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The y duty error is 0.2 ps at code 0 but 7 ps at code 127 at typical. The
+loads act only in the lower part of the swing, so rising and falling stage
+delays differ, and the first loaded stage sees the clean input edge instead of
+a chain edge, so the alternating error does not cancel. Not fixed. A unit with
+both an NMOS and a PMOS device per node would cancel it at twice the devices.
+
+Clock receiver did not toggle at 50 mV
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the self-biased stage followed by one gain stage, ck stayed still at
+50 mV, because the second stage gave only 0.56 V peak to peak at 1 GHz. A
+second gain stage of the same ratio was added, and the split moved to its
+output.
+
+ngspice parsed a comparison as redirection
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``let cc = k - 2 + (k > 65)`` in the control block failed, because ``>`` in a
+``let`` line is taken as output redirection. The bench uses ``gt`` and ``eq``.
+
+Slow sweep stopped at the 30-minute limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 128-code sweep at slow was stopped by signoff after 30 minutes with about
+125 codes done, so it gave no figures. A bench run is limited to 30 minutes
+unless the bench sets ``minutes``, and the sweep takes about 28 minutes at
+typical, 23 at fast and more at slow. The design configuration sets
+``minutes = 60`` for the sweep, and the project's configuration needs the same.
+
+rx_retimer and rx_demux
+-----------------------
+
+Bench run took 13 minutes at the typical corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first rx_retimer bench loaded re and ro with a whole rx_demux, about
+1000 transistors of kit flops, and one 130 ns transient took about 12 minutes.
+The bench now loads re and ro with one sg13g2_dfrbpq_1 input each, which is
+exactly what rx_demux presents at those pins, and each run takes about 30 s.
+
+Control-block comparisons wrote files
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``a > b`` inside a ``let`` in an ngspice control block is read as output
+redirection, so the bit check wrote a file named ``half`` and compared nothing.
+The benches use ``gt``, ``lt`` and ``eq``.
+
+The interp option broke sampling and energy
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With ``.option interp`` and a maximum step of 50 ps, ngspice saved only some
+points of the 5 ps grid, so sampling by index read the wrong times, and
+``meas avg`` returned 8 mA against 52 uA from ``meas integ`` on the same run.
+The benches drop the option, integrate the supply current on the raw plot and
+sample only after ``linearize`` of the few vectors that the check needs.
+
+Linearize dropped scalar vectors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``linearize`` with no arguments tried to interpolate the scalar from ``meas``
+and stopped, and vectors made before it were not visible in the new plot.
+Energy is now printed before ``linearize``, which is given the vectors to keep,
+and the supply level and the shift are passed across as control variables.
+
+rx_retimer and rx_demux, compact flops
+--------------------------------------
+
+Retimer output 188 ps after ck at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first C2MOS retimer gave re and ro 97 ps after ck at fast and 188 ps at
+slow, against the 90 to 175 ps window. The window's ratio (1.94) is the
+natural slow-to-fast delay ratio of a four-stage gate chain, and the slave's
+pmos side opens one clock stage before its nmos side, so the rising and
+falling delays differed by up to 12 ps. The output inverters were skewed
+(0.9u pmos, 0.3u nmos), the output slaves widened and the clock inverters set
+to 0.8u/1.6u, which gives 93 to 95 ps at fast and 168 to 173 ps at slow.
+
+An rppd delay did not flatten the corner spread
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A 2 to 10 kohm rppd ahead of the local clock inverters, or alone in front of
+the flops' clock gates, was tried to add a delay that does not follow the
+process corner. Its share of the delay still grew by 1.35 to 1.5 times from
+fast to slow, because the slow ramp has to cross a higher threshold at 1.14 V
+and 125 C, and the pmos side of the flops lagged further. Only a 0.7 kohm
+trim resistor was kept, and the margins to the window are 3.4 ps at fast and
+2.3 ps at slow.
+
+Min and max in a control block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``let delay_min = delay_min - (delay_min - delay) * (delay lt delay_min)``
+left the value unchanged, so the retimer bench printed its preset. The
+bench now updates the extremes inside ``if`` blocks.
+
+Measurement code
+----------------
+
+Energy tests passed with the result halved
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A planted halving of ``energy_per_bit`` went unnoticed by its test. ``pytest.approx`` keeps its default absolute tolerance of 1e-12 when only ``rel`` is given, which is larger than every energy in joules at this scale. The energy tests now pass ``abs=0``.
+
+Dented-bit eye test expected the wrong height
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first version of the worst-bit eye test lowered one bit over only the middle fifth of its UI and expected the height to drop. The height is the best over all phases, so undented phases kept 200 mV. The dent now covers the whole flat top of the bit.
+
+Wrong waveform accepted by a wide alignment span
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a span above one UI, ``find_t_first`` on an inverted waveform found a small positive correlation on a neighbouring bit and returned it. The peak is now scored against the record's spread about its mean and must reach 0.5 (an ideal trapezoid scores 1).
