@@ -386,12 +386,12 @@ def analyse(plan, path, word_phase):
     # eye at the receiver pad over the settled bits
     pad = data["v(pad_rx_data)"]
     arrived = sent[:len(sent) - 24]
-    t_first = measure.find_t_first(t, pad, arrived, UI, plan.data_start + WORD + 1.5e-9, 2e-9)
+    t_first = measure.find_t_first(t, pad, arrived, UI, plan.data_start + WORD, WORD)
     window = (t >= t_first + (skip - 1) * UI) & (t <= t_first + (len(arrived) + 1) * UI)
     opened = measure.eye(t[window], pad[window], arrived[skip:], t_first + skip * UI, UI)
 
     # energy over whole PRBS periods after settling
-    t_start = plan.data_start + np.ceil((SETTLE - plan.data_start) / (PRBS7_PERIOD * UI)) * PRBS7_PERIOD * UI
+    t_start = SETTLE
     t_stop = t_start + ENERGY_PERIODS * PRBS7_PERIOD * UI
     if t_stop > t[-1]:
         raise LaneError("the run is shorter than its energy window")

@@ -89,3 +89,88 @@ def test_corner_needs_signoff_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(lane.LaneError):
         lane.Corner.from_environment()
+
+
+def synthetic_run(path, plan, word_phase, latency, flip=None):
+    """A record shaped like the lane's wrdata output, with ideal waveforms and a known answer."""
+    step = 5e-12
+    t = np.arange(0.0, plan.stop + step / 2, step)
+    vdd, sent = plan.corner.vdd, plan.bits()
+    columns = {}
+
+    def square(phase, period):
+        return np.where(((t - phase) % period) < period / 2, vdd, 0.0)
+
+    columns["v(ck250_tx)"] = square(word_phase, lane.WORD)
+    rx_phase = 0.3e-9
+    columns["v(ck250_rx)"] = square(rx_phase, lane.WORD)
+
+    # pad: +-100 mV NRZ, bit 0 starting 3 ns after the first word change
+    level = np.interp(t, *zip(*lane.nrz(sent, plan.data_start + 3e-9, 0.1, -0.1)))
+    columns["v(pad_rx_data)"] = level
+    columns["v(pad_rx_clock)"] = np.zeros_like(t)
+
+    # demultiplexer words, received[j] = sent[j - latency] counted from the first edge after data_start
+    edges = rx_phase + lane.WORD * np.arange(int(plan.stop / lane.WORD) + 2)
+    first = int(np.argmax(edges > plan.data_start))
+    received = np.zeros(8 * len(edges), dtype=int)
+    for j in range(len(received)):
+        index = j - 8 * first - latency
+        if 0 <= index < len(sent):
+            received[j] = sent[index] ^ (index == flip)
+    word = np.clip(((t - rx_phase + 1.4e-9) // lane.WORD).astype(int), 0, len(edges) - 1)
+    for k in range(8):
+        columns[f"v(q{k})"] = vdd * received[8 * word + k]
+
+    # 1 mA from every supply
+    for name in ("vdd_data", "vswing_data", "vdd_clock", "vswing_clock", "vdd_clock_rx", "vdd_delay"):
+        columns[f"i(v{name})"] = np.full_like(t, -1e-3)
+
+    names = ["time", *columns]
+    table = np.column_stack([t, *columns.values()])
+    with open(path, "w") as out:
+        out.write(" ".join(names) + "\n")
+        np.savetxt(out, table, fmt="%.9e")
+
+
+def make_plan(tmp_path):
+    corner = lane.Corner(tmp_path / "h", tmp_path / "n", tmp_path, 1.2, 0.2, "tt")
+    words = int(np.ceil((lane.SETTLE + lane.ENERGY_PERIODS * lane.PRBS7_PERIOD * lane.UI + lane.TAIL - 2.6e-9) / lane.WORD))
+    return lane.Plan(lane.ROUTES["long"], corner, words, 2.6e-9, 0, 0)
+
+
+def test_analyse_known_lane(tmp_path):
+    plan = make_plan(tmp_path)
+    synthetic_run(tmp_path / "lane.txt", plan, 1.6e-9, 21)
+    result = lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9)
+    assert result.errors == 0
+    assert result.bits >= 254
+    assert result.latency == 21
+    assert result.eye_height_mv == pytest.approx(200.0, abs=0.5)
+    assert result.eye_width_ui == pytest.approx(1.0, abs=0.02)
+    # 1 mA at 1.2 V for 0.5 ns, twice for the data path (vdd and swing rail at 0.2 V)
+    assert result.energy["energy_data_pj"] == pytest.approx(0.6 + 0.1, rel=1e-6)
+    assert result.energy["energy_delay_line_pj"] == pytest.approx(0.6, rel=1e-6)
+
+
+def test_analyse_counts_one_flipped_bit(tmp_path):
+    plan = make_plan(tmp_path)
+    synthetic_run(tmp_path / "lane.txt", plan, 1.6e-9, 21, flip=150)
+    result = lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9)
+    assert result.errors == 1
+
+
+def test_analyse_rejects_a_mistimed_word_clock(tmp_path):
+    plan = make_plan(tmp_path)
+    synthetic_run(tmp_path / "lane.txt", plan, 3.6e-9, 21)
+    with pytest.raises(lane.LaneError):
+        lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9)
+
+
+def test_analyse_rejects_a_cut_record(tmp_path):
+    plan = make_plan(tmp_path)
+    synthetic_run(tmp_path / "lane.txt", plan, 1.6e-9, 21)
+    lines = (tmp_path / "lane.txt").read_text().splitlines()
+    (tmp_path / "lane.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises((lane.LaneError, lane.measure.MeasureError)):
+        lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9)
