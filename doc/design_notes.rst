@@ -309,3 +309,25 @@ Wrong waveform accepted by a wide alignment span
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With a span above one UI, ``find_t_first`` on an inverted waveform found a small positive correlation on a neighbouring bit and returned it. The peak is now scored against the record's spread about its mean and must reach 0.5 (an ideal trapezoid scores 1).
+Lane
+----
+
+Operating point of the whole lane did not converge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The transmitter alone needed source stepping and the receiver alone gmin stepping, and the whole lane failed both after about 6,000 iterations (5 minutes). Every lane run, and each short run that sets a stand-in code, now skips the operating point and ramps its supplies from zero over 1 ns. This is also the power-up that the ring and the dividers, which have no reset, must survive.
+
+Lane run time
+~~~~~~~~~~~~~
+The kit's PSP103 transistors cost about 13 us each per Newton iteration here, so run time follows the transistor count. The first lane had about 2,500 transistors and 13,500 equations, and its time step was held at 2 ps because ngspice takes the print step as the largest step. rx_demux was rebuilt with C2MOS flops (598 to 158 transistors), the delay line with a segmented load, and the print step was raised to 10 ps. The lane still costs about 18 CPU seconds per simulated nanosecond at typical, about 9 s per bit. tx_serializer (466 transistors of kit flops) and the delay line's decoder are the next to shrink.
+
+Delay code wrapped over one clock period
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first stand-in measured the clock path at codes 0 and 127 modulo one clock period, and a range of 1.38 ns read as 0.38 ns. The stand-in now measures codes 0 and 24, which lie less than a period apart at every corner, takes the step from them, and chooses the lowest code whose decision falls on a whole UI after a clock crossing.
+
+Word sources changed at the wrong time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The lane first changed d0..d7 half a word after ck250 rose, but tx_serializer takes its words 0.5 ns to 1.5 ns after that edge. The sources now change 1.0 ns after it.
+
+Energy window outside the run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The energy window was first placed on the start of a PRBS7 period after settling, which ran past the end of the record. Any 127 consecutive bits hold one whole period, so the window now starts at the settling time.

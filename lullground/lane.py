@@ -345,6 +345,8 @@ class Result:
     eye_height_mv: float
     eye_width_ui: float
     energy: dict
+    t_first: float = 0.0
+    settled_bits: int = 0
 
 
 def received_bits(t, data, vdd, edges, offset):
@@ -401,7 +403,7 @@ def analyse(plan, path, word_phase):
     for figure, sources in GROUPS.items():
         energy[figure] = sum(measure.energy_per_bit(t, np.full_like(t, levels[name]), data[f"i(v{name})"], t_start, t_stop, UI)
                              for name in sources) * 1e12
-    return Result(errors, bits, latency, opened.height * 1e3, opened.width, energy)
+    return Result(errors, bits, latency, opened.height * 1e3, opened.width, energy, t_first, skip)
 
 
 def main(argv=None):
@@ -429,7 +431,7 @@ def main(argv=None):
 
     figures = {"errors": result.errors, "bits": result.bits, "latency_bits": result.latency,
                "eye_height_mv": result.eye_height_mv, "eye_width_ui": result.eye_width_ui, **result.energy,
-               "trim_code": trim, "delay_code": delay, "bits_simulated": words * 8, "cpu_s_per_bit": cpu / (words * 8)}
+               "trim_code": trim, "delay_code": delay, "pad_bit0_ns": result.t_first * 1e9, "settled_from_bit": result.settled_bits, "bits_simulated": words * 8, "cpu_s_per_bit": cpu / (words * 8)}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

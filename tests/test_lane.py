@@ -174,3 +174,18 @@ def test_analyse_rejects_a_cut_record(tmp_path):
     (tmp_path / "lane.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     with pytest.raises((lane.LaneError, lane.measure.MeasureError)):
         lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9)
+
+
+def test_fold_known_trace():
+    from lullground import eyeplot
+
+    t = np.linspace(0, 10e-9, 10001)
+    v = np.where((t // 500e-12) % 2 == 0, 0.1, -0.1)
+    grid, traces = eyeplot.fold(t, v, 0.0, 2, 6)
+    assert traces.shape == (4, 201)
+    # the middle of every trace is the middle of its own bit
+    assert traces[:, 100].tolist() == pytest.approx([0.1, -0.1, 0.1, -0.1])
+    with pytest.raises(ValueError):
+        eyeplot.fold(t, v, 0.0, 5, 5)
+    with pytest.raises(ValueError):
+        eyeplot.fold(t, v, 0.0, 0, 3)

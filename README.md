@@ -55,9 +55,9 @@ Run the unit tests and the whole sign-off, as CI does:
 | gr_driver | four flying 33 pF capacitors in rotation, each driving the pad for one bit through rppd | s0..s3 p0..p3 en pad vswing vdd vss |
 | pad_esd | the PDK's ESD diodes and the pad metal, 200 fF at 0 V | pad vdd vss |
 | rx_term | 68 Ω rppd to ground behind an NMOS switch | pad en vss |
-| slicer | PMOS-input StrongARM latch against ground with a 6-bit signed capacitive trim | in ref ck t0..t5 q qb vdd vss |
+| slicer | PMOS-input double-tail latch against ground with a 6-bit signed capacitive trim and a set-reset output latch | in ref ck t0..t5 q qb vdd vss |
 | clock_rx | AC-coupled, self-biased 1 GHz clock receiver | pad ck ckb vdd vss |
-| delay_line | inverter chain with thermometer-switched MOS loads, 128 codes, complementary outputs | a y yb dly0..dly6 vdd vss |
+| delay_line | inverter chain with switched MOS loads in a segmented thermometer (7 rows of 16 units and 15 fine units), 128 codes, complementary outputs | a y yb dly0..dly6 vdd vss |
 | rx_retimer | brings the odd slicer's result onto the even slicer's edge | qe qo ck ckb re ro vdd vss |
 | rx_demux | two 1:4 demultiplexers with their dividers | re ro ck q0..q7 ck250 vdd vss |
 
@@ -67,9 +67,9 @@ The slicer trim code t5..t0 is signed magnitude. t5 = 1 raises the input thresho
 
 ## Lane bench
 
-`python -m lullground.lane long|short` is the command bench of `lane_long` and `lane_short`. It reads the corner's model header and the blocks' netlist from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and runs in `$SIGNOFF_DIR`. Eight PRBS7 streams (serial bit 8n+k on dk) and the 2 GHz clock come from bench sources with 50 Ω source resistance and 50 ps edges. On the long route a neighbouring lane is a bench source running PRBS9 at the same levels into the coupled aggressor line. Every block of the lane is a transistor subcircuit. The bench finds the latency once from the first settled bits, compares every bit after 40 ns of settling, and prints errors, bits compared, the PRBS7 eye at the receiver pad and the energy per bit of each supply group over two whole PRBS7 periods.
+`python -m lullground.lane long|short` is the command bench of `lane_long` and `lane_short`. It reads the corner's model header and the blocks' netlist from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and runs in `$SIGNOFF_DIR`. Eight PRBS7 streams (serial bit 8n+k on dk) and the 2 GHz clock come from bench sources with 50 Ω source resistance and 50 ps edges. On the long route a neighbouring lane is a bench source running PRBS9 at the same levels into the coupled aggressor line. Every block of the lane is a transistor subcircuit. The bench finds the latency once from the first settled bits, compares every bit sent after 25 ns of settling, and prints errors, bits compared, the PRBS7 eye at the receiver pad and the energy per bit of each supply group over two whole PRBS7 periods.
 
-Until the logic trains on the model, the bench sets the codes itself. Each slicer's trim code cancels the offset that `benches/slicer_offset.sp` measures at that corner, and the delay code puts the even slicer's decision on a clock crossing at the pad, from the clock path's delay measured at nine codes. This stand-in is listed in `signoff/pending`.
+Until the logic trains on the model, the bench sets the codes itself. Each slicer's trim code cancels the offset found at that corner with the testbench of `benches/slicer_offset.sp`, searched at codes 0, +16 and -16, and the delay code is the lowest one that puts the even slicer's decision a whole number of UI after a clock crossing at the pad, which is the middle of a data eye. The clock path's delay is measured at codes 0 and 24 for that. This stand-in is listed in `signoff/pending`.
 
 | supply group | blocks |
 |---|---|
