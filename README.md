@@ -18,7 +18,34 @@ lull-ground is a ground-referenced die-to-die lane at 2 Gb/s per wire for chiple
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (no block is drawn yet), simulated in ngspice 45 with the PDK's models, junction areas from the PDK's own calculation and the wire loads estimated in the cells. The lane figures come from one run of `lane_long` and one of `lane_short` at the typical corner (`signoff sim signoff/lane.toml lane_long --corner tt`), with the stand-in codes described below. The slow and fast corners are run by `make check` and are listed in `signoff/pending` where they miss.
+
+| figure | long route | short route | limit |
+|---|---|---|---|
+| PRBS7 errors at 2 Gb/s, typical | 0 in 270 bits | 0 in 276 bits | 0, at least 254 bits |
+| eye height at the receiver pad, typical | 98.3 mV | 377 mV | 80 mV at slow (long route) |
+| eye width at the receiver pad, typical | 0.85 UI | 0.92 UI | 0.5 UI at slow (long route) |
+| data-path energy, swing rail included, typical | 3.07 pJ/bit | 3.00 pJ/bit | 10 pJ/bit (stretch 6) on the long route |
+| clock driver with its swing rail, typical | 2.26 pJ/bit | 2.21 pJ/bit | reported |
+| clock receiver, typical | 0.063 pJ/bit | 0.060 pJ/bit | reported |
+| delay line, typical | 0.28 pJ/bit | 0.30 pJ/bit | reported |
+
+A run of a few hundred bits shows that the lane carries data. It proves no low error rate, and ngspice's devices are silent in transient, so no noise is in these runs.
+
+| block figure (testbench, schematic) | typical | slow | fast | limit |
+|---|---|---|---|---|
+| delay step, largest (benches/delay_line.sp) | 12.2 ps | 15.9 ps | 9.3 ps | 20 ps |
+| delay range, code 0 to 127 | 1384 ps | 1818 ps | 1089 ps | 500 ps |
+| delay step, smallest | 10.6 ps | 13.8 ps | 8.2 ps | 0 ps (monotonic) |
+| slicer offset at code 0, no mismatch (benches/slicer_offset.sp) | -3.7 mV | -1.8 mV | -5.1 mV | |
+| slicer trim range, smaller excursion | 78 mV | 57 mV | 95 mV | 50 mV |
+| tx_clkgen phase spacing error (benches/tx_clkgen.sp) | 2.1 ps | 1.9 ps | 1.7 ps | 15 ps budget |
+| gr_driver source resistance (benches/gr_driver_pulse.sp) | 50.1 Ω | 58.0 Ω | 45.4 Ω | |
+| gr_driver droop at mid-UI, long route | 7.1 mV | 5.3 mV | 8.9 mV | 8 mV planned |
+
+![eye, long route](doc/plots/eye_long_tt.png) ![eye, short route](doc/plots/eye_short_tt.png)
+
+The eye plots are made by `python -m lullground.eyeplot` from the typical-corner lane runs above.
 
 ## Running
 
