@@ -30,6 +30,15 @@ All figures below are from the schematic (no block is drawn yet), simulated in n
 | clock receiver, typical | 0.063 pJ/bit | 0.060 pJ/bit | reported |
 | delay line, typical | 0.28 pJ/bit | 0.30 pJ/bit | reported |
 
+The long route at the other corners, from the same sign-off run:
+
+| corner | errors / bits | pad eye height | pad eye width | data-path energy |
+|---|---|---|---|---|
+| slow | no bit alignment found (74 errors in 166 bits at the best latency) | 103 mV, read from the run's record | 0.81 UI, read from the run's record | not printed |
+| fast | 0 / 274 | 104 mV | 0.85 UI | 3.56 pJ/bit |
+
+At the slow corner the pad eye is open but the received bits are wrong, so the receiver is suspected. It is listed in `signoff/pending`.
+
 A run of a few hundred bits shows that the lane carries data. It proves no low error rate, and ngspice's devices are silent in transient, so no noise is in these runs.
 
 | block figure (testbench, schematic) | typical | slow | fast | limit |
