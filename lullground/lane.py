@@ -116,9 +116,8 @@ def run_ngspice(deck, folder, name):
 
 
 def includes(corner, route):
-    lines = [f'.include "{corner.header}"', f'.include "{corner.netlist}"', f'.include "{os.path.expandvars(STDCELLS)}"']
-    lines += [f'.include "{ROOT}/benches/{name}.spice"' for name in dict.fromkeys(("lane", route.data_channel, route.clock_channel))]
-    return lines
+    channels = dict.fromkeys(("lane", route.data_channel, route.clock_channel))
+    return includes_models(corner) + [f'.include "{ROOT}/benches/{name}.spice"' for name in channels]
 
 
 def ramp(level):
