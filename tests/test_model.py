@@ -1,0 +1,206 @@
+import numpy as np
+import pytest
+
+from lullground import model
+from lullground.model import Assumptions, Eye, ModelError
+from lullground.pulse import Pulse
+
+UI = 500e-12
+STEP = 1e-12
+COUNT = 500
+RECORD = 101 * COUNT + 1
+
+# Q at 1e-12, from a table of the normal distribution
+Q12 = 7.0345
+
+NONE = Assumptions(ber=1e-12, dj_ui=0.0, rj=0.0, noise=0.0, offset=0.0)
+
+
+def trapezoid(amplitude=0.1):
+    """Rises over half a UI, flat for half a UI and falls over half a UI, so its eye is open from 0.25 UI to 1.25 UI."""
+    x = np.arange(RECORD) / COUNT
+    return amplitude * np.interp(x, [0, 0.5, 1.0, 1.5], [0, 1, 1, 0], right=0.0)
+
+
+def triangle(amplitude=0.1):
+    """Peaks at 1 UI and spans 2 UI, so its lowest one falls by 2 amplitude a UI either side of the peak."""
+    x = np.arange(RECORD) / COUNT
+    return amplitude * np.clip(1 - np.abs(x - 1), 0, None)
+
+
+def make(victim, aggressor=None):
+    return Pulse("tt", "long" if aggressor is not None else "short", STEP, UI, victim, aggressor)
+
+
+def assume(**changes):
+    return Assumptions(**{**NONE.__dict__, **changes})
+
+
+def test_known_eye():
+    result = model.budget(make(trapezoid()), NONE)
+    assert result.eye_height == pytest.approx(0.2, abs=1e-12)
+    assert result.eye_width == pytest.approx(1.0, abs=1e-9)
+    assert result.opening == pytest.approx(0.2, abs=1e-12)
+    assert result.opening_width == pytest.approx(1.0, abs=1e-9)
+    assert 0.5 * UI <= result.phase <= 1.0 * UI
+
+
+def test_dj_closes_width_by_its_size():
+    widths = [model.budget(make(trapezoid()), assume(dj_ui=dj)).opening_width for dj in (0.0, 0.1, 0.3)]
+    assert widths[0] - widths[2] == pytest.approx(0.3, abs=1e-9)
+    assert widths[0] - widths[1] == pytest.approx(0.1, abs=1e-9)
+
+
+def test_rj_closes_width_by_two_q_sigma():
+    sigma = 5e-12
+    width = model.budget(make(trapezoid()), assume(rj=sigma)).opening_width
+    assert 1.0 - width == pytest.approx(2 * Q12 * sigma / UI, rel=1e-4)
+    assert model.q_factor(1e-12) == pytest.approx(Q12, abs=1e-4)
+
+
+def test_jitter_on_height():
+    # a window of 0.2 UI about the peak loses 0.2 of the lowest one, on both levels
+    result = model.budget(make(triangle()), assume(dj_ui=0.2))
+    assert result.eye_height == pytest.approx(0.2, abs=1e-12)
+    assert result.opening == pytest.approx(0.2 * 0.8, abs=1e-9)
+    assert result.jitter_height == pytest.approx(0.04, abs=1e-9)
+    assert result.opening_width == pytest.approx(1.0 - 0.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("change, size", [({"offset": 15e-3}, 15e-3), ({"noise": 1e-3}, Q12 * 1e-3)])
+def test_each_assumed_term_removes_twice_its_size(change, size):
+    result = model.budget(make(trapezoid()), assume(**change))
+    assert 0.2 - result.opening == pytest.approx(2 * size, rel=1e-4)
+
+
+def test_slicer_term_removes_twice_its_size():
+    result = model.budget(make(trapezoid()), NONE, slicer=4e-3)
+    assert 0.2 - result.opening == pytest.approx(8e-3, abs=1e-12)
+    # the width shrinks where either level comes within 4 mV of 0 V, on slopes of 0.4 V a UI
+    assert result.opening_width == pytest.approx(1.0 - 2 * 4e-3 / 0.4, abs=1e-9)
+
+
+def test_crosstalk_term_removes_twice_its_peak_distortion_sum():
+    aggressor = np.zeros(RECORD)
+    aggressor[1000] = 3e-3
+    aggressor[1500] = -1e-3
+    aggressor[1200] = 2e-3
+    result = model.budget(make(trapezoid(), aggressor), NONE)
+    assert result.crosstalk == pytest.approx(4e-3, abs=1e-15)
+    assert 0.2 - result.opening == pytest.approx(8e-3, abs=1e-12)
+
+
+def test_crosstalk_takes_the_worst_phase_in_either_order():
+    for first, second in ((3e-3, 1e-3), (1e-3, 3e-3)):
+        aggressor = np.zeros(RECORD)
+        aggressor[1000] = first
+        aggressor[1250] = -second
+        assert model.crosstalk(aggressor, STEP, UI) == pytest.approx(3e-3, abs=1e-15)
+
+
+def test_every_cursor_taken_against_the_bit():
+    for sign in (1, -1):
+        victim = np.zeros(RECORD)
+        victim[1000] = 0.1
+        victim[500] = sign * 0.02
+        victim[1500] = -sign * 0.01
+        eye = model.peak_distortion(victim, STEP, UI)
+        at = np.argmin(np.abs(eye.phases - 1000 * STEP))
+        assert eye.ones_low[at] == pytest.approx(0.07, abs=1e-12)
+        assert eye.zeros_high[at] == pytest.approx(-0.07, abs=1e-12)
+
+
+def test_jitter_window_picks_ones_and_zeros_apart():
+    phases = np.arange(21) * 10e-12
+    for order in (1, -1):
+        ones = np.full(21, 0.1)
+        zeros = np.full(21, -0.1)
+        ones[10 - 2 * order] = 0.06
+        zeros[10 + 2 * order] = -0.08
+        ones[0] = ones[-1] = -0.1
+        zeros[0] = zeros[-1] = 0.1
+        closed = model.jittered(Eye(phases, ones, zeros), 40e-12)
+        assert closed.ones_low[10] == pytest.approx(0.06)
+        assert closed.zeros_high[10] == pytest.approx(-0.08)
+        # a window of 20 ps reaches neither
+        assert model.jittered(Eye(phases, ones, zeros), 20e-12).ones_low[10] == pytest.approx(0.1)
+
+
+def test_best_phase_in_either_order():
+    phases = np.arange(5) * 10e-12
+    for order in (1, -1):
+        ones = np.array([-0.1, 0.05, 0.02, 0.08, -0.1])[::order]
+        best, height = model.best_phase(Eye(phases, ones, -ones))
+        assert height == pytest.approx(0.16)
+        assert best == (3 if order == 1 else 1)
+
+
+def test_superposition_of_a_known_pulse():
+    victim = np.zeros(RECORD)
+    victim[:COUNT] = 1.0
+    victim[COUNT:2 * COUNT] = 0.5
+    aggressor = np.zeros(RECORD)
+    aggressor[:COUNT] = 0.01
+    pulse = make(victim, aggressor)
+    start, aggressor_start = 2e-9, 2.2e-9
+    t = start + (np.arange(6) + 0.5) * UI
+    wave = model.superpose(t, pulse, [1, 0, 1], start)
+    assert wave == pytest.approx([1.0, 0.5 - 1.0, -0.5 + 1.0, 0.5, 0.0, 0.0])
+    both = model.superpose(t, pulse, [1, 0, 1], start, [0, 1], aggressor_start)
+    # aggressor bits cover [2.2, 2.7) and [2.7, 3.2) ns
+    assert both - wave == pytest.approx([-0.01, 0.01, 0.0, 0.0, 0.0, 0.0])
+    assert model.superpose([start - 1e-12], pulse, [1, 0, 1], start)[0] == 0.0
+
+
+def test_short_pulse_refused():
+    short = trapezoid()[:100 * COUNT]
+    with pytest.raises(ModelError, match="under the 100 UI"):
+        model.budget(make(short), NONE)
+    with pytest.raises(ModelError, match="under the 100 UI"):
+        model.superpose([0.0], make(short), [1], 0.0)
+    with pytest.raises(ModelError, match="aggressor pulse covers"):
+        model.budget(make(trapezoid(), np.zeros(99 * COUNT)), NONE)
+
+
+def test_bad_inputs():
+    with pytest.raises(ModelError, match="between 0 and 0.5"):
+        model.q_factor(0.7)
+    with pytest.raises(ModelError, match="whole number"):
+        model.peak_distortion(trapezoid(), 3e-12, UI * 1.001)
+    with pytest.raises(ModelError, match="0 and 1"):
+        model.superpose([0.0], make(trapezoid()), [1, 2], 0.0)
+
+
+def test_slicer_band_and_threshold_in_either_order():
+    from lullground import blocks
+    assert blocks.slicer_resolution("slicer_plus_mv = 4.0\nslicer_minus_mv = -8.0\n") == pytest.approx((6e-3, -2e-3))
+    assert blocks.slicer_resolution("slicer_plus_mv = 8.0\nslicer_minus_mv = -4.0\n") == pytest.approx((6e-3, 2e-3))
+
+
+def test_slicer_search_failures():
+    from lullground import blocks
+    from lullground.lane import LaneError
+    from lullground.waveform import WaveformError
+    with pytest.raises(WaveformError, match="not found"):
+        blocks.slicer_resolution("slicer_plus_mv = 4.0\n")
+    with pytest.raises(WaveformError, match="not a number"):
+        blocks.slicer_resolution("slicer_plus_mv = 4.o\nslicer_minus_mv = -8.0\n")
+    edge = blocks.SLICER_SPAN * 1e3
+    with pytest.raises(LaneError, match="not inside"):
+        blocks.slicer_resolution(f"slicer_plus_mv = {edge}\nslicer_minus_mv = -8.0\n")
+    with pytest.raises(LaneError, match="not inside"):
+        blocks.slicer_resolution("slicer_plus_mv = -9.0\nslicer_minus_mv = -8.0\n")
+
+
+def test_launch_edge_is_the_window_after_the_one():
+    from lullground import blocks
+    from lullground.lane import LaneError
+    t = np.arange(0, 12e-9, 1e-12)
+    s0 = 1.2 * ((t > 8.2e-9) & (t < 10.2e-9))
+    ph2 = 1.2 * ((t % 2e-9) < 1e-9)
+    shifted = 1.2 * (((t - 0.3e-9) % 2e-9) < 1e-9)
+    data = {"v(s0)": s0, "v(ph2)": ph2}
+    assert blocks.launch_edge(t, data, 1.2, 5e-9) == pytest.approx(10e-9, abs=1e-12)
+    assert blocks.launch_edge(t, {"v(s0)": s0, "v(ph2)": shifted}, 1.2, 5e-9) == pytest.approx(8.3e-9, abs=1e-12)
+    with pytest.raises(LaneError, match="never reached s0"):
+        blocks.launch_edge(t, data, 1.2, 9e-9)
