@@ -7,27 +7,114 @@ vsup vdd 0 {vdd}
 vclk clk 0 pwl(0 0 100p 0 150p {vdd} 600p {vdd} 650p 0)
 rclk clk a 50
 
-vd0 dly0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vd1 dly1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vd2 dly2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vd3 dly3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vd4 dly4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vd5 dly5 0 {vdd*(floor(code/32)-2*floor(code/64))}
-vd6 dly6 0 {vdd*(floor(code/64)-2*floor(code/128))}
+* thermometer code as the logic decodes it, row h high while code[6:4] > h and
+* fine l high while code[3:0] > l, through the logic's output resistance and 20 fF of route
+vrow0 row0_drive 0 {vdd*min(floor(code/16), 1)}
+rrow0 row0_drive row0 1k
+crow0 row0 0 20f
+vrow1 row1_drive 0 {vdd*min(max(floor(code/16) - 1, 0), 1)}
+rrow1 row1_drive row1 1k
+crow1 row1 0 20f
+vrow2 row2_drive 0 {vdd*min(max(floor(code/16) - 2, 0), 1)}
+rrow2 row2_drive row2 1k
+crow2 row2 0 20f
+vrow3 row3_drive 0 {vdd*min(max(floor(code/16) - 3, 0), 1)}
+rrow3 row3_drive row3 1k
+crow3 row3 0 20f
+vrow4 row4_drive 0 {vdd*min(max(floor(code/16) - 4, 0), 1)}
+rrow4 row4_drive row4 1k
+crow4 row4 0 20f
+vrow5 row5_drive 0 {vdd*min(max(floor(code/16) - 5, 0), 1)}
+rrow5 row5_drive row5 1k
+crow5 row5 0 20f
+vrow6 row6_drive 0 {vdd*min(max(floor(code/16) - 6, 0), 1)}
+rrow6 row6_drive row6 1k
+crow6 row6 0 20f
+vfine0 fine0_drive 0 {vdd*min(code - 16*floor(code/16), 1)}
+rfine0 fine0_drive fine0 1k
+cfine0 fine0 0 20f
+vfine1 fine1_drive 0 {vdd*min(max(code - 16*floor(code/16) - 1, 0), 1)}
+rfine1 fine1_drive fine1 1k
+cfine1 fine1 0 20f
+vfine2 fine2_drive 0 {vdd*min(max(code - 16*floor(code/16) - 2, 0), 1)}
+rfine2 fine2_drive fine2 1k
+cfine2 fine2 0 20f
+vfine3 fine3_drive 0 {vdd*min(max(code - 16*floor(code/16) - 3, 0), 1)}
+rfine3 fine3_drive fine3 1k
+cfine3 fine3 0 20f
+vfine4 fine4_drive 0 {vdd*min(max(code - 16*floor(code/16) - 4, 0), 1)}
+rfine4 fine4_drive fine4 1k
+cfine4 fine4 0 20f
+vfine5 fine5_drive 0 {vdd*min(max(code - 16*floor(code/16) - 5, 0), 1)}
+rfine5 fine5_drive fine5 1k
+cfine5 fine5 0 20f
+vfine6 fine6_drive 0 {vdd*min(max(code - 16*floor(code/16) - 6, 0), 1)}
+rfine6 fine6_drive fine6 1k
+cfine6 fine6 0 20f
+vfine7 fine7_drive 0 {vdd*min(max(code - 16*floor(code/16) - 7, 0), 1)}
+rfine7 fine7_drive fine7 1k
+cfine7 fine7 0 20f
+vfine8 fine8_drive 0 {vdd*min(max(code - 16*floor(code/16) - 8, 0), 1)}
+rfine8 fine8_drive fine8 1k
+cfine8 fine8 0 20f
+vfine9 fine9_drive 0 {vdd*min(max(code - 16*floor(code/16) - 9, 0), 1)}
+rfine9 fine9_drive fine9 1k
+cfine9 fine9 0 20f
+vfine10 fine10_drive 0 {vdd*min(max(code - 16*floor(code/16) - 10, 0), 1)}
+rfine10 fine10_drive fine10 1k
+cfine10 fine10 0 20f
+vfine11 fine11_drive 0 {vdd*min(max(code - 16*floor(code/16) - 11, 0), 1)}
+rfine11 fine11_drive fine11 1k
+cfine11 fine11 0 20f
+vfine12 fine12_drive 0 {vdd*min(max(code - 16*floor(code/16) - 12, 0), 1)}
+rfine12 fine12_drive fine12 1k
+cfine12 fine12 0 20f
+vfine13 fine13_drive 0 {vdd*min(max(code - 16*floor(code/16) - 13, 0), 1)}
+rfine13 fine13_drive fine13 1k
+cfine13 fine13 0 20f
+vfine14 fine14_drive 0 {vdd*min(max(code - 16*floor(code/16) - 14, 0), 1)}
+rfine14 fine14_drive fine14 1k
+cfine14 fine14 0 20f
 
-xdut a y yb dly0 dly1 dly2 dly3 dly4 dly5 dly6 vdd 0 delay_line
+xdut a y yb row0 row1 row2 row3 row4 row5 row6
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 vdd 0 delay_line
 
-* three slicer clock inputs on each output, about 60 fF
-XMNY ly y 0 0 sg13_lv_nmos w=10u l=0.13u ng=1
-XMPY ly y vdd vdd sg13_lv_pmos w=20u l=0.13u ng=1
-XMNYB lyb yb 0 0 sg13_lv_nmos w=10u l=0.13u ng=1
-XMPYB lyb yb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=1
+* lane loads on a supply of their own: each output drives a slicer's clock buffer and rx_retimer's
+* clock gates, y also rx_demux's input inverter, and each has 15 fF of spine
+vload vload 0 {vdd}
+xcw_y y 0 cparasitic c=15f
+xcw_yb yb 0 cparasitic c=15f
+
+* slicer clock buffers, with the rest of each slicer's clock net as one inverter
+XMNSY sy y 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMPSY sy y vload vload sg13_lv_pmos w=3u l=0.13u ng=2
+XMNSY2 sy2 sy 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+XMPSY2 sy2 sy vload vload sg13_lv_pmos w=3u l=0.13u ng=1
+XMNSYB syb yb 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMPSYB syb yb vload vload sg13_lv_pmos w=3u l=0.13u ng=2
+XMNSYB2 syb2 syb 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+XMPSYB2 syb2 syb vload vload sg13_lv_pmos w=3u l=0.13u ng=1
+
+* the retimer itself, its inputs held at one of each level so half its clocked stacks conduct
+vq vq 0 {vdd}
+rqe vq qe 1k
+rqeb qeb 0 1k
+rqo qo 0 1k
+rqob vq qob 1k
+xretimer qe qeb qo qob y yb re ro vload 0 rx_retimer
+
+* rx_demux's input inverter and its first driver
+XMNDX dx y 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMPDX dx y vload vload sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMNDD dd dx 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XMPDD dd dx vload vload sg13_lv_pmos w=2u l=0.13u ng=1
 
 .control
 set num_threads=1
 let delay_y = vector(128)
 let delay_yb = vector(128)
 let misses = 0
+let decode_errors = 0
 let skew_max = 0
 let duty_max = 0
 let energy0 = 0
@@ -58,6 +145,14 @@ while k < 128
   alterparam code = $&cc
   reset
   tran 10p $&tstop
+
+  * the lines that are high must count the code
+  let lines = 16*(v(row0_drive)[0] + v(row1_drive)[0] + v(row2_drive)[0] + v(row3_drive)[0] + v(row4_drive)[0] + v(row5_drive)[0] + v(row6_drive)[0])
+  let lines = lines + v(fine0_drive)[0] + v(fine1_drive)[0] + v(fine2_drive)[0] + v(fine3_drive)[0] + v(fine4_drive)[0] + v(fine5_drive)[0] + v(fine6_drive)[0] + v(fine7_drive)[0]
+  let lines = lines + v(fine8_drive)[0] + v(fine9_drive)[0] + v(fine10_drive)[0] + v(fine11_drive)[0] + v(fine12_drive)[0] + v(fine13_drive)[0] + v(fine14_drive)[0]
+  if abs(lines/v(vdd)[0] - cc) gt 0.01
+    let decode_errors = decode_errors + 1
+  end
 
   let half = v(vdd)[0]/2
   let tin = -1
@@ -144,6 +239,7 @@ end
 let insertion = delay_y[0]
 
 echo "missed_edges = $&misses"
+echo "decode_errors = $&decode_errors"
 echo "step_max_ps = $&step_max"
 echo "step_min_ps = $&step_min"
 echo "range_ps = $&range"

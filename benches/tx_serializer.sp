@@ -45,15 +45,29 @@ xpad_clock pad_clock vdd_driver 0 pad_esd
 rline_data pad_data 0 50
 rline_clock pad_clock 0 50
 
-* phase routes across the two drivers, wire estimate
-cw_ph0 ph0 0 25f
-cw_ph1 ph1 0 25f
-cw_ph2 ph2 0 25f
-cw_ph3 ph3 0 25f
-cw_ph4 ph4 0 25f
-cw_ph5 ph5 0 25f
-cw_ph6 ph6 0 25f
-cw_ph7 ph7 0 25f
+* routes as in the lane
+xcw_ck2g ck2g 0 cparasitic c=10f
+xcw_ck250 ck250 0 cparasitic c=30f
+xcw_ph0 ph0 0 cparasitic c=25f
+xcw_ph1 ph1 0 cparasitic c=25f
+xcw_ph2 ph2 0 cparasitic c=25f
+xcw_ph3 ph3 0 cparasitic c=25f
+xcw_ph4 ph4 0 cparasitic c=25f
+xcw_ph5 ph5 0 cparasitic c=25f
+xcw_ph6 ph6 0 cparasitic c=25f
+xcw_ph7 ph7 0 cparasitic c=25f
+xcw_d0 d0 0 cparasitic c=20f
+xcw_d1 d1 0 cparasitic c=20f
+xcw_d2 d2 0 cparasitic c=20f
+xcw_d3 d3 0 cparasitic c=20f
+xcw_d4 d4 0 cparasitic c=20f
+xcw_d5 d5 0 cparasitic c=20f
+xcw_d6 d6 0 cparasitic c=20f
+xcw_d7 d7 0 cparasitic c=20f
+xcw_s0 s0 0 cparasitic c=10f
+xcw_s1 s1 0 cparasitic c=10f
+xcw_s2 s2 0 cparasitic c=10f
+xcw_s3 s3 0 cparasitic c=10f
 
 .control
 set num_threads=1

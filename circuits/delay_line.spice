@@ -1,4 +1,5 @@
-.subckt delay_line a y yb dly0 dly1 dly2 dly3 dly4 dly5 dly6 vdd vss
+.subckt delay_line a y yb row0 row1 row2 row3 row4 row5 row6
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 vdd vss
 
 * input stage, sized like the chain
 XMN0 n1 a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -155,6 +156,7 @@ Xrow6_15 n31 n32 row6 vss delay_line_load
 
 * fine units
 * a row turning on replaces 15 fine units on the same pairs, so every code step adds one unit
+* no decoupling, the logic's drivers of about 1 kohm keep the row-boundary step within 10% of the others
 Xfine0 n1 n2 fine0 vss delay_line_load
 Xfine1 n3 n4 fine1 vss delay_line_load
 Xfine2 n5 n6 fine2 vss delay_line_load
@@ -187,63 +189,14 @@ XMN3 q p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMP3 q p vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMN4 p q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMP4 p q vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-* 2u/3.8u drive about 60 fF of slicer clock inputs
+* 2u nmos for the spine, a slicer, rx_retimer and on y rx_demux, about 30 fF
+* The duty error of both outputs drifts by about 12 ps from code 0 to code 127 at the slow corner.
+* The pmos widths centre that drift on code 64, so each output stays within about 7 ps there.
 XMN5 y q vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMP5 y q vdd vdd sg13_lv_pmos w=3.8u l=0.13u ng=1
+XMP5 y q vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=1
 XMN6 yb p vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMP6 yb p vdd vdd sg13_lv_pmos w=3.8u l=0.13u ng=1
+XMP6 yb p vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1
 
-* row controls, high while code[6:4] > h
-Xr0 row0 dly6 dly5 dly4 vdd vss sg13g2_or3_1
-Xr1 row1 dly6 dly5 vdd vss sg13g2_or2_1
-Xr2 row2 dly5 dly4 dly6 vdd vss sg13g2_a21o_1
-Xr3 row3 dly6 vdd vss sg13g2_buf_1
-Xr4a row4_any dly5 dly4 vdd vss sg13g2_or2_1
-Xr4 row4 dly6 row4_any vdd vss sg13g2_and2_1
-Xr5 row5 dly6 dly5 vdd vss sg13g2_and2_1
-Xr6 row6 dly6 dly5 dly4 vdd vss sg13g2_and3_1
-
-* fine controls, high while code[3:0] > l, from code[1:0] and code[3:2] compared first
-Xc0 lsb_above0 dly1 dly0 vdd vss sg13g2_or2_1
-Xc2 lsb_above2 dly1 dly0 vdd vss sg13g2_and2_1
-Xa0 msb_above0 dly3 dly2 vdd vss sg13g2_or2_1
-Xa2 msb_above2 dly3 dly2 vdd vss sg13g2_and2_1
-Xae0 msb_equal0 dly3 dly2 vdd vss sg13g2_nor2_1
-Xae1 msb_equal1 dly3 dly2 vdd vss sg13g2_nor2b_1
-Xae2 msb_equal2 dly2 dly3 vdd vss sg13g2_nor2b_1
-Xf0 fine0 msb_equal0 lsb_above0 msb_above0 vdd vss sg13g2_a21o_1
-Xf1 fine1 msb_equal0 dly1 msb_above0 vdd vss sg13g2_a21o_1
-Xf2 fine2 msb_equal0 lsb_above2 msb_above0 vdd vss sg13g2_a21o_1
-Xf3 fine3 dly3 dly2 vdd vss sg13g2_or2_1
-Xf4 fine4 msb_equal1 lsb_above0 dly3 vdd vss sg13g2_a21o_1
-Xf5 fine5 msb_equal1 dly1 dly3 vdd vss sg13g2_a21o_1
-Xf6 fine6 msb_equal1 lsb_above2 dly3 vdd vss sg13g2_a21o_1
-Xf7 fine7 dly3 vdd vss sg13g2_buf_1
-Xf8 fine8 msb_equal2 lsb_above0 msb_above2 vdd vss sg13g2_a21o_1
-Xf9 fine9 msb_equal2 dly1 msb_above2 vdd vss sg13g2_a21o_1
-Xf10 fine10 msb_equal2 lsb_above2 msb_above2 vdd vss sg13g2_a21o_1
-Xf11 fine11 dly3 dly2 vdd vss sg13g2_and2_1
-Xf12 fine12 msb_above2 lsb_above0 vdd vss sg13g2_and2_1
-Xf13 fine13 dly3 dly2 dly1 vdd vss sg13g2_and3_1
-Xf14 fine14 dly3 dly2 dly1 dly0 vdd vss sg13g2_and4_1
-
-* fine line decoupling
-* 150 fF keeps a fine line from bouncing more than a row line, which carries 32 devices
-Xdecap0 fine0 vss cap_cmim w=10u l=10u
-Xdecap1 fine1 vss cap_cmim w=10u l=10u
-Xdecap2 fine2 vss cap_cmim w=10u l=10u
-Xdecap3 fine3 vss cap_cmim w=10u l=10u
-Xdecap4 fine4 vss cap_cmim w=10u l=10u
-Xdecap5 fine5 vss cap_cmim w=10u l=10u
-Xdecap6 fine6 vss cap_cmim w=10u l=10u
-Xdecap7 fine7 vss cap_cmim w=10u l=10u
-Xdecap8 fine8 vss cap_cmim w=10u l=10u
-Xdecap9 fine9 vss cap_cmim w=10u l=10u
-Xdecap10 fine10 vss cap_cmim w=10u l=10u
-Xdecap11 fine11 vss cap_cmim w=10u l=10u
-Xdecap12 fine12 vss cap_cmim w=10u l=10u
-Xdecap13 fine13 vss cap_cmim w=10u l=10u
-Xdecap14 fine14 vss cap_cmim w=10u l=10u
 .ends
 
 .subckt delay_line_inv a y vdd vss
