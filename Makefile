@@ -4,7 +4,9 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: all venv test signoff check channels plots lane-long lane-short blocks clean
+.PHONY: all venv test signoff check channels plots lane-long lane-short model logic synth blocks crossed clean
+
+BLOCK_BENCHES := tx_clkgen tx_serializer gr_driver_pulse pad_esd slicer_offset clock_rx delay_line clock_path rx_retimer rx_demux
 
 all: check
 
@@ -33,6 +35,21 @@ plots: venv
 
 lane-long lane-short: venv
 	signoff sim signoff/lane.toml $(subst -,_,$@) --corner $(CORNER)
+
+model: venv
+	signoff sim signoff/lane.toml model --corner $(CORNER)
+
+logic: venv
+	$(PY) -m lullground.logic_bench
+
+synth: venv
+	$(PY) -m pytest -q tests/test_logic_synth.py
+
+blocks: venv
+	signoff sim benches/blocks.toml $(BLOCK_BENCHES) --corner tt,slow,fast -j $(JOBS) --out build/blocks
+
+crossed: venv
+	signoff sim benches/crossed.toml $(BLOCK_BENCHES) -j $(JOBS) --out build/crossed
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import prbs, pulse
+from . import model, prbs, pulse
 
 CODES = 128
 TRIM_MAGNITUDE = 31
@@ -341,7 +341,7 @@ class Link:
         shape = self.params.pulse
         if shape.aggressor is None:
             return 0.0
-        samples = shape.samples_per_ui
+        samples = model.samples_per_ui(shape.step, shape.ui)
         folded = np.abs(shape.aggressor[: len(shape.aggressor) // samples * samples].reshape(-1, samples)).sum(axis=0)
         return float(folded.max())
 

@@ -201,3 +201,14 @@ def test_delay_targets_span_both_readings(monkeypatch):
     assert line.delay_targets(0, 0) == [(78.5, 80.0)]
     readings[True], readings[False] = sweep_of([(10, 50), (61, 90)]), sweep_of([(9, 51), (60, 91)])
     assert line.delay_targets(0, 0) == [(29.5, 30.5)]
+
+
+def test_crosstalk_peak_folds_the_aggressor_by_phase():
+    # 10 mV at 50 ps after each of three UI and -4 mV at 250 ps of the second, so the folded peak is 30 mV at 50 ps
+    aggressor = np.zeros(300)
+    aggressor[[5, 55, 105]] = 0.01
+    aggressor[75] = -0.004
+    assert make(trapezoid(aggressor)).crosstalk_peak() == pytest.approx(0.03, abs=1e-12)
+    aggressor[75] = -0.04
+    assert make(trapezoid(aggressor)).crosstalk_peak() == pytest.approx(0.04, abs=1e-12)
+    assert make(trapezoid()).crosstalk_peak() == 0.0
