@@ -1,177 +1,327 @@
-rx_retimer with PRBS7 split into even and odd slicer outputs
-.param shift=0
+rx_retimer behind two slicers at +-100 mV and +-20 mV
+.param phase=3n
 
-* clocks
-Vck ck_source 0 PULSE(0 {vdd} 1n 50p 50p 450p 1n)
-Rck ck_source ck 50
-Vckb ckb_source 0 PULSE({vdd} 0 1n 50p 50p 450p 1n)
-Rckb ckb_source ckb 50
+* supplies
+Vdut vdut 0 {vdd}
+Vslicer vslicer 0 {vdd}
+Vdemux vdemux 0 {vdd}
+Vclock vclock 0 {vdd}
 
-* slicer outputs
-* each bit settles 200 ps after its own clock edge, moved by shift
-Vqe qe_source 0 PWL(
-+ 0 0 4.2n 0 4.25n {vdd} 5.2n {vdd}
-+ 5.25n 0 7.2n 0 7.25n {vdd} 8.2n {vdd}
-+ 8.25n 0 10.2n 0 10.25n {vdd} 12.2n {vdd}
-+ 12.25n 0 13.2n 0 13.25n {vdd} 15.2n {vdd}
-+ 15.25n 0 16.2n 0 16.25n {vdd} 17.2n {vdd}
-+ 17.25n 0 18.2n 0 18.25n {vdd} 20.2n {vdd}
-+ 20.25n 0 21.2n 0 21.25n {vdd} 25.2n {vdd}
-+ 25.25n 0 26.2n 0 26.25n {vdd} 28.2n {vdd}
-+ 28.25n 0 31.2n 0 31.25n {vdd} 33.2n {vdd}
-+ 33.25n 0 34.2n 0 34.25n {vdd} 35.2n {vdd}
-+ 35.25n 0 37.2n 0 37.25n {vdd} 38.2n {vdd}
-+ 38.25n 0 39.2n 0 39.25n {vdd} 42.2n {vdd}
-+ 42.25n 0 43.2n 0 43.25n {vdd} 46.2n {vdd}
-+ 46.25n 0 48.2n 0 48.25n {vdd} 50.2n {vdd}
-+ 50.25n 0 52.2n 0 52.25n {vdd} 53.2n {vdd}
-+ 53.25n 0 54.2n 0 54.25n {vdd} 55.2n {vdd}
-+ 55.25n 0 56.2n 0 56.25n {vdd} 57.2n {vdd}
-+ 57.25n 0 58.2n 0 58.25n {vdd} 65.2n {vdd}
-+ 65.25n 0 71.2n 0 71.25n {vdd} 72.2n {vdd}
-+ 72.25n 0 77.2n 0 77.25n {vdd} 79.2n {vdd}
-+ 79.25n 0 83.2n 0 83.25n {vdd} 84.2n {vdd}
-+ 84.25n 0 85.2n 0 85.25n {vdd} 86.2n {vdd}
-+ 86.25n 0 89.2n 0 89.25n {vdd} 93.2n {vdd}
-+ 93.25n 0 95.2n 0 95.25n {vdd} 96.2n {vdd}
-+ 96.25n 0 99.2n 0 99.25n {vdd} 100.2n {vdd}
-+ 100.25n 0 101.2n 0 101.25n {vdd} 103.2n {vdd}
-+ 103.25n 0 105.2n 0 105.25n {vdd} 108.2n {vdd}
-+ 108.25n 0 109.2n 0 109.25n {vdd} 110.2n {vdd}
-+ 110.25n 0 111.2n 0 111.25n {vdd} 112.2n {vdd}
-+ 112.25n 0 114.2n 0 114.25n {vdd} 119.2n {vdd}
-+ 119.25n 0 120.2n 0 120.25n {vdd} 121.2n {vdd}
-+ 121.25n 0 125.2n 0 125.25n {vdd}
-+ ) td={shift}
+* clock through the delay line at code 0
+Vclk clkgen 0 PULSE(0 {vdd} 1n 50p 50p 450p 1n)
+Rclk clkgen clk 50
+Xdelay clk ck ckb row0 row1 row2 row3 row4 row5 row6
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14
++ vclock 0 delay_line
+Xcwck ck 0 cparasitic c=15f
+Xcwckb ckb 0 cparasitic c=15f
 
-Vqo qo_source 0 PWL(
-+ 0 0 7.7n 0 7.75n {vdd} 8.7n {vdd}
-+ 8.75n 0 13.7n 0 13.75n {vdd} 15.7n {vdd}
-+ 15.75n 0 19.7n 0 19.75n {vdd} 20.7n {vdd}
-+ 20.75n 0 21.7n 0 21.75n {vdd} 22.7n {vdd}
-+ 22.75n 0 25.7n 0 25.75n {vdd} 29.7n {vdd}
-+ 29.75n 0 31.7n 0 31.75n {vdd} 32.7n {vdd}
-+ 32.75n 0 35.7n 0 35.75n {vdd} 36.7n {vdd}
-+ 36.75n 0 37.7n 0 37.75n {vdd} 39.7n {vdd}
-+ 39.75n 0 41.7n 0 41.75n {vdd} 44.7n {vdd}
-+ 44.75n 0 45.7n 0 45.75n {vdd} 46.7n {vdd}
-+ 46.75n 0 47.7n 0 47.75n {vdd} 48.7n {vdd}
-+ 48.75n 0 50.7n 0 50.75n {vdd} 55.7n {vdd}
-+ 55.75n 0 56.7n 0 56.75n {vdd} 57.7n {vdd}
-+ 57.75n 0 61.7n 0 61.75n {vdd} 64.7n {vdd}
-+ 64.75n 0 67.7n 0 67.75n {vdd} 68.7n {vdd}
-+ 68.75n 0 70.7n 0 70.75n {vdd} 71.7n {vdd}
-+ 71.75n 0 73.7n 0 73.75n {vdd} 75.7n {vdd}
-+ 75.75n 0 76.7n 0 76.75n {vdd} 78.7n {vdd}
-+ 78.75n 0 79.7n 0 79.75n {vdd} 80.7n {vdd}
-+ 80.75n 0 81.7n 0 81.75n {vdd} 83.7n {vdd}
-+ 83.75n 0 84.7n 0 84.75n {vdd} 88.7n {vdd}
-+ 88.75n 0 89.7n 0 89.75n {vdd} 91.7n {vdd}
-+ 91.75n 0 94.7n 0 94.75n {vdd} 96.7n {vdd}
-+ 96.75n 0 97.7n 0 97.75n {vdd} 98.7n {vdd}
-+ 98.75n 0 100.7n 0 100.75n {vdd} 101.7n {vdd}
-+ 101.75n 0 102.7n 0 102.75n {vdd} 105.7n {vdd}
-+ 105.75n 0 106.7n 0 106.75n {vdd} 109.7n {vdd}
-+ 109.75n 0 111.7n 0 111.75n {vdd} 113.7n {vdd}
-+ 113.75n 0 115.7n 0 115.75n {vdd} 116.7n {vdd}
-+ 116.75n 0 117.7n 0 117.75n {vdd} 118.7n {vdd}
-+ 118.75n 0 119.7n 0 119.75n {vdd} 120.7n {vdd}
-+ 120.75n 0 121.7n 0 121.75n {vdd}
-+ ) td={shift}
-Rqe qe_source qe 50
-Rqo qo_source qo 50
+* code 0 from the logic's drivers
+Vcode code 0 dc 0
+Rrow0 code row0 1k
+Rrow1 code row1 1k
+Rrow2 code row2 1k
+Rrow3 code row3 1k
+Rrow4 code row4 1k
+Rrow5 code row5 1k
+Rrow6 code row6 1k
+Rfine0 code fine0 1k
+Rfine1 code fine1 1k
+Rfine2 code fine2 1k
+Rfine3 code fine3 1k
+Rfine4 code fine4 1k
+Rfine5 code fine5 1k
+Rfine6 code fine6 1k
+Rfine7 code fine7 1k
+Rfine8 code fine8 1k
+Rfine9 code fine9 1k
+Rfine10 code fine10 1k
+Rfine11 code fine11 1k
+Rfine12 code fine12 1k
+Rfine13 code fine13 1k
+Rfine14 code fine14 1k
+
+* data, bit j centred phase + j * 500 ps
+* 64 bits at +-100 mV, then the same 64 bits at +-20 mV, each with 0011 four times
+Vdata datagen 0 PWL(
++ 0p 0.1 475p 0.1 525p -0.1 975p -0.1 1025p -0.1 1475p -0.1 1525p -0.1 1975p -0.1
++ 2025p -0.1 2475p -0.1 2525p -0.1 2975p -0.1 3025p -0.1 3475p -0.1 3525p 0.1 3975p 0.1
++ 4025p -0.1 4475p -0.1 4525p -0.1 4975p -0.1 5025p 0.1 5475p 0.1 5525p 0.1 5975p 0.1
++ 6025p -0.1 6475p -0.1 6525p -0.1 6975p -0.1 7025p 0.1 7475p 0.1 7525p 0.1 7975p 0.1
++ 8025p -0.1 8475p -0.1 8525p -0.1 8975p -0.1 9025p 0.1 9475p 0.1 9525p 0.1 9975p 0.1
++ 10025p -0.1 10475p -0.1 10525p -0.1 10975p -0.1 11025p 0.1 11475p 0.1 11525p 0.1 11975p 0.1
++ 12025p -0.1 12475p -0.1 12525p -0.1 12975p -0.1 13025p -0.1 13475p -0.1 13525p -0.1 13975p -0.1
++ 14025p -0.1 14475p -0.1 14525p 0.1 14975p 0.1 15025p 0.1 15475p 0.1 15525p -0.1 15975p -0.1
++ 16025p -0.1 16475p -0.1 16525p -0.1 16975p -0.1 17025p -0.1 17475p -0.1 17525p 0.1 17975p 0.1
++ 18025p -0.1 18475p -0.1 18525p 0.1 18975p 0.1 19025p -0.1 19475p -0.1 19525p -0.1 19975p -0.1
++ 20025p -0.1 20475p -0.1 20525p 0.1 20975p 0.1 21025p 0.1 21475p 0.1 21525p 0.1 21975p 0.1
++ 22025p 0.1 22475p 0.1 22525p -0.1 22975p -0.1 23025p -0.1 23475p -0.1 23525p 0.1 23975p 0.1
++ 24025p -0.1 24475p -0.1 24525p -0.1 24975p -0.1 25025p -0.1 25475p -0.1 25525p 0.1 25975p 0.1
++ 26025p -0.1 26475p -0.1 26525p 0.1 26975p 0.1 27025p 0.1 27475p 0.1 27525p -0.1 27975p -0.1
++ 28025p -0.1 28475p -0.1 28525p 0.1 28975p 0.1 29025p 0.1 29475p 0.1 29525p 0.1 29975p 0.1
++ 30025p -0.1 30475p -0.1 30525p 0.1 30975p 0.1 31025p -0.1 31475p -0.1 31525p 0.1 31975p 0.1
++ 32025p -0.02 32475p -0.02 32525p -0.02 32975p -0.02 33025p 0.02 33475p 0.02 33525p 0.02 33975p 0.02
++ 34025p 0.02 34475p 0.02 34525p 0.02 34975p 0.02 35025p 0.02 35475p 0.02 35525p -0.02 35975p -0.02
++ 36025p -0.02 36475p -0.02 36525p -0.02 36975p -0.02 37025p 0.02 37475p 0.02 37525p 0.02 37975p 0.02
++ 38025p -0.02 38475p -0.02 38525p -0.02 38975p -0.02 39025p 0.02 39475p 0.02 39525p 0.02 39975p 0.02
++ 40025p -0.02 40475p -0.02 40525p -0.02 40975p -0.02 41025p 0.02 41475p 0.02 41525p 0.02 41975p 0.02
++ 42025p -0.02 42475p -0.02 42525p -0.02 42975p -0.02 43025p 0.02 43475p 0.02 43525p 0.02 43975p 0.02
++ 44025p 0.02 44475p 0.02 44525p -0.02 44975p -0.02 45025p -0.02 45475p -0.02 45525p -0.02 45975p -0.02
++ 46025p -0.02 46475p -0.02 46525p 0.02 46975p 0.02 47025p 0.02 47475p 0.02 47525p 0.02 47975p 0.02
++ 48025p -0.02 48475p -0.02 48525p -0.02 48975p -0.02 49025p -0.02 49475p -0.02 49525p 0.02 49975p 0.02
++ 50025p -0.02 50475p -0.02 50525p -0.02 50975p -0.02 51025p 0.02 51475p 0.02 51525p -0.02 51975p -0.02
++ 52025p -0.02 52475p -0.02 52525p 0.02 52975p 0.02 53025p 0.02 53475p 0.02 53525p -0.02 53975p -0.02
++ 54025p 0.02 54475p 0.02 54525p 0.02 54975p 0.02 55025p -0.02 55475p -0.02 55525p 0.02 55975p 0.02
++ 56025p -0.02 56475p -0.02 56525p 0.02 56975p 0.02 57025p 0.02 57475p 0.02 57525p -0.02 57975p -0.02
++ 58025p 0.02 58475p 0.02 58525p 0.02 58975p 0.02 59025p 0.02 59475p 0.02 59525p 0.02 59975p 0.02
++ 60025p -0.02 60475p -0.02 60525p 0.02 60975p 0.02 61025p 0.02 61475p 0.02 61525p -0.02 61975p -0.02
++ 62025p -0.02 62475p -0.02 62525p -0.02 62975p -0.02 63025p 0.02 63475p 0.02 63525p 0.02 68250p 0.02
++ ) td={phase - 250p}
+Rdata datagen pad 50
+Xpad pad vslicer 0 pad_esd
+
+* trim code 0
+Vtrim trim 0 dc 0
+Rte0 trim te0 50
+Rte1 trim te1 50
+Rte2 trim te2 50
+Rte3 trim te3 50
+Rte4 trim te4 50
+Rte5 trim te5 50
+Rto0 trim to0 50
+Rto1 trim to1 50
+Rto2 trim to2 50
+Rto3 trim to3 50
+Rto4 trim to4 50
+Rto5 trim to5 50
+
+* slicers against ground
+Xeven pad 0 ck te0 te1 te2 te3 te4 te5 qe qeb vslicer 0 slicer
+Xodd pad 0 ckb to0 to1 to2 to3 to4 to5 qo qob vslicer 0 slicer
+Xcwqe qe 0 cparasitic c=5f
+Xcwqeb qeb 0 cparasitic c=5f
+Xcwqo qo 0 cparasitic c=5f
+Xcwqob qob 0 cparasitic c=5f
 
 * device
-Vdut vdd_dut 0 {vdd}
-Xdut qe qo ck ckb re ro vdd_dut 0 rx_retimer
+Xdut qe qeb qo qob ck ckb re ro vdut 0 rx_retimer
+Xcwre re 0 cparasitic c=5f
+Xcwro ro 0 cparasitic c=5f
 
-* next stage inputs
-* rx_demux presents one clocked inverter gate of 0.75 um at re and ro, and
-* the delay cell's input is the nearest kit gate (0.84 um)
-Vload vdd_load 0 {vdd}
-Xload_even delayed_even re vdd_load 0 sg13g2_dlygate4sd1_1
-Xload_odd delayed_odd ro vdd_load 0 sg13g2_dlygate4sd1_1
+* next stage, its word outputs with their routes only
+Xdemux re ro ck q0 q1 q2 q3 q4 q5 q6 q7 ck250 vdemux 0 rx_demux
+Xcwq0 q0 0 cparasitic c=3f
+Xcwq1 q1 0 cparasitic c=3f
+Xcwq2 q2 0 cparasitic c=3f
+Xcwq3 q3 0 cparasitic c=3f
+Xcwq4 q4 0 cparasitic c=3f
+Xcwq5 q5 0 cparasitic c=3f
+Xcwq6 q6 0 cparasitic c=3f
+Xcwq7 q7 0 cparasitic c=3f
+Xcwck250 ck250 0 cparasitic c=15f
 
 .control
-foreach shift -100p 0 100p
-  alterparam shift = $shift
-  reset
-  tran 5p 129.5n 0 50p
-  let moved = $shift
+set num_threads=1
 
-  * energy over 126 cycles, 252 bits
-  let charge = 1
-  meas tran charge integ i(vdut) from=2.025n to=128.025n
-  let half = v(vdd_dut)[0] / 2
-  let energy = -charge * 2 * half / 252 * 1e15
-  set half_vdd = $&half
+* sampling phase from a short run
+* the slicer's own clock buffer takes about 40 ps, so each bit is centred 40 ps after ck
+save v(ck) v(vdut)
+tran 10p 4n
+let half = v(vdut)[0] / 2
+set half_vdd = $&half
+let first = -1
+meas tran first when v(ck)=$half_vdd rise=1 from=2.5n
+if first lt 0
+  echo "error: no rising edge of ck"
+  echo "errors_100mv = 999"
+  echo "errors_20mv = 999"
+  echo "swapped_pairs = 999"
+  quit
+end
+let centre = first + 40p
+set centre_text = $&centre
+destroy all
 
-  * rising and falling delays of re and ro after ck rises
-  let delay_min = 1000
-  let delay_max = -1
-  let found = 0
-  foreach output re ro
-    foreach edge rise fall
-      let switch = -1
-      let ck_rise = -1
-      meas tran switch when v($output)=$half_vdd $edge=2 from=10n
-      meas tran ck_rise when v(ck)=$half_vdd rise=last to=$&switch
-      if ck_rise gt 0
-        let delay = (switch - ck_rise) * 1e12
-        if delay lt delay_min
-          let delay_min = delay
-        end
-        if delay gt delay_max
-          let delay_max = delay
-        end
-        let found = found + 1
-      end
+alterparam phase = $centre_text
+reset
+save v(ck) v(ckb) v(qe) v(qo) v(re) v(ro) v(datagen) vdut#branch v(xdut.e1) v(xdut.o1) v(xdut.xe1.master) v(xdut.xe1.masterb) v(xdut.xo1.master) v(xdut.xo1.masterb) v(xdut.xe2.master) v(xdut.xe2.slave) v(xdut.xo2.master) v(xdut.xo2.slave)
+let t_stop = $centre_text + 68n
+tran 10p $&t_stop
+let centre = $centre_text
+let half = $half_vdd
+
+* ones and zeros over 64 pairs
+let pairs = 64
+let rise = vector(pairs + 3)
+let fall = vector(pairs + 3)
+let missing = 0
+let k = 0
+while k lt pairs + 3
+  let t_from = centre - 300p + k * 1n
+  let edge = -1
+  meas tran edge when v(ck)=$half_vdd rise=1 from=$&t_from
+  let rise[k] = edge
+  let edge = -1
+  meas tran edge when v(ck)=$half_vdd fall=1 from=$&t_from
+  let fall[k] = edge
+  if rise[k] lt 0
+    let missing = missing + 1
+  end
+  if fall[k] lt rise[k]
+    let missing = missing + 1
+  end
+  let k = k + 1
+end
+
+* pair k is sampled at edge k, reaches re and ro after edge k + 2 and is read 650 ps later
+let even_sent = vector(pairs + 1)
+let odd_sent = vector(pairs + 1)
+let even_got = vector(pairs)
+let odd_got = vector(pairs)
+let k = 0
+while k lt pairs
+  let level = 0
+  let at = centre + k * 1n
+  meas tran level find v(datagen) at=$&at
+  let even_sent[k] = level gt 0
+  let at = at + 500p
+  meas tran level find v(datagen) at=$&at
+  let odd_sent[k] = level gt 0
+  let level = 0
+  let at = rise[k + 2] + 650p
+  meas tran level find v(re) at=$&at
+  let even_got[k] = level gt half
+  let level = 0
+  meas tran level find v(ro) at=$&at
+  let odd_got[k] = level gt half
+  let k = k + 1
+end
+let even_sent[pairs] = 1 - even_sent[pairs - 1]
+
+* wrong bits at each level, and pairs with the newer even bit
+let errors_100mv = 0
+let errors_20mv = 0
+let swapped = 0
+let ones = 0
+let k = 0
+while k lt pairs
+  let wrong = abs(even_got[k] - even_sent[k]) + abs(odd_got[k] - odd_sent[k])
+  let ones = ones + even_sent[k] + odd_sent[k]
+  if k lt pairs / 2
+    let errors_100mv = errors_100mv + wrong
+  else
+    let errors_20mv = errors_20mv + wrong
+  end
+  let newer = (even_got[k] eq even_sent[k + 1]) * (even_sent[k + 1] ne even_sent[k])
+  let swapped = swapped + newer * (odd_got[k] eq odd_sent[k])
+  let k = k + 1
+end
+
+* timing of both slicers and of the capturing flops
+* the setup slack runs from the last crossing of a master's two nodes to
+* the edge that closes it, for every bit that moved it
+let slack_e1 = 1
+let slack_o1 = 1
+let q_latest = 0
+let q_earliest = 1
+let k = 0
+while k lt pairs
+  let t_start = rise[k] + 1p
+  let t_stop = rise[k + 1]
+  let cross = -1
+  meas tran cross when v(xdut.xe1.master)=v(xdut.xe1.masterb) cross=last from=$&t_start to=$&t_stop
+  if cross gt 0
+    if t_stop - cross lt slack_e1
+      let slack_e1 = t_stop - cross
     end
   end
-  if moved eq 0
-    if charge lt 0
-      echo "energy_fj_per_bit = $&energy"
+  let cross = -1
+  meas tran cross when v(qe)=$half_vdd cross=last from=$&t_start to=$&t_stop
+  if cross gt 0
+    if cross - rise[k] gt q_latest
+      let q_latest = cross - rise[k]
     end
-    if found eq 4
-      echo "delay_min_ps = $&delay_min"
-      echo "delay_max_ps = $&delay_max"
+  end
+  let cross = -1
+  meas tran cross when v(qe)=$half_vdd cross=1 from=$&t_start to=$&t_stop
+  if cross gt 0
+    if cross - rise[k] lt q_earliest
+      let q_earliest = cross - rise[k]
     end
   end
 
-  * every bit of both streams on a 5 ps grid
-  * qe[j] reaches re and qo[j] reaches ro after the rising edge j + 1 of ck,
-  * so both are read 100 ps before edge j + 2
-  linearize v(qe_source) v(qo_source) v(re) v(ro)
-  let half = $half_vdd
-  let moved = $shift
-  let errors = 0
-  let ones = 0
-  let j = 0
-  while j lt 127
-    let now = floor((1.025n + (j + 2) * 1n - 100p) / 5p + 0.5)
-    let even_index = floor((1.725n + j * 1n + moved) / 5p + 0.5)
-    let odd_index = floor((2.225n + j * 1n + moved) / 5p + 0.5)
-    let even_sent = v(qe_source)[even_index] gt half
-    let odd_sent = v(qo_source)[odd_index] gt half
-    let even_got = v(re)[now] gt half
-    let odd_got = v(ro)[now] gt half
-    let errors = errors + abs(even_got - even_sent) + abs(odd_got - odd_sent)
-    let ones = ones + even_sent + odd_sent
-    let j = j + 1
+  let t_start = fall[k] + 1p
+  let t_stop = fall[k + 1]
+  let cross = -1
+  meas tran cross when v(xdut.xo1.master)=v(xdut.xo1.masterb) cross=last from=$&t_start to=$&t_stop
+  if cross gt 0
+    if t_stop - cross lt slack_o1
+      let slack_o1 = t_stop - cross
+    end
   end
+  let cross = -1
+  meas tran cross when v(qo)=$half_vdd cross=last from=$&t_start to=$&t_stop
+  if cross gt 0
+    if cross - fall[k] gt q_latest
+      let q_latest = cross - fall[k]
+    end
+  end
+  let cross = -1
+  meas tran cross when v(qo)=$half_vdd cross=1 from=$&t_start to=$&t_stop
+  if cross gt 0
+    if cross - fall[k] lt q_earliest
+      let q_earliest = cross - fall[k]
+    end
+  end
+  let k = k + 1
+end
 
-  if moved lt 0
-    echo "errors_early_100ps = $&errors"
+* clocked nodes against the rails, a sign of a stage left floating
+let top = 0
+let bottom = 0
+foreach node xdut.e1 xdut.o1 xdut.xe1.master xdut.xe1.masterb xdut.xo1.master xdut.xo1.masterb xdut.xe2.master xdut.xe2.slave xdut.xo2.master xdut.xo2.slave
+  let hi = vecmax(v($node))
+  let lo = vecmin(v($node))
+  if hi gt top
+    let top = hi
   end
-  if moved gt 0
-    echo "errors_late_100ps = $&errors"
+  if lo lt bottom
+    let bottom = lo
   end
-  if moved eq 0
-    echo "errors = $&errors"
-    echo "bits = 254"
-    echo "ones = $&ones"
-  end
-  destroy all
+end
+let above = (top - 2 * half) * 1000
+let below = bottom * 1000
+echo "node_above_vdd_mv = $&above"
+echo "node_below_vss_mv = $&below"
+
+* energy over 64 periods, 128 bits
+let charge = 1
+let t_start = rise[2]
+let t_stop = rise[66]
+meas tran charge integ i(vdut) from=$&t_start to=$&t_stop
+let energy = -charge * 2 * half / 128 * 1e15
+
+if missing gt 0
+  echo "error: $&missing clock edges not found"
+  let errors_100mv = 999
+  let errors_20mv = 999
+  let swapped = 999
+end
+echo "errors_100mv = $&errors_100mv"
+echo "errors_20mv = $&errors_20mv"
+echo "swapped_pairs = $&swapped"
+echo "bits = 128"
+echo "ones = $&ones"
+let slack_e1_ps = slack_e1 * 1e12
+let slack_o1_ps = slack_o1 * 1e12
+let q_latest_ps = q_latest * 1e12
+let q_earliest_ps = q_earliest * 1e12
+echo "setup_slack_e1_ps = $&slack_e1_ps"
+echo "setup_slack_o1_ps = $&slack_o1_ps"
+echo "slicer_q_latest_ps = $&q_latest_ps"
+echo "slicer_q_earliest_ps = $&q_earliest_ps"
+if charge lt 0
+  echo "energy_fj_per_bit = $&energy"
 end
 .endc
 .end

@@ -1,67 +1,74 @@
-.subckt rx_retimer qe qo ck ckb re ro vdd vss
-* re and ro change together 90 to 175 ps after a rising edge of ck and are
-* valid at the next rising edge. re[n] is the even bit sampled half a cycle
-* before ro[n], so the serial order is re[n], ro[n], re[n+1].
+.subckt rx_retimer qe qeb qo qob ck ckb re ro vdd vss
 
-* local clock for the output flops
-* the 90 to 175 ps window spans the slow to fast delay ratio of the chain
-* below, so the rppd and the 0.8u/1.6u inverters put the delay in its middle
-XRck ck ckslow vss rppd w=0.5u l=1u
-XMNckn ckn ckslow vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-XMPckn ckn ckslow vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
-XMNckp ckp ckn vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-XMPckp ckp ckn vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
+* even bit, taken on the next two rising edges of ck
+* E1 and E2 share ck and ckb with no local buffer, so E2 always sees E1's old value
+Xe1 qe qeb ck ckb e1 vdd vss rx_retimer_capture
+Xe2 e1 ck ckb re vdd vss rx_retimer_flop
 
-* slicer outputs
-* minimum inverters keep the load on the slicer latch small
-XMNine qen qe vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMPine qen qe vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMNino qon qo vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMPino qon qo vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+* odd bit, taken on the next falling edge of ck, then moved onto the rising edge
+Xo1 qo qob ckb ck o1 vdd vss rx_retimer_capture
+Xo2 o1 ck ckb ro vdd vss rx_retimer_flop
 
-* even bit moved to the falling edge of ck
-* capturing qe on ckb leaves a whole cycle for its path to re
-Xearly qen ckb ck early vdd vss rx_retimer_flop
+* wire estimate
+Xcwe1 e1 vss cparasitic c=1f
+Xcwo1 o1 vss cparasitic c=1f
+.ends
 
-* both bits on the rising edge of ck
-Xeven early ckp ckn evenb vdd vss rx_retimer_flop_output
-Xodd qon ckp ckn oddb vdd vss rx_retimer_flop_output
+.subckt rx_retimer_capture d db ck ckb q vdd vss
+* q is the inverse of d after the rising edge of ck
 
-* outputs
-* 0.9u pmos against 0.3u nmos evens out the rising and falling delays, since
-* the slave's pmos side opens one clock stage before its nmos side
-XMNre re evenb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMPre re evenb vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1
-XMNro ro oddb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMPro ro oddb vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1
+* master from both sides of the slicer's SR latch, transparent while ck is low
+* 0.3u/0.45u is the same gate on q and on qb, about 1.5 fF each
+XMPd1 dp d vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+XMPd2 masterb ck dp vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+XMNd2 masterb ckb dn vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMNd1 dn d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMPb1 bp db vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+XMPb2 master ck bp vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+XMNb2 master ckb bn vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMNb1 bn db vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* master keeper
+* long and narrow so either clocked side overrides it several times over
+XMPk1 master masterb vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+XMNk1 master masterb vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+XMPk2 masterb master vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+XMNk2 masterb master vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+
+* slave, transparent while ck is high
+Xslave master ckb ck q q_keep vdd vss rx_retimer_stage
 .ends
 
 .subckt rx_retimer_flop d ck ckb q vdd vss
+* q is the inverse of d after the rising edge of ck
+
 * master, transparent while ck is low
-* each load is one gate, so 0.3u/0.45u serves
-XMPm1 masterp d vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
-XMPm2 master ck masterp vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
-XMNm2 master ckb mastern vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMNm1 mastern d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xmaster d ck ckb master master_keep vdd vss rx_retimer_stage
 
 * slave, transparent while ck is high
-XMPs1 slavep master vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
-XMPs2 q ckb slavep vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
-XMNs2 q ck slaven vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMNs1 slaven master vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* It takes the clocked node itself, not the keeper's inverter, because a
+* clocked inverter into a clocked inverter cannot race through while both
+* clocks are briefly high or low.
+* q comes from the keeper's inverter, 0.3u/0.6u for rx_demux's input and its route
+Xslave master ckb ck slave q vdd vss rx_retimer_stage wn=0.3u wp=0.6u
 .ends
 
-.subckt rx_retimer_flop_output d ck ckb q vdd vss
-* master, transparent while ck is low
-XMPm1 masterp d vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
-XMPm2 master ck masterp vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
-XMNm2 master ckb mastern vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMNm1 mastern d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+.subckt rx_retimer_stage d ckp ckn y yb vdd vss wn=0.15u wp=0.3u
+* clocked inverter, on while ckp is low and ckn high
+* each load is one clocked gate and a keeper, so 0.3u/0.45u serves at 1 GHz
+XMP1 inputp d vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+XMP2 y ckp inputp vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+XMN2 y ckn inputn vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMN1 inputn d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* slave, transparent while ck is high
-* 0.6u/0.9u keeps the slave a small part of the clock-to-output delay
-XMPs1 slavep master vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1
-XMPs2 q ckb slavep vdd sg13_lv_pmos w=0.9u l=0.13u ng=1
-XMNs2 q ck slaven vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMNs1 slaven master vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+* keeper, on while the stage is off
+* y would float for half a period, and at 125 C it drifts. The keeper is
+* switched off while the stage writes, because a standing keeper against the
+* pmos stack stretched a write at the slow corner past 300 ps.
+XMPf yb y vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
+XMNf yb y vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
+XMPk1 keepp yb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMPk2 y ckn keepp vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMNk2 y ckp keepn vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMNk1 keepn yb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 .ends
