@@ -36,8 +36,10 @@ Rt5 t5gen t5 50
 
 Xdut in 0 ck t0 t1 t2 t3 t4 t5 q qb vdut 0 slicer
 
-* retimer as the load of q and qb
-Xretimer q qb ckr ckbr re ro vdd 0 rx_retimer
+* retimer as the load of q and qb, its odd inputs resting
+Xretimer q qb qo_rest qob_rest ckr ckbr re ro vdd 0 rx_retimer
+Rqo_rest qo_rest 0 1k
+Rqob_rest qob_rest vdd 1k
 * wire estimate
 Cwq q 0 3f
 Cwqb qb 0 3f

@@ -75,6 +75,15 @@ The s outputs were first loaded with 15 fF, but the gr_driver's s input has an i
 12u/12u nand3 behind it, about 40 fF. The benches now load the phases and s0..s3 with the real
 gr_driver cells, and the window setup margin at typical fell from 293 ps to 269 ps.
 
+Kit flops in the serializer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Thirteen kit flops and four mux2 cells made tx_serializer 466 transistors, a fifth of the
+lane's simulation time. They were replaced by static transmission-gate flops with clocked
+keepers, transmission-gate muxes, and launch flops with their own phase inverter, 236
+transistors in all. With the lane's route capacitances benches/tx_serializer.sp has 0 errors in
+64 bits at every corner, and the window setup margin is 289 ps at typical (269 ps with the kit
+flops) and 203 ps at slow (schematic).
+
 gr_driver, pad_esd and rx_term
 ------------------------------
 
@@ -232,6 +241,23 @@ unless the bench sets ``minutes``, and the sweep takes about 28 minutes at
 typical, 23 at fast and more at slow. The design configuration sets
 ``minutes = 60`` for the sweep, and the project's configuration needs the same.
 
+Decoder moved into the logic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The delay line's decoder of kit cells was 204 of the lane's transistors. The logic now drives
+the 7 row and 15 fine lines as static levels through its own drivers (about 1 kohm). The
+150 fF capacitors on the fine lines had been needed against the kit cells' weak outputs. With
+1 kohm drivers the step where a row replaces the fine units is 15.2 ps against 14.3 ps
+elsewhere at slow (11.9 against 10.8 ps at typical), so the capacitors were removed.
+
+Output duty cycle with the lane's clock loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The output split was balanced for 60 fF of inverter gate on each output. The lane loads each
+output with about 30 fF (a slicer clock buffer, rx_retimer's clock gates, on ck also rx_demux's
+input inverter, and 15 fF of spine). With these loads the yb duty error was 9.4 ps at code 0
+and 21.6 ps at code 127 at slow. The output PMOS were set to 4.2u on y and 2.8u on yb, which
+centres the drift over the codes on code 64. benches/delay_line.sp now gives a worst error of
+9.2 ps at typical, 7.3 ps at slow and 5.7 ps at fast (schematic).
+
 rx_retimer and rx_demux
 -----------------------
 
@@ -292,6 +318,44 @@ Min and max in a control block
 left the value unchanged, so the retimer bench printed its preset. The
 bench now updates the extremes inside ``if`` blocks.
 
+Retimer took q before the slicer settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At the slow corner the long route lost 74 of 166 bits. The slicer's q settles 345 to 503 ps
+after its clock edge, but the first retimer flop closed on the opposite edge 500 ps after it,
+less its own setup. The retimer bench had fed qe and qo 100 to 300 ps after the clock, so it
+never showed the fault. rx_retimer now takes each result a whole period after the decision.
+E1 and E2 take qe on the next two rising edges of ck, O1 takes qo on the next falling edge, and
+O2 moves it onto the rising edge, so the even bit is the older of each pair. benches/rx_retimer.sp
+drives the retimer from two slicers behind the delay line. At the slow corner the latest q came
+551 ps after its edge and E1 and O1 kept 344 and 349 ps of setup slack, with no wrong bit in 128
+at 100 and 20 mV (schematic). With E2 replaced by an inverter in a scratch copy, the same bench
+counted 38 swapped pairs.
+
+Standing keepers stalled writes at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first keepers were weak inverters (0.15u wide, 0.5u long) that were always on. At the slow
+corner benches/rx_demux.sp lost 32 of 224 bits, all of them odd, because the pmos stack of O2's
+slave had to overcome its keeper, ro fell over about 280 ps, and the master node of the odd
+register reached only 0.67 V before its clock closed. Every clocked stage in rx_retimer and
+rx_demux, and each word latch, now has a keeper that is switched off while the stage writes.
+The slow corner then gave no errors in 224 bits.
+
+Clock feedthrough on the word-clock flop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With a 0.15u keeper, the output of rx_demux's divider flop rose to 1.25 V on a 1.14 V supply
+at slow and stayed above 1.17 V for up to 450 ps. Its keeper is now 0.6u. The highest clocked
+node in rx_demux is now 80 to 97 mV above the supply over the locked corners and the crossed
+corner of fast transistors at 125 C and 1.14 V, and in rx_retimer 31 to 37 mV.
+
+rx_demux takes re and ro on the falling edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+re and ro change just after a rising edge of ck, and rx_demux now buffers ck through its own
+inverters, so a capture on the rising edge would have raced the retimer's clock-to-output
+against that buffer. The shift registers take re and ro half a period later. Over the four
+corners run this gives 535 to 544 ps of setup and 412 to 447 ps of hold, and q0..q7 stay valid
+from 1.23 ns before to 2.64 ns after each rising edge of ck250. ck now carries about 10.1 um of
+gate (slicer 4.5, rx_retimer 4.65, rx_demux 0.9) and ckb 9.2 um, against 20.3 and 5.3 um before.
+
 Measurement code
 ----------------
 
@@ -331,3 +395,94 @@ The lane first changed d0..d7 half a word after ck250 rose, but tx_serializer ta
 Energy window outside the run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The energy window was first placed on the start of a PRBS7 period after settling, which ran past the end of the record. Any 127 consecutive bits hold one whole period, so the window now starts at the settling time.
+
+Logic
+-----
+
+Sweep centre one code late
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the cocotb bench at 12 ns of link latency, two alignment cases trained at delay code 39
+against an eye centre of 38. The seed word's last seven bits were taken too soon after the
+code register changed, so after a failing code the first scored word still held bits of that
+code and the passing run began one code late. The next code now goes out with the last scored
+word and the decoder changes its lines on the same edge. Four words are dropped after each
+change, which lets a change take about 27 ns from the logic's pins to rx_q_i. With three, a
+case with single-code eyes timed out at 20 ns of latency.
+
+Negative slack at the slow Liberty corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first netlist missed its 4 ns period at the slow Liberty corner by 2.26 ns in a
+pre-layout estimate. The sweep's centre adder and the thermometer decoder shared one cycle, and
+the trim's count of ones and its accumulator shared another. The centre now has a cycle of its
+own, each word's count of ones is registered before it is added, the aligner registers its
+marker hits, and the error count is registered before its increment. The same estimate (ideal
+clocks, no wires, 5 % derate) now gives +0.70 ns. It is not the flow's figure.
+
+Flops read as undriven by the synthesis check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``check`` after ``abc`` reported every flop output as used but undriven, because Yosys did not
+know the kit's cells or their port directions. The Liberty file is now read with
+``read_liberty -lib`` before the RTL, so ``check -assert`` judges the mapped netlist.
+
+Alignment cases missed five rotations
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The 16 alignment cases first covered only 11 rotations, because each case started its clocks
+on whatever level the previous case had left. A case that began with the transmit clock high
+lost its first edge, so its words arrived one word later. Both clocks are now held low for
+1 ns before they start.
+
+Rotation that followed the noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+On the long-route link two eyes had nearly equal widths and training chose either one, one UI
+apart, which moved the word boundary. The rotation cases now run on a short-route link with no
+noise and a single widest eye.
+
+Codes applied one period late in the bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The bench read the logic's outputs at the edge after they changed, and the link applied them
+from that edge, which added 4 ns to the latency. The link now applies them from the start of
+the period.
+
+Centre check too tight for noisy edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Two long-route cases trained at code 39 against an expected 38, because the edge codes pass or
+fail with noise and crosstalk. The accepted range now spans every pair of edges between the
+link's worst and best readings, plus half a step.
+
+Aggressor folded with a missing attribute
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The link's crosstalk term asked the pulse for a sample count that the pulse file format does
+not carry, so every case with an aggressor pulse failed in the logic bench while the unit tests,
+which had no aggressor, passed. The count is now taken from the pulse's time step and UI, and
+a unit test folds a known aggressor pulse.
+
+Budget model
+------------
+
+Aggressor pulse moved to a run of its own
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Three runs of the whole transmitter (a lone one, all zeros and the neighbour's lone one) would
+have cost about 15 CPU minutes at a corner. The aggressor's pulse now comes from a run in which
+the victim's gr_driver holds slot 0's drive window open on a zero with its capacitor empty, so
+the line sees the driver's own source impedance. That run starts from its operating point and
+takes about 30 s.
+
+Tight solver tolerance bought nothing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+reltol=1e-4 made the pulse runs about 1.5 times slower (144 s against 94 s for 22 ns at slow).
+With the default tolerance the lone-one and all-zeros runs differ by 3.6 uV at slow and 18 uV
+at typical before the bit leaves, against a 67 mV pulse, so the default is kept.
+
+Pulse tail past 30 UI
+~~~~~~~~~~~~~~~~~~~~~
+At slow the victim's cursors are still 0.11 mV at 30 UI. Those past 30 UI sum to 3.1 mV and
+those past 60 UI to 1.0 mV, so a short record would overstate the peak-distortion eye. The pulse
+is recorded over 101 UI.
+
+Slicer resolution missing from the planned budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At slow the slicer leaves a band of 6.3 mV on each side of its threshold in which it does not
+resolve before its clock falls, against 0.2 mV at typical. Counted on both levels it takes
+12.6 mV, which the planned opening of about 21 mV did not include. The model's opening at slow
+is still 13.4 mV, because the peak-distortion eye of the transistor pulse is 87.5 mV against the
+82 mV planned (model bench, schematic blocks).
