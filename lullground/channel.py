@@ -5,13 +5,18 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+import skrf
 from scipy.optimize import brentq, nnls
+from skrf.media import DefinedGammaZ0
 
 from lullground.prbs import prbs9
 
 PORT_OHM = 50.0
 PAD_F = 200e-15
 LOSS_HZ = 1e9
+# a line has no finite characteristic impedance at DC, so the DC point is taken
+# at 10 Hz, where every channel is within 1e-6 of its DC gain
+DC_HZ = 10.0
 
 # aggressor as a neighbouring lane's driver
 AGGRESSOR_VOLT = 0.2
@@ -46,8 +51,9 @@ CHANNELS = {
         "rdc_ohm": 1.5,
         "tan_delta": 0.02,
     },
-    # capacitive coupling at half the inductive one, as on a microstrip, so the
-    # far-end crosstalk does not cancel
+    # the 3% fext is a target that the coupling is solved for, not a figure of
+    # any geometry, and the capacitive coupling is half the inductive one, as on
+    # a microstrip, so the far-end crosstalk does not cancel
     "channel_long": dict(LONG, fext=0.03, coupling_ratio=0.5),
     "channel_long_clock": dict(LONG),
 }
@@ -177,27 +183,30 @@ def _dielectric_unit():
     return tuple((1.0 / g, g / (2 * np.pi * pole)) for pole, g in pairs)
 
 
-def _abcd(z, y, length):
-    """ABCD entries of a uniform line, finite at f = 0."""
-    theta = np.sqrt(z * y + 0j) * length
-    small = np.abs(theta) < 1e-6
-    safe = np.where(small, 1.0, theta)
-    sinhc = np.where(small, 1.0 + theta**2 / 6.0, np.sinh(safe) / safe)
-    return np.cosh(theta), z * length * sinhc, y * length * sinhc, np.cosh(theta)
+def _grid(f):
+    return np.maximum(np.atleast_1d(np.asarray(f, dtype=float)), DC_HZ)
 
 
-def _gain(z, y, length, f, source_ohm, load_ohm, pad_f):
-    """Load voltage over source open-circuit voltage, pads at both ends.
+def _two_port(z, y, length, f, pad_f):
+    """Uniform line between two shunt pads, at 50 ohm ports, on the frequencies f."""
+    media = DefinedGammaZ0(
+        skrf.Frequency.from_f(f, unit="hz"), z0_port=PORT_OHM, z0=np.sqrt(z / y), gamma=np.sqrt(z * y)
+    )
+    pad = media.shunt_capacitor(pad_f)
+    return pad ** media.line(length, unit="m") ** pad
+
+
+def _gain(two_port, source_ohm, load_ohm):
+    """Load voltage over source open-circuit voltage.
 
     load_ohm None leaves the far end open apart from its pad.
     """
-    a, b, c, d = _abcd(z, y, length)
-    pad = 2j * np.pi * np.asarray(f, dtype=float) * pad_f
-    a, b, c, d = a, b, c + pad * a, d + pad * b
-    a, b, c, d = a + b * pad, b, c + d * pad, d
     if load_ohm is None:
-        return 1.0 / (a + source_ohm * c)
-    return load_ohm / (a * load_ohm + b + source_ohm * (c * load_ohm + d))
+        a = two_port.a
+        return 1.0 / (a[:, 0, 0] + source_ohm * a[:, 1, 0])
+    terminated = two_port.copy()
+    terminated.renormalize([source_ohm, load_ohm])
+    return terminated.s[:, 1, 0] * np.sqrt(load_ohm / source_ohm) / 2.0
 
 
 @functools.lru_cache(maxsize=None)
@@ -224,10 +233,12 @@ def _uncoupled(name, items):
         skin = tuple((r * scale, l * scale) for r, l in _skin_unit()) if scale > 0.0 else ()
         return Line(name, length, sections, params["rdc_ohm"] / length, inductance, shunt, skin, dielectric)
 
+    f = _grid(LOSS_HZ)
+
     def excess(scale):
         line = build(scale)
-        gain = _gain(line.z(LOSS_HZ), line.y(LOSS_HZ), length, LOSS_HZ, PORT_OHM, PORT_OHM, PAD_F)
-        return -20 * math.log10(abs(2 * gain)) - params["loss_db"]
+        through = _two_port(line.z(f), line.y(f), length, f, PAD_F).s[0, 1, 0]
+        return -20 * math.log10(abs(through)) - params["loss_db"]
 
     if excess(0.0) > 0.0:
         raise ChannelError(f"{name}: rdc_ohm and tan_delta alone exceed loss_db")
@@ -250,14 +261,18 @@ def aggressor_wave(bits, step):
     return (previous[:, None] + (levels - previous)[:, None] * ramp[None, :]).ravel()
 
 
+def _mode_networks(line, f, pad_f):
+    """Even and odd mode two-ports of a coupled pair, pads at all four ends."""
+    (z_even, y_even), (z_odd, y_odd) = line.modes(f)
+    return _two_port(z_even, y_even, line.length, f, pad_f), _two_port(z_odd, y_odd, line.length, f, pad_f)
+
+
 def _far_end(line, f, source_ohm, load_ohm, pad_f):
     """Victim and aggressor far-end voltages over the aggressor's source voltage.
 
     The victim's near end sees the same source resistance at 0 V.
     """
-    (z_even, y_even), (z_odd, y_odd) = line.modes(f)
-    even = _gain(z_even, y_even, line.length, f, source_ohm, load_ohm, pad_f)
-    odd = _gain(z_odd, y_odd, line.length, f, source_ohm, load_ohm, pad_f)
+    even, odd = (_gain(mode, source_ohm, load_ohm) for mode in _mode_networks(line, _grid(f), pad_f))
     return (even - odd) / 2.0, (even + odd) / 2.0
 
 
@@ -313,6 +328,20 @@ def line(name, params=None):
     return _derive(name, tuple(sorted(params.items())))
 
 
+def network(name, f, pad_f=PAD_F):
+    """Closed-form two-port of a channel at 50 ohm ports, pads included.
+
+    A coupled channel is seen from its victim, with the aggressor's ends at
+    0 V behind the same ports and pads.
+    """
+    fitted = line(name)
+    grid = _grid(f)
+    if not fitted.coupled:
+        return _two_port(fitted.z(grid), fitted.y(grid), fitted.length, grid, pad_f)
+    even, odd = _mode_networks(fitted, grid, pad_f)
+    return skrf.Network(frequency=even.frequency, s=(even.s + odd.s) / 2.0, z0=PORT_OHM, name=name)
+
+
 def gain(name, f, source_ohm=PORT_OHM, load_ohm=PORT_OHM, pad_f=PAD_F):
     """Closed-form far-end over source voltage, pads included.
 
@@ -320,11 +349,12 @@ def gain(name, f, source_ohm=PORT_OHM, load_ohm=PORT_OHM, pad_f=PAD_F):
     sees the same source and load at 0 V.
     """
     fitted = line(name)
-    f = np.asarray(f, dtype=float)
     if not fitted.coupled:
-        return _gain(fitted.z(f), fitted.y(f), fitted.length, f, source_ohm, load_ohm, pad_f)
-    _, through = _far_end(fitted, f, source_ohm, load_ohm, pad_f)
-    return through
+        grid = _grid(f)
+        through = _gain(_two_port(fitted.z(grid), fitted.y(grid), fitted.length, grid, pad_f), source_ohm, load_ohm)
+    else:
+        _, through = _far_end(fitted, f, source_ohm, load_ohm, pad_f)
+    return through.reshape(np.shape(f))
 
 
 def fext_gain(name, f, source_ohm=AGGRESSOR_OHM, load_ohm=TERM_OHM, pad_f=PAD_F):
@@ -332,13 +362,13 @@ def fext_gain(name, f, source_ohm=AGGRESSOR_OHM, load_ohm=TERM_OHM, pad_f=PAD_F)
     fitted = line(name)
     if not fitted.coupled:
         raise ChannelError(f"{name} has no aggressor")
-    victim, _ = _far_end(fitted, np.asarray(f, dtype=float), source_ohm, load_ohm, pad_f)
-    return victim
+    victim, _ = _far_end(fitted, f, source_ohm, load_ohm, pad_f)
+    return victim.reshape(np.shape(f))
 
 
 def s21(name, f):
     """Closed-form S21 between 50 ohm ports with both pads."""
-    return 2.0 * gain(name, f)
+    return network(name, f).s[:, 1, 0].reshape(np.shape(f))
 
 
 def s21_db(name, f):
