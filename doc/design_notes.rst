@@ -47,6 +47,22 @@ reactance. At 1 GHz the lines therefore have 93 and 109 ohm of characteristic
 impedance and 11.5 and 13.4 ps/mm of phase delay. Z0 = 50 ohm and 6.5 ps/mm hold as the
 high-frequency limit sqrt(L/C) and sqrt(LC) only.
 
+Channel tests passed with a wrong loss branch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The channel tests passed with tan delta left out, the dielectric conductance 2 pi too small,
+or a skin law of f^0.7, because the loss solver rescales the skin branches until the 1 GHz loss
+is met, and the ladder was compared only with the closed form of the same fitted line. Each
+branch is now held to its own law at 200 MHz and 5 GHz, on the closed form and on one section of
+the ladder in ngspice. The skin resistance must grow as the square root of frequency within 3 %,
+with an equal reactance, and the dielectric conductance must equal 2 pi f C tan delta within 7 %
+at three values of tan delta. Each of these faults, planted in a scratch copy, now fails 4 to 10
+tests.
+
+Two-point linear sweep ran one point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``ac lin 2 200e6 5e9`` gave only 200 MHz. The section test sweeps 25 points 200 MHz apart and
+keeps both ends.
+
 tx_clkgen and tx_serializer
 ---------------------------
 
@@ -396,6 +412,33 @@ Energy window outside the run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The energy window was first placed on the start of a PRBS7 period after settling, which ran past the end of the record. Any 127 consecutive bits hold one whole period, so the window now starts at the settling time.
 
+Receive word clock started late
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the lane, ck leaves clock_rx about 9 ns after power-up at typical and 14 ns at slow, and
+rx_demux gives a stray ck250 edge at 1.2 to 1.8 ns. The bench counted words from the first edge
+after the data started and searched latencies 0 to 100 only. Bits are now taken on the word
+clock's own edges from the first settled bit, each 4 ns after the last within 50 ps, words are
+numbered from the first data word, and latencies from -60 to +60 are searched. A synthetic record
+with its word clock held low until 15 ns aligns with no errors.
+
+Clock still settling at 18 ns at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With settling cut to 18 ns, lane_long at slow stopped because ck was still 6 ps off its final
+phase. At slow it reaches 5 ps at 19 ns and 1 ps at 22 ns. Settling is now 22 ns, and every run
+checks that ck stays within 5 ps of its phase from then on.
+
+Transmit word clock check caught a power-up edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+lane_long at fast stopped with a mistimed word clock although its phase matched within 16 ps.
+The check included tx_clkgen's stray edge at 0.97 ns while the supply ramped. It now takes edges
+after the data start, and the same record gives 0 errors in 275 bits.
+
+Device count missed parameter expressions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first device count read 1,215, because gr_driver's gates give ``ng`` as a brace expression
+with spaces. Expressions are now collapsed before the cell name is read, and the count equals
+the PSP instances in ngspice's ``listing expand`` of the same deck.
+
 Logic
 -----
 
@@ -486,3 +529,33 @@ resolve before its clock falls, against 0.2 mV at typical. Counted on both level
 12.6 mV, which the planned opening of about 21 mV did not include. The model's opening at slow
 is still 13.4 mV, because the peak-distortion eye of the transistor pulse is 87.5 mV against the
 82 mV planned (model bench, schematic blocks).
+
+Crossed corners
+---------------
+
+The block testbenches were run once at the crossings that the specification's supply and
+temperature ranges allow (benches/crossed.toml, `make crossed`), outside CI. Three blocks fail
+there, and none of them is mended yet.
+
+Clock receiver stalls at 50 mV when slow and cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At ss, 1.14 V and -40 C, clock_rx gave no edge for the 50 mV clock of benches/clock_rx.sp and
+benches/clock_path.sp. Alone it toggled at 100 mV but not at 70 mV. Its third stage swung only
+from 0.96 to 1.15 V, so the cross-coupled output pair never flipped. The self-biased stages lose
+gain when both thresholds rise at ss and -40 C on 1.14 V. At tt with the same supply and
+temperature they toggle at 50 mV.
+
+Slicer does not resolve 5 mV at 125 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+benches/slicer_offset.sp gave no decision for a 5 mV step about the code-0 threshold at slow,
+at fast transistors at 125 C and 1.14 V, and at slow transistors with fast passives. The model
+bench finds a band of 6.3 mV on each side of the threshold at slow in which the slicer does not
+resolve before its clock falls, which is the likely cause. The double-tail slicer is to be
+replaced by the StrongARM.
+
+Retimer bench without an operating point when slow and cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At ss, 1.14 V and -40 C, benches/rx_retimer.sp failed gmin and source stepping, and the
+transient stopped at the pad's ESD diode. The bench could skip the operating point and ramp its
+supplies, as the lane does.
+

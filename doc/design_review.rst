@@ -18,31 +18,31 @@ The lane plan was reviewed before design work by reviewers who had only the spec
      - high
      - The long route is terminated in 68 ohm while the source stays 50 ohm, so the source absorbs the reflection. The estimated slow-corner eye is about 90 mV.
      - Row eye_height at slow, pad eye printed by lane_long at every corner.
-     - yes, unmet at slow (see the pending list)
+     - yes
    * - 2
      - Model opening at 1e-12, slow corner, is about 1 to 3 mV with a 50 ohm termination.
      - high
      - The same termination raises the peak-distortion eye to about 101 mV, and each bounded term is budgeted on both levels (about 21 mV of opening).
      - Rows model_opening_height and model_opening_width at slow, model unit tests of each budget term.
-     - no, the model is not built
+     - yes
    * - 3
      - Fast corner: 64 delay codes of about 8.5 ps span only one UI, and a passing window that wraps across code 0 is centred up to 114 ps off.
      - high
      - A 7-bit code (128 codes) spanning at least 950 ps at fast, steps under 20 ps at slow, centring only on a passing run bounded by failing codes, and code 127 never joined to code 0.
      - Rows delay_step, delay_range, delay_monotonic at every corner (benches/delay_line.sp), a cocotb case whose window straddles the start of the sweep.
-     - delay bench yes, cocotb case no
+     - yes
    * - 4
      - Any corner after reset: a word checker before alignment sees about half the bits wrong at every code, and a one-UI shift slips a bit.
      - high
      - The sweep scores each code with a self-synchronising PRBS7 check of the rebuilt serial stream, drops the first word after a code change, and leaves alignment to mission mode.
      - cocotb sweep cases, one with a one-UI slip inside the sweep.
-     - no, the logic is not built
+     - yes
    * - 5
      - tx_en low or a dead driver with a slightly negative offset gives all zeros, which satisfy the PRBS7 recurrence, so every code passes and trained is asserted.
      - medium
      - A run of seven or more zeros is an error, the checker seeds only from a word holding a one, and a sweep in which every code passes ends in the sweep time-out.
      - cocotb case with the driver disabled, which must end in a flagged time-out.
-     - no, the logic is not built
+     - yes
    * - 6
      - Typical corner, long route: a two-capacitor ping-pong driver needs 700 to 1050 um of switch gate per capacitor, 2.3 to 3 pJ/bit, and a data path of 7.9 to 9.5 pJ/bit.
      - medium
@@ -53,20 +53,20 @@ The lane plan was reviewed before design work by reviewers who had only the spec
      - Long route, slow corner: each mV of clock_rx offset moves one clock edge against the other by 3.6 ps, so the 25 ps duty budget allows 7 mV with clock_rx neither trimmed nor in a mismatch run.
      - medium
      - clock_rx is AC-coupled and self-biased, so its own offset does not move its crossings.
-     - A project row for clock-path duty-cycle error over the mismatch run and at every corner; benches/clock_rx.sp prints the duty error.
-     - bench yes, row no
+     - A project row for clock-path duty-cycle error over the mismatch run and at every corner (benches/clock_path.sp).
+     - row at every corner yes, mismatch run no
    * - 8
      - Short route, trim after reset: with the termination tied to the route and the driver disabled, the pad floats, and if tx_en also stopped the clock driver every trim would time out.
      - medium
      - rx_term is on when the route is long or a trim runs, and tx_en gates the data driver only.
      - cocotb trim cases on both routes.
-     - no, the logic is not built
+     - yes
    * - 9
      - Long route: the transistor pad eye carries about 6 mV of aggressor crosstalk per level that a victim-only model lacks, and a pulse cut at 40 UI misstates both eyes.
      - medium
      - The aggressor's far-end pulse comes from the coupled channel in the same block run and is superposed on the same PRBS9 bits and phase, both sums start at the run's first bit, and pulses cover at least 100 UI.
      - Rows agree_height and agree_width at every corner, a model test with an aggressor pulse.
-     - no, the model is not built
+     - yes
    * - 10
      - Typical corner: taking the slicer figures from the lane script would rerun both lanes for each of 30 samples, about 5.3 CPU hours.
      - medium
@@ -84,18 +84,112 @@ The lane plan was reviewed before design work by reviewers who had only the spec
      - high
      - After the sweep the transmitter sends a repeated 16-bit marker whose 16 rotations all differ (0x00FF), and the aligner locks on it before PRBS7 checking.
      - cocotb case for every starting rotation with non-PRBS mission words.
-     - no, the logic is not built
+     - yes
    * - 13
      - Short route, typical corner: a data crossing can fall between two delay codes, the self-synchronising check recovers from the one-bit slip, so two eyes merge into one passing run whose centre lies on the crossing.
      - high
      - A one-bit slip of PRBS phase between adjacent passing codes counts as an eye edge that ends the run, and the fast-corner delay range is at least two UI plus two steps (about 1020 ps) so two edges are always seen.
-     - cocotb case with a crossing between two codes, row delay_range at fast read against 1020 ps.
-     - no, the logic is not built
+     - cocotb case with a crossing between two codes, project row delay_range_fast.
+     - yes
    * - 14
      - The trim sign was undefined between slicer and logic. A reversed sign costs only a few mV in a lane without mismatch, but a part with 30 mV of offset would trim away from balance and time out.
      - high
      - t5 = 1 raises the slicer's input threshold (a more positive input is needed for q = 1). The model takes its signed offset against code from the slicer simulation, and the RTL trim is run on it with +30 mV and -30 mV of offset.
      - benches/slicer_offset.sp prints the signed excursions at codes +31 and -31, cocotb trim cases at +30 and -30 mV.
-     - slicer bench yes, cocotb cases no
+     - yes
 
 The reviewers also checked and found sound the off-switch leakage and ESD diode current with the line at -0.2 V, the PMOS input headroom of the slicer with its input at ground, the CPU time of a lane run (about 300 CPU s per route and corner), and the ratio of delay step between slow and fast (about 2).
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read netlist by netlist, with two short block simulations at the slow corner (four slicers driving two rx_retimer cells at 100, 50, 20 and 10 mV, and a StrongARM sized for comparison), a run of the unit tests with planted changes, and a fresh-clone CI run. The plan was changed as below, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Exists
+   * - 15
+     - Long route, slow corner: 74 errors in 166 bits. The slicer's clock-to-q is 345 to 503 ps for 100 down to 10 mV, while the retimer's first flop closed on the opposite clock edge at 500 ps, less its own setup. The retimer bench drove qe and qo only 100 to 300 ps after the clock.
+     - high
+     - Each slicer's result is captured a whole clock period after its decision (row 23 gives the flop order).
+     - benches/rx_retimer.sp driven by real slicers at slow, row prbs_long at slow.
+     - yes
+   * - 16
+     - The bench's bit alignment counted received bits from the first receive word clock edge after the data started and searched latencies 0 to 100 only. A record with every bit correct and the word clock held low until 15 ns found no latency.
+     - high
+     - Received bits are counted on the word clock's own regular edges, its period is checked, and latencies are searched on both sides.
+     - Unit test with a late-starting word clock (tests/test_measure.py).
+     - yes
+   * - 17
+     - The slicer is a double-tail latch with its trim on the regenerating nodes, which adds about 100 ps, so 5 mV takes 700 ps at slow. A StrongARM sized for comparison resolved 20 mV in 234 to 282 ps at slow.
+     - high
+     - A PMOS-input StrongARM with the trim on the integration nodes, each unit a small capacitor in series with its switch.
+     - Slicer bench at every corner (decision time, trim range) and the mismatch run.
+     - no, the slicer redesign is still open
+   * - 18
+     - A lane run costs 9 to 11 CPU s per bit with 2,260 MOS devices. The delay line's decoder (204), the serializer's kit flops (466) and the capture register (256) are 41 % of them.
+     - medium
+     - The decoder moves into the RTL, the serializer gets compact flops, and the capture register keeps only its input devices.
+     - Device count and CPU seconds per bit printed by each lane run, the recorded CI wall time.
+     - yes, 1,779 devices and about 4 CPU s a bit in the lane deck
+   * - 19
+     - In the lane ck drove 20.3 um of gate (12.6 um in rx_demux) and ckb 5.3 um from identical inverters, while the clock-path runs loaded each with one slicer.
+     - medium
+     - rx_demux buffers ck for itself.
+     - Clock-path delay and duty printed with the lane's own loads (benches/clock_path.sp).
+     - yes
+   * - 20
+     - The C2MOS flops of the retimer and demultiplexer had no keepers, and a node rose to 1.24 V on a 1.14 V supply at slow while its clock was high.
+     - medium
+     - Static or state-keeping flops.
+     - benches/rx_retimer.sp at slow and at fast transistors, 125 C and 1.14 V.
+     - yes
+   * - 21
+     - The channel tests passed with tan delta ignored, the dielectric term 2 pi off or a skin law of f^0.7, and the energy test passed with the data and clock supplies swapped.
+     - medium
+     - Each loss branch is checked against its own law at two frequencies, and each supply carries a different current in the energy test.
+     - tests/test_channel.py, tests/test_lane.py.
+     - yes
+   * - 22
+     - The aggressor's far end was an ideal 68 ohm and 200 fF, static codes and enables came from ideal sources on block pins, most nets between blocks had no wire load, and the eye height was taken without regard to the 0 V threshold.
+     - medium
+     - rx_term and pad_esd at the aggressor's far end, a source resistance on every control, a wire load on every net between blocks, and the eye's centre printed beside its height.
+     - The lane bench.
+     - yes
+   * - 23
+     - Capturing the even bit once on the next rising edge while the odd bit takes two flops makes re the newer bit of each pair, so rx_demux reverses every pair and the sweep fails at all 128 codes.
+     - high
+     - Four flops: E1 and E2 take qe on successive rising edges of one clock net, O1 takes qo on the falling edge and O2 moves it to the rising edge, so the even bit is the older of each pair.
+     - benches/rx_retimer.sp with a 0011 pattern.
+     - yes, a swap planted by hand in a scratch copy gave 38 swapped pairs
+   * - 24
+     - The StrongARM resets when its clock falls, so a later capture gives its latch no more time. With a regeneration time constant of about 69 ps at slow, 5 mV decides at about 566 ps, after the reset.
+     - high
+     - The latch nodes must cross the SR threshold within 450 ps for 5 mV at slow, the SR stage cannot be set and reset at once, and the smallest input that resolves before reset is a bounded term of the model.
+     - Slicer bench at slow, the model's slicer term.
+     - model term yes, 450 ps no (the slicer redesign is still open)
+   * - 25
+     - The capacitive trim fell from 78 mV at typical to 57 mV at slow, so 60 mV at typical would leave about 44 mV at slow.
+     - medium
+     - About 70 mV at typical, with each unit's switch on the ground side of its capacitor.
+     - Row slicer_trim_range at every corner.
+     - no, the slicer redesign is still open
+   * - 26
+     - Even without the decoder, the serializer's flops and the capture register, 1,334 devices remain at 5.3 to 6.5 CPU s per bit, and a 30-sample mismatch run at 5 minutes a sample adds 150 CPU minutes.
+     - medium
+     - The goal is about 1,600 devices and 6 CPU s per bit, the mismatch run steps its input between decisions in one short transient, and planted faults aim at benches under five minutes.
+     - Device count and CPU seconds per bit printed by the lane, the recorded CI wall time.
+     - device count yes, run time missed (see the pending list)
+   * - 27
+     - A decision reaches the checker 8 to 20 ns after the sampling clock moves, so with one dropped word the second word after a change still holds bits of the previous code and the centre lands a step late.
+     - medium
+     - The sweep drops the words that the whole path takes (about three), and the model has the same latency as the transistor path.
+     - cocotb sweep case with the link's latency.
+     - yes, four words

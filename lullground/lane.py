@@ -2,6 +2,7 @@
 
 import argparse
 import dataclasses
+import json
 import os
 import re
 import resource
@@ -20,19 +21,25 @@ EDGE = 50e-12
 SOURCE_OHM = 50
 PRBS7_PERIOD = 127
 
-# settling and run length
-SETTLE = 25e-9
+# the logic's output drivers behind every static control
+CONTROL_OHM = 1000
+
+# at the slow corner ck starts 14 ns after power-up and is within 1 ps of its phase at 22 ns,
+# and every run is judged from then on
+CLOCK_SETTLE = 22e-9
+SETTLE = CLOCK_SETTLE
+SETTLED_WITHIN = 5e-12
+COMPARED_BITS = 254
+
+# serializer, line, receiver and demultiplexer took 15 bits at typical, and the capture a word more
+LATENCY_ALLOWANCE = 4 * WORD
 
 # tx_serializer takes d0..d7 changing 0.5 to 1.5 ns after ck250 rises
 D_AFTER_CK250 = 1.0e-9
 
-# rx_demux holds q0..q7 from 1.4 ns before to 2.6 ns after each rising edge of ck250
+# q0..q7 stood still from 1.0 ns before to 2.6 ns after each rising edge of ck250 in the lane runs at every corner
 Q_AFTER_CK250 = 0.6e-9
 ENERGY_PERIODS = 2
-TAIL = 20e-9
-
-# clock_rx's coupling settles to 1 ps in this time
-CLOCK_SETTLE = 18e-9
 
 # codes a fraction of a UI apart at every corner
 STEP_CODES = 24
@@ -40,14 +47,19 @@ STEP_CODES = 24
 # the slicer's own clock buffer, from the clock pin to the tail switch
 SLICER_APERTURE = 40e-12
 
-# below one PRBS7 period, so the latency is unique
-ALIGN_SEARCH = 100
+# a code change reaches the logic's input after the retimer's 2 ns and up to two words in rx_demux and the capture register
+RECEIVE_LATENCY = 12e-9
+
+# both ways, so the 121 latencies stay within one PRBS7 period
+ALIGN_SEARCH = 60
+WORD_TOLERANCE = 50e-12
 
 # every run starts from zero and ramps its supplies, since the ring and the dividers have no reset
 POWER_UP = 1e-9
 TRAN = ".tran 10p {stop:.6e} 0 10p uic"
 
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 
 class LaneError(RuntimeError):
@@ -115,6 +127,10 @@ def run_ngspice(deck, folder, name):
     return done.stdout
 
 
+def includes_models(corner):
+    return [f'.include "{corner.header}"', f'.include "{corner.netlist}"', f'.include "{os.path.expandvars(STDCELLS)}"']
+
+
 def includes(corner, route):
     channels = dict.fromkeys(("lane", route.data_channel, route.clock_channel))
     return includes_models(corner) + [f'.include "{ROOT}/benches/{name}.spice"' for name in channels]
@@ -124,12 +140,19 @@ def ramp(level):
     return f"pwl(0 0 {POWER_UP:.3e} {level})"
 
 
+SUPPLIES = ("vdd_data", "vdd_clock", "vdd_clock_rx", "vdd_delay", "vdd_logic")
+
+
 def supplies(corner):
-    return [f"v{name} {name} 0 {ramp(corner.vdd)}" for name in ("vdd_data", "vdd_clock", "vdd_clock_rx", "vdd_delay", "vdd_logic")]
+    return [f"v{name} {name} 0 {ramp(corner.vdd)}" for name in SUPPLIES]
 
 
-def code_sources(prefix, bits, vdd):
-    return [f"v{prefix}{k} {prefix}{k} 0 {vdd if bit else 0}" for k, bit in enumerate(bits)]
+def static_sources(prefix, bits, vdd):
+    """Static control lines prefix0.., each from a ramped level through the logic's driver resistance."""
+    lines = []
+    for k, bit in enumerate(bits):
+        lines += [f"v{prefix}{k} {prefix}{k}_src 0 {ramp(vdd) if bit else 0}", f"r{prefix}{k} {prefix}{k}_src {prefix}{k} {CONTROL_OHM}"]
+    return lines
 
 
 def trim_bits(code):
@@ -140,124 +163,218 @@ def trim_bits(code):
     return [(magnitude >> k) & 1 for k in range(5)] + [int(code > 0)]
 
 
-def delay_bits(code):
-    if not 0 <= code <= 127:
-        raise LaneError(f"delay code {code} is outside 0..127")
-    return [(code >> k) & 1 for k in range(7)]
+def delay_lines(code):
+    """row0..row6 and fine0..fine14 of delay_line for a code: row h while code[6:4] > h, fine l while code[3:0] > l."""
+    if isinstance(code, (bool, np.bool_)) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 127:
+        raise LaneError(f"delay code {code!r} is outside 0..127")
+    rows = [int((code >> 4) > h) for h in range(7)]
+    fines = [int((code & 15) > l) for l in range(15)]
+    return rows, fines
 
 
-# stand-in codes until the logic trains on the model
+# device count
 
-def slicer_trim(corner):
-    """Trim code that cancels the slicer's own offset at this corner.
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[$;]", raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if lines:
+                lines[-1] += " " + line[1:]
+            continue
+        lines.append(line.lower())
+    return lines
 
-    The testbench of benches/slicer_offset.sp is searched at codes 0, +16 and -16 only,
-    which is enough for a lane without mismatch.
+
+def _read_spice(path, seen, lines):
+    path = Path(os.path.expandvars(str(path)))
+    if path in seen:
+        return
+    seen.add(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise LaneError(f"{path}: cannot be read for the device count ({error})") from None
+    for line in _logical_lines(text):
+        match = re.match(r"\.include\s+\"?([^\"\s]+)\"?", line)
+        if match:
+            _read_spice(path.parent / os.path.expandvars(match.group(1)), seen, lines)
+        else:
+            lines.append(line)
+
+
+def mos_devices(deck, folder, models=MOS_MODELS):
+    """MOS instances that ngspice builds from a deck, its included files and their subcircuits, expanded.
+
+    A device with m > 1 counts once, as ngspice evaluates it once.
     """
-    bench = (ROOT / "benches/slicer_offset.sp").read_text().split("\n", 1)[1]
-    circuit = bench.split(".control", 1)[0]
-    search = ["set num_threads=1", "let thr = vector(3)", "let n = 0"]
+    lines = []
+    seen = set()
+    for line in _logical_lines(deck.split("\n", 1)[1] if "\n" in deck else ""):
+        match = re.match(r"\.include\s+\"?([^\"\s]+)\"?", line)
+        if match:
+            _read_spice(Path(folder) / os.path.expandvars(match.group(1)), seen, lines)
+        else:
+            lines.append(line)
+
+    # ngspice keeps the first of two definitions of a subcircuit
+    bodies, top, current, body = {}, [], None, None
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            if current is not None:
+                raise LaneError(f"subcircuit {words[1]} is defined inside {current}")
+            current = words[1]
+            body = bodies.setdefault(current, []) if current not in bodies else []
+        elif words[0] == ".ends":
+            current = None
+        elif words[0].startswith("x"):
+            words = re.sub(r"\{[^}]*\}|'[^']*'", "expression", line).split()
+            cells = [word for word in words[1:] if "=" not in word and word != "params:"]
+            (top if current is None else body).append(cells[-1])
+
+    counts = {}
+
+    def count(cell, path):
+        if cell in models:
+            return 1
+        if cell not in bodies:
+            return 0
+        if cell in path:
+            raise LaneError(f"subcircuit {cell} instantiates itself")
+        if cell not in counts:
+            counts[cell] = sum(count(child, path + (cell,)) for child in bodies[cell])
+        return counts[cell]
+
+    return sum(count(cell, ()) for cell in top)
+
+
+# slicer threshold and trim step at the corner
+
+def slicer_offset(corner):
+    """Input threshold of a slicer at trim code 0 and its trim step, both in mV, without mismatch.
+
+    The threshold is bisected at codes 0, +16 and -16 on the second decision of a short run,
+    with the slicer's clock through 50 ohm and rx_retimer on q and qb.
+    """
+    vdd = corner.vdd
+    lines = ["slicer threshold for the lane", *includes_models(corner),
+             f"vvdd vdd 0 {vdd}",
+             f"vck ck_src 0 pulse(0 {vdd} 0.45n {EDGE} {EDGE} {UI - EDGE} {2 * UI})", f"rck ck_src ck {SOURCE_OHM}",
+             f"vckb ckb_src 0 pulse({vdd} 0 0.45n {EDGE} {EDGE} {UI - EDGE} {2 * UI})", f"rckb ckb_src ckb {SOURCE_OHM}",
+             f"vin in_src 0 dc 0", f"rin in_src in {SOURCE_OHM}", "xpad in vdd 0 pad_esd",
+             *[f"vt{k} t{k}_src 0 dc 0" for k in range(6)], *[f"rt{k} t{k}_src t{k} {CONTROL_OHM}" for k in range(6)],
+             "xslicer in 0 ck t0 t1 t2 t3 t4 t5 q qb vdd 0 slicer",
+             "xretimer q qb 0 vdd ck ckb re ro vdd 0 rx_retimer",
+             "xcw_q q 0 cparasitic c=5f", "xcw_qb qb 0 cparasitic c=5f",
+             ".control", "set num_threads=1", "let thr = vector(3)"]
     for index, (sign, magnitude) in enumerate(((0, 0), (1, 16), (0, 16))):
-        search += [f"alter vt{k} dc = {corner.vdd if (magnitude >> k) & 1 else 0}" for k in range(5)]
-        search += [f"alter vt5 dc = {corner.vdd * sign}", "let lo = -0.2", "let hi = 0.2",
-                   "repeat 12", "let mid = (lo + hi)/2", "alter vin dc = $&mid", "tran 5p 2.4n",
-                   "let last = length(time) - 1", "let qend = v(q)[last] - v(qb)[last]", "set qsign = $&qend", "destroy all",
-                   "if $qsign > 0", "let hi = mid", "else", "let lo = mid", "end", "end",
-                   f"let thr[{index}] = 500*(lo + hi)"]
-    search += ["let offset = thr[0]", "let plus = thr[1] - thr[0]", "let minus = thr[2] - thr[0]",
-               'echo "offset_raw_mv = $&offset"', 'echo "trim_plus16_mv = $&plus"', 'echo "trim_minus16_mv = $&minus"']
-    deck = "\n".join(["slicer offset for the lane", *includes_models(corner), f".param vdd={corner.vdd} vswing={corner.vswing}",
-                      circuit, ".control", *search, ".endc", ".end"])
-    text = run_ngspice(deck, corner.folder, "slicer_offset")
-    values = waveform.parse_measures(text, ["offset_raw_mv", "trim_plus16_mv", "trim_minus16_mv"])
-    offset = values["offset_raw_mv"]
+        lines += [f"alter vt{k} dc = {vdd if (magnitude >> k) & 1 else 0}" for k in range(5)]
+        lines += [f"alter vt5 dc = {vdd * sign}", "let lo = -0.2", "let hi = 0.2",
+                  "repeat 12", "let mid = (lo + hi)/2", "alter vin dc = $&mid", "tran 5p 2.4n",
+                  "let last = length(time) - 1", "let qend = v(q)[last] - v(qb)[last]", "set qsign = $&qend", "destroy all",
+                  "if $qsign > 0", "let hi = mid", "else", "let lo = mid", "end", "end",
+                  f"let thr[{index}] = 500*(lo + hi)"]
+    lines += ["let offset = thr[0]", "let plus = thr[1] - thr[0]", "let minus = thr[2] - thr[0]",
+              'echo "threshold_mv = $&offset"', 'echo "trim_plus16_mv = $&plus"', 'echo "trim_minus16_mv = $&minus"',
+              ".endc", ".end"]
+    text = run_ngspice("\n".join(lines), corner.folder, "slicer_offset")
+    values = waveform.parse_measures(text, ["threshold_mv", "trim_plus16_mv", "trim_minus16_mv"])
+    threshold = values["threshold_mv"]
+    if abs(threshold) > 190:
+        raise LaneError(f"the slicer's threshold search ended at {threshold:.1f} mV, the end of its range")
     step = (values["trim_plus16_mv"] - values["trim_minus16_mv"]) / 32
     if not step > 0:
         raise LaneError(f"slicer trim step {step:.3f} mV is not positive, so t5 does not raise the threshold")
-    return trim_code(offset, step), offset, step
+    return threshold, step
 
 
-def trim_code(offset_mv, step_mv):
-    """Signed code that cancels a threshold of offset_mv, for a trim that raises the threshold by step_mv a code."""
-    if not step_mv > 0:
-        raise LaneError(f"trim step {step_mv} mV must be positive")
-    code = int(np.round(-offset_mv / step_mv))
-    if abs(code) > 31:
-        raise LaneError(f"offset {offset_mv:.1f} mV is beyond the trim range of 31 steps of {step_mv:.2f} mV")
-    return code
+# clock path with the lane's own loads
+
+@dataclasses.dataclass(frozen=True)
+class ClockPath:
+    pad_delay: float
+    launch_phase: float
+    step: float
+    duty_error: float
+    word_phase: float
 
 
-def includes_models(corner):
-    return [f'.include "{corner.header}"', f'.include "{corner.netlist}"', f'.include "{os.path.expandvars(STDCELLS)}"']
+def clock_path(corner, route):
+    """Clock path at delay codes 0 and STEP_CODES, in one run of the transmitter and the receiver.
 
+    Returns the delay from a rising clock crossing at the receiver pad to the rising edge of ck
+    at code 0 (modulo one clock period), the even slicer's decision at code 0 after the launch
+    edge of a data bit (a rising edge of ph2, modulo one UI), the step per code, the larger
+    difference at the two codes between ck's high time and half its period, and the phase of
+    tx_clkgen's ck250 against the bench clock, as word_clock_phase gives it.
+    """
+    vdd, swing = corner.vdd, corner.vswing
+    switch = CLOCK_SETTLE + 4e-9
+    stop = switch + 6e-9
+    rows0, fines0 = delay_lines(0)
+    rows1, fines1 = delay_lines(STEP_CODES)
 
-def clock_path_delay(corner, route, codes):
-    """Delay from the clock's zero crossing at the receiver pad to the rising edge of ck, for each code."""
-    period = 2 * UI
-    stop = CLOCK_SETTLE + 6e-9
-    wave = nrz([k % 2 for k in range(int(stop / UI) + 2)], 0.3e-9, corner.vswing, -corner.vswing)
-    lines = ["clock path delay for the lane", *includes_models(corner),
-             f'.include "{ROOT}/benches/{route.clock_channel}.spice"',
-             *supplies(corner),
-             f"vroute route 0 {ramp(corner.vdd if route.terminated else 0)}",
-             f"vclock clock_src 0 {pwl(wave)}",
-             f"rclock clock_src pad_tx {SOURCE_OHM}",
-             "cpad_tx pad_tx 0 200f",
-             f"xchannel pad_tx pad_rx {route.clock_channel}",
-             "xpad pad_rx vdd_clock_rx 0 pad_esd",
-             "xterm pad_rx route 0 rx_term",
-             "xclock_rx pad_rx ckr ckrb vdd_clock_rx 0 clock_rx",
-             "xdelay ckr ck ckb d0 d1 d2 d3 d4 d5 d6 vdd_delay 0 delay_line",
-             "cw_ck ck 0 15f", "cw_ckb ckb 0 15f",
-             *[f"xload{k} 0 0 {'ck' if k % 2 == 0 else 'ckb'} 0 0 0 0 0 0 q{k} qb{k} vdd_delay 0 slicer" for k in range(2)],
-             *[f"vd{k} d{k} 0 dc 0" for k in range(7)],
-             TRAN.format(stop=stop), ".control", "set wr_singlescale", "set wr_vecnames"]
-    for index, code in enumerate(codes):
-        lines += [f"alter vd{k} dc = {corner.vdd if bit else 0}" for k, bit in enumerate(delay_bits(code))]
-        lines += ["run", f"wrdata clock_{index}.txt v(pad_rx) v(ck)", "destroy all"]
-    lines += [".endc", ".end"]
+    def stepped(prefix, before, after):
+        lines = []
+        for k, (low, high) in enumerate(zip(before, after)):
+            points = [(0.0, 0.0), (POWER_UP, vdd * low), (switch, vdd * low), (switch + EDGE, vdd * high)]
+            lines += [f"v{prefix}{k} {prefix}{k}_src 0 {pwl(points)}", f"r{prefix}{k} {prefix}{k}_src {prefix}{k} {CONTROL_OHM}"]
+        return lines
+
+    lines = [f"clock path for the lane, {route.name} route, corner {corner.name}", *includes(corner, route), *supplies(corner),
+             f"vvswing_data vswing_data 0 {ramp(swing)}", f"vvswing_clock vswing_clock 0 {ramp(swing)}",
+             f"vck ck_src 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {UI / 2 - EDGE} {UI})", f"rck ck_src ck2g {SOURCE_OHM}",
+             *[f"rd{k} d{k} 0 {SOURCE_OHM}" for k in range(8)],
+             *static_sources("en", [1], vdd), *static_sources("route", [int(route.terminated)], vdd),
+             *static_sources("te", trim_bits(0), vdd), *static_sources("to", trim_bits(0), vdd),
+             *stepped("row", rows0, rows1), *stepped("fine", fines0, fines1),
+             f"vdata data_src 0 {ramp(swing / 2)}", f"rdata data_src pad_rx_data {SOURCE_OHM}",
+             "xtx ck2g d0 d1 d2 d3 d4 d5 d6 d7 en0 pad_tx_data pad_tx_clock ck250_tx vswing_data vswing_clock vdd_data vdd_clock vdd_logic lane_tx",
+             f"xclock pad_tx_clock pad_rx_clock {route.clock_channel}",
+             "xrx pad_rx_data pad_rx_clock route0 te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5",
+             "+ row0 row1 row2 row3 row4 row5 row6",
+             "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14",
+             "+ q0 q1 q2 q3 q4 q5 q6 q7 ck250_rx vdd_data vdd_clock_rx vdd_delay vdd_logic lane_rx",
+             TRAN.format(stop=stop), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+             "wrdata clock_path.txt v(pad_rx_clock) v(xrx.ck) v(xtx.ph2) v(ck250_tx)", ".endc", ".end"]
     run_ngspice("\n".join(lines), corner.folder, "clock_path")
 
-    delays = []
-    for index, code in enumerate(codes):
-        data = waveform.read_wrdata(corner.folder / f"clock_{index}.txt", ["v(pad_rx)", "v(ck)"])
-        t = data[next(iter(data))]
-        pad = measure.crossings(t, data["v(pad_rx)"], 0.0, "rise")
-        ck = measure.crossings(t, data["v(ck)"], corner.vdd / 2, "rise")
-        pad, ck = pad[pad > CLOCK_SETTLE], ck[ck > CLOCK_SETTLE]
-        if len(pad) < 4 or len(ck) < 4:
-            raise LaneError(f"the clock path gave no steady clock at code {code}")
-        delay = np.median([ck[ck > edge][0] - edge for edge in pad[:-2]])
-        delays.append(delay % period)
-    return np.array(delays)
+    data = waveform.read_wrdata(corner.folder / "clock_path.txt", ["v(pad_rx_clock)", "v(xrx.ck)", "v(xtx.ph2)", "v(ck250_tx)"])
+    t = data[next(iter(data))]
+    pad = measure.crossings(t, data["v(pad_rx_clock)"], 0.0, "rise")
+    ck = measure.crossings(t, data["v(xrx.ck)"], vdd / 2, "rise")
+    launch = measure.crossings(t, data["v(xtx.ph2)"], vdd / 2, "rise")
 
+    def delay(edges, reference, start, end, period):
+        edges = edges[(edges > start) & (edges < end)]
+        reference = reference[reference < end]
+        if len(edges) < 3 or len(reference) < 3:
+            raise LaneError(f"the clock path gave no steady clock between {start * 1e9:.0f} and {end * 1e9:.0f} ns")
+        return float(np.median([(edge - reference[reference < edge][-1]) % period for edge in edges]))
 
-def delay_code(corner, route):
-    """Lowest code that puts the even slicer's decision on a clock crossing at the pad, the middle of a data eye.
-
-    Any whole number of UI serves, so only the delay modulo one UI matters. Codes 0 and 24 lie less than
-    one UI apart at every corner, which fixes the step, and the lowest such code is reached within
-    about 50 codes of code 0, where extrapolating the step costs little.
-    """
-    codes = [0, STEP_CODES]
-    delays = clock_path_delay(corner, route, codes)
-    step = ((delays[1] - delays[0]) % (2 * UI)) / STEP_CODES
+    pad0 = delay(ck, pad, CLOCK_SETTLE, switch, 2 * UI)
+    pad1 = delay(ck, pad, switch + 2e-9, stop - 0.1e-9, 2 * UI)
+    step = ((pad1 - pad0) % (2 * UI)) / STEP_CODES
     if not step > 0:
         raise LaneError("the delay line's delay does not rise with its code")
-    return centred_code(delays[0] + SLICER_APERTURE, step), delays[0], step
-
-
-def centred_code(delay, step):
-    """Lowest code whose decision, delay + code*step after a pad crossing, lies within half a step of a whole UI."""
-    if not step > 0:
-        raise LaneError(f"delay step {step} must be positive")
-    codes = np.arange(128)
-    miss = (delay + codes * step + UI / 2) % UI - UI / 2
-    centred = codes[np.abs(miss) <= step / 2 * (1 + 1e-9)]
-    return int(centred[0]) if len(centred) else int(codes[np.argmin(np.abs(miss))])
+    launch_phase = (delay(ck, launch, CLOCK_SETTLE, switch, 2 * UI) + SLICER_APERTURE) % UI
+    falls = measure.crossings(t, data["v(xrx.ck)"], vdd / 2, "fall")
+    duty = max(abs(delay(falls, ck, CLOCK_SETTLE, switch, 2 * UI) - UI), abs(delay(falls, ck, switch + 2e-9, stop - 0.1e-9, 2 * UI) - UI))
+    return ClockPath(pad0, launch_phase, step, duty, steady_word_phase(t, data["v(ck250_tx)"], vdd, stop))
 
 
 # transmit word clock
+
+def steady_word_phase(t, ck250, vdd, stop):
+    edges = measure.crossings(t, ck250, vdd / 2, "rise")
+    edges = edges[edges > stop / 2]
+    if len(edges) < 2 or abs(np.diff(edges).mean() - WORD) > 20e-12:
+        raise LaneError("tx_clkgen gave no steady 250 MHz word clock")
+    return float(edges[-1] % WORD)
+
 
 def word_clock_phase(corner):
     """Phase of tx_clkgen's ck250 rising edge against the bench clock, from a short run of the transmitter alone."""
@@ -267,18 +384,14 @@ def word_clock_phase(corner):
              f"vck ck_src 0 pulse(0 {corner.vdd} 0 {EDGE} {EDGE} {UI / 2 - EDGE} {UI})",
              f"rck ck_src ck2g {SOURCE_OHM}",
              "xclkgen ck2g ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ck250 vdd_data 0 tx_clkgen",
-             "xserializer 0 0 0 0 0 0 0 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ck250 s0 s1 s2 s3 vdd_data 0 tx_serializer",
+             "xserializer d0 d1 d2 d3 d4 d5 d6 d7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ck250 s0 s1 s2 s3 vdd_data 0 tx_serializer",
+             *[f"rd{k} d{k} 0 {SOURCE_OHM}" for k in range(8)],
              *[f"cph{k} ph{k} 0 60f" for k in range(8)],
-             TRAN.format(stop=stop), ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             TRAN.format(stop=stop), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
              "wrdata word_clock.txt v(ck250)", ".endc", ".end"]
     run_ngspice("\n".join(lines), corner.folder, "word_clock")
     data = waveform.read_wrdata(corner.folder / "word_clock.txt", ["v(ck250)"])
-    t = data[next(iter(data))]
-    edges = measure.crossings(t, data["v(ck250)"], corner.vdd / 2, "rise")
-    edges = edges[edges > stop / 2]
-    if len(edges) < 2 or abs(np.diff(edges).mean() - WORD) > 20e-12:
-        raise LaneError("tx_clkgen gave no steady 250 MHz word clock")
-    return float(edges[-1] % WORD)
+    return steady_word_phase(data[next(iter(data))], data["v(ck250)"], corner.vdd, stop)
 
 
 # the lane
@@ -289,12 +402,18 @@ class Plan:
     corner: Corner
     words: int
     data_start: float
-    trim: int
+    trim_even: int
+    trim_odd: int
     delay: int
 
     @property
     def stop(self):
         return self.data_start + self.words * WORD
+
+    @property
+    def skip(self):
+        """Bits sent before the lane has settled."""
+        return max(0, int(np.ceil((SETTLE - self.data_start) / UI)))
 
     def bits(self):
         return prbs.prbs7(self.words * 8)
@@ -303,49 +422,70 @@ class Plan:
         return prbs.prbs9(int(self.stop / UI) + 2)
 
 
+def words_needed(data_start):
+    """Words that leave COMPARED_BITS after settling and the path's latency, and the energy window."""
+    skip = max(0, int(np.ceil((SETTLE - data_start) / UI)))
+    stop = max(data_start + (skip + COMPARED_BITS) * UI + LATENCY_ALLOWANCE, SETTLE + ENERGY_PERIODS * PRBS7_PERIOD * UI)
+    return int(np.ceil((stop - data_start) / WORD))
+
+
+SAVED = ["v(pad_rx_data)", "v(pad_rx_clock)", "v(ck250_rx)", "v(ck250_tx)", "v(xrx.ck)", *[f"v(q{k})" for k in range(8)],
+         *[f"i(v{name})" for name in ("vdd_data", "vswing_data", "vdd_clock", "vswing_clock", "vdd_clock_rx", "vdd_delay")]]
+
+
 def lane_deck(plan):
     corner, route = plan.corner, plan.route
     vdd, swing = corner.vdd, corner.vswing
     streams = prbs.split_words(plan.bits())
+    rows, fines = delay_lines(plan.delay)
     lines = [f"lull-ground lane, {route.name} route, corner {corner.name}", *includes(corner, route), *supplies(corner),
              f"vvswing_data vswing_data 0 {ramp(swing)}", f"vvswing_clock vswing_clock 0 {ramp(swing)}",
-             f"ven en 0 {ramp(vdd)}", f"vroute route 0 {ramp(vdd if route.terminated else 0)}",
              f"vck ck_src 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {UI / 2 - EDGE} {UI})", f"rck ck_src ck2g {SOURCE_OHM}"]
 
     # word streams, each word held from mid-word to mid-word of ck250
     for k, stream in enumerate(streams):
         lines += [f"vd{k} d{k}_src 0 {pwl(nrz(stream, plan.data_start, vdd, 0.0, period=WORD))}", f"rd{k} d{k}_src d{k} {SOURCE_OHM}"]
 
-    lines += code_sources("te", trim_bits(plan.trim), vdd) + code_sources("to", trim_bits(plan.trim), vdd)
-    lines += code_sources("dly", delay_bits(plan.delay), vdd)
-    lines += ["xtx ck2g d0 d1 d2 d3 d4 d5 d6 d7 en pad_tx_data pad_tx_clock ck250_tx vswing_data vswing_clock vdd_data vdd_clock lane_tx",
-              "xrx pad_rx_data pad_rx_clock route te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5",
-              "+ dly0 dly1 dly2 dly3 dly4 dly5 dly6 q0 q1 q2 q3 q4 q5 q6 q7 ck250_rx vdd_data vdd_clock_rx vdd_delay vdd_logic lane_rx"]
+    # static controls from the logic
+    lines += static_sources("en", [1], vdd) + static_sources("route", [int(route.terminated)], vdd)
+    lines += static_sources("te", trim_bits(plan.trim_even), vdd) + static_sources("to", trim_bits(plan.trim_odd), vdd)
+    lines += static_sources("row", rows, vdd) + static_sources("fine", fines, vdd)
+
+    lines += ["xtx ck2g d0 d1 d2 d3 d4 d5 d6 d7 en0 pad_tx_data pad_tx_clock ck250_tx vswing_data vswing_clock vdd_data vdd_clock vdd_logic lane_tx",
+              "xrx pad_rx_data pad_rx_clock route0 te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5",
+              "+ row0 row1 row2 row3 row4 row5 row6",
+              "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14",
+              "+ q0 q1 q2 q3 q4 q5 q6 q7 ck250_rx vdd_data vdd_clock_rx vdd_delay vdd_logic lane_rx"]
+
+    # neighbouring lane as a bench source with the driver's levels, source resistance and edges
     if route.aggressor:
         lines += [f"xdata pad_tx_data pad_rx_data agg_near agg_far {route.data_channel}",
                   f"vagg agg_src 0 {pwl(nrz(plan.aggressor_bits(), 0.0, swing, -swing))}", f"ragg agg_src agg_near {SOURCE_OHM}",
-                  "cagg_near agg_near 0 200f", "ragg_far agg_far 0 68", "cagg_far agg_far 0 200f"]
+                  f"vvdd_neighbour vdd_neighbour 0 {ramp(vdd)}", *static_sources("agg_en", [1], vdd),
+                  "xneighbour agg_near agg_far agg_en0 vdd_neighbour lane_neighbour"]
     else:
         lines += [f"xdata pad_tx_data pad_rx_data {route.data_channel}"]
     lines += [f"xclock pad_tx_clock pad_rx_clock {route.clock_channel}"]
 
-    vectors = ["v(pad_rx_data)", "v(pad_rx_clock)", "v(ck250_rx)", "v(ck250_tx)", *[f"v(q{k})" for k in range(8)],
-               *[f"i(v{name})" for name in ("vdd_data", "vswing_data", "vdd_clock", "vswing_clock", "vdd_clock_rx", "vdd_delay")]]
-    lines += [TRAN.format(stop=plan.stop), ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              "wrdata lane.txt " + " ".join(vectors), ".endc", ".end"]
-    return "\n".join(lines), vectors
+    lines += [TRAN.format(stop=plan.stop), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata lane.txt " + " ".join(SAVED), ".endc", ".end"]
+    return "\n".join(lines), SAVED
 
 
 @dataclasses.dataclass
 class Result:
-    errors: int
-    bits: int
-    latency: int
     eye_height_mv: float
     eye_width_ui: float
+    eye_centre_mv: float
     energy: dict
-    t_first: float = 0.0
-    settled_bits: int = 0
+    t_first: float
+    settled_bits: int
+    errors: int | None = None
+    bits: int | None = None
+    latency: int | None = None
+    clock_settled_ns: float | None = None
+    failure: str | None = None
+    pad: "PadEye | None" = None
 
 
 def received_bits(t, data, vdd, edges, offset):
@@ -363,76 +503,220 @@ GROUPS = {
 }
 
 
+@dataclasses.dataclass
+class PadEye:
+    t: np.ndarray
+    pad: np.ndarray
+    bits: np.ndarray
+    t_first: float
+    start: int
+    record_t: np.ndarray
+
+
+def pad_eye(plan, t, pad):
+    """Bits that reached the receiver pad after settling, and where bit 0 arrived."""
+    sent = plan.bits()
+    arrived = sent[:len(sent) - 24]
+    t_first = measure.find_t_first(t, pad, arrived, UI, plan.data_start + WORD, WORD)
+    start = plan.skip
+    window = (t >= t_first + (start - 1) * UI) & (t <= t_first + (len(arrived) + 1) * UI)
+    return PadEye(t[window], pad[window], arrived, t_first, start, t)
+
+
+def clock_settled(t, ck, vdd, period, tolerance=SETTLED_WITHIN):
+    """Time from which every rising edge of ck stays within tolerance of its final phase."""
+    edges = measure.crossings(t, ck, vdd / 2, "rise")
+    if len(edges) < 12:
+        raise LaneError("ck has too few edges to judge its settling")
+    phase = edges % period
+    final = np.median(phase[-8:])
+    miss = np.abs((phase - final + period / 2) % period - period / 2)
+    late = np.flatnonzero(miss > tolerance)
+    return float(edges[0] if len(late) == 0 else edges[min(late[-1] + 1, len(edges) - 1)])
+
+
 def analyse(plan, path, word_phase):
     corner = plan.corner
-    data = waveform.read_wrdata(path)
+    data = waveform.read_wrdata(path, SAVED)
     t = data[next(iter(data))]
     vdd, sent = corner.vdd, plan.bits()
 
-    # transmit word clock where the sources expect it
-    tx_edges = measure.crossings(t, data["v(ck250_tx)"], vdd / 2, "rise")
-    tx_edges = tx_edges[tx_edges > SETTLE / 2]
-    drift = (tx_edges - word_phase + WORD / 2) % WORD - WORD / 2
-    if len(tx_edges) == 0 or np.max(np.abs(drift)) > 150e-12:
-        raise LaneError("ck250 of the transmitter started in another phase than in its own run, so the word sources are mistimed")
-
-    # bits at the demultiplexer, latency found on the first settled bits
-    skip = int(np.ceil((SETTLE - plan.data_start) / UI))
-    rx_edges = measure.crossings(t, data["v(ck250_rx)"], vdd / 2, "rise")
-    rx_edges = rx_edges[(rx_edges > plan.data_start) & (rx_edges < t[-1] - WORD)]
-    received = received_bits(t, data, vdd, rx_edges, Q_AFTER_CK250)
-    latency = measure.align_bits(sent[skip:], received[skip:], ALIGN_SEARCH)
-    errors, bits = measure.compare_bits(sent, received, latency, skip)
-
     # eye at the receiver pad over the settled bits
-    pad = data["v(pad_rx_data)"]
-    arrived = sent[:len(sent) - 24]
-    t_first = measure.find_t_first(t, pad, arrived, UI, plan.data_start + WORD, WORD)
-    window = (t >= t_first + (skip - 1) * UI) & (t <= t_first + (len(arrived) + 1) * UI)
-    opened = measure.eye(t[window], pad[window], arrived[skip:], t_first + skip * UI, UI)
+    eye = pad_eye(plan, t, data["v(pad_rx_data)"])
+    opened = measure.eye(eye.t, eye.pad, eye.bits[eye.start:], eye.t_first + eye.start * UI, UI)
 
-    # energy over whole PRBS periods after settling
-    t_start = SETTLE
-    t_stop = t_start + ENERGY_PERIODS * PRBS7_PERIOD * UI
-    if t_stop > t[-1]:
-        raise LaneError("the run is shorter than its energy window")
+    # energy over whole PRBS periods after settling, two in a full run
+    periods = min(ENERGY_PERIODS, int((t[-1] - SETTLE) // (PRBS7_PERIOD * UI)))
     levels = {"vdd_data": vdd, "vdd_clock": vdd, "vdd_clock_rx": vdd, "vdd_delay": vdd,
               "vswing_data": corner.vswing, "vswing_clock": corner.vswing}
     energy = {}
     for figure, sources in GROUPS.items():
-        energy[figure] = sum(measure.energy_per_bit(t, np.full_like(t, levels[name]), data[f"i(v{name})"], t_start, t_stop, UI)
-                             for name in sources) * 1e12
-    return Result(errors, bits, latency, opened.height * 1e3, opened.width, energy, t_first, skip)
+        if periods > 0:
+            energy[figure] = sum(measure.energy_per_bit(t, levels[name], data[f"i(v{name})"], SETTLE, SETTLE + periods * PRBS7_PERIOD * UI, UI)
+                                 for name in sources) * 1e12
+    result = Result(opened.height * 1e3, opened.width, opened.centre * 1e3, energy, eye.t_first, plan.skip, pad=eye)
+    if periods == 0:
+        result.failure = "the run is shorter than one PRBS7 period after settling, so it has no energy window"
+
+    try:
+        settled = clock_settled(t, data["v(xrx.ck)"], vdd, 2 * UI)
+        result.clock_settled_ns = settled * 1e9
+        if settled > SETTLE:
+            raise LaneError(f"ck moved by more than {SETTLED_WITHIN * 1e12:.0f} ps until {settled * 1e9:.1f} ns, after the settling time")
+
+        # transmit word clock where the sources expect it, leaving out tx_clkgen's edges at power-up
+        tx_edges = measure.crossings(t, data["v(ck250_tx)"], vdd / 2, "rise")
+        tx_edges = tx_edges[tx_edges > plan.data_start]
+        drift = (tx_edges - word_phase + WORD / 2) % WORD - WORD / 2
+        if len(tx_edges) == 0 or np.max(np.abs(drift)) > 150e-12:
+            raise LaneError("ck250 of the transmitter started in another phase than in its own run, so the word sources are mistimed")
+
+        # bits on the receive word clock's own edges, numbered in words from the first data word
+        first = plan.data_start + plan.skip * UI
+        rx_edges = measure.regular_edges(t, data["v(ck250_rx)"], vdd / 2, WORD, WORD_TOLERANCE, first)
+        rx_edges = rx_edges[rx_edges + Q_AFTER_CK250 < t[-1]]
+        received = received_bits(t, data, vdd, rx_edges, Q_AFTER_CK250)
+        shift = measure.align_bits(sent[plan.skip:], received, ALIGN_SEARCH)
+        result.errors, result.bits = measure.compare_bits(sent[plan.skip:], received, shift)
+        result.latency = 8 * int(np.floor((rx_edges[0] - plan.data_start) / WORD)) + shift - plan.skip
+    except (LaneError, measure.MeasureError) as error:
+        result.failure = "; ".join(filter(None, (result.failure, str(error))))
+    return result
+
+
+# model against transistors
+
+def model_eye(plan, eye, shape):
+    """Eye of the model's superposition on the run's own bits, measured as the transistor pad eye is.
+
+    The aggressor's bits are launched at the run's own times. The victim's first bit is placed
+    where the run's pad waveform puts it, found by correlating the model's waveform with the bits.
+    """
+    from . import model
+
+    bits = plan.bits()
+    aggressor = plan.aggressor_bits() if plan.route.aggressor else None
+    base = np.arange(-4 * UI, (len(bits) + 4) * UI, 1e-12)
+    alone = model.superpose(base, shape, bits, 0.0)
+    peak = float(np.argmax(shape.victim)) * shape.step
+    start = eye.t_first - measure.find_t_first(base, alone, eye.bits, UI, peak - UI / 2, UI)
+
+    # the aggressor moves the correlation's peak a little, so the victim is placed again with it
+    wave = model.superpose(eye.record_t, shape, bits, start, aggressor, 0.0)
+    start += eye.t_first - measure.find_t_first(eye.record_t, wave, eye.bits, UI, eye.t_first, UI / 4)
+    wave = model.superpose(eye.t, shape, bits, start, aggressor, 0.0)
+    return measure.eye(eye.t, wave, eye.bits[eye.start:], eye.t_first + eye.start * UI, UI)
+
+
+def error_pct(modelled, transistor):
+    if not transistor > 0:
+        raise LaneError(f"the transistor eye is closed ({transistor:.4g}), so the model cannot be compared with it")
+    return 100 * abs(modelled - transistor) / transistor
+
+
+# codes and figures
+
+def trained_codes(corner, route, shape, threshold, trim_step, path):
+    """Trim and delay codes that the logic trains in Icarus on the model of this corner's blocks."""
+    from . import pulse
+
+    pulse_file = corner.folder / f"pulse_{route.name}.txt"
+    pulse.write(pulse_file, shape)
+    params = {"pulse": pulse_file.name, "route": route.name, "tx_enabled": True,
+              "offset_even_mv": -threshold, "offset_odd_mv": -threshold, "trim_step_mv": trim_step,
+              "phase0_s": path.launch_phase, "step_s": path.step, "latency_s": RECEIVE_LATENCY}
+    params_file = corner.folder / "train.json"
+    params_file.write_text(json.dumps(params, indent=1) + "\n")
+    done = subprocess.run([sys.executable, "-m", "lullground.train", str(params_file), "--build", str(corner.folder / "train")],
+                          cwd=ROOT, capture_output=True, text=True)
+    (corner.folder / "train.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        last = (done.stderr.strip().splitlines() or [""])[-1]
+        raise LaneError(f"training failed (exit {done.returncode}): {last}; see train.log")
+    codes = waveform.parse_measures(done.stdout, ["trim_even", "trim_odd", "dly", "trained"])
+    if codes["trained"] != 1:
+        raise LaneError("the logic did not finish training; see train.log")
+    return int(codes["trim_even"]), int(codes["trim_odd"]), int(codes["dly"])
+
+
+def block_pulse(corner, route):
+    """Victim and aggressor pulses at this corner from the model's own block runs."""
+    from . import blocks
+
+    # this bench may run beside another, so its pulse runs go one at a time
+    blocks.PARALLEL = 1
+    return blocks.pulses(corner, route)[0]
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if value is None:
+            continue
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def model_main(corner):
+    try:
+        from . import blocks
+    except ImportError as error:
+        raise LaneError(f"the model bench needs lullground.blocks ({error})") from None
+    figures = blocks.model_bench(corner)
+    print_figures(figures)
+    return 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("route", choices=sorted(ROUTES))
-    parser.add_argument("--words", type=int, default=None, help="PRBS7 words of 8 bits (default: enough for the energy window)")
+    parser.add_argument("route", choices=[*sorted(ROUTES), "model"])
+    parser.add_argument("--words", type=int, default=None, help="PRBS7 words of 8 bits (default: enough for the compared bits and the energy window)")
     args = parser.parse_args(argv)
-    route, corner = ROUTES[args.route], Corner.from_environment()
+    corner = Corner.from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
+    if args.route == "model":
+        return model_main(corner)
+    route = ROUTES[args.route]
 
-    trim, offset, step = slicer_trim(corner)
-    delay, clock_delay, step_delay = delay_code(corner, route)
-    word_phase = word_clock_phase(corner)
+    threshold, trim_step = slicer_offset(corner)
+    path = clock_path(corner, route)
+    notes = {"slicer_threshold_mv": threshold, "trim_step_mv": trim_step, "clock_pad_to_ck_ps": path.pad_delay * 1e12,
+             "clock_launch_phase_ps": path.launch_phase * 1e12, "delay_step_ps": path.step * 1e12,
+             "clock_duty_error_ps": path.duty_error * 1e12}
+    print_figures(notes)
+    shape = block_pulse(corner, route)
+    trim_even, trim_odd, delay = trained_codes(corner, route, shape, threshold, trim_step, path)
+
+    word_phase = path.word_phase
     data_start = word_phase + D_AFTER_CK250
-    words = args.words or int(np.ceil((SETTLE + ENERGY_PERIODS * PRBS7_PERIOD * UI + TAIL - data_start) / WORD))
-    plan = Plan(route, corner, words, data_start, trim, delay)
-    print(f"stand-in trim code {trim} from offset {offset:.2f} mV, step {step:.2f} mV")
-    print(f"stand-in delay code {delay}, clock path {clock_delay * 1e12:.0f} ps modulo 1 ns at code 0, step {step_delay * 1e12:.2f} ps")
+    words = args.words or words_needed(data_start)
+    plan = Plan(route, corner, words, data_start, trim_even, trim_odd, delay)
 
     deck, _ = lane_deck(plan)
+    devices = mos_devices(deck, corner.folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     run_ngspice(deck, corner.folder, "lane")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     result = analyse(plan, corner.folder / "lane.txt", word_phase)
 
+    # model against transistors on the same bits
+    agreement = {}
+    if route.aggressor:
+        try:
+            modelled = model_eye(plan, result.pad, shape)
+            agreement = {"model_eye_height_mv": modelled.height * 1e3, "model_eye_width_ui": modelled.width,
+                         "height_error_pct": error_pct(modelled.height * 1e3, result.eye_height_mv),
+                         "width_error_pct": error_pct(modelled.width, result.eye_width_ui)}
+        except (LaneError, measure.MeasureError, ValueError) as error:
+            result.failure = "; ".join(filter(None, (result.failure, f"model comparison: {error}")))
+
     figures = {"errors": result.errors, "bits": result.bits, "latency_bits": result.latency,
-               "eye_height_mv": result.eye_height_mv, "eye_width_ui": result.eye_width_ui, **result.energy,
-               "trim_code": trim, "delay_code": delay, "pad_bit0_ns": result.t_first * 1e9, "settled_from_bit": result.settled_bits, "bits_simulated": words * 8, "cpu_s_per_bit": cpu / (words * 8)}
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+               "eye_height_mv": result.eye_height_mv, "eye_width_ui": result.eye_width_ui, "eye_centre_mv": result.eye_centre_mv,
+               **agreement, **result.energy, "trim_even": trim_even, "trim_odd": trim_odd, "delay_code": delay,
+               "pad_bit0_ns": result.t_first * 1e9, "settled_from_bit": result.settled_bits, "clock_settled_ns": result.clock_settled_ns,
+               "bits_simulated": words * 8, "mos_devices": devices, "cpu_s_per_bit": cpu / (words * 8),
+               "cpu_s_bench": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime}
+    print_figures(figures)
+    if result.failure:
+        raise LaneError(result.failure)
     return 0
 
 

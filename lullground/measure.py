@@ -86,57 +86,91 @@ def sample(t, v, times, threshold):
     return (np.interp(times, t, v) > threshold).astype(np.uint8)
 
 
-def align_bits(sent, received, search):
-    """Latency in bits at which received[i + latency] best matches sent[i].
+def regular_edges(t, v, level, period, tolerance, t_from=None):
+    """Rising edges of a clock from t_from on, each one period after the last.
 
-    Every latency 0..search is scored on the same first bits of sent. A best
-    score shared by two latencies is ambiguous (search reaching a period of
-    the pattern) and raises, and so does a best score of a quarter errors or
-    more, so an inverted or unrelated stream is never taken as a match.
+    An edge missing, added or moved by more than tolerance raises, so bits
+    counted on these edges are numbered by the clock's own words.
+    """
+    period = _positive(period, "period")
+    tolerance = _positive(tolerance, "tolerance")
+    edges = crossings(t, v, level, "rise")
+    if t_from is not None:
+        edges = edges[edges >= float(t_from)]
+    if edges.size < 2:
+        raise MeasureError(f"clock has {edges.size} rising edges after {t_from}, at least 2 needed")
+    gaps = np.diff(edges)
+    bad = np.flatnonzero(np.abs(gaps - period) > tolerance)
+    if bad.size:
+        first = int(bad[0])
+        raise MeasureError(
+            f"clock period {gaps[first]:.4e} s between edges at {edges[first]:.6e} s and "
+            f"{edges[first + 1]:.6e} s, {period:.4e} s expected"
+        )
+    return edges
+
+
+def align_bits(sent, received, search):
+    """Latency in bits, -search..search, at which received[i + latency] best matches sent[i].
+
+    Every latency is scored on the same bits of sent, those that every
+    latency can reach. A best score shared by two latencies is ambiguous
+    (the span reaching a period of the pattern) and raises, and so does a
+    best score of a quarter errors or more, so an inverted or unrelated
+    stream is never taken as a match.
     """
     sent = _bits(sent, "sent")
     received = _bits(received, "received")
     search = _count(search, "search")
 
-    window = min(sent.size, received.size - search)
+    first, stop = search, min(sent.size, received.size - search)
+    window = stop - first
     if window < 32:
         raise MeasureError(
             f"only {max(window, 0)} bits to align on ({sent.size} sent, "
-            f"{received.size} received, search {search}), at least 32 needed"
+            f"{received.size} received, search {search} each way), at least 32 needed"
         )
 
+    latencies = np.arange(-search, search + 1)
     errors = np.array(
-        [np.count_nonzero(sent[:window] != received[latency:latency + window])
-         for latency in range(search + 1)]
+        [np.count_nonzero(sent[first:stop] != received[first + latency:stop + latency])
+         for latency in latencies]
     )
     best = int(np.argmin(errors))
     if 4 * errors[best] >= window:
         raise MeasureError(
-            f"no latency in 0..{search} matches: best {best} has {errors[best]} errors in {window} bits"
+            f"no latency in -{search}..{search} matches: best {latencies[best]} has "
+            f"{errors[best]} errors in {window} bits"
         )
-    tied = np.flatnonzero(errors == errors[best])
+    tied = latencies[errors == errors[best]]
     if tied.size > 1:
         raise MeasureError(
             f"latencies {tied.tolist()} match equally well ({errors[best]} errors in {window} bits)"
         )
-    return best
+    return int(latencies[best])
 
 
 def compare_bits(sent, received, latency, skip=0):
-    """(errors, bits compared) of sent[i] against received[i + latency] for i >= skip."""
+    """(errors, bits compared) of sent[i] against received[i + latency] for i >= skip.
+
+    A negative latency leaves out the sent bits that come before received[0].
+    """
     sent = _bits(sent, "sent")
     received = _bits(received, "received")
-    latency = _count(latency, "latency")
+    if isinstance(latency, (bool, np.bool_)) or not isinstance(latency, (int, np.integer)):
+        raise MeasureError(f"latency must be an integer, got {latency!r}")
+    latency = int(latency)
     skip = _count(skip, "skip")
 
+    start = max(skip, -latency)
     stop = min(sent.size, received.size - latency)
-    if stop <= skip:
+    if stop <= start:
         raise MeasureError(
             f"no bits to compare ({sent.size} sent, {received.size} received, "
             f"latency {latency}, skip {skip})"
         )
-    errors = np.count_nonzero(sent[skip:stop] != received[skip + latency:stop + latency])
-    return int(errors), int(stop - skip)
+    errors = np.count_nonzero(sent[start:stop] != received[start + latency:stop + latency])
+    return int(errors), int(stop - start)
 
 
 def _fraction(before, after):
@@ -153,6 +187,7 @@ class Eye:
     height: float
     width: float
     phase: float
+    centre: float
     phases: np.ndarray
     ones_low: np.ndarray
     zeros_high: np.ndarray
@@ -171,7 +206,8 @@ def eye(t, v, bits, t_first, ui, threshold=0.0, step=1e-12):
     lowest-one minus highest-zero), width (UI, the longest run of phases in
     which the ones stay above threshold and the zeros below it, edges
     interpolated between phases), phase (s from the bit start, middle of the
-    flat top of the height) and the per-phase levels.
+    flat top of the height), centre (V, midway between the lowest one and
+    the highest zero at that phase, against 0 V) and the per-phase levels.
     """
     t, v = _record(t, v)
     bits = _bits(bits)
@@ -214,6 +250,8 @@ def eye(t, v, bits, t_first, ui, threshold=0.0, step=1e-12):
     while last < count and top[last + 1]:
         last += 1
     phase = 0.5 * (phases[first] + phases[last])
+    middle = (first + last) // 2
+    centre = 0.5 * (ones_low[middle] + zeros_high[middle])
 
     opening = np.minimum(ones_low - threshold, threshold - zeros_high)
     is_open = opening > 0
@@ -228,7 +266,7 @@ def eye(t, v, bits, t_first, ui, threshold=0.0, step=1e-12):
         right = phases[stop] + step * _fraction(opening[stop], opening[stop + 1])
         width = max(width, (right - left) / ui)
 
-    return Eye(float(height[best]), float(width), float(phase), phases, ones_low, zeros_high)
+    return Eye(float(height[best]), float(width), float(phase), float(centre), phases, ones_low, zeros_high)
 
 
 def _integral(t, v):

@@ -18,52 +18,24 @@ def test_trim_bits_out_of_range(code):
         lane.trim_bits(code)
 
 
-def test_trim_code_raises_a_low_threshold():
-    # a threshold at -3.66 mV needs t5 = 1 and about one step of 2.71 mV
-    assert lane.trim_code(-3.66, 2.71) == 1
-    assert lane.trim_code(10.0, 2.0) == -5
-    assert lane.trim_code(-10.0, 2.0) == 5
+@pytest.mark.parametrize("code, rows, fines", [
+    (0, 0, 0),
+    (1, 0, 1),
+    (15, 0, 15),
+    (16, 1, 0),
+    (37, 2, 5),
+    (127, 7, 15),
+])
+def test_delay_lines_thermometer(code, rows, fines):
+    row, fine = lane.delay_lines(code)
+    assert row == [1] * rows + [0] * (7 - rows)
+    assert fine == [1] * fines + [0] * (15 - fines)
 
 
-def test_trim_code_rejects_bad_input():
-    with pytest.raises(lane.LaneError):
-        lane.trim_code(-80.0, 2.0)
-    with pytest.raises(lane.LaneError):
-        lane.trim_code(1.0, 0.0)
-    with pytest.raises(lane.LaneError):
-        lane.trim_code(1.0, -2.0)
-
-
-def test_delay_bits():
-    assert lane.delay_bits(0) == [0] * 7
-    assert lane.delay_bits(127) == [1] * 7
-    assert lane.delay_bits(6) == [0, 1, 1, 0, 0, 0, 0]
-    with pytest.raises(lane.LaneError):
-        lane.delay_bits(128)
-    with pytest.raises(lane.LaneError):
-        lane.delay_bits(-1)
-
-
-def test_centred_code_known_answer():
-    # 140 ps + 36 * 10 ps = 500 ps, one whole UI
-    assert lane.centred_code(140e-12, 10e-12) == 36
-    # 640 ps + 36 * 10 ps = 1000 ps, two UI
-    assert lane.centred_code(640e-12, 10e-12) == 36
-    # a decision already on a crossing needs no delay
-    assert lane.centred_code(1000e-12, 10e-12) == 0
-
-
-def test_centred_code_depends_on_step():
-    # 200 ps short of a UI: 20 codes of 10 ps, or 10 codes of 20 ps
-    assert lane.centred_code(300e-12, 10e-12) == 20
-    assert lane.centred_code(300e-12, 20e-12) == 10
-
-
-def test_centred_code_rejects_bad_step():
-    with pytest.raises(lane.LaneError):
-        lane.centred_code(100e-12, 0.0)
-    with pytest.raises(lane.LaneError):
-        lane.centred_code(100e-12, -5e-12)
+def test_delay_lines_out_of_range():
+    for code in (128, -1, 2.0, True):
+        with pytest.raises(lane.LaneError):
+            lane.delay_lines(code)
 
 
 def test_nrz_edges():
@@ -91,7 +63,10 @@ def test_corner_needs_signoff_environment(monkeypatch):
         lane.Corner.from_environment()
 
 
-def synthetic_run(path, plan, word_phase, latency, flip=None):
+SUPPLY_MA = {"vdd_data": 1, "vswing_data": 2, "vdd_clock": 4, "vswing_clock": 8, "vdd_clock_rx": 16, "vdd_delay": 32}
+
+
+def synthetic_run(path, plan, word_phase, latency, flip=None, clock_start=0.0, garble=False):
     """A record shaped like the lane's wrdata output, with ideal waveforms and a known answer."""
     step = 5e-12
     t = np.arange(0.0, plan.stop + step / 2, step)
@@ -101,9 +76,11 @@ def synthetic_run(path, plan, word_phase, latency, flip=None):
     def square(phase, period):
         return np.where(((t - phase) % period) < period / 2, vdd, 0.0)
 
-    columns["v(ck250_tx)"] = square(word_phase, lane.WORD)
+    # tx_clkgen gives a stray edge while its supply ramps
+    columns["v(ck250_tx)"] = np.where(t < 1e-9, vdd * ((t > 0.3e-9) & (t < 0.6e-9)), square(word_phase, lane.WORD))
     rx_phase = 0.3e-9
-    columns["v(ck250_rx)"] = square(rx_phase, lane.WORD)
+    columns["v(ck250_rx)"] = np.where(t < clock_start, 0.0, square(rx_phase, lane.WORD))
+    columns["v(xrx.ck)"] = square(0.12e-9, 2 * lane.UI)
 
     # pad: +-100 mV NRZ, bit 0 starting 3 ns after the first word change
     level = np.interp(t, *zip(*lane.nrz(sent, plan.data_start + 3e-9, 0.1, -0.1)))
@@ -118,13 +95,15 @@ def synthetic_run(path, plan, word_phase, latency, flip=None):
         index = j - 8 * first - latency
         if 0 <= index < len(sent):
             received[j] = sent[index] ^ (index == flip)
+    if garble:
+        received = np.random.default_rng(3).integers(0, 2, received.size)
     word = np.clip(((t - rx_phase + 1.4e-9) // lane.WORD).astype(int), 0, len(edges) - 1)
     for k in range(8):
         columns[f"v(q{k})"] = vdd * received[8 * word + k]
 
-    # 1 mA from every supply
-    for name in ("vdd_data", "vswing_data", "vdd_clock", "vswing_clock", "vdd_clock_rx", "vdd_delay"):
-        columns[f"i(v{name})"] = np.full_like(t, -1e-3)
+    # a different current from every supply, so a swapped or missing one shows
+    for name, milliamps in SUPPLY_MA.items():
+        columns[f"i(v{name})"] = np.full_like(t, -1e-3 * milliamps)
 
     names = ["time", *columns]
     table = np.column_stack([t, *columns.values()])
@@ -133,24 +112,72 @@ def synthetic_run(path, plan, word_phase, latency, flip=None):
         np.savetxt(out, table, fmt="%.9e")
 
 
-def make_plan(tmp_path):
+def make_plan(tmp_path, route="long"):
     corner = lane.Corner(tmp_path / "h", tmp_path / "n", tmp_path, 1.2, 0.2, "tt")
-    words = int(np.ceil((lane.SETTLE + lane.ENERGY_PERIODS * lane.PRBS7_PERIOD * lane.UI + lane.TAIL - 2.6e-9) / lane.WORD))
-    return lane.Plan(lane.ROUTES["long"], corner, words, 2.6e-9, 0, 0)
+    return lane.Plan(lane.ROUTES[route], corner, lane.words_needed(2.6e-9), 2.6e-9, 0, 0, 0)
 
 
 def test_analyse_known_lane(tmp_path):
     plan = make_plan(tmp_path)
     synthetic_run(tmp_path / "lane.txt", plan, 1.6e-9, 21)
     result = lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9)
+    assert result.failure is None
     assert result.errors == 0
-    assert result.bits >= 254
+    assert result.bits >= lane.COMPARED_BITS
     assert result.latency == 21
     assert result.eye_height_mv == pytest.approx(200.0, abs=0.5)
     assert result.eye_width_ui == pytest.approx(1.0, abs=0.02)
-    # 1 mA at 1.2 V for 0.5 ns, twice for the data path (vdd and swing rail at 0.2 V)
-    assert result.energy["energy_data_pj"] == pytest.approx(0.6 + 0.1, rel=1e-6)
-    assert result.energy["energy_delay_line_pj"] == pytest.approx(0.6, rel=1e-6)
+    assert result.eye_centre_mv == pytest.approx(0.0, abs=0.5)
+
+
+def test_energy_of_each_supply_group(tmp_path):
+    plan = make_plan(tmp_path)
+    synthetic_run(tmp_path / "lane.txt", plan, 1.6e-9, 21)
+    result = lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9)
+    # mA times V times 0.5 ns, swing rails at 0.2 V
+    assert result.energy == {
+        "energy_data_pj": pytest.approx(0.5 * (1.2 * 1 + 0.2 * 2), rel=1e-6),
+        "energy_clock_driver_pj": pytest.approx(0.5 * (1.2 * 4 + 0.2 * 8), rel=1e-6),
+        "energy_clock_rx_pj": pytest.approx(0.5 * 1.2 * 16, rel=1e-6),
+        "energy_delay_line_pj": pytest.approx(0.5 * 1.2 * 32, rel=1e-6),
+    }
+
+
+@pytest.mark.parametrize("latency", [5, 21, 44])
+def test_analyse_finds_the_latency(tmp_path, latency):
+    plan = make_plan(tmp_path)
+    synthetic_run(tmp_path / "lane.txt", plan, 1.6e-9, latency)
+    result = lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9)
+    assert (result.errors, result.latency) == (0, latency)
+
+
+@pytest.mark.parametrize("clock_start", [15e-9, 40e-9])
+def test_late_receive_word_clock_still_aligns(tmp_path, clock_start):
+    plan = make_plan(tmp_path)
+    synthetic_run(tmp_path / "lane.txt", plan, 1.6e-9, 21, clock_start=clock_start)
+    result = lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9)
+    assert result.failure is None
+    assert (result.errors, result.latency) == (0, 21)
+    if clock_start < lane.SETTLE:
+        assert result.bits >= lane.COMPARED_BITS
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_clock_settled_where_the_phase_stays_within_5_ps(sign):
+    # phase errors of 80, 24, 7 and 2 ps, so the fourth edge is the first of the settled ones
+    step = 1e-12
+    edges = np.round((2e-9 + 1e-9 * np.arange(30) + sign * 80e-12 * 0.3 ** np.arange(30)) / step) * step
+    t = np.arange(0.0, 33e-9, step)
+    level = np.zeros_like(t)
+    for edge in edges:
+        level[(t >= edge - step / 4) & (t < edge + 0.5e-9)] = 1.2
+    assert lane.clock_settled(t, level, 1.2, 1e-9) == pytest.approx(edges[3] - step / 2, abs=1e-14)
+
+
+def test_clock_settled_needs_a_clock():
+    t = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(lane.LaneError, match="edges"):
+        lane.clock_settled(t, np.zeros_like(t), 1.2, 1e-9)
 
 
 def test_analyse_counts_one_flipped_bit(tmp_path):
@@ -160,11 +187,21 @@ def test_analyse_counts_one_flipped_bit(tmp_path):
     assert result.errors == 1
 
 
+def test_failed_alignment_keeps_eye_and_energy(tmp_path):
+    plan = make_plan(tmp_path)
+    synthetic_run(tmp_path / "lane.txt", plan, 1.6e-9, 21, garble=True)
+    result = lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9)
+    assert "no latency" in result.failure
+    assert result.errors is None
+    assert result.eye_height_mv == pytest.approx(200.0, abs=0.5)
+    assert result.energy["energy_delay_line_pj"] == pytest.approx(19.2, rel=1e-6)
+
+
 def test_analyse_rejects_a_mistimed_word_clock(tmp_path):
     plan = make_plan(tmp_path)
     synthetic_run(tmp_path / "lane.txt", plan, 3.6e-9, 21)
-    with pytest.raises(lane.LaneError):
-        lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9)
+    result = lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9)
+    assert "mistimed" in result.failure
 
 
 def test_analyse_rejects_a_cut_record(tmp_path):
@@ -174,6 +211,133 @@ def test_analyse_rejects_a_cut_record(tmp_path):
     (tmp_path / "lane.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     with pytest.raises((lane.LaneError, lane.measure.MeasureError)):
         lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9)
+
+
+def test_main_prints_eye_and_energy_before_failing(tmp_path, monkeypatch, capsys):
+    plan = make_plan(tmp_path)
+    for name, value in {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
+                        "SIGNOFF_VDD": "1.2", "SIGNOFF_VSWING": "0.2", "SIGNOFF_CORNER": "tt"}.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(lane, "slicer_offset", lambda corner: (-3.0, 2.5))
+    monkeypatch.setattr(lane, "clock_path", lambda corner, route: lane.ClockPath(200e-12, 100e-12, 11e-12, 2e-12, 1.6e-9))
+    monkeypatch.setattr(lane, "block_pulse", lambda corner, route: synthetic_pulse())
+    monkeypatch.setattr(lane, "trained_codes", lambda *arguments: (1, 1, 40))
+    monkeypatch.setattr(lane, "mos_devices", lambda deck, folder: 1)
+    monkeypatch.setattr(lane, "run_ngspice", lambda deck, folder, name: synthetic_run(folder / "lane.txt", plan, 1.6e-9, 21, garble=True))
+    with pytest.raises(lane.LaneError, match="no latency"):
+        lane.main(["long"])
+    printed = capsys.readouterr().out
+    assert "eye_height_mv = " in printed and "energy_data_pj = " in printed
+    assert "errors = " not in printed
+
+
+def synthetic_pulse(aggressor_scale=1.0):
+    from lullground import pulse
+
+    step = 1e-12
+    times = np.arange(int(110 * lane.UI / step)) * step
+    rise = np.clip((times - 300e-12) / 100e-12, 0, 1) - np.clip((times - 800e-12) / 100e-12, 0, 1)
+    victim = 0.1 * rise + 0.01 * np.exp(-(((times - 1000e-12) / 300e-12) ** 2))
+    aggressor = 0.004 * aggressor_scale * np.exp(-(((times - 600e-12) / 300e-12) ** 2))
+    return pulse.Pulse("tt", "long", step, lane.UI, victim, aggressor)
+
+
+def superposed_record(plan, shape, start):
+    from lullground import model
+
+    t = np.arange(0.0, plan.stop, 2e-12)
+    return t, model.superpose(t, shape, plan.bits(), start, plan.aggressor_bits(), 0.0)
+
+
+def test_model_eye_matches_its_own_superposition(tmp_path):
+    plan = make_plan(tmp_path)
+    shape = synthetic_pulse()
+    t, pad = superposed_record(plan, shape, plan.data_start + 2.3e-9)
+    eye = lane.pad_eye(plan, t, pad)
+    transistor = lane.measure.eye(eye.t, eye.pad, eye.bits[eye.start:], eye.t_first + eye.start * lane.UI, lane.UI)
+    modelled = lane.model_eye(plan, eye, shape)
+    assert modelled.height == pytest.approx(transistor.height, rel=1e-3)
+    assert modelled.width == pytest.approx(transistor.width, rel=1e-3)
+
+
+def test_model_eye_sees_a_different_aggressor(tmp_path):
+    plan = make_plan(tmp_path)
+    t, pad = superposed_record(plan, synthetic_pulse(3.0), plan.data_start + 2.3e-9)
+    eye = lane.pad_eye(plan, t, pad)
+    transistor = lane.measure.eye(eye.t, eye.pad, eye.bits[eye.start:], eye.t_first + eye.start * lane.UI, lane.UI)
+    modelled = lane.model_eye(plan, eye, synthetic_pulse())
+    # three times the aggressor closes the record's eye by a few times 8 mV more than the model's
+    assert 8 < 1e3 * (modelled.height - transistor.height) < 40
+    assert lane.error_pct(modelled.height, transistor.height) > 4
+
+
+def test_error_pct():
+    assert lane.error_pct(90.0, 100.0) == pytest.approx(10.0)
+    assert lane.error_pct(110.0, 100.0) == pytest.approx(10.0)
+    with pytest.raises(lane.LaneError):
+        lane.error_pct(1.0, 0.0)
+
+
+@pytest.mark.parametrize("threshold", [-10.0, 10.0])
+def test_trained_trim_cancels_the_threshold(tmp_path, threshold):
+    corner = lane.Corner(tmp_path / "h", tmp_path / "n", tmp_path, 1.2, 0.2, "tt")
+    shape = synthetic_pulse()
+    path = lane.ClockPath(200e-12, 120e-12, 11e-12, 2e-12, 1.6e-9)
+    trim_even, trim_odd, delay = lane.trained_codes(corner, lane.ROUTES["long"], shape, threshold, 2.5, path)
+    # the trim raises the threshold by 2.5 mV a code, so it must end within a step of 0 mV
+    for code in (trim_even, trim_odd):
+        assert abs(threshold + 2.5 * code) <= 2.5
+    assert 0 <= delay <= 127
+    assert (tmp_path / "train.json").exists() and (tmp_path / "pulse_long.txt").exists()
+
+
+def test_model_bench_prints_the_model_figures(tmp_path, monkeypatch, capsys):
+    from lullground import blocks
+
+    for name, value in {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
+                        "SIGNOFF_VDD": "1.14", "SIGNOFF_VSWING": "0.19", "SIGNOFF_CORNER": "slow"}.items():
+        monkeypatch.setenv(name, value)
+    corners = []
+    monkeypatch.setattr(blocks, "model_bench", lambda corner: corners.append(corner) or {"opening_mv": 21.5, "opening_ui": 0.31})
+    assert lane.main(["model"]) == 0
+    assert capsys.readouterr().out.splitlines() == ["opening_mv = 21.5", "opening_ui = 0.31"]
+    assert (corners[0].name, corners[0].vdd, corners[0].vswing) == ("slow", 1.14, 0.19)
+
+
+def write_spice(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_mos_devices_of_a_hierarchy(tmp_path):
+    write_spice(tmp_path / "cells.spice", """* cells
+.subckt inv a y vdd vss
+XMN y a vss vss sg13_lv_nmos w=1u l=0.13u
+XMP y a vdd vdd sg13_lv_pmos w=2u
++ l=0.13u ng={max(1, floor(wp/5u + 0.5))} m=4
+.ends
+.SUBCKT Buffer a y vdd vss
+x1 a b vdd vss inv
+X2 b y vdd vss INV
+xr a y rppd w=1u l=1u
+* xm3 a b vss vss sg13_lv_nmos
+.ends
+""")
+    write_spice(tmp_path / "top.spice", '.include "cells.spice"\n.subckt inv a y vdd vss\nxn y a 0 0 sg13_lv_nmos\n.ends\n.subckt pair a y vdd vss\nxb1 a m vdd vss buffer\nxb2 m y vdd vss buffer\n.ends\n')
+    deck = 'x title line\n.include "top.spice"\nx1 a y vdd 0 pair\nx2 a z vdd 0 inv\nxc a 0 cparasitic c=1f\n.end\n'
+    # two buffers of two inverters, and one inverter
+    assert lane.mos_devices(deck, tmp_path) == 2 * 2 * 2 + 2
+
+
+def test_mos_devices_missing_file_raises(tmp_path):
+    with pytest.raises(lane.LaneError, match="cannot be read"):
+        lane.mos_devices('title\n.include "nofile.spice"\n', tmp_path)
+
+
+def test_mos_devices_recursion_raises(tmp_path):
+    deck = "title\n.subckt loop a\nx1 a loop\n.ends\nx1 n loop\n"
+    with pytest.raises(lane.LaneError, match="itself"):
+        lane.mos_devices(deck, tmp_path)
 
 
 def test_fold_known_trace():

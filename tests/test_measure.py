@@ -10,6 +10,7 @@ from lullground.measure import (
     energy_per_bit,
     eye,
     find_t_first,
+    regular_edges,
     sample,
 )
 from lullground.prbs import prbs7
@@ -144,13 +145,32 @@ def test_few_errors_still_align():
     assert compare_bits(sent, received, 2) == (4, 200)
 
 
+def test_early_received_stream_is_a_negative_latency():
+    sent = prbs7(300)
+    received = sent[23:].copy()
+    assert align_bits(sent, received, 40) == -23
+    assert compare_bits(sent, received, -23) == (0, 277)
+    received[100] ^= 1
+    assert compare_bits(sent, received, -23, 30) == (1, 270)
+
+
+@pytest.mark.parametrize("latency", [-17, 17])
+def test_latency_found_on_either_side(latency):
+    sent = prbs7(300)
+    received = np.roll(sent, latency)
+    assert align_bits(sent, received, 50) == latency
+
+
 def test_alignment_needs_32_bits():
-    sent = prbs7(40)
+    sent = prbs7(60)
     with pytest.raises(MeasureError, match="32"):
         align_bits(sent[:31], sent, 0)
     with pytest.raises(MeasureError, match="32"):
         align_bits(sent, sent[:35], 5)
+    with pytest.raises(MeasureError, match="32"):
+        align_bits(sent[:36], sent, 5)
     assert align_bits(sent[:32], sent, 0) == 0
+    assert align_bits(sent[:37], sent, 5) == 0
 
 
 def test_search_over_a_period_is_ambiguous():
@@ -165,11 +185,54 @@ def test_bad_bits_raise():
     with pytest.raises(MeasureError):
         align_bits(sent, np.where(sent == 1, 2, 0), 4)
     with pytest.raises(MeasureError):
-        compare_bits(sent, sent, -1)
+        align_bits(sent, sent, -1)
+    with pytest.raises(MeasureError):
+        compare_bits(sent, sent, 1.5)
+    with pytest.raises(MeasureError):
+        compare_bits(sent, sent, -100)
     with pytest.raises(MeasureError):
         compare_bits(sent, sent, 0, 100)
     with pytest.raises(MeasureError):
         compare_bits([], sent, 0)
+
+
+# word clock
+
+def square(t, first, period, count):
+    v = np.zeros_like(t)
+    for k in range(count):
+        v[(t >= first + k * period) & (t < first + (k + 0.5) * period)] = 1.2
+    return v
+
+
+def test_regular_edges_of_a_late_clock():
+    t = np.arange(0.0, 40e-9, 5e-12)
+    v = square(t, 15.001e-9, 4e-9, 6)
+    edges = regular_edges(t, v, 0.6, 4e-9, 20e-12)
+    assert edges == pytest.approx(15.001e-9 + 4e-9 * np.arange(6), abs=3e-12)
+    assert regular_edges(t, v, 0.6, 4e-9, 20e-12, 20e-9)[0] == pytest.approx(23.001e-9, abs=3e-12)
+
+
+@pytest.mark.parametrize("change", ["missing", "extra", "period"])
+def test_irregular_clock_raises(change):
+    t = np.arange(0.0, 40e-9, 5e-12)
+    v = square(t, 3.001e-9, 4e-9, 8)
+    if change == "missing":
+        v[(t > 10e-9) & (t < 13e-9)] = 0.0
+    elif change == "extra":
+        v[(t > 6e-9) & (t < 6.5e-9)] = 1.2
+    else:
+        v = square(t, 3.001e-9, 4.05e-9, 8)
+    with pytest.raises(MeasureError, match="period"):
+        regular_edges(t, v, 0.6, 4e-9, 20e-12)
+
+
+def test_regular_edges_bad_input_raises():
+    t = np.arange(0.0, 40e-9, 5e-12)
+    with pytest.raises(MeasureError, match="edges"):
+        regular_edges(t, np.zeros_like(t), 0.6, 4e-9, 20e-12)
+    with pytest.raises(MeasureError):
+        regular_edges(t, square(t, 3e-9, 4e-9, 8), 0.6, 0.0, 20e-12)
 
 
 # eye
@@ -180,6 +243,25 @@ def test_trapezoid_eye():
     assert result.height == pytest.approx(2 * SWING, abs=1e-9)
     assert result.width == pytest.approx(1.0, abs=1e-6)
     assert result.phase == pytest.approx(UI / 2, abs=0.5e-12)
+    assert result.centre == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("shift", [0.02, -0.03])
+def test_eye_centre_follows_an_offset(shift):
+    t, v = nrz(BITS)
+    result = eye(t, v + shift, BITS, T0, UI)
+    assert result.centre == pytest.approx(shift, abs=1e-9)
+    assert result.height == pytest.approx(2 * SWING, abs=1e-9)
+    # ones or zeros cross 0 V for longer on the side the eye has moved from
+    assert result.width == pytest.approx(1 - EDGE / UI * abs(shift) / SWING, abs=1e-6)
+
+
+def test_eye_centre_of_unequal_levels():
+    t, v = nrz(BITS)
+    v = np.where(v > 0, v, 0.5 * v)
+    result = eye(t, v, BITS, T0, UI)
+    assert result.centre == pytest.approx(0.025, abs=1e-9)
+    assert result.height == pytest.approx(1.5 * SWING, abs=1e-9)
 
 
 def test_threshold_narrows_width():

@@ -18,47 +18,74 @@ lull-ground is a ground-referenced die-to-die lane at 2 Gb/s per wire for chiple
 
 ## Results
 
-All figures below are from the schematic (no block is drawn yet), simulated in ngspice 45 with the PDK's models, junction areas from the PDK's own calculation and the wire loads estimated in the cells. The lane figures come from one run of `lane_long` and one of `lane_short` at the typical corner (`signoff sim signoff/lane.toml lane_long --corner tt`), with the stand-in codes described below. The slow and fast corners are run by `make check` and are listed in `signoff/pending` where they miss.
+All figures below are from the schematic (no block is drawn yet), simulated in ngspice 45 with the PDK's models, junction areas from the PDK's own calculation and the wire loads estimated in the cells and the lane deck. The lane figures come from the lane benches of the sign-off configuration (`make lane-long CORNER=tt`, which runs `signoff sim signoff/lane.toml lane_long --corner tt`, and likewise lane_short and the other corners). Each lane run trains the logic in Icarus on the model of that corner's blocks and runs the transistor lane with the trained codes.
 
-| figure | long route | short route | limit |
-|---|---|---|---|
-| PRBS7 errors at 2 Gb/s, typical | 0 in 270 bits | 0 in 276 bits | 0, at least 254 bits |
-| eye height at the receiver pad, typical | 98.3 mV | 377 mV | 80 mV at slow (long route) |
-| eye width at the receiver pad, typical | 0.85 UI | 0.92 UI | 0.5 UI at slow (long route) |
-| data-path energy, swing rail included, typical | 3.07 pJ/bit | 3.00 pJ/bit | 10 pJ/bit (stretch 6) on the long route |
-| clock driver with its swing rail, typical | 2.26 pJ/bit | 2.21 pJ/bit | reported |
-| clock receiver, typical | 0.063 pJ/bit | 0.060 pJ/bit | reported |
-| delay line, typical | 0.28 pJ/bit | 0.30 pJ/bit | reported |
-
-The long route at the other corners, from the same sign-off run:
-
-| corner | errors / bits | pad eye height | pad eye width | data-path energy |
+| figure (lane_long, long route) | tt | slow | fast | limit |
 |---|---|---|---|---|
-| slow | no bit alignment found (74 errors in 166 bits at the best latency) | 103 mV, read from the run's record | 0.81 UI, read from the run's record | not printed |
-| fast | 0 / 274 | 104 mV | 0.85 UI | 3.56 pJ/bit |
+| PRBS7 errors / bits compared | LT_ERR | LS_ERR | LF_ERR | 0, at least 254 bits |
+| eye height at the receiver pad | LT_H | LS_H | LF_H | 80 mV at slow |
+| eye width at the receiver pad | LT_W | LS_W | LF_W | 0.5 UI at slow |
+| eye centre against 0 V | LT_C | LS_C | LF_C | reported |
+| model eye height, same bits, no jitter or noise | LT_MH | LS_MH | LF_MH | |
+| model eye width, same bits | LT_MW | LS_MW | LF_MW | |
+| height and width error of the model | LT_AG | LS_AG | LF_AG | 20 % |
+| data-path energy, swing rail included | LT_E | LS_E | LF_E | 10 pJ/bit at tt (stretch 6) |
+| clock driver with its swing rail | LT_EC | LS_EC | LF_EC | reported |
+| clock receiver | LT_ER | LS_ER | LF_ER | reported |
+| delay line | LT_ED | LS_ED | LF_ED | reported |
+| trained trim codes (even, odd) | LT_TR | LS_TR | LF_TR | |
+| trained delay code | LT_DL | LS_DL | LF_DL | |
+| MOS devices, CPU seconds per simulated bit | LT_CPU | LS_CPU | LF_CPU | |
 
-At the slow corner the pad eye is open but the received bits are wrong, so the receiver is suspected. It is listed in `signoff/pending`.
+The short route at the typical corner (lane_short): SHORT_LINE
 
 A run of a few hundred bits shows that the lane carries data. It proves no low error rate, and ngspice's devices are silent in transient, so no noise is in these runs.
 
-| block figure (testbench, schematic) | typical | slow | fast | limit |
+| model figure (model bench, `make model CORNER=slow`) | tt | slow | fast | limit |
 |---|---|---|---|---|
-| delay step, largest (benches/delay_line.sp) | 12.2 ps | 15.9 ps | 9.3 ps | 20 ps |
-| delay range, code 0 to 127 | 1384 ps | 1818 ps | 1089 ps | 500 ps |
-| delay step, smallest | 10.6 ps | 13.8 ps | 8.2 ps | 0 ps (monotonic) |
+| opening at 1e-12, height | 25.2 mV | 13.4 mV | 21.9 mV | 10 mV at slow |
+| opening at 1e-12, width | 0.361 UI | 0.227 UI | 0.342 UI | 0.2 UI at slow |
+| peak-distortion eye, no jitter | 86.9 mV | 87.5 mV | 82.7 mV | |
+| crosstalk term, each level | 6.1 mV | 6.2 mV | 6.0 mV | |
+| slicer term, each level | 0.2 mV | 6.3 mV | 0.04 mV | |
+
+The model's openings are estimates at an error rate of 1e-12 with 0.1 UI peak-to-peak DJ, 2.5 ps rms RJ, 1 mV rms noise and 15 mV of offset, on pulses from the schematic blocks at the corner. They come from model bench runs made while the model was built, before the last changes to rx_retimer and rx_demux, which the pulse runs load only with their resting slicers.
+
+| block figure (`make blocks`, schematic) | tt | slow | fast | limit |
+|---|---|---|---|---|
+| delay step, largest (benches/delay_line.sp) | 11.9 ps | 15.2 ps | 9.7 ps | 20 ps |
+| delay range, code 0 to 127 | 1384 ps | 1817 ps | 1089 ps | 500 ps, 1020 ps at fast |
+| delay step, smallest | 10.7 ps | 14.0 ps | 8.1 ps | 0 ps (monotonic) |
+| clock-path duty-cycle error (benches/clock_path.sp) | 12.0 ps | 6.2 ps | 6.6 ps | 25 ps |
+| rx_retimer wrong bits at 100 and 20 mV, swapped pairs (benches/rx_retimer.sp) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 |
+| rx_retimer setup slack of E1 and O1 | 402, 425 ps | 344, 349 ps | 434, 441 ps | |
 | slicer offset at code 0, no mismatch (benches/slicer_offset.sp) | -3.7 mV | -1.8 mV | -5.1 mV | |
 | slicer trim range, smaller excursion | 78 mV | 57 mV | 95 mV | 50 mV |
-| tx_clkgen phase spacing error (benches/tx_clkgen.sp) | 2.1 ps | 1.9 ps | 1.7 ps | 15 ps budget |
+| tx_clkgen phase spacing error (benches/tx_clkgen.sp) | 1.9 ps | 2.9 ps | 1.6 ps | 15 ps budget |
+| tx_serializer errors in 64 bits, window setup margin (benches/tx_serializer.sp) | 0, 289 ps | 0, 203 ps | 0, 348 ps | |
 | gr_driver source resistance (benches/gr_driver_pulse.sp) | 50.1 Ω | 58.0 Ω | 45.4 Ω | |
 | gr_driver droop at mid-UI, long route | 7.1 mV | 5.3 mV | 8.9 mV | 8 mV planned |
 
+At the crossings of the specification's ranges (`make crossed`, each block testbench run once outside CI, schematic), every block works but three:
+
+| crossed corner | fails |
+|---|---|
+| ss, 1.14 V, -40 °C, slow passives | clock_rx gives no edge for a 50 mV clock (it toggles from 100 mV), rx_retimer's testbench finds no operating point |
+| ff, 1.14 V, 125 °C, fast passives | the slicer resolves no 5 mV step before its clock falls; the clock-path duty error is 19.6 ps of 25 |
+| ss, 1.14 V, 125 °C, fast passives | the slicer resolves no 5 mV step, as at the locked slow corner |
+| ff, 1.26 V, -40 °C, slow passives | none |
+
+The 128-code delay sweep was not run at the crossed corners. Each failure is listed in `signoff/pending`.
+
+The logic's cocotb bench (`make logic`) runs 26 cases around the behavioural link and reported 0 failures, 0 outputs unknown after reset, and 3 calibration cases that ended in a flagged time-out (trim beyond range on each slicer, and the data driver disabled).
+
 ![eye, long route](doc/plots/eye_long_tt.png) ![eye, short route](doc/plots/eye_short_tt.png)
 
-The eye plots are made by `python -m lullground.eyeplot` from the typical-corner lane runs above.
+The eye plots are made by `python -m lullground.eyeplot` from typical-corner lane runs of the first lane (stand-in codes, before this receiver), and have not been redrawn.
 
 ## Running
 
-The project needs ngspice 45, the ihp-sg13g2 PDK under `$PDK_ROOT`, Python 3 with `venv`, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45, the ihp-sg13g2 PDK under `$PDK_ROOT`, Python 3 with `venv`, Icarus Verilog 13, Yosys with read_slang, Verilator, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Set up the Python environment and run the lane at one corner:
 
@@ -71,15 +98,25 @@ Run the unit tests and the whole sign-off, as CI does:
 
 `make check` runs `pytest` on `tests/` and then `signoff run signoff/lane.toml`, and prints the open items. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
 
+| target | what it runs |
+|---|---|
+| `make lane-long CORNER=slow` | the long-route lane bench at one corner (lane-short likewise) |
+| `make model CORNER=slow` | the model bench at one corner |
+| `make logic` | the cocotb bench of the logic |
+| `make synth` | the Yosys synthesis test of the logic |
+| `make blocks` | every block testbench at tt, slow and fast (benches/blocks.toml) |
+| `make crossed` | every block testbench at the crossed corners (benches/crossed.toml), outside CI |
+
 ## Contents
 
 | folder | content |
 |---|---|
 | circuits/ | one transistor subcircuit per block, sizes explained beside each device |
-| benches/ | channel models, the lane's top level and the block testbenches (plain ngspice decks) |
-| lullground/ | channel generator, PRBS, waveform reader, eye, bit and energy measurement, and the lane bench |
+| benches/ | channel models, the lane's top level, the block testbenches (plain ngspice decks) and the configurations of the block and crossed-corner runs |
+| logic/ | the lane's logic in synthesisable SystemVerilog, one module a file |
+| lullground/ | channel generator, PRBS, waveform reader, eye, bit and energy measurement, the budget model and its block runs, the behavioural link, the logic bench and the lane bench |
 | signoff/ | the locked limits, the sign-off configuration and the list of open items |
-| tests/ | unit tests of the measurement and channel code |
+| tests/ | unit tests, the cocotb bench (tests/logic), test inputs (tests/cases) and planted faults (tests/faults) |
 | doc/ | design review, design notes and plots |
 
 ## Blocks
@@ -87,25 +124,47 @@ Run the unit tests and the whole sign-off, as CI does:
 | cell | function | ports |
 |---|---|---|
 | tx_clkgen | ring of four latches on the 2 GHz bench clock, eight 500 MHz phases 250 ps apart and a 250 MHz word clock | ck2g ph0..ph7 ck250 vdd vss |
-| tx_serializer | eight 250 Mb/s streams into four 500 Mb/s streams, each retimed to its capacitor's phase | d0..d7 ph0..ph7 ck250 s0..s3 vdd vss |
+| tx_serializer | eight 250 Mb/s streams into four 500 Mb/s streams, each retimed to its capacitor's phase, in static custom flops | d0..d7 ph0..ph7 ck250 s0..s3 vdd vss |
 | gr_driver | four flying 33 pF capacitors in rotation, each driving the pad for one bit through rppd | s0..s3 p0..p3 en pad vswing vdd vss |
 | pad_esd | the PDK's ESD diodes and the pad metal, 200 fF at 0 V | pad vdd vss |
 | rx_term | 68 Ω rppd to ground behind an NMOS switch | pad en vss |
-| slicer | PMOS-input double-tail latch against ground with a 6-bit signed capacitive trim and a set-reset output latch | in ref ck t0..t5 q qb vdd vss |
+| slicer | PMOS-input double-tail latch against ground with a 6-bit signed capacitive trim on its regenerating nodes and a set-reset output latch | in ref ck t0..t5 q qb vdd vss |
 | clock_rx | AC-coupled, self-biased 1 GHz clock receiver | pad ck ckb vdd vss |
-| delay_line | inverter chain with switched MOS loads in a segmented thermometer (7 rows of 16 units and 15 fine units), 128 codes, complementary outputs | a y yb dly0..dly6 vdd vss |
-| rx_retimer | brings the odd slicer's result onto the even slicer's edge | qe qo ck ckb re ro vdd vss |
-| rx_demux | two 1:4 demultiplexers with their dividers | re ro ck q0..q7 ck250 vdd vss |
+| delay_line | inverter chain with switched MOS loads in a segmented thermometer (7 rows of 16 units and 15 fine units), 128 codes, complementary outputs, driven by the logic's decoder | a y yb row0..row6 fine0..fine14 vdd vss |
+| rx_retimer | four static flops that capture each slicer's result a whole clock period after its decision and bring both onto the rising edge of ck | qe qeb qo qob ck ckb re ro vdd vss |
+| rx_demux | two 1:4 demultiplexers with their dividers behind their own clock buffer | re ro ck q0..q7 ck250 vdd vss |
 
-The delay line has a complementary output yb beside y, because the odd slicer samples on the falling edge of the delayed clock and both slicers take their clock through the same internal buffer.
+The slicer is not yet the PMOS-input StrongARM that the specification names. It is a double-tail latch that takes about 700 ps to decide 5 mV at the slow corner, and its redesign is open in `signoff/pending`. The receiver is timed for it. rx_retimer's flops E1 and E2 take qe on two successive rising edges of ck, O1 takes qo on the next falling edge and O2 moves it onto the rising edge, so at each rising edge re holds the even bit sampled two periods earlier and ro the odd bit sampled half a period after it. rx_demux takes re and ro on the falling edge of its own buffered clock.
+
+The delay line has a complementary output yb beside y, because the odd slicer samples on the falling edge of the delayed clock and both slicers take their clock through the same internal buffer. For a code c, row h is high while c[6:4] > h and fine line l is high while c[3:0] > l.
 
 The slicer trim code t5..t0 is signed magnitude. t5 = 1 raises the input threshold, so a slicer that decides one at too low an input is trimmed with t5 = 1.
 
+## Logic
+
+The logic in logic/ runs at 125 MHz on a 16-bit word, with a 16:8 stage at 250 MHz into tx_serializer and an 8:16 stage from rx_demux. Both 250 MHz clocks come from the analog blocks (ck250 of tx_clkgen and of rx_demux), and each side divides its own word clock. The sequencer is on the receive side, and the transmitter follows its mode through two-flop synchronisers. `make synth` maps it onto the PDK's standard cells with Yosys and fails on any latch or error.
+
+| register | address | width | function |
+|---|---|---|---|
+| route | 0 | 1 | 0 short, 1 long; a change retrains |
+| tx_en | 1 | 1 | data driver enable; the clock driver always runs |
+| trim_even, trim_odd | 2, 3 | 6 each | slicer trim codes |
+| dly | 4 | 7 | delay code |
+| status | 5 | 8 | bit 0 and 1 trim time-out (even, odd), bit 2 sweep time-out, bit 3 aligned, bit 4 trained, bit 5 busy |
+| errors | 6 | 16 | saturating count of mission words that fail the PRBS7 check; a write clears it |
+| control | 7 | 1 | writing 1 to bit 0 starts training again |
+
+After reset or a change of route the sequencer trims each slicer with the data driver off and the termination on, so both slicer inputs rest at ground, and searches the code at which ones and zeros are equally likely. A trim that reaches either end of its range without a crossing ends training with its time-out bit set. The sweep then steps the delay code over all 128 codes with PRBS7 running. After each change it drops four words (a change may take about 27 ns to reach the logic's input, against 8 to 20 ns for the transistor path) and scores the code with a self-synchronising PRBS7 check of the rebuilt serial stream. A run of seven or more zeros is an error, the checker seeds only from a word holding a one, and a one-bit slip of PRBS phase between adjacent passing codes is an eye edge. The centre is taken on the widest passing run with a failing code or a slip on each side, and code 127 is never joined to code 0. A sweep in which every code passes without a slip ends in the sweep time-out. The transmitter then sends the 0x00FF word marker, whose 16 rotations all differ, the aligner finds the word boundary, and mission words flow. Each phase has a limit in words.
+
+The cocotb bench in tests/logic closes both loops around the behavioural link of lullground/link.py. The link superposes the corner's pulses on the bits sent, samples at phase0 + code × step of the clock path, and decides with each slicer's offset against its trim code, with the transistor path's latency. Its cases are the trim at +30 and -30 mV on each slicer, an offset beyond the trim range on each slicer, the data driver disabled, a passing window that straddles code 0, the short route with a crossing between two codes, single-code eyes at 8 to 20 ns of latency, word alignment from each of the 16 starting rotations with mission words that are not PRBS, a route change that retrains, and a reset test that fails on any unknown output. `python -m lullground.logic_bench` prints logic.failures, logic.reset_unknown and logic.timeouts_flagged and lists each failed case.
+
+## Budget model
+
+lullground/model.py runs peak-distortion analysis on the victim's pulse (the worst ones and zeros picked cursor by cursor at each phase), takes the aggressor's peak-distortion sum as crosstalk, shifts the eye's edges by dual-Dirac jitter (DJ plus 2 Q(BER) times RJ), and subtracts the bounded terms (offset, crosstalk, Q times the noise and the slicer's unresolved band) from both inner levels. lullground/blocks.py makes its pulses at the corner: the transistor transmitter (tx_clkgen, tx_serializer, both gr_drivers) sends a lone one and then all zeros through the channel to a pad with pad_esd, rx_term and two slicers, each over 101 UI, and the pulse is half the difference. The aggressor's far-end pulse comes from a run of its own with the victim's driver holding a zero, and the slicer's band from a bisection of its input with a 1 GHz clock. The pulse files carry their corner, route, time step, UI and sample count, and a truncated or garbled file is refused. `python -m lullground.lane model` is the model bench.
+
 ## Lane bench
 
-`python -m lullground.lane long|short` is the command bench of `lane_long` and `lane_short`. It reads the corner's model header and the blocks' netlist from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and runs in `$SIGNOFF_DIR`. Eight PRBS7 streams (serial bit 8n+k on dk) and the 2 GHz clock come from bench sources with 50 Ω source resistance and 50 ps edges. On the long route a neighbouring lane is a bench source running PRBS9 at the same levels into the coupled aggressor line. Every block of the lane is a transistor subcircuit. The bench finds the latency once from the first settled bits, compares every bit sent after 25 ns of settling, and prints errors, bits compared, the PRBS7 eye at the receiver pad and the energy per bit of each supply group over two whole PRBS7 periods.
-
-Until the logic trains on the model, the bench sets the codes itself. Each slicer's trim code cancels the offset found at that corner with the testbench of `benches/slicer_offset.sp`, searched at codes 0, +16 and -16, and the delay code is the lowest one that puts the even slicer's decision a whole number of UI after a clock crossing at the pad, which is the middle of a data eye. The clock path's delay is measured at codes 0 and 24 for that. This stand-in is listed in `signoff/pending`.
+`python -m lullground.lane long|short` is the command bench of `lane_long` and `lane_short`. It reads the corner's model header and the blocks' netlist from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and runs in `$SIGNOFF_DIR`. At its corner it first measures what the link needs: the slicer's threshold and trim step, the clock path's phase and delay step, and the victim and aggressor pulses. It trains the RTL on that link in Icarus (`python -m lullground.train`), then runs the whole transistor lane with the trained trim codes and the decoded delay lines. Eight PRBS7 streams (serial bit 8n+k on dk) and the 2 GHz clock come from bench sources with 50 Ω source resistance and 50 ps edges, and every static control comes through 1 kΩ. On the long route a neighbouring lane is a bench source running PRBS9 at the same levels into the coupled aggressor line, whose far end has its own rx_term and pad_esd. Every net between blocks carries an estimated wire capacitance. The capture register of the logic is reduced to the gate load that its flops present. The bench counts received bits on the receive word clock's own edges, searches the latency on both sides, compares at least 254 bits after settling, and prints errors, bits compared, the PRBS7 eye at the receiver pad with its centre against 0 V, the model's eye on the same bits, and the energy per bit of each supply group over two whole PRBS7 periods.
 
 | supply group | blocks |
 |---|---|
@@ -114,7 +173,7 @@ Until the logic trains on the model, the bench sets the codes itself. Each slice
 | clock receiver | clock_rx |
 | delay line | delay_line |
 
-The capture register of the logic, which loads rx_demux, has its own supply and is not counted.
+The capture register has its own supply and is not counted.
 
 ## Channels
 
@@ -125,7 +184,7 @@ The channels are the project's own RLGC ladders, generated by `python -m lullgro
 | short | 3 mm | 1.50 dB | 1.5 Ω | open, 200 fF pad |
 | long | 25 mm | 6.06 dB (victim, coupled), 6.00 dB (clock copy) | 8 Ω | 68 Ω rppd to ground, 200 fF pad |
 
-Loss is |S21| between 50 Ω ports with both 200 fF pads, from ngspice AC of the ladder (`tests/test_channel.py`). The aggressor's far-end crosstalk at the victim's receiver pad peaks at 3.0 % of its 200 mV open-circuit level over a whole PRBS9 period.
+Loss is |S21| between 50 Ω ports with both 200 fF pads, from ngspice AC of the ladder (`tests/test_channel.py`). The aggressor's coupling is fitted so that its far-end crosstalk at the victim's receiver pad peaks at 3.0 % of its 200 mV open-circuit level over a whole PRBS9 period, which is a target of the fit, not a measured figure.
 
 ![channel loss](doc/plots/channel_loss.png)
 
