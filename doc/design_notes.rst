@@ -499,6 +499,13 @@ not carry, so every case with an aggressor pulse failed in the logic bench while
 which had no aggressor, passed. The count is now taken from the pulse's time step and UI, and
 a unit test folds a known aggressor pulse.
 
+Logic bench figures read as missing by the sign-off run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first whole sign-off run failed rows logic_bench, logic_reset and logic_timeout with no value,
+although the bench had printed 0 failures. The bench printed its figures with the bench name in
+front (logic.failures), and the sign-off run adds that name itself. The bench now prints
+failures, reset_unknown and timeouts_flagged, as the lane bench prints errors and bits.
+
 Budget model
 ------------
 

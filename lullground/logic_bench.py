@@ -119,10 +119,10 @@ def main(argv=None):
         print(f"miss: {name}: {'; '.join(misses)}")
     for name in missing:
         print(f"miss: {name}: no result")
-    print(f"logic.failures = {len(failed) + len(missing)}")
+    print(f"failures = {len(failed) + len(missing)}")
     if reset_unknown is not None:
-        print(f"logic.reset_unknown = {reset_unknown}")
-    print(f"logic.timeouts_flagged = {timeouts}")
+        print(f"reset_unknown = {reset_unknown}")
+    print(f"timeouts_flagged = {timeouts}")
     if missing or (reset_unknown is None and "reset_outputs_known" in cases):
         print("logic bench: results are missing", file=sys.stderr)
         return 2

@@ -33,7 +33,7 @@ def test_counts(monkeypatch, tmp_path, capsys):
     results["route_change"]["misses"] = ["no training after the route changed"]
     assert fake_run(monkeypatch, tmp_path, outcomes, results) == 0
     out = capsys.readouterr().out
-    assert figures(out) == {"logic.failures": "1", "logic.reset_unknown": "0", "logic.timeouts_flagged": "1"}
+    assert figures(out) == {"failures": "1", "reset_unknown": "0", "timeouts_flagged": "1"}
     assert "miss: route_change: no training after the route changed" in out
 
 
@@ -42,7 +42,7 @@ def test_missing_result_is_a_failure(monkeypatch, tmp_path, capsys):
     del outcomes["window_at_code_zero"]
     assert fake_run(monkeypatch, tmp_path, outcomes, results) != 0
     out = capsys.readouterr().out
-    assert figures(out)["logic.failures"] == "1"
+    assert figures(out)["failures"] == "1"
     assert "miss: window_at_code_zero: no result" in out
 
 
@@ -50,7 +50,7 @@ def test_missing_reset_figure(monkeypatch, tmp_path, capsys):
     outcomes, results = passing()
     del results["reset_outputs_known"]
     assert fake_run(monkeypatch, tmp_path, outcomes, results) != 0
-    assert "logic.reset_unknown" not in capsys.readouterr().out
+    assert "reset_unknown" not in capsys.readouterr().out
 
 
 def test_simulator_that_cannot_run(monkeypatch, tmp_path, capsys):
@@ -59,4 +59,4 @@ def test_simulator_that_cannot_run(monkeypatch, tmp_path, capsys):
 
     monkeypatch.setattr(logic_bench, "simulate", simulate)
     assert logic_bench.main(["--build", str(tmp_path / "bench")]) != 0
-    assert "logic.failures" not in capsys.readouterr().out
+    assert "failures" not in capsys.readouterr().out

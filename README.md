@@ -156,7 +156,7 @@ The logic in logic/ runs at 125 MHz on a 16-bit word, with a 16:8 stage at 250 M
 
 After reset or a change of route the sequencer trims each slicer with the data driver off and the termination on, so both slicer inputs rest at ground, and searches the code at which ones and zeros are equally likely. A trim that reaches either end of its range without a crossing ends training with its time-out bit set. The sweep then steps the delay code over all 128 codes with PRBS7 running. After each change it drops four words (a change may take about 27 ns to reach the logic's input, against 8 to 20 ns for the transistor path) and scores the code with a self-synchronising PRBS7 check of the rebuilt serial stream. A run of seven or more zeros is an error, the checker seeds only from a word holding a one, and a one-bit slip of PRBS phase between adjacent passing codes is an eye edge. The centre is taken on the widest passing run with a failing code or a slip on each side, and code 127 is never joined to code 0. A sweep in which every code passes without a slip ends in the sweep time-out. The transmitter then sends the 0x00FF word marker, whose 16 rotations all differ, the aligner finds the word boundary, and mission words flow. Each phase has a limit in words.
 
-The cocotb bench in tests/logic closes both loops around the behavioural link of lullground/link.py. The link superposes the corner's pulses on the bits sent, samples at phase0 + code × step of the clock path, and decides with each slicer's offset against its trim code, with the transistor path's latency. Its cases are the trim at +30 and -30 mV on each slicer, an offset beyond the trim range on each slicer, the data driver disabled, a passing window that straddles code 0, the short route with a crossing between two codes, single-code eyes at 8 to 20 ns of latency, word alignment from each of the 16 starting rotations with mission words that are not PRBS, a route change that retrains, and a reset test that fails on any unknown output. `python -m lullground.logic_bench` prints logic.failures, logic.reset_unknown and logic.timeouts_flagged and lists each failed case.
+The cocotb bench in tests/logic closes both loops around the behavioural link of lullground/link.py. The link superposes the corner's pulses on the bits sent, samples at phase0 + code × step of the clock path, and decides with each slicer's offset against its trim code, with the transistor path's latency. Its cases are the trim at +30 and -30 mV on each slicer, an offset beyond the trim range on each slicer, the data driver disabled, a passing window that straddles code 0, the short route with a crossing between two codes, single-code eyes at 8 to 20 ns of latency, word alignment from each of the 16 starting rotations with mission words that are not PRBS, a route change that retrains, and a reset test that fails on any unknown output. `python -m lullground.logic_bench` is the command bench `logic`, which prints failures, reset_unknown and timeouts_flagged (the figures logic.failures, logic.reset_unknown and logic.timeouts_flagged of the sign-off rows) and lists each failed case.
 
 ## Budget model
 
