@@ -18,26 +18,27 @@ lull-ground is a ground-referenced die-to-die lane at 2 Gb/s per wire for chiple
 
 ## Results
 
-All figures below are from the schematic (no block is drawn yet), simulated in ngspice 45 with the PDK's models, junction areas from the PDK's own calculation and the wire loads estimated in the cells and the lane deck. The lane figures come from the lane benches of the sign-off configuration (`make lane-long CORNER=tt`, which runs `signoff sim signoff/lane.toml lane_long --corner tt`, and likewise lane_short and the other corners). Each lane run trains the logic in Icarus on the model of that corner's blocks and runs the transistor lane with the trained codes.
+All figures below are from the schematic (no block is drawn yet), simulated in ngspice 45 with the PDK's models, junction areas from the PDK's own calculation and the wire loads estimated in the cells and the lane deck. The lane figures come from the lane benches of the sign-off configuration (`make lane-long CORNER=tt`, which runs `signoff sim signoff/lane.toml lane_long --corner tt`, and likewise lane_short and the other corners). Each lane run trains the logic in Icarus on the model of that corner's blocks and runs the transistor lane with the trained codes. The figures below are from one whole sign-off run (`bash .ci/run` on a fresh clone), in which each lane run simulated 328 bits and compared those after 22 ns of settling and the lane's latency.
 
 | figure (lane_long, long route) | tt | slow | fast | limit |
 |---|---|---|---|---|
-| PRBS7 errors / bits compared | LT_ERR | LS_ERR | LF_ERR | 0, at least 254 bits |
-| eye height at the receiver pad | LT_H | LS_H | LF_H | 80 mV at slow |
-| eye width at the receiver pad | LT_W | LS_W | LF_W | 0.5 UI at slow |
-| eye centre against 0 V | LT_C | LS_C | LF_C | reported |
-| model eye height, same bits, no jitter or noise | LT_MH | LS_MH | LF_MH | |
-| model eye width, same bits | LT_MW | LS_MW | LF_MW | |
-| height and width error of the model | LT_AG | LS_AG | LF_AG | 20 % |
-| data-path energy, swing rail included | LT_E | LS_E | LF_E | 10 pJ/bit at tt (stretch 6) |
-| clock driver with its swing rail | LT_EC | LS_EC | LF_EC | reported |
-| clock receiver | LT_ER | LS_ER | LF_ER | reported |
-| delay line | LT_ED | LS_ED | LF_ED | reported |
-| trained trim codes (even, odd) | LT_TR | LS_TR | LF_TR | |
-| trained delay code | LT_DL | LS_DL | LF_DL | |
-| MOS devices, CPU seconds per simulated bit | LT_CPU | LS_CPU | LF_CPU | |
+| PRBS7 errors / bits compared | 0 / 271 | 0 / 272 | 0 / 275 | 0, at least 254 bits |
+| eye height at the receiver pad | 97.7 mV | 102.6 mV | 104.5 mV | 80 mV at slow |
+| eye width at the receiver pad | 0.85 UI | 0.82 UI | 0.85 UI | 0.5 UI at slow |
+| eye centre against 0 V | -0.4 mV | -1.2 mV | +0.2 mV | reported |
+| model eye height, same bits, no jitter or noise | 100.5 mV | 104.7 mV | 105.1 mV | |
+| model eye width, same bits | 0.90 UI | 0.89 UI | 0.88 UI | |
+| height and width error of the model | 2.9 %, 7.0 % | 2.1 %, 9.0 % | 0.5 %, 3.9 % | 20 % |
+| data-path energy, swing rail included | 3.06 pJ/bit | 2.70 pJ/bit | 3.53 pJ/bit | 10 pJ/bit at tt (stretch 6) |
+| clock driver with its swing rail | 2.26 pJ/bit | 1.98 pJ/bit | 2.63 pJ/bit | reported |
+| clock receiver | 0.071 pJ/bit | 0.060 pJ/bit | 0.089 pJ/bit | reported |
+| delay line | 0.33 pJ/bit | 0.29 pJ/bit | 0.41 pJ/bit | reported |
+| trained trim codes (even, odd) | +1, +2 | +1, +1 | +1, +2 | |
+| trained delay code | 47 | 45 | 69 | |
+| MOS devices | 1,779 | 1,779 | 1,779 | |
+| CPU seconds per simulated bit of the lane deck | 4.6 | 4.2 | 5.0 | |
 
-The short route at the typical corner (lane_short): SHORT_LINE
+The short route at the typical corner (lane_short): 0 errors in 269 bits compared, a pad eye of 374.9 mV and 0.92 UI centred 1.6 mV above 0 V, 2.99 pJ/bit in the data path, 2.21 pJ/bit in the clock driver, 0.068 in the clock receiver and 0.35 in the delay line, trained trim codes +2 and +2 and delay code 59, 1,778 MOS devices and 4.1 CPU s per simulated bit.
 
 A run of a few hundred bits shows that the lane carries data. It proves no low error rate, and ngspice's devices are silent in transient, so no noise is in these runs.
 
@@ -49,7 +50,7 @@ A run of a few hundred bits shows that the lane carries data. It proves no low e
 | crosstalk term, each level | 6.1 mV | 6.2 mV | 6.0 mV | |
 | slicer term, each level | 0.2 mV | 6.3 mV | 0.04 mV | |
 
-The model's openings are estimates at an error rate of 1e-12 with 0.1 UI peak-to-peak DJ, 2.5 ps rms RJ, 1 mV rms noise and 15 mV of offset, on pulses from the schematic blocks at the corner. They come from model bench runs made while the model was built, before the last changes to rx_retimer and rx_demux, which the pulse runs load only with their resting slicers.
+The model's openings are estimates at an error rate of 1e-12 with 0.1 UI peak-to-peak DJ, 2.5 ps rms RJ, 1 mV rms noise and 15 mV of offset, on pulses from the schematic blocks at the corner. The slow column comes from the model bench of the sign-off run above. The tt and fast columns come from model bench runs made while the model was built, before the last changes to rx_retimer and rx_demux, which load only the slicer's resolution run.
 
 | block figure (`make blocks`, schematic) | tt | slow | fast | limit |
 |---|---|---|---|---|
@@ -77,11 +78,11 @@ At the crossings of the specification's ranges (`make crossed`, each block testb
 
 The 128-code delay sweep was not run at the crossed corners. Each failure is listed in `signoff/pending`.
 
-The logic's cocotb bench (`make logic`) runs 26 cases around the behavioural link and reported 0 failures, 0 outputs unknown after reset, and 3 calibration cases that ended in a flagged time-out (trim beyond range on each slicer, and the data driver disabled).
+The logic's cocotb bench runs 26 cases around the behavioural link. Its run through `signoff sim signoff/lane.toml logic` reported 0 failures, 0 outputs unknown after reset, and 3 calibration cases that ended in a flagged time-out (trim beyond range on each slicer, and the data driver disabled).
 
-![eye, long route](doc/plots/eye_long_tt.png) ![eye, short route](doc/plots/eye_short_tt.png)
+![eye, long route, tt](doc/plots/eye_long_tt.png) ![eye, long route, slow](doc/plots/eye_long_slow.png) ![eye, short route, tt](doc/plots/eye_short_tt.png)
 
-The eye plots are made by `python -m lullground.eyeplot` from typical-corner lane runs of the first lane (stand-in codes, before this receiver), and have not been redrawn.
+The eye plots are made by `python -m lullground.eyeplot` from the records of the lane runs of the sign-off run above (bits 40 to 299 at the pad, 39 to 299 at slow).
 
 ## Running
 
