@@ -4,9 +4,9 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: all venv test signoff check channels plots lane-long lane-short model logic synth blocks crossed clean
+.PHONY: all venv test signoff check channels plots lane-long lane-short model logic synth blocks crossed slicer-layout slicer-plot clean
 
-BLOCK_BENCHES := tx_clkgen tx_serializer gr_driver_pulse pad_esd slicer_offset clock_rx delay_line clock_path rx_retimer rx_demux
+BLOCK_BENCHES := tx_clkgen tx_serializer gr_driver_pulse pad_esd slicer clock_rx delay_line clock_path rx_retimer rx_demux
 
 all: check
 
@@ -20,8 +20,11 @@ $(VENV)/.installed: requirements.txt
 test: venv
 	$(PY) -m pytest -q tests
 
-signoff: venv
-	signoff run signoff/lane.toml -j $(JOBS)
+signoff: venv slicer-layout
+	status=0; \
+	signoff run signoff/slicer.toml -j $(JOBS) || status=1; \
+	signoff run signoff/lane.toml -j $(JOBS) || status=1; \
+	exit $$status
 
 check: test signoff
 	@echo "open items (signoff/pending):"
@@ -50,6 +53,13 @@ blocks: venv
 
 crossed: venv
 	signoff sim benches/crossed.toml $(BLOCK_BENCHES) -j $(JOBS) --out build/crossed
+
+slicer-layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/slicer.py -rd out=build/layout/slicer.gds
+
+slicer-plot: slicer-layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
 
 clean:
 	rm -rf build

@@ -1,87 +1,99 @@
 .subckt slicer in ref ck t0 t1 t2 t3 t4 t5 q qb vdd vss
 
-* clock buffer
-* one stage so the tail turns on 30 ps after ck, about 5 fF on ck
-XMN1 ckn ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-XMP1 ckn ck vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
-* latch tail follows the input tail by one gate delay
-XMN2 ckp ckn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMP2 ckp ckn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* clock inverter
+* one stage, about 6 fF of gate on ck
+XMNC ckn ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMPC ckn ck vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2
 
-* input stage
-* narrow tail for a lower overdrive and a longer integration
-XMPT tail ckn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-* long channel and 0.8 um2 each for matching
-XMPI int_in in tail vdd sg13_lv_pmos w=4u l=0.2u ng=2
-XMPR int_ref ref tail vdd sg13_lv_pmos w=4u l=0.2u ng=2
-XMNRI int_in ckn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMNRR int_ref ckn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* tail and input pair
+* wide tail so the pair integrates fast enough for 5 mV in 450 ps at slow
+XMPT tail ckn vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
+* 1.6 um2 a side for matching, l=0.2u keeps the drains small
+XMPI xi in tail vdd sg13_lv_pmos w=8u l=0.2u ng=8
+XMPR xr ref tail vdd sg13_lv_pmos w=8u l=0.2u ng=8
 
-* latch stage
-* The latch has its own tail and full supply across one inverter pair,
-* because a stacked latch on the input pair regenerates too slowly with
-* this kit's 0.5 V thresholds at 1.14 V.
-XMPXI out_in int_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMPXR out_ref int_ref vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-* weak pmos pair so the nmos pair regenerates while the outputs fall from vdd
-XMPLI out_in out_ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMPLR out_ref out_in vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMNLI out_in out_ref tail2 vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMNLR out_ref out_in tail2 vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMNT2 tail2 ckp vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* latch
+* wide pmos pair carries the tail current into the outputs as soon as xi and xr pass its threshold
+XMPLI outi outr xi vdd sg13_lv_pmos w=10u l=0.13u ng=4
+XMPLR outr outi xr vdd sg13_lv_pmos w=10u l=0.13u ng=4
+* nmos pair sized with the pmos pair for the decision time at slow
+XMNLI outi outr vss vss sg13_lv_nmos w=6u l=0.13u ng=4
+XMNLR outr outi vss vss sg13_lv_nmos w=6u l=0.13u ng=4
 
-* wire estimate
-Cwii int_in vss 1f
-Cwir int_ref vss 1f
-Cwoi out_in vss 1.5f
-Cwor out_ref vss 1.5f
+* reset while ck is low
+XMNXI xi ckn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMNXR xr ckn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMNOI outi ckn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMNOR outr ckn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 
-* offset trim
-* t5 = 1 raises the threshold by loading out_ref, t5 = 0 lowers it by loading out_in
-* The trim loads the latch outputs, because a capacitor on the integration
-* nodes moves the threshold by at most 15 mV once those nodes reach vdd
-* before the latch decides.
-XMNS5 t5n t5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMPS5 t5n t5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-Xtrim0 out_in out_ref t0 t5 t5n vss slicer_trim scale=1
-Xtrim1 out_in out_ref t1 t5 t5n vss slicer_trim scale=2
-Xtrim2 out_in out_ref t2 t5 t5n vss slicer_trim scale=4
-Xtrim3 out_in out_ref t3 t5 t5n vss slicer_trim scale=8
-Xtrim4 out_in out_ref t4 t5 t5n vss slicer_trim scale=16
+* trim sign
+XMNS t5n t5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMPS t5n t5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* trim units on the integration nodes
+* Each unit is an nmos gate on xi or xr with its channel switched to ground by a
+* magnitude and a sign switch. The switches sit on the ground side, because a switch
+* on the node stops conducting as xi and xr rise towards the latch's threshold.
+* l=0.3u per finger leaves about 61 mV of range at slow with the wire estimates.
+* t5 = 1 loads xr and raises the threshold, t5 = 0 loads xi.
+XMCI0 ci_0 xi ci_0 vss sg13_lv_nmos w=0.15u l=0.3u ng=1
+XMBI0 ci_0 t0 mi_0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMSI0 mi_0 t5n vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMCR0 cr_0 xr cr_0 vss sg13_lv_nmos w=0.15u l=0.3u ng=1
+XMBR0 cr_0 t0 mr_0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMSR0 mr_0 t5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMCI1 ci_1 xi ci_1 vss sg13_lv_nmos w=0.3u l=0.3u ng=2
+XMBI1 ci_1 t1 mi_1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2
+XMSI1 mi_1 t5n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
+XMCR1 cr_1 xr cr_1 vss sg13_lv_nmos w=0.3u l=0.3u ng=2
+XMBR1 cr_1 t1 mr_1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2
+XMSR1 mr_1 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
+XMCI2 ci_2 xi ci_2 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMBI2 ci_2 t2 mi_2 vss sg13_lv_nmos w=0.6u l=0.13u ng=4
+XMSI2 mi_2 t5n vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4
+XMCR2 cr_2 xr cr_2 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMBR2 cr_2 t2 mr_2 vss sg13_lv_nmos w=0.6u l=0.13u ng=4
+XMSR2 mr_2 t5 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4
+XMCI3 ci_3 xi ci_3 vss sg13_lv_nmos w=1.2u l=0.3u ng=8
+XMBI3 ci_3 t3 mi_3 vss sg13_lv_nmos w=1.2u l=0.13u ng=8
+XMSI3 mi_3 t5n vss vss sg13_lv_nmos w=1.2u l=0.13u ng=8
+XMCR3 cr_3 xr cr_3 vss sg13_lv_nmos w=1.2u l=0.3u ng=8
+XMBR3 cr_3 t3 mr_3 vss sg13_lv_nmos w=1.2u l=0.13u ng=8
+XMSR3 mr_3 t5 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=8
+XMCI4 ci_4 xi ci_4 vss sg13_lv_nmos w=2.4u l=0.3u ng=16
+XMBI4 ci_4 t4 mi_4 vss sg13_lv_nmos w=2.4u l=0.13u ng=16
+XMSI4 mi_4 t5n vss vss sg13_lv_nmos w=2.4u l=0.13u ng=16
+XMCR4 cr_4 xr cr_4 vss sg13_lv_nmos w=2.4u l=0.3u ng=16
+XMBR4 cr_4 t4 mr_4 vss sg13_lv_nmos w=2.4u l=0.13u ng=16
+XMSR4 mr_4 t5 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=16
 
 * output buffers
-* Two inverters keep the latch outputs' load the same whatever the state of q,
-* because a set-reset latch on out_in and out_ref gave 80 mV of hysteresis.
-XMNBR set out_ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMPBR set out_ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMNBI reset out_in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMPBI reset out_in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMNCR set_n set vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMPCR set_n set vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMNCI reset_n reset vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMPCI reset_n reset vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* equal inverter and nand loads on outi and outr, whatever the state of q
+XMNAI ai outi vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMPAI ai outi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMNAR ar outr vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMPAR ar outr vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* set-reset latch
-* set_n falls when in is above ref
-XMPQ1 q set_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-XMPQ2 q qb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-XMNQ1 q set_n nq vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-XMNQ2 nq qb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-XMPB1 qb reset_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-XMPB2 qb q vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-XMNB1 qb reset_n nqb vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-XMNB2 nqb q vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+* exclusive set and reset
+* set_n falls only with outr high and outi low, reset_n only the other way,
+* so the set-reset latch is never set and reset at once and holds q through the reset
+XMPSA set_n outr vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMPSB set_n ai vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMNSA set_n outr ns vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMNSB ns ai vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMPRA reset_n outi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMPRB reset_n ar vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMNRA reset_n outi nr vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMNRB nr ar vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+
+* set-reset latch, q = 1 when in was above ref
+XMPQA q set_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMPQB q qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMNQA q set_n nq vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMNQB nq qb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMPBA qb reset_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMPBB qb q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMNBA qb reset_n nqb vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMNBB nqb q vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 
 .ends slicer
-
-.subckt slicer_trim out_in out_ref bit sign sign_n vss scale=1
-* nmos gate capacitor, inverted while its node falls from vdd, channel switched to ground
-* equal units in parallel, as narrow devices scaled in width are not binary
-XMCI cap_in out_in cap_in vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m={scale}
-XMCR cap_ref out_ref cap_ref vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m={scale}
-* magnitude switch next to the capacitor
-XMNMI cap_in bit mid_in vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m={scale}
-XMNMR cap_ref bit mid_ref vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m={scale}
-XMNSI mid_in sign_n vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m={scale}
-XMNSR mid_ref sign vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m={scale}
-.ends slicer_trim

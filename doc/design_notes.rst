@@ -148,41 +148,89 @@ junctions are the two ways out.
 Slicer
 ------
 
-Stacked StrongARM latch too slow
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The slicer is a PMOS-input StrongARM with its trim on the integration nodes.
+The notes below the first two describe the double-tail latch that it
+replaced.
+
+Trim step too small with the first unit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With trim fingers of 0.15/0.13 um the StrongARM moved its threshold by only
++31 and -31 mV from code 0 at tt, about 1 mV a step. A finger length of
+0.3 um, which more than doubles each unit's gate, gives 84, 65.5 and 122.5 mV
+at tt, slow and fast on the schematic (benches/slicer.sp).
+
+Trim range lost on the drawn slicer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Still open. The extracted slicer gives a trim range of 35 mV at tt and
+22.5 mV at slow. The drawn xi and xr carry about 27 fF of wiring each and
+outi and outr about 23 fF, against the 1 and 1.5 fF that the units were
+sized with, so the same unit moves the threshold by less than half as much.
+On the extracted slicer at tt, 2 of 8 decisions at 5 mV also gave no edge
+before the clock fell. The units have to be resized on the extracted netlist
+and the integration nodes' wiring shortened. Until then the lane simulates
+the schematic.
+
+Wire estimates refused by LVS
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The sizing copies of the cell carried cparasitic wire estimates on xi, xr,
+outi and outr, which LVS refuses as ideal elements. The cell now holds only
+transistors, so the schematic runs without wire load and the drawn cell gets
+its capacitance from extraction.
+
+Narrow fingers in the layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Fingers under 0.3 um come out of the kit's PCell as a dog-bone with a Metal1
+strip of 0.16 by 0.26 um, and a via landing on that strip alone fails the
+Metal1 area rule (M1.d). The layout script widens the landing to 0.33 um
+wherever the strip stays under 0.6 um. The kit's transistor cells leave the
+gates uncontacted, so each device gets its own poly bar and contact.
+
+One-sided wires on the integration nodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first extraction gave 15.2 fF on xi against 13.4 fF on xr, because a
+clock lane ran beside xi's lane on one side only. The wires of xi and xr,
+and of outi and outr, are now drawn as mirror images with supply shields
+between them, which also cut the xi to xr coupling from about 6 fF to 1 fF.
+
+Vias of rows at different pitch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Trim capacitors at l=0.3 um and switches at l=0.13 um share a routing lane,
+so their vias could fall closer than the via spacing (V1.a, V1.b). Vias that
+close are joined on Metal1. A supply band whose Metal3 via was missed showed
+in LVS as a net reached only through the well.
+
+Double-tail latch: stacked StrongARM latch too slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The first cut, a PMOS-input StrongARM with its latch stacked on the input
 pair, took 510 ps (tt) and over 700 ps (slow) to decide 5 mV. Its outputs
 stall near mid-rail, where both latch pairs sit close to the kit's 0.5 V
 thresholds. The latch was given its own NMOS tail and full supply (a
 double-tail latch driven by the integration nodes through PMOS devices).
+The present StrongARM decides 5 mV in 317 ps at slow, with a 16 um tail and
+wide latch pairs.
 
-Set-reset latch hysteresis
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+Double-tail latch: set-reset latch hysteresis
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With the NAND latch driven straight from the latch outputs, the threshold
 followed the previous decision by tens of millivolts (-80 mV measured). The
 NAND gates' input capacitance depends on the state of q. Two inverters now
-isolate each latch output from the set-reset latch.
+isolate each latch output from the set-reset latch, and in the StrongARM
+the set and reset gates load outi and outr equally.
 
-Trim on the integration nodes ran out of range
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Double-tail latch: trim on the integration nodes ran out of range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Capacitors on int_in and int_ref moved the threshold by at most 10 to 33 mV
 whatever their size, and series NMOS switches stop passing above vdd less one
 threshold. Both integration nodes reach vdd before the latch decides. The
-trim was moved to the latch outputs as NMOS gate capacitors whose channels
-are switched to ground, giving 57 mV (slow) to 95 mV (fast).
+trim was moved to the latch outputs, which slowed the decision to 700 ps at
+slow. The StrongARM's integration nodes start at ground, so its switches sit
+on the ground side of each unit and conduct throughout.
 
-Trim step bench indexing
-~~~~~~~~~~~~~~~~~~~~~~~~
-trim_step_max_mv read 38 mV because the bench took the excursion from code
--16 to -31 as a step. The step indices were fixed, and the -0 to +0 step
-was added to the steps that are checked.
-
-Decision time at the slow corner
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-Still open. A 5 mV input about the threshold takes 700 ps from ck to q at
-the slow corner (370 ps tt, 260 ps fast), against about 250 ps asked for.
-The off-state load of the trim on the latch outputs adds about 100 ps over
-the untrimmed latch.
+Double-tail latch: trim step bench indexing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+trim_step_max_mv read 38 mV because the first slicer bench took the
+excursion from code -16 to -31 as a step. The step indices were fixed, and
+the -0 to +0 step was added to the steps that are checked.
 
 clock_rx and delay_line
 -----------------------

@@ -1,0 +1,53 @@
+* behavioural stand-ins for the slicer bench's own tests, no kit models
+
+* clock inverters
+.subckt sg13_lv_nmos d g s b w=1u l=0.13u ng=1
+M1 d g s b standin_nmos w={w} l={l}
+.ends
+.subckt sg13_lv_pmos d g s b w=1u l=0.13u ng=1
+M1 d g s b standin_pmos w={w} l={l}
+.ends
+.model standin_nmos nmos level=1 vto=0.4 kp=300u
+.model standin_pmos pmos level=1 vto=-0.4 kp=150u
+
+.subckt cparasitic plus minus c=1f
+C1 plus minus {c}
+.ends
+
+.subckt pad_esd pad vdd vss
+C1 pad vss 200f
+.ends
+
+* capture flop inputs and clock load
+.subckt rx_retimer qe qeb qo qob ck ckb re ro vdd vss
+C1 qe vss 1.5f
+C2 qeb vss 1.5f
+C3 qo vss 1.5f
+C4 qob vss 1.5f
+C5 ck vss 10f
+C6 ckb vss 10f
+R1 re vss 1meg
+R2 ro vss 1meg
+.ends
+
+* Threshold offset + step*code, with code = +-(t4..t0) and t5 = 1 for plus. While ck is above
+* half the supply, x grows as dx/dt = (x + in - ref - threshold)/tau, so x reaches 0.6 V, where
+* outr or outi crosses half the supply, tau*ln(1 + 0.6/|in - ref - threshold|) after the edge.
+* x is reset while ck is low, and the state s holds q until outr or outi rises.
+.subckt slicer in ref ck t0 t1 t2 t3 t4 t5 q qb vdd vss offset=0 step=2m tau=40p charge=100f decides=1 swapped=0
+Bhigh high vss v = decides*0.5*(1 + tanh((v(ck) - v(vdd)/2)/5m))
+Bcode code vss v = tanh((v(t5) - v(vdd)/2)/10m)*(0.5*(1 + tanh((v(t0) - v(vdd)/2)/10m))
++ + 1*(1 + tanh((v(t1) - v(vdd)/2)/10m)) + 2*(1 + tanh((v(t2) - v(vdd)/2)/10m))
++ + 4*(1 + tanh((v(t3) - v(vdd)/2)/10m)) + 8*(1 + tanh((v(t4) - v(vdd)/2)/10m)))
+Cx x vss 1p
+Bx vss x i = 1p*(v(high)*(v(x)*0.5*(1 - tanh((abs(v(x)) - 1)/20m)) + v(in) - v(ref) - offset - step*v(code))/tau
++ - (1 - v(high))*v(x)/5p)
+Boutr outr vss v = v(vdd)*0.5*(1 + tanh((v(x) - 0.6)/5m))
+Bouti outi vss v = v(vdd)*0.5*(1 + tanh((-v(x) - 0.6)/5m))
+Cs s vss 1p
+Bs vss s i = 1p*((1 + tanh((v(outr) - v(vdd)/2)/10m))*(v(vdd) - v(s)) - (1 + tanh((v(outi) - v(vdd)/2)/10m))*v(s))/4p
++ + 1p*(v(vdd)*0.5*(1 + tanh((v(s) - v(vdd)/2)/20m)) - v(s))/1n
+Bq q vss v = (1 - swapped)*v(s) + swapped*(v(vdd) - v(s))
+Bqb qb vss v = swapped*v(s) + (1 - swapped)*(v(vdd) - v(s))
+Bsupply vdd vss i = charge/500p*v(high)
+.ends

@@ -1,0 +1,135 @@
+"""benches/slicer.sp on behavioural slicers of known threshold, trim step and regeneration."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "slicer.sp"
+STANDINS = ROOT / "tests" / "cases" / "slicer_standins.spice"
+VDD = 1.2
+
+# a stand-in crosses 0.6 V of its own state this long after the clock edge
+LATCH_SWING = 0.6
+
+
+def run_deck(tmp_path, even, odd, standins=None, vdd=VDD):
+    """Run the bench as signoff does, with the stand-ins in place of the deck's own copies of the cells
+    and each slicer instance given its stand-in's parameters. Returns the figures and the error lines."""
+    lines = DECK.read_text().splitlines()[1:]
+    lines = [line for line in lines if not re.match(r"\.include\s+\S*circuits/", line)]
+    for index, line in enumerate(lines):
+        for name, settings in (("Xeven", even), ("Xodd", odd)):
+            if line.startswith(name + " ") and line.split()[-1] == "slicer":
+                lines[index] = line + "".join(f" {key}={value}" for key, value in settings.items())
+    cells = tmp_path / "cells.spice"
+    cells.write_text(STANDINS.read_text() if standins is None else standins)
+    header = ["* slicer bench on stand-in cells", f".include {cells}"]
+    if vdd is not None:
+        header.append(f".param vdd={vdd}")
+    deck = tmp_path / "run.sp"
+    deck.write_text("\n".join(header + lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    text = done.stdout + done.stderr
+    (tmp_path / "run.log").write_text(text)
+    figures = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+) = (\S+)$", text)}
+    errors = [line for line in text.splitlines() if re.match(r"(?i)\s*error\b", line)]
+    return figures, errors
+
+
+def latch_time(tau, level):
+    return tau * math.log(1 + LATCH_SWING / level)
+
+
+TRAINED = ["offset_raw_mv", "offset_trimmed_mv", "code_even", "code_odd", "trim_plus_mv", "trim_minus_mv", "trim_range_mv"]
+
+# Offsets and steps in mV. At +6.2 mV and 2 mV a step the search goes down and crosses half
+# between codes -3 (+0.2 mV) and -4 (-1.8 mV), where a tie keeps the later code.
+UNEQUAL = [
+    (dict(offset="6.2m", step="2m"), dict(offset="-4.5m", step="1.8m"),
+     dict(offset_raw_mv=6.2, offset_trimmed_mv=1.8, code_even=-4, code_odd=3, trim_plus_mv=55.8, trim_minus_mv=-55.8, trim_range_mv=55.8)),
+    (dict(offset="-4.5m", step="1.8m"), dict(offset="6.2m", step="2m"),
+     dict(offset_raw_mv=6.2, offset_trimmed_mv=1.8, code_even=3, code_odd=-4, trim_plus_mv=55.8, trim_minus_mv=-55.8, trim_range_mv=55.8)),
+    (dict(offset="-9.1m", step="2m"), dict(offset="2.3m", step="2.2m"),
+     dict(offset_raw_mv=-9.1, offset_trimmed_mv=2.1, code_even=5, code_odd=-2, trim_plus_mv=62, trim_minus_mv=-62, trim_range_mv=62)),
+    (dict(offset="2.3m", step="2.2m"), dict(offset="-9.1m", step="2m"),
+     dict(offset_raw_mv=-9.1, offset_trimmed_mv=2.1, code_even=-2, code_odd=5, trim_plus_mv=62, trim_minus_mv=-62, trim_range_mv=62)),
+]
+
+# bisection steps of 0.25 mV at code 0 and at the trained code, and 0.31 mV at +-31
+TOLERANCE = dict(offset_raw_mv=0.2, offset_trimmed_mv=0.2, code_even=0, code_odd=0, trim_plus_mv=0.5, trim_minus_mv=0.5, trim_range_mv=0.5)
+
+
+@pytest.mark.parametrize("even, odd, expected", UNEQUAL)
+def test_offset_and_trim_of_the_worse_slicer(tmp_path, even, odd, expected):
+    figures, errors = run_deck(tmp_path, even, odd)
+    assert errors == []
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=TOLERANCE[name]), name
+
+
+def test_reversed_trim_gives_a_negative_range_and_times_out(tmp_path):
+    figures, errors = run_deck(tmp_path, dict(offset="6.2m", step="-2m"), dict(offset="-4.5m", step="1.8m"))
+    assert figures["trim_plus_mv"] == pytest.approx(-62, abs=0.5)
+    assert figures["trim_minus_mv"] == pytest.approx(62, abs=0.5)
+    assert figures["trim_range_mv"] == pytest.approx(-62, abs=0.5)
+    assert figures["code_odd"] == 3
+    assert "code_even" not in figures and "offset_trimmed_mv" not in figures
+    assert any("reached code +-31" in line for line in errors)
+
+
+@pytest.mark.parametrize("late", ["even", "odd"])
+def test_late_slicer_sets_decision_time_and_resolution(tmp_path, late):
+    slow, fast = dict(offset="1.1m", tau="90p"), dict(offset="-0.7m", tau="40p")
+    figures, errors = run_deck(tmp_path, *((slow, fast) if late == "even" else (fast, slow)))
+    assert errors == []
+    # the deck's 15 ps step limit shortens the stand-in's exponential growth by about 2 %
+    expected = latch_time(90e-12, 5e-3) * 1e12
+    assert figures["decision_plus_ps"] == pytest.approx(expected, rel=0.03)
+    assert figures["decision_minus_ps"] == pytest.approx(expected, rel=0.03)
+    assert figures["decision_ps"] == pytest.approx(expected, rel=0.03)
+    assert figures["q_settle_ps"] == pytest.approx(expected + 2, rel=0.03)
+
+    # resolved when x reaches 0.6 V within the 500 ps that ck is high
+    band = LATCH_SWING / math.expm1(500e-12 / 90e-12) * 1e3
+    assert 0.85 * band < figures["resolve_mv"] < 1.15 * band + 0.25
+    assert figures["energy_fj"] == pytest.approx(VDD * 100, rel=0.03)
+
+
+def test_fast_slicer_decision_time(tmp_path):
+    figures, errors = run_deck(tmp_path, dict(offset="1.1m"), dict(offset="-0.7m"))
+    assert errors == []
+    assert figures["decision_ps"] == pytest.approx(latch_time(40e-12, 5e-3) * 1e12, rel=0.03)
+    assert figures["resolve_mv"] < 0.3
+
+
+def test_slicer_that_never_decides_fails(tmp_path):
+    figures, errors = run_deck(tmp_path, dict(decides=0), dict())
+    assert errors
+    assert not figures.keys() & {"offset_raw_mv", "decision_ps", "trim_range_mv", "offset_trimmed_mv"}
+
+
+def test_swapped_outputs_fail(tmp_path):
+    figures, errors = run_deck(tmp_path, dict(), dict(swapped=1))
+    assert errors
+    assert not figures.keys() & set(TRAINED)
+
+
+def test_missing_cell_fails(tmp_path):
+    standins = re.sub(r"(?s)\.subckt slicer .*?\.ends\n", "", STANDINS.read_text())
+    figures, errors = run_deck(tmp_path, dict(), dict(), standins=standins)
+    assert errors and not figures
+
+
+def test_missing_latch_output_fails(tmp_path):
+    figures, errors = run_deck(tmp_path, dict(), dict(), standins=STANDINS.read_text().replace("outr", "latch_r"))
+    assert errors
+    assert "decision_ps" not in figures
+
+
+def test_missing_supply_parameter_fails(tmp_path):
+    figures, errors = run_deck(tmp_path, dict(), dict(), vdd=None)
+    assert errors and not figures

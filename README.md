@@ -18,7 +18,7 @@ lull-ground is a ground-referenced die-to-die lane at 2 Gb/s per wire for chiple
 
 ## Results
 
-All figures below are from the schematic (no block is drawn yet), simulated in ngspice 45 with the PDK's models, junction areas from the PDK's own calculation and the wire loads estimated in the cells and the lane deck. The lane figures come from the lane benches of the sign-off configuration (`make lane-long CORNER=tt`, which runs `signoff sim signoff/lane.toml lane_long --corner tt`, and likewise lane_short and the other corners). Each lane run trains the logic in Icarus on the model of that corner's blocks and runs the transistor lane with the trained codes. The figures below are from one whole sign-off run (`bash .ci/run` on a fresh clone), in which each lane run simulated 328 bits and compared those after 22 ns of settling and the lane's latency.
+All figures below are from the schematic, simulated in ngspice 45 with the PDK's models, junction areas from the PDK's own calculation and the wire loads estimated in the cells and the lane deck. The lane figures come from the lane benches of the sign-off configuration (`make lane-long CORNER=tt`, which runs `signoff sim signoff/lane.toml lane_long --corner tt`, and likewise lane_short and the other corners). Each lane run trains the logic in Icarus on the model of that corner's blocks and runs the transistor lane with the trained codes. The lane and model figures below are from one whole sign-off run (`bash .ci/run` on a fresh clone) made with the earlier double-tail slicer, in which each lane run simulated 328 bits and compared those after 22 ns of settling and the lane's latency. The slicer is now the StrongARM described under Blocks, and the lane's figures with it come from the next whole sign-off run.
 
 | figure (lane_long, long route) | tt | slow | fast | limit |
 |---|---|---|---|---|
@@ -60,8 +60,11 @@ The model's openings are estimates at an error rate of 1e-12 with 0.1 UI peak-to
 | clock-path duty-cycle error (benches/clock_path.sp) | 12.0 ps | 6.2 ps | 6.6 ps | 25 ps |
 | rx_retimer wrong bits at 100 and 20 mV, swapped pairs (benches/rx_retimer.sp) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 |
 | rx_retimer setup slack of E1 and O1 | 402, 425 ps | 344, 349 ps | 434, 441 ps | |
-| slicer offset at code 0, no mismatch (benches/slicer_offset.sp) | -3.7 mV | -1.8 mV | -5.1 mV | |
-| slicer trim range, smaller excursion | 78 mV | 57 mV | 95 mV | 50 mV |
+| slicer offset at code 0, no mismatch (benches/slicer.sp, StrongARM) | -8.75 mV | -5.6 mV | -12.9 mV | |
+| slicer trim range, smaller excursion, schematic | 84 mV | 65.5 mV | 122.5 mV | 50 mV |
+| slicer decision at +5 and -5 mV, ck to latch output | 227, 228 ps | 316, 317 ps | 163, 162 ps | 450 ps at slow |
+| slicer ck to q settled | 354 ps | 492 ps | 251 ps | 550 ps at slow |
+| slicer energy per decision | 263 fJ | 230 fJ | 307 fJ | |
 | tx_clkgen phase spacing error (benches/tx_clkgen.sp) | 1.9 ps | 2.9 ps | 1.6 ps | 15 ps budget |
 | tx_serializer errors in 64 bits, window setup margin (benches/tx_serializer.sp) | 0, 289 ps | 0, 203 ps | 0, 348 ps | |
 | gr_driver source resistance (benches/gr_driver_pulse.sp) | 50.1 Ω | 58.0 Ω | 45.4 Ω | |
@@ -86,7 +89,7 @@ The eye plots are made by `python -m lullground.eyeplot` from the records of the
 
 ## Running
 
-The project needs ngspice 45, the ihp-sg13g2 PDK under `$PDK_ROOT`, Python 3 with `venv`, Icarus Verilog 13, Yosys with read_slang, Verilator, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45, the ihp-sg13g2 PDK under `$PDK_ROOT`, Python 3 with `venv`, Icarus Verilog 13, Yosys with read_slang, Verilator, KLayout, Magic and Netgen, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Set up the Python environment and run the lane at one corner:
 
@@ -97,7 +100,7 @@ Run the unit tests and the whole sign-off, as CI does:
 
     make check
 
-`make check` runs `pytest` on `tests/` and then `signoff run signoff/lane.toml`, and prints the open items. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
+`make check` runs `pytest` on `tests/`, draws the slicer (`make slicer-layout`, which writes build/layout/slicer.gds), runs `signoff run signoff/slicer.toml` (the drawn slicer) and `signoff run signoff/lane.toml`, and prints the open items. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
 
 | target | what it runs |
 |---|---|
@@ -107,6 +110,8 @@ Run the unit tests and the whole sign-off, as CI does:
 | `make synth` | the Yosys synthesis test of the logic |
 | `make blocks` | every block testbench at tt, slow and fast (benches/blocks.toml) |
 | `make crossed` | every block testbench at the crossed corners (benches/crossed.toml), outside CI |
+| `make slicer-layout` | draws the slicer into build/layout/slicer.gds |
+| `make slicer-plot` | the layout's picture, doc/plots/slicer_layout.png |
 
 ## Contents
 
@@ -115,8 +120,9 @@ Run the unit tests and the whole sign-off, as CI does:
 | circuits/ | one transistor subcircuit per block, sizes explained beside each device |
 | benches/ | channel models, the lane's top level, the block testbenches (plain ngspice decks) and the configurations of the block and crossed-corner runs |
 | logic/ | the lane's logic in synthesisable SystemVerilog, one module a file |
+| layout/ | the slicer's layout script and its plot script (KLayout) |
 | lullground/ | channel generator, PRBS, waveform reader, eye, bit and energy measurement, the budget model and its block runs, the behavioural link, the logic bench and the lane bench |
-| signoff/ | the locked limits, the sign-off configuration and the list of open items |
+| signoff/ | the locked limits, the sign-off configurations of the lane and the drawn slicer, and the list of open items |
 | tests/ | unit tests, the cocotb bench (tests/logic), test inputs (tests/cases) and planted faults (tests/faults) |
 | doc/ | design review, design notes and plots |
 
@@ -129,13 +135,15 @@ Run the unit tests and the whole sign-off, as CI does:
 | gr_driver | four flying 33 pF capacitors in rotation, each driving the pad for one bit through rppd | s0..s3 p0..p3 en pad vswing vdd vss |
 | pad_esd | the PDK's ESD diodes and the pad metal, 200 fF at 0 V | pad vdd vss |
 | rx_term | 68 Ω rppd to ground behind an NMOS switch | pad en vss |
-| slicer | PMOS-input double-tail latch against ground with a 6-bit signed capacitive trim on its regenerating nodes and a set-reset output latch | in ref ck t0..t5 q qb vdd vss |
+| slicer | PMOS-input StrongARM against ground, 6-bit signed-magnitude capacitive trim on both integration nodes, exclusive set and reset into a set-reset latch | in ref ck t0..t5 q qb vdd vss |
 | clock_rx | AC-coupled, self-biased 1 GHz clock receiver | pad ck ckb vdd vss |
 | delay_line | inverter chain with switched MOS loads in a segmented thermometer (7 rows of 16 units and 15 fine units), 128 codes, complementary outputs, driven by the logic's decoder | a y yb row0..row6 fine0..fine14 vdd vss |
 | rx_retimer | four static flops that capture each slicer's result a whole clock period after its decision and bring both onto the rising edge of ck | qe qeb qo qob ck ckb re ro vdd vss |
 | rx_demux | two 1:4 demultiplexers with their dividers behind their own clock buffer | re ro ck q0..q7 ck250 vdd vss |
 
-The slicer is not yet the PMOS-input StrongARM that the specification names. It is a double-tail latch that takes about 700 ps to decide 5 mV at the slow corner, and its redesign is open in `signoff/pending`. The receiver is timed for it. rx_retimer's flops E1 and E2 take qe on two successive rising edges of ck, O1 takes qo on the next falling edge and O2 moves it onto the rising edge, so at each rising edge re holds the even bit sampled two periods earlier and ro the odd bit sampled half a period after it. rx_demux takes re and ro on the falling edge of its own buffered clock.
+The slicer's PMOS tail turns on when ck rises, the input pair integrates onto xi and xr, which rest at ground, and the latch regenerates outi and outr from those nodes. Each trim unit is an NMOS gate on xi or xr whose channel is switched to ground by a magnitude switch and a sign switch, so the switches never sit on the rising node. set_n falls only with outr high and outi low and reset_n only the other way round, so the set-reset latch is never set and reset at once and holds q while the slicer resets. The slicer is drawn by `layout/slicer.py` with the PDK's PCells (29.25 µm by 27.7 µm, 811 µm²), with the input, latch and reset pairs in ABBA order and mirrored trim arrays. The drawn slicer passes DRC and LVS in `signoff run signoff/slicer.toml`, but its extracted trim range is 35 mV at tt and 22.5 mV at slow against the 50 mV required, because the drawn integration nodes carry about 27 fF of wiring, so the lane still simulates the schematic (see `signoff/pending`). The receiver timing is as follows. rx_retimer's flops E1 and E2 take qe on two successive rising edges of ck, O1 takes qo on the next falling edge and O2 moves it onto the rising edge, so at each rising edge re holds the even bit sampled two periods earlier and ro the odd bit sampled half a period after it. rx_demux takes re and ro on the falling edge of its own buffered clock.
+
+![slicer layout](doc/plots/slicer_layout.png)
 
 The delay line has a complementary output yb beside y, because the odd slicer samples on the falling edge of the delayed clock and both slicers take their clock through the same internal buffer. For a code c, row h is high while c[6:4] > h and fine line l is high while c[3:0] > l.
 
