@@ -605,8 +605,14 @@ Slicer does not resolve 5 mV at 125 C
 benches/slicer_offset.sp gave no decision for a 5 mV step about the code-0 threshold at slow,
 at fast transistors at 125 C and 1.14 V, and at slow transistors with fast passives. The model
 bench finds a band of 6.3 mV on each side of the threshold at slow in which the slicer does not
-resolve before its clock falls, which is the likely cause. The double-tail slicer is to be
-replaced by the StrongARM.
+resolve before its clock falls, which is the likely cause. The StrongARM that replaced the
+double-tail slicer decides 5 mV within 315 ps at every crossing (benches/slicer.sp, schematic).
+
+StrongARM output late when slow and cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Still open. At ss, 1.14 V and -40 C the latch outputs cross in 304 ps, but q settles 613 ps
+after ck, against 550 ps planned. The exclusive set and reset gates and the set-reset latch are
+two gates deep after the latch, and their thresholds rise when cold.
 
 Retimer bench without an operating point when slow and cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

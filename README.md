@@ -70,13 +70,13 @@ The model's openings are estimates at an error rate of 1e-12 with 0.1 UI peak-to
 | gr_driver source resistance (benches/gr_driver_pulse.sp) | 50.1 Ω | 58.0 Ω | 45.4 Ω | |
 | gr_driver droop at mid-UI, long route | 7.1 mV | 5.3 mV | 8.9 mV | 8 mV planned |
 
-At the crossings of the specification's ranges (`make crossed`, each block testbench run once outside CI, schematic), every block works but three:
+At the crossings of the specification's ranges (`make crossed`, each block testbench run once outside CI, schematic), every block works but three. The slicer's row comes from the StrongARM (benches/slicer.sp), whose latch outputs cross within 315 ps for 5 mV and whose trim range stays at 65 mV or more at every crossing.
 
 | crossed corner | fails |
 |---|---|
-| ss, 1.14 V, -40 °C, slow passives | clock_rx gives no edge for a 50 mV clock (it toggles from 100 mV), rx_retimer's testbench finds no operating point |
-| ff, 1.14 V, 125 °C, fast passives | the slicer resolves no 5 mV step before its clock falls; the clock-path duty error is 19.6 ps of 25 |
-| ss, 1.14 V, 125 °C, fast passives | the slicer resolves no 5 mV step, as at the locked slow corner |
+| ss, 1.14 V, -40 °C, slow passives | clock_rx gives no edge for a 50 mV clock (it toggles from 100 mV), rx_retimer's testbench finds no operating point, the slicer's q settles 613 ps after ck (550 ps planned) |
+| ff, 1.14 V, 125 °C, fast passives | none; the clock-path duty error is 19.6 ps of 25 |
+| ss, 1.14 V, 125 °C, fast passives | none |
 | ff, 1.26 V, -40 °C, slow passives | none |
 
 The 128-code delay sweep was not run at the crossed corners. Each failure is listed in `signoff/pending`.
