@@ -611,8 +611,8 @@ double-tail slicer decides 5 mV within 315 ps at every crossing (benches/slicer.
 StrongARM output late when slow and cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Still open. At ss, 1.14 V and -40 C the latch outputs cross in 304 ps, but q settles 613 ps
-after ck, against 550 ps planned. The exclusive set and reset gates and the set-reset latch are
-two gates deep after the latch, and their thresholds rise when cold.
+after ck, against 550 ps planned. The delay lies in the two gates after the latch (the exclusive
+set and reset gates and the set-reset latch), which were not examined further at that corner.
 
 Retimer bench without an operating point when slow and cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
