@@ -64,6 +64,11 @@ Xcw_qo qo 0 cparasitic c=3f
 Xcw_qob qob 0 cparasitic c=3f
 Xretimer qe qeb qo qob ck ckb re ro vdd 0 rx_retimer
 
+* The trim units of the unloaded side float, and at ss, 1.14 V, -40 C the operating point
+* failed without this 1 Tohm shunt on every node. It moved no figure at tt, and the
+* thresholds at codes +31 and -31 by about 2 mV at ff, 1.26 V, -40 C.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 

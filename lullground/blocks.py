@@ -217,13 +217,19 @@ def slicer_deck(corner):
 
 
 def slicer_resolution(text):
-    """Half the band about the slicer's threshold in which it does not resolve before its clock falls, and that threshold."""
+    """Half the band about the slicer's threshold in which the input alone does not set its decision, and that threshold.
+
+    plus is the level past which a positive decision follows a negative one, minus the level below which
+    a negative decision follows a positive one. plus above minus is a band that does not resolve before
+    the clock falls; plus below minus is a threshold that moves with the previous decision. Either way
+    an input inside the band is not decided by itself, so the band's half width is |plus - minus| / 2.
+    """
     values = waveform.parse_measures(text, ["slicer_plus_mv", "slicer_minus_mv"])
     plus, minus = values["slicer_plus_mv"] * 1e-3, values["slicer_minus_mv"] * 1e-3
     edge = SLICER_SPAN * (1 - 2 * 0.5 ** SLICER_STEPS)
-    if not (-edge < minus < plus < edge):
+    if not (-edge < minus < edge and -edge < plus < edge):
         raise LaneError(f"the slicer's band from {minus * 1e3:.2f} mV to {plus * 1e3:.2f} mV is not inside +-{SLICER_SPAN * 1e3:.0f} mV")
-    return 0.5 * (plus - minus), 0.5 * (plus + minus)
+    return 0.5 * abs(plus - minus), 0.5 * (plus + minus)
 
 
 # model bench

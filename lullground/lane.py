@@ -184,8 +184,11 @@ def _logical_lines(text):
             if lines:
                 lines[-1] += " " + line[1:]
             continue
-        lines.append(line.lower())
+        lines.append(line)
     return lines
+
+
+INCLUDE = re.compile(r"\.include\s+\"?([^\"\s]+)\"?", re.IGNORECASE)
 
 
 def _read_spice(path, seen, lines):
@@ -198,11 +201,11 @@ def _read_spice(path, seen, lines):
     except OSError as error:
         raise LaneError(f"{path}: cannot be read for the device count ({error})") from None
     for line in _logical_lines(text):
-        match = re.match(r"\.include\s+\"?([^\"\s]+)\"?", line)
+        match = INCLUDE.match(line)
         if match:
             _read_spice(path.parent / os.path.expandvars(match.group(1)), seen, lines)
         else:
-            lines.append(line)
+            lines.append(line.lower())
 
 
 def mos_devices(deck, folder, models=MOS_MODELS):
@@ -213,11 +216,11 @@ def mos_devices(deck, folder, models=MOS_MODELS):
     lines = []
     seen = set()
     for line in _logical_lines(deck.split("\n", 1)[1] if "\n" in deck else ""):
-        match = re.match(r"\.include\s+\"?([^\"\s]+)\"?", line)
+        match = INCLUDE.match(line)
         if match:
             _read_spice(Path(folder) / os.path.expandvars(match.group(1)), seen, lines)
         else:
-            lines.append(line)
+            lines.append(line.lower())
 
     # ngspice keeps the first of two definitions of a subcircuit
     bodies, top, current, body = {}, [], None, None

@@ -329,6 +329,16 @@ xr a y rppd w=1u l=1u
     assert lane.mos_devices(deck, tmp_path) == 2 * 2 * 2 + 2
 
 
+def test_mos_devices_keeps_the_case_of_included_paths(tmp_path):
+    # a run folder with capitals, as a temporary folder may have
+    folder = tmp_path / "Run.X7Q"
+    (folder / "Cells").mkdir(parents=True)
+    write_spice(folder / "Cells" / "Inv.spice", ".SUBCKT INV a y vdd vss\nXMN y a vss vss SG13_LV_NMOS w=1u l=0.13u\n.ENDS\n")
+    write_spice(folder / "Header.spice", '.INCLUDE "Cells/Inv.spice"\n')
+    deck = 'title\n.include "Header.spice"\nX1 a y vdd 0 inv\nx2 y z vdd 0 Inv\n.end\n'
+    assert lane.mos_devices(deck, folder) == 2
+
+
 def test_mos_devices_missing_file_raises(tmp_path):
     with pytest.raises(lane.LaneError, match="cannot be read"):
         lane.mos_devices('title\n.include "nofile.spice"\n', tmp_path)

@@ -177,6 +177,14 @@ def test_slicer_band_and_threshold_in_either_order():
     assert blocks.slicer_resolution("slicer_plus_mv = 8.0\nslicer_minus_mv = -4.0\n") == pytest.approx((6e-3, 2e-3))
 
 
+def test_slicer_band_that_moves_with_the_previous_decision():
+    from lullground import blocks
+    # the threshold after a negative decision lies below the one after a positive decision
+    assert blocks.slicer_resolution("slicer_plus_mv = -6.09\nslicer_minus_mv = -5.55\n") == pytest.approx((0.27e-3, -5.82e-3))
+    assert blocks.slicer_resolution("slicer_plus_mv = -5.55\nslicer_minus_mv = -6.09\n") == pytest.approx((0.27e-3, -5.82e-3))
+    assert blocks.slicer_resolution("slicer_plus_mv = 3.0\nslicer_minus_mv = 9.0\n") == pytest.approx((3e-3, 6e-3))
+
+
 def test_slicer_search_failures():
     from lullground import blocks
     from lullground.lane import LaneError
@@ -189,7 +197,7 @@ def test_slicer_search_failures():
     with pytest.raises(LaneError, match="not inside"):
         blocks.slicer_resolution(f"slicer_plus_mv = {edge}\nslicer_minus_mv = -8.0\n")
     with pytest.raises(LaneError, match="not inside"):
-        blocks.slicer_resolution("slicer_plus_mv = -9.0\nslicer_minus_mv = -8.0\n")
+        blocks.slicer_resolution(f"slicer_plus_mv = -8.0\nslicer_minus_mv = {-edge}\n")
 
 
 def test_launch_edge_is_the_window_after_the_one():

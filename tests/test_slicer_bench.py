@@ -12,7 +12,7 @@ DECK = ROOT / "benches" / "slicer.sp"
 STANDINS = ROOT / "tests" / "cases" / "slicer_standins.spice"
 VDD = 1.2
 
-# a stand-in crosses 0.6 V of its own state this long after the clock edge
+# a stand-in latch swings 0.6 V from the clock edge to the SR stage's threshold
 LATCH_SWING = 0.6
 
 
@@ -86,14 +86,14 @@ def test_late_slicer_sets_decision_time_and_resolution(tmp_path, late):
     slow, fast = dict(offset="1.1m", tau="90p"), dict(offset="-0.7m", tau="40p")
     figures, errors = run_deck(tmp_path, *((slow, fast) if late == "even" else (fast, slow)))
     assert errors == []
-    # the deck's 15 ps step limit shortens the stand-in's exponential growth by about 2 %
+    # the threshold is found to 0.125 mV, which moves a 5 mV decision of this stand-in by 2 ps
     expected = latch_time(90e-12, 5e-3) * 1e12
-    assert figures["decision_plus_ps"] == pytest.approx(expected, rel=0.03)
-    assert figures["decision_minus_ps"] == pytest.approx(expected, rel=0.03)
-    assert figures["decision_ps"] == pytest.approx(expected, rel=0.03)
-    assert figures["q_settle_ps"] == pytest.approx(expected + 2, rel=0.03)
+    assert figures["decision_plus_ps"] == pytest.approx(expected, abs=6)
+    assert figures["decision_minus_ps"] == pytest.approx(expected, abs=6)
+    assert figures["decision_ps"] == pytest.approx(expected, abs=6)
+    assert figures["q_settle_ps"] == pytest.approx(expected + 7, abs=6)
 
-    # resolved when x reaches 0.6 V within the 500 ps that ck is high
+    # resolved when the latch time is shorter than the 500 ps that ck is high
     band = LATCH_SWING / math.expm1(500e-12 / 90e-12) * 1e3
     assert 0.85 * band < figures["resolve_mv"] < 1.15 * band + 0.25
     assert figures["energy_fj"] == pytest.approx(VDD * 100, rel=0.03)
@@ -102,7 +102,7 @@ def test_late_slicer_sets_decision_time_and_resolution(tmp_path, late):
 def test_fast_slicer_decision_time(tmp_path):
     figures, errors = run_deck(tmp_path, dict(offset="1.1m"), dict(offset="-0.7m"))
     assert errors == []
-    assert figures["decision_ps"] == pytest.approx(latch_time(40e-12, 5e-3) * 1e12, rel=0.03)
+    assert figures["decision_ps"] == pytest.approx(latch_time(40e-12, 5e-3) * 1e12, abs=4)
     assert figures["resolve_mv"] < 0.3
 
 

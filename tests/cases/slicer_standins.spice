@@ -30,20 +30,22 @@ R1 re vss 1meg
 R2 ro vss 1meg
 .ends
 
-* Threshold offset + step*code, with code = +-(t4..t0) and t5 = 1 for plus. While ck is above
-* half the supply, x grows as dx/dt = (x + in - ref - threshold)/tau, so x reaches 0.6 V, where
-* outr or outi crosses half the supply, tau*ln(1 + 0.6/|in - ref - threshold|) after the edge.
-* x is reset while ck is low, and the state s holds q until outr or outi rises.
+* Threshold offset + step*code, with code = +-(t4..t0) and t5 = 1 for plus. While ck is above half
+* the supply, age counts 1 V a ns, and outr or outi crosses half the supply when age reaches
+* tau*ln(1 + 0.6 V/|in - ref - threshold|), as a latch of time constant tau would. The age is a ramp,
+* which the simulator integrates exactly at any step. The state s holds q until outr or outi rises.
 .subckt slicer in ref ck t0 t1 t2 t3 t4 t5 q qb vdd vss offset=0 step=2m tau=40p charge=100f decides=1 swapped=0
-Bhigh high vss v = decides*0.5*(1 + tanh((v(ck) - v(vdd)/2)/5m))
+Bhigh high vss v = decides*0.5*(1 + tanh((v(ck) - v(vdd)/2)/100m))
 Bcode code vss v = tanh((v(t5) - v(vdd)/2)/10m)*(0.5*(1 + tanh((v(t0) - v(vdd)/2)/10m))
 + + 1*(1 + tanh((v(t1) - v(vdd)/2)/10m)) + 2*(1 + tanh((v(t2) - v(vdd)/2)/10m))
 + + 4*(1 + tanh((v(t3) - v(vdd)/2)/10m)) + 8*(1 + tanh((v(t4) - v(vdd)/2)/10m)))
-Cx x vss 1p
-Bx vss x i = 1p*(v(high)*(v(x)*0.5*(1 - tanh((abs(v(x)) - 1)/20m)) + v(in) - v(ref) - offset - step*v(code))/tau
-+ - (1 - v(high))*v(x)/5p)
-Boutr outr vss v = v(vdd)*0.5*(1 + tanh((v(x) - 0.6)/5m))
-Bouti outi vss v = v(vdd)*0.5*(1 + tanh((-v(x) - 0.6)/5m))
+Bdelta delta vss v = v(in) - v(ref) - offset - step*v(code)
+Bneed need vss v = tau*1e9*ln(1 + 0.6/(abs(v(delta)) + 1n))
+Cage age vss 1p
+Bage vss age i = 1p*(v(high)*1e9 - (1 - v(high))*v(age)/5p)
+Bready ready vss v = 0.5*(1 + tanh((v(age) - v(need))/10m))
+Boutr outr vss v = v(vdd)*v(ready)*0.5*(1 + tanh(v(delta)/1u))
+Bouti outi vss v = v(vdd)*v(ready)*0.5*(1 - tanh(v(delta)/1u))
 Cs s vss 1p
 Bs vss s i = 1p*((1 + tanh((v(outr) - v(vdd)/2)/10m))*(v(vdd) - v(s)) - (1 + tanh((v(outi) - v(vdd)/2)/10m))*v(s))/4p
 + + 1p*(v(vdd)*0.5*(1 + tanh((v(s) - v(vdd)/2)/20m)) - v(s))/1n
