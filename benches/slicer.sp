@@ -64,11 +64,6 @@ Xcw_qo qo 0 cparasitic c=3f
 Xcw_qob qob 0 cparasitic c=3f
 Xretimer qe qeb qo qob ck ckb re ro vdd 0 rx_retimer
 
-* The trim units of the unloaded side float, and at ss, 1.14 V, -40 C the operating point
-* failed without this 1 Tohm shunt on every node. It moved no figure at tt, and the
-* thresholds at codes +31 and -31 by about 2 mV at ff, 1.26 V, -40 C.
-.option rshunt=1e12
-
 .control
 set num_threads=1
 
@@ -137,6 +132,26 @@ while stage lt 5
       let steps = 7
       let upper_low = vector(2)*0 - 0.016
       let upper_high = vector(2)*0 + 0.016
+
+      * A slicer that timed out sits at an end code, where its threshold can be far outside
+      * +-16 mV. It is searched over the range of that code from the run at +31 and -31 instead,
+      * in three more steps to keep the 0.31 mV resolution of that run.
+      if vecmax(timed_out) gt 0
+        let steps = 10
+        let p = 0
+        repeat 2
+          if timed_out[p]
+            if trained[p] gt 0
+              let upper_low[p] = upper_zero[p] - 0.096
+              let upper_high[p] = upper_zero[p] + 0.224
+            else
+              let upper_low[p] = lower_zero[p] - 0.224
+              let upper_high[p] = lower_zero[p] + 0.096
+            end
+          end
+          let p = p + 1
+        end
+      end
       let lower_low = upper_low
       let lower_high = upper_high
       let upper_code = trained
@@ -402,7 +417,11 @@ while stage lt 5
         echo "error: no threshold at code +31 within -96..+224 mV of code 0, or at code -31 within -224..+96 mV"
       end
       if ran eq 4
-        echo "error: the search at the trained code found no threshold within +-16 mV"
+        if vecmax(timed_out) gt 0
+          echo "error: the search at the trained code found no threshold within +-16 mV, or within the range of the end code for a slicer that timed out"
+        else
+          echo "error: the search at the trained code found no threshold within +-16 mV"
+        end
       end
       let stage = 5
     end
@@ -480,6 +499,7 @@ while stage lt 5
     * trim search of the logic
     * The first count sets the direction, and the code moves one step a count until the count
     * crosses half. The crossing keeps whichever of the last two codes is nearer half, the later on a tie.
+    * A walk that reaches +31 or -31 without crossing keeps that code and is flagged as timed out.
     let walks = walks + 1
     let p = 0
     repeat 2
@@ -488,6 +508,7 @@ while stage lt 5
       else
         let counts = result_odd
       end
+      let timed_out[p] = 0
       let ones = counts[1]
       let up = ones gt 0.5
       if up ne (direction[p] gt 0)
@@ -513,6 +534,7 @@ while stage lt 5
             if abs(value) eq 31
               let done = 1
               let timed_out[p] = 1
+              let trained[p] = value
             end
           end
           let moves = moves + 1
@@ -527,18 +549,20 @@ while stage lt 5
     if walk_done[0] and walk_done[1]
       let code_even_value = trained[0]
       let code_odd_value = trained[1]
-      if timed_out[0] eq 0
-        echo "code_even = $&code_even_value"
+      let p = 0
+      foreach side even odd
+        if timed_out[p]
+          if trained[p] gt 0
+            echo "note: the trim search of the $side slicer timed out at code +31"
+          else
+            echo "note: the trim search of the $side slicer timed out at code -31"
+          end
+        end
+        let p = p + 1
       end
-      if timed_out[1] eq 0
-        echo "code_odd = $&code_odd_value"
-      end
-      if timed_out[0] or timed_out[1]
-        echo "error: the trim search reached code +-31 without crossing half"
-        let stage = 5
-      else
-        let stage = 4
-      end
+      echo "code_even = $&code_even_value"
+      echo "code_odd = $&code_odd_value"
+      let stage = 4
     else
       if walks eq 3
         echo "error: the trim search did not end in three runs"

@@ -487,6 +487,13 @@ The first device count read 1,215, because gr_driver's gates give ``ng`` as a br
 with spaces. Expressions are now collapsed before the cell name is read, and the count equals
 the PSP instances in ngspice's ``listing expand`` of the same deck.
 
+Device count lost the case of its folder
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Every lane run of one CI run stopped before simulating, because the device count lowered each
+line before reading its ``.include`` and a run folder under ``/tmp/ci.5TKG`` became one that does
+not exist. ngspice keeps the case of file names, so the count now lowers only what it compares
+and reads the path as written, and a test places the files under a folder with capitals.
+
 Logic
 -----
 
@@ -584,6 +591,15 @@ resolve before its clock falls, against 0.2 mV at typical. Counted on both level
 12.6 mV, which the planned opening of about 21 mV did not include. The model's opening at slow
 is still 13.4 mV, because the peak-distortion eye of the transistor pulse is 87.5 mV against the
 82 mV planned (model bench, schematic blocks).
+
+StrongARM threshold moves with the previous decision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The resolution search expected a band that does not resolve, so the level reached after a
+negative decision had to lie above the one after a positive decision. With the StrongARM at slow
+the two came out the other way round (-6.09 and -5.55 mV), and the model bench stopped. The
+StrongARM resolves the whole search range before its clock falls, and its threshold moves by
+0.54 mV with the previous decision. An input between the two levels is not decided by itself
+either way, so the band's half width is now taken as half their distance in either order.
 
 Crossed corners
 ---------------

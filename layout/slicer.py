@@ -3,8 +3,8 @@ import klayout.db as db
 # sizes: total width (um), length (um), fingers
 SIZES = {
     "XMNC": (2.0, 0.13, 1), "XMPC": (2.5, 0.13, 2),
-    "XMPT": (16.0, 0.13, 8),
-    "XMPI": (8.0, 0.2, 8), "XMPR": (8.0, 0.2, 8),
+    "XMPT": (16.0, 0.13, 4),
+    "XMPI": (8.0, 0.2, 4), "XMPR": (8.0, 0.2, 4),
     "XMPLI": (10.0, 0.13, 4), "XMPLR": (10.0, 0.13, 4),
     "XMNLI": (6.0, 0.13, 4), "XMNLR": (6.0, 0.13, 4),
     "XMNXI": (1.0, 0.13, 1), "XMNXR": (1.0, 0.13, 1),
@@ -18,8 +18,8 @@ SIZES = {
     "XMPBA": (1.0, 0.13, 1), "XMPBB": (1.0, 0.13, 1), "XMNBA": (1.5, 0.13, 1), "XMNBB": (1.5, 0.13, 1),
 }
 
-# trim unit finger: width, length; unit k has 2^k fingers
-TRIM = {"C": (0.15, 0.3), "B": (0.15, 0.13), "S": (0.15, 0.13)}
+# trim unit of weight 1: width, length; unit k is 2^k times as wide, in fingers of at most 1.2 um
+TRIM = {"C": (0.15, 0.35), "B": (0.15, 0.13), "S": (0.15, 0.13)}
 
 # kind, drain, gate, source
 DEVICES = {
@@ -43,16 +43,17 @@ for k in range(5):
         DEVICES[f"XMC{side}{k}"] = ("n", f"{cap}_{k}", node, f"{cap}_{k}")
         DEVICES[f"XMB{side}{k}"] = ("n", f"{cap}_{k}", f"t{k}", f"{mid}_{k}")
         DEVICES[f"XMS{side}{k}"] = ("n", f"{mid}_{k}", sign, "vss")
-for k in range(5):
-    for side in "IR":
+        DEVICES[f"XMPB{side}{k}"] = ("p", f"{cap}_{k}", f"t{k}", "vdd")
+        DEVICES[f"XMPS{side}{k}"] = ("p", f"{cap}_{k}", sign, "vdd")
         for unit in "CBS":
             w, l = TRIM[unit]
-            SIZES[f"XM{unit}{side}{k}"] = (round(w * 2 ** k, 3), l, 2 ** k)
+            SIZES[f"XM{unit}{side}{k}"] = (round(w * 2 ** k, 3), l, max(1, 2 ** k // 8))
+        SIZES[f"XMPB{side}{k}"] = SIZES[f"XMPS{side}{k}"] = (0.15, 0.13, 1)
 
 PITCH = 0.5
 GAP = 0.3
-# the trunks of outi, outr, xi and xr run at the axis, over no device of the latch and reset rows
-TRUNKS = {"outi": -0.44, "outr": 0.44, "xi": -1.1, "xr": 1.1}
+# outi and outr run at the axis between the latch halves, xi and xr over the latch, away from them
+TRUNKS = {"outi": -0.44, "outr": 0.44, "xi": -1.7, "xr": 1.7}
 SPINE = 2.72
 LATCH_GAP = 1.0
 SUPPLY = {"n": "vss", "p": "vdd"}
@@ -201,8 +202,10 @@ for (piece, mirrored), center in zip(row, centered(row)):
     U1.add(piece, center, mirrored)
 
 # latch and logic, pmos over nmos in mirrored columns
+# q and qb keep off the gate lanes beside outi and outr, because the set-reset latch
+# resolving from its operating point kicked the first decision through them
 L1 = Half("L1", "p", False, [["vdd"], ["outi", "t5n", "qb", "ar", "reset_n", "set_n", "ai", "q", "ckn"], ["xi"], ["vdd"], ["xr"], ["outr"]],
-          [["reset_n", "set_n"], ["t5", "q"], ["ar", "outi"], ["vss"], ["outr", "ai"], ["qb"]])
+          [["t5", "q"], ["qb"], ["reset_n"], ["ar", "outi"], ["vss"], ["outr", "ai"], ["set_n"]])
 U2 = Half("U2", "n", True, [["vss"], ["outi", "t5n", "qb", "ar", "reset_n", "set_n", "ai", "q", "ckn"], ["vss"],
                            ["outr", "nqb", "nr", "ns", "nq"]], None)
 # the integration nodes face each other in the pmos pair, the outputs in the nmos pair
@@ -229,28 +232,38 @@ for (piece, mirrored), center in zip(row, centered(row, SPINE)):
 
 # trim arrays, the ref side a mirror image of the in side
 AXIS_GAP = SPINE / 2 + 0.05
-# mi_3 and mr_3 step aside for the t5n and t5 trunks
-MI_SHIFT = [0, 0, 0, -1.0, 0]
+# each column leaves room beside it for the trunk of its channel node
+TRUNK_ROOM = 0.4
 C1 = Half("C1", "n", True, None, [["xi", "xr"]])
 B1 = Half("B1", "n", False, None, [["t0"], ["t1"], ["t2"], ["t3"]])
 S1 = Half("S1", "n", True, [["mi_0", "mi_1", "mi_2", "mi_3", "mr_0", "mr_1", "mr_2", "mr_3"]], [["t5n"], ["t5"]])
 S4 = Half("S4", "n", False, [["mi_4", "mr_4"]], [["t5n"], ["t5"]])
-B4 = Half("B4", "n", True, None, [["t4"]])
-C4 = Half("C4", "n", False, None, [["xi", "xr"]])
+B4 = Half("B4", "n", False, None, [["t4"]])
+C4 = Half("C4", "n", True, None, [["xi", "xr"]])
+CAPS = [f"ci_{k}" for k in range(5)] + [f"cr_{k}" for k in range(5)]
+PA = Half("PA", "p", True, [CAPS], [[f"t{k}"] for k in range(5)])
+PB = Half("PB", "p", False, [CAPS], [["t5n"], ["t5"]])
+# rows of each kind of device, for units 0 to 3 and for unit 4
+ROWS = {"C": (C1, C4), "B": (B1, B4), "S": (S1, S4), "PB": (PA, PA), "PS": (PB, PB)}
+# the largest unit nearest the axis, as it has rows of its own
+ORDER = [4, 0, 1, 2, 3]
 trim = {}
-for tier, units in (((C1, "C"), (B1, "B"), (S1, "S")), range(4)), (((B4, "B"), (C4, "C"), (S4, "S")), [4]):
-    for side, direction in (("I", -1), ("R", 1)):
-        sets = [[Piece(f"XM{unit}{side}{k}") for _, unit in tier] for k in units]
-        widths = [max(piece.width for piece in pieces) for pieces in sets]
-        for k, pieces, center in zip(units, sets, columns_from(direction * AXIS_GAP, widths, direction)):
-            for (half, _), piece in zip(tier, pieces):
-                trim[piece.name] = half.add(piece, center, direction > 0)
+cap_trunks = {}
+for side, direction in (("I", -1), ("R", 1)):
+    sets = [[Piece(f"XM{unit}{side}{k}") for unit in ROWS] for k in ORDER]
+    widths = [max(piece.width for piece in pieces) + TRUNK_ROOM for pieces in sets]
+    for k, width, pieces, center in zip(ORDER, widths, sets, columns_from(direction * AXIS_GAP, widths, direction)):
+        center -= direction * TRUNK_ROOM / 2
+        cap_trunks[side, k] = center + direction * (width + GAP) / 2
+        for unit, piece in zip(ROWS, pieces):
+            trim[piece.name] = ROWS[unit][k == 4].add(piece, center, direction > 0)
 
 # the joined lanes between the trim rows that face each other
 JOINED_SD = {("C1", "B1"): [[f"ci_{k}" for k in range(4)] + [f"cr_{k}" for k in range(4)],
                             [f"mi_{k}" for k in range(4)] + [f"mr_{k}" for k in range(4)]],
-             ("B4", "C4"): [["mi_4", "mr_4"], ["ci_4", "cr_4"]]}
-STACK = [(U1, L1, "ntap"), (U2, L2, "ptap"), (C1, B1, None), (S1, S4, "ptap"), (B4, C4, None)]
+             ("C4", "B4"): [["ci_4", "cr_4"], ["mi_4", "mr_4"]]}
+# both gate lanes of the trim capacitors right below the resets, so xi and xr stay short
+STACK = [(U1, L1, "ntap"), (U2, L2, "ptap"), (C4, B4, None), (C1, B1, None), (S1, S4, "ptap"), (PA, PB, "ntap")]
 halves = [half for upper, lower, _ in STACK for half in (upper, lower)]
 banded = {half.name: bool(band) for upper, lower, band in STACK for half in (upper, lower)}
 
@@ -258,7 +271,8 @@ banded = {half.name: bool(band) for upper, lower, band in STACK for half in (upp
 # both sides, because 1.4 fF more on xi than on xr came from a clock lane running to one side only
 BALANCED = [("xi", "xr"), ("outi", "outr"), ("in", "ref")]
 MATCHED = {net for nets in BALANCED for net in nets}
-BOTH_SIDES = {("U1.g", "ckn"), ("L2.g", "ckn"), ("S1.g", "t5n"), ("S1.g", "t5"), ("S4.g", "t5n"), ("S4.g", "t5")}
+BOTH_SIDES = {("U1.g", "ckn"), ("L2.g", "ckn"), ("S1.g", "t5n"), ("S1.g", "t5"), ("S4.g", "t5n"), ("S4.g", "t5"),
+              ("PB.g", "t5n"), ("PB.g", "t5")}
 
 
 class Lane:
@@ -298,9 +312,11 @@ for upper, lower, band in STACK:
                                         for j, nets in enumerate(half.sd_lanes)]
     else:
         joined = JOINED_SD[upper.name, lower.name]
-        span = max(0.3 + PITCH * (len(joined) - 1), upper.poly_top + lower.poly_top + 0.18, upper.top + lower.top + 0.21)
+        # the lanes sit below the upper row, as the lower row's strips would cross the upper row's otherwise
+        first = snap(upper.top + 0.33)
+        span = max(first + PITCH * (len(joined) - 1) + 0.33 + lower.top, upper.poly_top + lower.poly_top + 0.18)
         lower.base = upper.base - snap(span)
-        shared = [Lane(upper.name + ".sd", upper.base - 0.15 - PITCH * j, nets) for j, nets in enumerate(joined)]
+        shared = [Lane(upper.name + ".sd", upper.base - first - PITCH * j, nets) for j, nets in enumerate(joined)]
         lanes[upper.name + ".sd"] = lanes[lower.name + ".sd"] = shared
     for half in (upper, lower):
         if half.gate_lanes is not None and half is not L1:
@@ -464,8 +480,8 @@ def strip_x(piece, net):
 
 logic = ("L1.sd", "L1.g", "U2.sd")
 trunk("ckn", strip_x(columns["C"][1], "ckn"), ["U1.g", "L1.sd", "U2.sd", "L2.g"])
-trunk("t5n", strip_x(columns["S"][1], "t5n"), ["L1.sd", "U2.sd", "S1.g", "S4.g"])
-trunk("t5", columns["S"][1].center - 0.25, ["L1.g", "S1.g", "S4.g"])
+trunk("t5n", strip_x(columns["S"][1], "t5n"), ["L1.sd", "U2.sd", "S1.g", "S4.g", "PB.g"])
+trunk("t5", columns["S"][1].center - 0.25, ["L1.g", "S1.g", "S4.g", "PB.g"])
 for tag, net in (("AR", "ar"), ("RA", "reset_n"), ("BA", "qb"), ("AI", "ai"), ("SA", "set_n"), ("QA", "q")):
     trunk(net, strip_x(columns[tag][1], net), logic)
 outputs = trunk_pair("outi", "outr", ["L1.sd", "L1.g", "U2.sd", "L2.sd"])
@@ -475,7 +491,19 @@ for side, direction in (("i", -1), ("r", 1)):
     for k in range(5):
         switch = trim[f"XMB{side.upper()}{k}"]
         zones = ["C1.sd", "S1.sd"] if k < 4 else ["S4.sd", "B4.sd"]
-        trunk(f"m{side}_{k}", switch.center + direction * MI_SHIFT[k], zones)
+        trunk(f"m{side}_{k}", switch.center, zones)
+        trunk(f"c{side}_{k}", cap_trunks[side.upper(), k], ["C1.sd" if k < 4 else "B4.sd", "PA.sd", "PB.sd"])
+edge = max(cap_trunks.values())
+for k in range(4):
+    trunk(f"t{k}", edge + 0.5 + 0.5 * k, ["B1.g", "PA.g"])
+# t4 drops beside the axis, as a lane out to the edge would run along xr only
+trunk("t4", 0.55, ["B4.g", "PA.g"])
+
+# vdd of the pull-up rows, from the input pair's band along the left edge
+rail = min(other[1] for other in trunks) - 0.55
+for owner in ("U1", "PA"):
+    box("m2", rail - 0.145, bands[owner][1] - 0.1, bands[owner][2], bands[owner][1] + 0.1)
+trunk("vdd", rail, ["U1.band", "PA.band"])
 
 # lanes on metal2
 for zone_lanes in {id(v): v for v in lanes.values()}.values():

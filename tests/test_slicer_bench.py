@@ -71,14 +71,36 @@ def test_offset_and_trim_of_the_worse_slicer(tmp_path, even, odd, expected):
         assert figures[name] == pytest.approx(value, abs=TOLERANCE[name]), name
 
 
-def test_reversed_trim_gives_a_negative_range_and_times_out(tmp_path):
-    figures, errors = run_deck(tmp_path, dict(offset="6.2m", step="-2m"), dict(offset="-4.5m", step="1.8m"))
-    assert figures["trim_plus_mv"] == pytest.approx(-62, abs=0.5)
-    assert figures["trim_minus_mv"] == pytest.approx(62, abs=0.5)
-    assert figures["trim_range_mv"] == pytest.approx(-62, abs=0.5)
-    assert figures["code_odd"] == 3
-    assert "code_even" not in figures and "offset_trimmed_mv" not in figures
-    assert any("reached code +-31" in line for line in errors)
+# A walk that reaches +-31 without crossing half keeps that code and is noted, and the final search
+# covers the whole range of that code. A reversed trim (negative step) walks away from zero, so its
+# trimmed offset is |offset| + 31*|step| and its excursions are negative. The last case is an offset
+# beyond a trim range of the right sign.
+TIMED_OUT = [
+    ("even", dict(offset="6.2m", step="-2m"), dict(offset="-4.5m", step="1.8m"),
+     dict(offset_raw_mv=6.2, offset_trimmed_mv=68.2, code_even=-31, code_odd=3, trim_plus_mv=-62, trim_minus_mv=62, trim_range_mv=-62)),
+    ("odd", dict(offset="-4.5m", step="1.8m"), dict(offset="6.2m", step="-2m"),
+     dict(offset_raw_mv=6.2, offset_trimmed_mv=68.2, code_even=3, code_odd=-31, trim_plus_mv=-62, trim_minus_mv=62, trim_range_mv=-62)),
+    ("odd", dict(offset="4.1m", step="2.2m"), dict(offset="-5.3m", step="-1.6m"),
+     dict(offset_raw_mv=-5.3, offset_trimmed_mv=54.9, code_even=-2, code_odd=31, trim_plus_mv=-49.6, trim_minus_mv=49.6, trim_range_mv=-49.6)),
+    ("even", dict(offset="55m", step="1.2m"), dict(offset="-0.7m", step="2m"),
+     dict(offset_raw_mv=55, offset_trimmed_mv=17.8, code_even=-31, code_odd=1, trim_plus_mv=37.2, trim_minus_mv=-37.2, trim_range_mv=37.2)),
+]
+
+# both ends of the final search are found to 0.31 mV at an end code
+TIMED_OUT_TOLERANCE = dict(TOLERANCE, offset_trimmed_mv=0.35)
+
+
+@pytest.mark.parametrize("side, even, odd, expected", TIMED_OUT)
+def test_trim_search_that_reaches_an_end_is_noted_and_measured(tmp_path, side, even, odd, expected):
+    figures, errors = run_deck(tmp_path, even, odd)
+    assert errors == []
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=TIMED_OUT_TOLERANCE[name]), name
+
+    end = int(expected[f"code_{side}"])
+    notes = [line for line in (tmp_path / "run.log").read_text().splitlines() if "timed out" in line]
+    assert notes == [f"note: the trim search of the {side} slicer timed out at code {end:+d}"]
+    assert figures["offset_trimmed_mv"] > 15
 
 
 @pytest.mark.parametrize("late", ["even", "odd"])
