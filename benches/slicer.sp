@@ -119,12 +119,12 @@ while stage lt 5
       let lower_code = vector(2)*0
     end
     if ran eq 2
-      * each range reaches 224 mV along the trim and 96 mV against it, where a reversed trim lands
-      let steps = 20
-      let upper_low = upper_zero - 0.096
+      * each range reaches 224 mV both ways, so a reversed trim lands inside it too
+      let steps = 22
+      let upper_low = upper_zero - 0.224
       let upper_high = upper_zero + 0.224
       let lower_low = lower_zero - 0.224
-      let lower_high = lower_zero + 0.096
+      let lower_high = lower_zero + 0.224
       let upper_code = vector(2)*0 + 31
       let lower_code = vector(2)*0 - 31
     end
@@ -135,18 +135,18 @@ while stage lt 5
 
       * A slicer that timed out sits at an end code, where its threshold can be far outside
       * +-16 mV. It is searched over the range of that code from the run at +31 and -31 instead,
-      * in three more steps to keep the 0.31 mV resolution of that run.
+      * in four more steps to keep the 0.22 mV resolution of that run.
       if vecmax(timed_out) gt 0
-        let steps = 10
+        let steps = 11
         let p = 0
         repeat 2
           if timed_out[p]
             if trained[p] gt 0
-              let upper_low[p] = upper_zero[p] - 0.096
+              let upper_low[p] = upper_zero[p] - 0.224
               let upper_high[p] = upper_zero[p] + 0.224
             else
               let upper_low[p] = lower_zero[p] - 0.224
-              let upper_high[p] = lower_zero[p] + 0.096
+              let upper_high[p] = lower_zero[p] + 0.224
             end
           end
           let p = p + 1
@@ -168,8 +168,8 @@ while stage lt 5
 
   * plan
   * A search run holds each slicer's code from the operating point, as the lane holds a trained
-  * code, so +31 and -31 take turns. A code change shortly before a decision gave other thresholds,
-  * because the units of the unloaded side float and keep the charge of the previous code.
+  * code, so +31 and -31 take turns. A full-scale code change 0.4 ns before a decision still
+  * gives a wrong decision.
   if searching
     let with_upper = 1
     let with_lower = 1
@@ -414,7 +414,7 @@ while stage lt 5
         echo "error: the search at code 0 found no threshold within +-64 mV"
       end
       if ran eq 2
-        echo "error: no threshold at code +31 within -96..+224 mV of code 0, or at code -31 within -224..+96 mV"
+        echo "error: no threshold at code +31 or -31 within +-224 mV of code 0"
       end
       if ran eq 4
         if vecmax(timed_out) gt 0

@@ -161,14 +161,40 @@ at tt, slow and fast on the schematic (benches/slicer.sp).
 
 Trim range lost on the drawn slicer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-Still open. The extracted slicer gives a trim range of 35 mV at tt and
-22.5 mV at slow. The drawn xi and xr carry about 27 fF of wiring each and
-outi and outr about 23 fF, against the 1 and 1.5 fF that the units were
-sized with, so the same unit moves the threshold by less than half as much.
-On the extracted slicer at tt, 2 of 8 decisions at 5 mV also gave no edge
-before the clock fell. The units have to be resized on the extracted netlist
-and the integration nodes' wiring shortened. Until then the lane simulates
-the schematic.
+The first drawing gave an extracted trim range of 35 mV at tt and 22.5 mV at
+slow. Its xi and xr carried about 27 fF of wiring each and outi and outr about
+23 fF, against the 1 and 1.5 fF that the units were sized with, so the same
+unit moved the threshold by less than half as much. The second drawing puts
+each unit in one or two wide fingers beside the input pair's drains, moves the
+xi and xr trunks away from outi and outr and lengthens the capacitor fingers
+to 0.35 um. xi and xr now carry 17.8 fF, and the extracted range is 71.2,
+60.25 and 85.25 mV at tt, slow and fast (signoff/slicer.toml).
+
+Trim units floating between codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With t5 set, each unit on the unloaded side sat between an on magnitude
+switch and an off sign switch, and an unselected unit's channel had no path
+at all, so it kept the charge of the previous code. The threshold at a code
+depended on how the code was reached (at tt, -102 to -107 mV at code -31
+from the operating point and above -70 mV right after +31), the trim walk
+stopped early in 2 of 30 mismatch samples, and at ss, 1.14 V, -40 C the
+operating point failed. Each unit's channel is now the output of a nand of
+its magnitude and sign bits, with two minimum pmos pull-ups, so an off unit
+sits at vdd and never inverts. The extracted cell gives the same -31
+threshold (-88 to -90 mV at tt) from the operating point and after +31, and
+the bench no longer needs a shunt resistance to find its operating point.
+
+Drawn slicer late at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~
+Still open. On the extracted cell at slow the latch outputs cross the SR
+threshold 451 ps after ck for 5 mV, against 450 ps planned, q settles at
+677 ps, against 550 ps, and inputs within 8.9 mV of the threshold do not
+reach q before the clock falls (0.4 mV on the schematic). outi and outr carry
+about 21 fF of wiring each. With that wiring removed the same cell decides in
+279 ps with q at 424 ps, and neither wider nor narrower latch, clock or SR
+devices helped, because a 5 mV input leaves only about 1.6 mV between outi
+and outr when they start to regenerate. The latch and its output gates must
+be drawn closer together to cut that wiring well under half.
 
 Wire estimates refused by LVS
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -132,7 +132,7 @@ The first transistor lane was read netlist by netlist, with two short block simu
      - high
      - A PMOS-input StrongARM with the trim on the integration nodes, each unit a small capacitor in series with its switch.
      - Slicer bench at every corner (decision time, trim range) and the mismatch run (benches/slicer.sp).
-     - yes on the schematic, 317 ps for 5 mV at slow and a trim range of 84, 65.5 and 122.5 mV at tt, slow and fast; the drawn slicer is not in the lane yet (its extracted trim range is short, see row 25)
+     - trim range yes on the extracted slicer, 71.2, 60.25 and 85.25 mV at tt, slow and fast, and the extracted slicer is in every lane bench; decision time at slow missed on the extracted slicer (see row 24)
    * - 18
      - A lane run costs 9 to 11 CPU s per bit with 2,260 MOS devices. The delay line's decoder (204), the serializer's kit flops (466) and the capture register (256) are 41 % of them.
      - medium
@@ -174,13 +174,13 @@ The first transistor lane was read netlist by netlist, with two short block simu
      - high
      - The latch nodes must cross the SR threshold within 450 ps for 5 mV at slow, the SR stage cannot be set and reset at once, and the smallest input that resolves before reset is a bounded term of the model.
      - Slicer bench at slow, the model's slicer term.
-     - yes on the schematic, latch outputs past the set-reset threshold 316 and 317 ps after ck for +5 and -5 mV at slow and q settled at 492 ps (benches/slicer.sp); not met on the extracted slicer, where 2 of 8 decisions at 5 mV at tt came after ck fell
+     - no on the extracted slicer (second drawing), where the latch outputs cross 451 ps after ck for 5 mV at slow, q settles at 677 ps and inputs within 8.9 mV of the threshold do not reach q before ck falls (benches/slicer.sp); the schematic gave 316 ps and 492 ps (see the pending list)
    * - 25
      - The capacitive trim fell from 78 mV at typical to 57 mV at slow, so 60 mV at typical would leave about 44 mV at slow.
      - medium
      - About 70 mV at typical, with each unit's switch on the ground side of its capacitor.
      - Row slicer_trim_range at every corner, in signoff/lane.toml (schematic) and signoff/slicer.toml (extracted).
-     - schematic yes, 65.5 mV at slow; extracted no, 22.5 mV at slow and 35 mV at tt, because the drawn integration nodes carry about 27 fF of wiring (first attempt, see the pending list)
+     - yes on the extracted slicer (second drawing), 71.2, 60.25 and 85.25 mV at tt, slow and fast; the first drawing gave 35 and 22.5 mV at tt and slow
    * - 26
      - Even without the decoder, the serializer's flops and the capture register, 1,334 devices remain at 5.3 to 6.5 CPU s per bit, and a 30-sample mismatch run at 5 minutes a sample adds 150 CPU minutes.
      - medium
