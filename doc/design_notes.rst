@@ -193,8 +193,27 @@ reach q before the clock falls (0.4 mV on the schematic). outi and outr carry
 about 21 fF of wiring each. With that wiring removed the same cell decides in
 279 ps with q at 424 ps, and neither wider nor narrower latch, clock or SR
 devices helped, because a 5 mV input leaves only about 1.6 mV between outi
-and outr when they start to regenerate. The latch and its output gates must
-be drawn closer together to cut that wiring well under half.
+and outr when they start to regenerate. A third drawing places the output
+resets in the latch row and the output gates beside the latch, with the latch
+at 6u/2.4u and the set-reset pull-ups at 2u. Its outi and outr carry 16.7 fF,
+and q and qb run two lanes away from them, because at 1.9 fF of coupling the
+set-reset latch, settling from its balanced operating point, pushed the first
+decision at fast the wrong way. That drawing decides 5 mV in 361 ps at slow,
+leaves 0.1 mV undecided and settles q in 616 ps (bench runs of
+signoff/slicer.toml), but it has not yet run in the lane or the mismatch run,
+so the lane keeps the second drawing and the third is kept on the branch
+slicer-draw-3.
+
+Reversed trim outside the search window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The bench searched the threshold at code +31 from 96 mV below to 224 mV above
+the code-0 threshold, and at -31 the other way round, so that a reversed trim
+would still land inside. With the trim sign planted reversed, the fast corner
+moved the threshold by -99 mV at +31, outside the window, and the run ended in
+an error instead of a negative range. Both windows now reach 224 mV each way,
+with one more step in each search. A trim walk that reaches code +31 or -31
+without crossing half is now reported as a time-out note with its end code and
+the offset left there, instead of an error that voided the run.
 
 Wire estimates refused by LVS
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -473,6 +492,16 @@ The transmitter alone needed source stepping and the receiver alone gmin steppin
 Lane run time
 ~~~~~~~~~~~~~
 The kit's PSP103 transistors cost about 13 us each per Newton iteration here, so run time follows the transistor count. The first lane had about 2,500 transistors and 13,500 equations, and its time step was held at 2 ps because ngspice takes the print step as the largest step. rx_demux was rebuilt with C2MOS flops (598 to 158 transistors), the delay line with a segmented load, and the print step was raised to 10 ps. The lane still costs about 18 CPU seconds per simulated nanosecond at typical, about 9 s per bit. tx_serializer (466 transistors of kit flops) and the delay line's decoder are the next to shrink.
+
+Whole sign-off run close to its time limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the extracted slicer and its 30-sample run, one CI run took 121 minutes on
+8 cores shared with other simulations. Each lane run spent about 40 minutes on
+its own block runs (slicer threshold, clock path, word clock and the two
+transmitter pulse runs) one after another before its 43-minute lane deck, and
+the drawn slicer's sign-off run went before the lane's. The receiver's block
+runs now go beside the transmitter's, the two pulse runs go in parallel, and
+the slicer's sign-off run goes beside the lane's.
 
 Delay code wrapped over one clock period
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -18,41 +18,41 @@ lull-ground is a ground-referenced die-to-die lane at 2 Gb/s per wire for chiple
 
 ## Results
 
-All figures below are from the schematic, simulated in ngspice 45 with the PDK's models, junction areas from the PDK's own calculation and the wire loads estimated in the cells and the lane deck. The lane figures come from the lane benches of the sign-off configuration (`make lane-long CORNER=tt`, which runs `signoff sim signoff/lane.toml lane_long --corner tt`, and likewise lane_short and the other corners). Each lane run trains the logic in Icarus on the model of that corner's blocks and runs the transistor lane with the trained codes. The lane and model figures below are from one whole sign-off run (`bash .ci/run` on a fresh clone) made with the earlier double-tail slicer, in which each lane run simulated 328 bits and compared those after 22 ns of settling and the lane's latency. The slicer is now the StrongARM described under Blocks, and the lane's figures with it come from the next whole sign-off run.
+All figures below come from ngspice 45 with the PDK's models, junction areas from the PDK's own calculation and the wire loads estimated in the cells and the lane deck. The slicer is drawn and extracted (capacitance only) in every run, and every other block is simulated from its schematic. The lane figures come from the lane benches of the sign-off configuration (`make lane-long CORNER=tt`, which runs `signoff sim signoff/lane.toml lane_long --corner tt`, and likewise lane_short and the other corners). Each lane run trains the logic in Icarus on the model of that corner's blocks and runs the transistor lane with the trained codes. The lane, model and slicer figures below are from one whole sign-off run (`bash .ci/run` on a fresh clone, with the slicer's second drawing), in which each lane run simulated 328 bits and compared those after settling and the lane's latency.
 
 | figure (lane_long, long route) | tt | slow | fast | limit |
 |---|---|---|---|---|
 | PRBS7 errors / bits compared | 0 / 271 | 0 / 272 | 0 / 275 | 0, at least 254 bits |
-| eye height at the receiver pad | 97.7 mV | 102.6 mV | 104.5 mV | 80 mV at slow |
-| eye width at the receiver pad | 0.85 UI | 0.82 UI | 0.85 UI | 0.5 UI at slow |
-| eye centre against 0 V | -0.4 mV | -1.2 mV | +0.2 mV | reported |
+| eye height at the receiver pad | 98.3 mV | 101.6 mV | 105.3 mV | 80 mV at slow |
+| eye width at the receiver pad | 0.85 UI | 0.83 UI | 0.85 UI | 0.5 UI at slow |
+| eye centre against 0 V | -2.0 mV | +1.6 mV | -2.4 mV | reported |
 | model eye height, same bits, no jitter or noise | 100.5 mV | 104.7 mV | 105.1 mV | |
 | model eye width, same bits | 0.90 UI | 0.89 UI | 0.88 UI | |
-| height and width error of the model | 2.9 %, 7.0 % | 2.1 %, 9.0 % | 0.5 %, 3.9 % | 20 % |
-| data-path energy, swing rail included | 3.06 pJ/bit | 2.70 pJ/bit | 3.53 pJ/bit | 10 pJ/bit at tt (stretch 6) |
+| height and width error of the model | 2.2 %, 5.9 % | 3.0 %, 7.5 % | 0.2 %, 3.9 % | 20 % |
+| data-path energy, swing rail included | 3.21 pJ/bit | 2.83 pJ/bit | 3.70 pJ/bit | 10 pJ/bit at tt (stretch 6) |
 | clock driver with its swing rail | 2.26 pJ/bit | 1.98 pJ/bit | 2.63 pJ/bit | reported |
 | clock receiver | 0.071 pJ/bit | 0.060 pJ/bit | 0.089 pJ/bit | reported |
 | delay line | 0.33 pJ/bit | 0.29 pJ/bit | 0.41 pJ/bit | reported |
-| trained trim codes (even, odd) | +1, +2 | +1, +1 | +1, +2 | |
+| trained trim codes (even, odd) | +2, +2 | +1, 0 | +2, +2 | |
 | trained delay code | 47 | 45 | 69 | |
-| MOS devices | 1,779 | 1,779 | 1,779 | |
-| CPU seconds per simulated bit of the lane deck | 4.6 | 4.2 | 5.0 | |
+| MOS devices | 1,885 | 1,885 | 1,885 | |
+| CPU seconds per simulated bit of the lane deck | 7.2 | 7.0 | 7.9 | |
 
-The short route at the typical corner (lane_short): 0 errors in 269 bits compared, a pad eye of 374.9 mV and 0.92 UI centred 1.6 mV above 0 V, 2.99 pJ/bit in the data path, 2.21 pJ/bit in the clock driver, 0.068 in the clock receiver and 0.35 in the delay line, trained trim codes +2 and +2 and delay code 59, 1,778 MOS devices and 4.1 CPU s per simulated bit.
+The short route at the typical corner (lane_short): 0 errors in 269 bits compared, a pad eye of 375.7 mV and 0.93 UI centred 1.6 mV above 0 V, 3.13 pJ/bit in the data path, 2.21 pJ/bit in the clock driver, 0.068 in the clock receiver and 0.35 in the delay line, trained trim codes +2 and +2 and delay code 59, 1,884 MOS devices and 6.7 CPU s per simulated bit.
 
 A run of a few hundred bits shows that the lane carries data. It proves no low error rate, and ngspice's devices are silent in transient, so no noise is in these runs.
 
 | model figure (model bench, `make model CORNER=slow`) | tt | slow | fast | limit |
 |---|---|---|---|---|
-| opening at 1e-12, height | 25.2 mV | 13.4 mV | 21.9 mV | 10 mV at slow |
-| opening at 1e-12, width | 0.361 UI | 0.227 UI | 0.342 UI | 0.2 UI at slow |
-| peak-distortion eye, no jitter | 86.9 mV | 87.5 mV | 82.7 mV | |
+| opening at 1e-12, height | 25.2 mV | 17.5 mV | 21.9 mV | 10 mV at slow |
+| opening at 1e-12, width | 0.361 UI | 0.275 UI | 0.342 UI | 0.2 UI at slow |
+| peak-distortion eye, no jitter | 86.9 mV | 87.4 mV | 82.7 mV | |
 | crosstalk term, each level | 6.1 mV | 6.2 mV | 6.0 mV | |
-| slicer term, each level | 0.2 mV | 6.3 mV | 0.04 mV | |
+| slicer term, each level | 0.2 mV | 4.2 mV | 0.04 mV | |
 
-The model's openings are estimates at an error rate of 1e-12 with 0.1 UI peak-to-peak DJ, 2.5 ps rms RJ, 1 mV rms noise and 15 mV of offset, on pulses from the schematic blocks at the corner. The slow column comes from the model bench of the sign-off run above. The tt and fast columns come from model bench runs made while the model was built, before the last changes to rx_retimer and rx_demux, which load only the slicer's resolution run.
+The model's openings are estimates at an error rate of 1e-12 with 0.1 UI peak-to-peak DJ, 2.5 ps rms RJ, 1 mV rms noise and 15 mV of offset, on pulses from the blocks at the corner. The slow column comes from the model bench of the sign-off run above, with the extracted slicer. The tt and fast columns come from model bench runs made while the model was built, with the schematic blocks of that time and the earlier double-tail slicer.
 
-| block figure (`make blocks`, schematic) | tt | slow | fast | limit |
+| block figure (`make blocks`; schematic, the slicer extracted) | tt | slow | fast | limit |
 |---|---|---|---|---|
 | delay step, largest (benches/delay_line.sp) | 11.9 ps | 15.2 ps | 9.7 ps | 20 ps |
 | delay range, code 0 to 127 | 1384 ps | 1817 ps | 1089 ps | 500 ps, 1020 ps at fast |
@@ -60,21 +60,26 @@ The model's openings are estimates at an error rate of 1e-12 with 0.1 UI peak-to
 | clock-path duty-cycle error (benches/clock_path.sp) | 12.0 ps | 6.2 ps | 6.6 ps | 25 ps |
 | rx_retimer wrong bits at 100 and 20 mV, swapped pairs (benches/rx_retimer.sp) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 |
 | rx_retimer setup slack of E1 and O1 | 402, 425 ps | 344, 349 ps | 434, 441 ps | |
-| slicer offset at code 0, no mismatch (benches/slicer.sp, StrongARM) | -8.75 mV | -5.6 mV | -12.9 mV | |
-| slicer trim range, smaller excursion, schematic | 84 mV | 65.5 mV | 122.5 mV | 50 mV |
-| slicer decision at +5 and -5 mV, ck to latch output | 227, 228 ps | 316, 317 ps | 163, 162 ps | 450 ps at slow |
-| slicer ck to q settled | 354 ps | 492 ps | 251 ps | 550 ps at slow |
-| slicer energy per decision | 263 fJ | 230 fJ | 307 fJ | |
+| slicer offset at code 0, no mismatch (benches/slicer.sp, extracted slicer) | -5.1 mV | -3.4 mV | -7.75 mV | |
+| slicer trim range, smaller excursion, extracted | 71.2 mV | 60.25 mV | 85.25 mV | 50 mV |
+| slicer decision at +5 and -5 mV, ck to latch output, extracted | 294, 293 ps | 451, 427 ps | 205, 205 ps | 450 ps at slow |
+| slicer ck to q settled, extracted | 462 ps | 677 ps | 321 ps | 550 ps at slow |
+| slicer inputs not decided before ck falls, half band, extracted | 0.1 mV | 8.9 mV | 0 mV | |
+| slicer energy per decision, extracted | 344 fJ | 281 fJ | 398 fJ | |
+| slicer offset after trim, worse slicer, 30 mismatch samples, extracted | 2.9 mV at most | | | 15 mV (stretch 8) |
+| slicer offset before trim, worse slicer, 30 samples | mean -7.7 mV, sigma 5.9 mV, -17.4 to +7.4 mV | | | reported |
 | tx_clkgen phase spacing error (benches/tx_clkgen.sp) | 1.9 ps | 2.9 ps | 1.6 ps | 15 ps budget |
 | tx_serializer errors in 64 bits, window setup margin (benches/tx_serializer.sp) | 0, 289 ps | 0, 203 ps | 0, 348 ps | |
 | gr_driver source resistance (benches/gr_driver_pulse.sp) | 50.1 Ω | 58.0 Ω | 45.4 Ω | |
 | gr_driver droop at mid-UI, long route | 7.1 mV | 5.3 mV | 8.9 mV | 8 mV planned |
 
-At the crossings of the specification's ranges (`make crossed`, each block testbench run once outside CI, schematic), every block works but three. The slicer's row comes from the StrongARM (benches/slicer.sp), whose latch outputs cross within 315 ps for 5 mV and whose trim range stays at 65 mV or more at every crossing.
+The slicer rows come from the slicer bench in the sign-off run above, on the extracted slicer (signoff/slicer.toml at the three corners, and the 30 fixed-seed mismatch samples at tt of signoff/lane.toml). The other block rows come from `make blocks` on the schematic.
+
+At the crossings of the specification's ranges (`make crossed`, each block testbench run once outside CI, schematic), every block works but three. The slicer's crossed-corner figures come from the earlier schematic StrongARM (benches/slicer.sp), whose latch outputs crossed within 315 ps for 5 mV with a trim range of 65 mV or more at every crossing. The drawn and extracted slicer was run at ss, 1.14 V, -40 °C only, where no decision at 5 mV came before the clock fell, inputs within 23 mV of the threshold were not decided, and the run at the trained code found no operating point.
 
 | crossed corner | fails |
 |---|---|
-| ss, 1.14 V, -40 °C, slow passives | clock_rx gives no edge for a 50 mV clock (it toggles from 100 mV), rx_retimer's testbench finds no operating point, the slicer's q settles 613 ps after ck (550 ps planned) |
+| ss, 1.14 V, -40 °C, slow passives | clock_rx gives no edge for a 50 mV clock (it toggles from 100 mV), rx_retimer's testbench finds no operating point, the schematic slicer's q settled 613 ps after ck (550 ps planned), and the extracted slicer decides no 5 mV input before its clock falls |
 | ff, 1.14 V, 125 °C, fast passives | none; the clock-path duty error is 19.6 ps of 25 |
 | ss, 1.14 V, 125 °C, fast passives | none |
 | ff, 1.26 V, -40 °C, slow passives | none |
@@ -141,7 +146,7 @@ Run the unit tests and the whole sign-off, as CI does:
 | rx_retimer | four static flops that capture each slicer's result a whole clock period after its decision and bring both onto the rising edge of ck | qe qeb qo qob ck ckb re ro vdd vss |
 | rx_demux | two 1:4 demultiplexers with their dividers behind their own clock buffer | re ro ck q0..q7 ck250 vdd vss |
 
-The slicer's PMOS tail turns on when ck rises, the input pair integrates onto xi and xr, which rest at ground, and the latch regenerates outi and outr from those nodes. Each trim unit is an NMOS gate on xi or xr whose channel is switched to ground by a magnitude switch and a sign switch, so the switches never sit on the rising node. set_n falls only with outr high and outi low and reset_n only the other way round, so the set-reset latch is never set and reset at once and holds q while the slicer resets. The slicer is drawn by `layout/slicer.py` with the PDK's PCells (29.25 µm by 27.7 µm, 811 µm²), with the input, latch and reset pairs in ABBA order and mirrored trim arrays. The drawn slicer passes DRC and LVS in `signoff run signoff/slicer.toml`, but its extracted trim range is 35 mV at tt and 22.5 mV at slow against the 50 mV required, because the drawn integration nodes carry about 27 fF of wiring, so the lane still simulates the schematic (see `signoff/pending`). The receiver timing is as follows. rx_retimer's flops E1 and E2 take qe on two successive rising edges of ck, O1 takes qo on the next falling edge and O2 moves it onto the rising edge, so at each rising edge re holds the even bit sampled two periods earlier and ro the odd bit sampled half a period after it. rx_demux takes re and ro on the falling edge of its own buffered clock.
+The slicer's PMOS tail turns on when ck rises, the input pair integrates onto xi and xr, which rest at ground, and the latch regenerates outi and outr from those nodes. Each trim unit is an NMOS gate on xi or xr whose channel is the output of a NAND of its magnitude bit and its side's sign bit, so the NMOS switches sit on the ground side and never on the rising node, and an unselected unit's channel is held at vdd, where it neither inverts nor keeps charge from an earlier code. set_n falls only with outr high and outi low and reset_n only the other way round, so the set-reset latch is never set and reset at once and holds q while the slicer resets. The slicer is drawn by `layout/slicer.py` with the PDK's PCells (25 µm by 42.5 µm, 1,067 µm², 85 MOS devices), with the input pair, the latch and the resets in ABBA order and mirrored trim arrays. It passes DRC and LVS in `signoff run signoff/slicer.toml`, and every bench of `signoff/lane.toml` simulates the extracted slicer. On the extracted slicer the latch is late at slow (see the block table and `signoff/pending`). The receiver timing is as follows. rx_retimer's flops E1 and E2 take qe on two successive rising edges of ck, O1 takes qo on the next falling edge and O2 moves it onto the rising edge, so at each rising edge re holds the even bit sampled two periods earlier and ro the odd bit sampled half a period after it. rx_demux takes re and ro on the falling edge of its own buffered clock.
 
 ![slicer layout](doc/plots/slicer_layout.png)
 
