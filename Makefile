@@ -21,12 +21,9 @@ test: venv
 	$(PY) -m pytest -q tests
 
 signoff: venv slicer-layout
-	@# the drawn slicer's run goes beside the lane's, whose slow corner sets the wall time
 	status=0; \
-	signoff run signoff/slicer.toml -j 3 > build/signoff-slicer.log 2>&1 & slicer=$$!; \
+	signoff run signoff/slicer.toml -j $(JOBS) || status=1; \
 	signoff run signoff/lane.toml -j $(JOBS) || status=1; \
-	wait $$slicer || status=1; \
-	cat build/signoff-slicer.log; \
 	exit $$status
 
 check: test signoff

@@ -500,8 +500,12 @@ With the extracted slicer and its 30-sample run, one CI run took 121 minutes on
 its own block runs (slicer threshold, clock path, word clock and the two
 transmitter pulse runs) one after another before its 43-minute lane deck, and
 the drawn slicer's sign-off run went before the lane's. The receiver's block
-runs now go beside the transmitter's, the two pulse runs go in parallel, and
-the slicer's sign-off run goes beside the lane's.
+runs now go beside the transmitter's, and the two pulse runs go in parallel.
+Running the slicer's sign-off run beside the lane's as well loaded 8 cores
+with about 18 runs, and each slicer mismatch sample then took over 10 minutes
+and was stopped at its time limit. That run goes first again, and the slicer
+bench may take 25 minutes and the model bench 60, because a loaded machine
+more than doubles their time.
 
 Delay code wrapped over one clock period
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
