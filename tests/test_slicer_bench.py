@@ -86,7 +86,7 @@ TIMED_OUT = [
      dict(offset_raw_mv=55, offset_trimmed_mv=17.8, code_even=-31, code_odd=1, trim_plus_mv=37.2, trim_minus_mv=-37.2, trim_range_mv=37.2)),
 ]
 
-# both ends of the final search are found to 0.31 mV at an end code
+# both ends of the final search are found to 0.22 mV at an end code
 TIMED_OUT_TOLERANCE = dict(TOLERANCE, offset_trimmed_mv=0.35)
 
 
