@@ -13,12 +13,13 @@ XMPI xi in tail vdd sg13_lv_pmos w=8u l=0.2u ng=4
 XMPR xr ref tail vdd sg13_lv_pmos w=8u l=0.2u ng=4
 
 * latch
-* wide pmos pair carries the tail current into the outputs as soon as xi and xr pass its threshold
-XMPLI outi outr xi vdd sg13_lv_pmos w=10u l=0.13u ng=4
-XMPLR outr outi xr vdd sg13_lv_pmos w=10u l=0.13u ng=4
-* nmos pair sized with the pmos pair for the decision time at slow
-XMNLI outi outr vss vss sg13_lv_nmos w=6u l=0.13u ng=4
-XMNLR outr outi vss vss sg13_lv_nmos w=6u l=0.13u ng=4
+* small pairs regenerate faster at slow than wide ones,
+* because their own gates and drains are most of the load on outi and outr
+XMPLI outi outr xi vdd sg13_lv_pmos w=6u l=0.13u ng=4
+XMPLR outr outi xr vdd sg13_lv_pmos w=6u l=0.13u ng=4
+* nmos pair at 0.4 of the pmos pair, which resolved fastest at slow
+XMNLI outi outr vss vss sg13_lv_nmos w=2.4u l=0.13u ng=4
+XMNLR outr outi vss vss sg13_lv_nmos w=2.4u l=0.13u ng=4
 
 * reset while ck is low
 XMNXI xi ckn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -112,11 +113,12 @@ XMNRA reset_n outi nr vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMNRB nr ar vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 
 * set-reset latch, q = 1 when in was above ref
-XMPQA q set_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* wide pull-ups on set_n and reset_n, so a late decision reaches q before the outputs reset
+XMPQA q set_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMPQB q qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMNQA q set_n nq vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMNQB nq qb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-XMPBA qb reset_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMPBA qb reset_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMPBB qb q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMNBA qb reset_n nqb vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMNBB nqb q vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1

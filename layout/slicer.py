@@ -5,8 +5,8 @@ SIZES = {
     "XMNC": (2.0, 0.13, 1), "XMPC": (2.5, 0.13, 2),
     "XMPT": (16.0, 0.13, 4),
     "XMPI": (8.0, 0.2, 4), "XMPR": (8.0, 0.2, 4),
-    "XMPLI": (10.0, 0.13, 4), "XMPLR": (10.0, 0.13, 4),
-    "XMNLI": (6.0, 0.13, 4), "XMNLR": (6.0, 0.13, 4),
+    "XMPLI": (6.0, 0.13, 4), "XMPLR": (6.0, 0.13, 4),
+    "XMNLI": (2.4, 0.13, 4), "XMNLR": (2.4, 0.13, 4),
     "XMNXI": (1.0, 0.13, 1), "XMNXR": (1.0, 0.13, 1),
     "XMNOI": (1.5, 0.13, 1), "XMNOR": (1.5, 0.13, 1),
     "XMNS": (0.3, 0.13, 1), "XMPS": (0.6, 0.13, 1),
@@ -14,8 +14,8 @@ SIZES = {
     "XMNAR": (0.3, 0.13, 1), "XMPAR": (0.5, 0.13, 1),
     "XMPSA": (0.5, 0.13, 1), "XMPSB": (0.5, 0.13, 1), "XMNSA": (1.5, 0.13, 1), "XMNSB": (1.5, 0.13, 1),
     "XMPRA": (0.5, 0.13, 1), "XMPRB": (0.5, 0.13, 1), "XMNRA": (1.5, 0.13, 1), "XMNRB": (1.5, 0.13, 1),
-    "XMPQA": (1.0, 0.13, 1), "XMPQB": (1.0, 0.13, 1), "XMNQA": (1.5, 0.13, 1), "XMNQB": (1.5, 0.13, 1),
-    "XMPBA": (1.0, 0.13, 1), "XMPBB": (1.0, 0.13, 1), "XMNBA": (1.5, 0.13, 1), "XMNBB": (1.5, 0.13, 1),
+    "XMPQA": (2.0, 0.13, 1), "XMPQB": (1.0, 0.13, 1), "XMNQA": (1.5, 0.13, 1), "XMNQB": (1.5, 0.13, 1),
+    "XMPBA": (2.0, 0.13, 1), "XMPBB": (1.0, 0.13, 1), "XMNBA": (1.5, 0.13, 1), "XMNBB": (1.5, 0.13, 1),
 }
 
 # trim unit of weight 1: width, length; unit k is 2^k times as wide, in fingers of at most 1.2 um
@@ -202,15 +202,15 @@ for (piece, mirrored), center in zip(row, centered(row)):
     U1.add(piece, center, mirrored)
 
 # latch and logic, pmos over nmos in mirrored columns
-# q and qb keep off the gate lanes beside outi and outr, because the set-reset latch
-# resolving from its operating point kicked the first decision through them
+# outi and outr lie between q, qb and the short t5 lane, which hold still while the latch decides.
+# ai and ar are kept two lanes away, as each swings against the output beside it and slowed the decision.
 L1 = Half("L1", "p", False, [["vdd"], ["outi", "t5n", "qb", "ar", "reset_n", "set_n", "ai", "q", "ckn"], ["xi"], ["vdd"], ["xr"], ["outr"]],
-          [["t5", "q"], ["qb"], ["reset_n"], ["ar", "outi"], ["vss"], ["outr", "ai"], ["set_n"]])
+          [["ai"], ["q"], ["outi", "set_n"], ["t5"], ["outr", "reset_n"], ["qb"], ["ar"], ["ckn"], ["vss"]])
 U2 = Half("U2", "n", True, [["vss"], ["outi", "t5n", "qb", "ar", "reset_n", "set_n", "ai", "q", "ckn"], ["vss"],
                            ["outr", "nqb", "nr", "ns", "nq"]], None)
 # the integration nodes face each other in the pmos pair, the outputs in the nmos pair
 latch_p, latch_n = pair("XMPLI", "XMPLR", "XMPLI"), pair("XMNLI", "XMNLR", "XMNLR")
-LOGIC = [("RA", "SA"), ("RB", "SB"), ("AR", "AI"), ("BA", "QA"), ("BB", "QB"), ("S", "C")]
+LOGIC = [("AI", "AR"), ("RA", "SA"), ("RB", "SB"), ("BA", "QA"), ("BB", "QB"), ("S", "C")]
 columns = {}
 for (p, mirrored), (n, _), center in zip(latch_p, latch_n, centered(latch_p, SPINE)):
     L1.add(p, center, mirrored)
@@ -218,14 +218,24 @@ for (p, mirrored), (n, _), center in zip(latch_p, latch_n, centered(latch_p, SPI
 latch_edge = max(piece.center + piece.width / 2 for piece in L1.placed)
 pieces = [[(Piece("XMP" + tag), Piece("XMN" + tag)) for tag in pair_tags] for pair_tags in LOGIC]
 widths = [max(piece.width for both in column for piece in both) for column in pieces]
+# output resets beside the latch nmos, so outi and outr end at the latch rows,
+# and the logic beyond them with the gates on outi and outr nearest
+resets = {}
+for direction, name in ((-1, "XMNOI"), (1, "XMNOR")):
+    piece = Piece(name)
+    resets[name] = (piece, direction * (latch_edge + GAP + piece.width / 2), direction > 0)
+reset_width = max(piece.width for piece, _, _ in resets.values()) + GAP
 for direction, side in ((-1, 0), (1, 1)):
-    for index, center in enumerate(columns_from(direction * (latch_edge + LATCH_GAP), widths, direction)):
+    for index, center in enumerate(columns_from(direction * (latch_edge + reset_width + LATCH_GAP), widths, direction)):
         p, n = pieces[index][side]
         columns[LOGIC[index][side]] = (L1.add(p, center, direction > 0), U2.add(n, center, direction > 0))
+# last in the row, as they have no pmos partner and reach their gate lane on their own
+for piece, center, mirrored in resets.values():
+    U2.add(piece, center, mirrored)
 
-# resets, each pair interleaved about the axis
-L2 = Half("L2", "n", False, [["vss"], ["outi"], ["xi"], ["vss"], ["xr"], ["outr"]], [["ckn"]])
-row = pair("XMNXI", "XMNXR")[:2] + pair("XMNOI", "XMNOR", "XMNOR")[:2]
+# integration node resets, interleaved about the axis
+L2 = Half("L2", "n", False, [["vss"], ["xi"], ["vss"], ["xr"]], [["ckn"]])
+row = pair("XMNXI", "XMNXR")[:2]
 row = row + [(Piece(piece.device, ".b", 2), not mirrored) for piece, mirrored in row[::-1]]
 for (piece, mirrored), center in zip(row, centered(row, SPINE)):
     L2.add(piece, center, mirrored)
@@ -271,7 +281,7 @@ banded = {half.name: bool(band) for upper, lower, band in STACK for half in (upp
 # both sides, because 1.4 fF more on xi than on xr came from a clock lane running to one side only
 BALANCED = [("xi", "xr"), ("outi", "outr"), ("in", "ref")]
 MATCHED = {net for nets in BALANCED for net in nets}
-BOTH_SIDES = {("U1.g", "ckn"), ("L2.g", "ckn"), ("S1.g", "t5n"), ("S1.g", "t5"), ("S4.g", "t5n"), ("S4.g", "t5"),
+BOTH_SIDES = {("U1.g", "ckn"), ("L1.g", "ckn"), ("L2.g", "ckn"), ("S1.g", "t5n"), ("S1.g", "t5"), ("S4.g", "t5n"), ("S4.g", "t5"),
               ("PB.g", "t5n"), ("PB.g", "t5")}
 
 
@@ -403,6 +413,11 @@ for half in halves:
                 box("m1", x - 0.165, lane.y - 0.145, x + 0.165, lane.y + 0.145)
 
 # gates that meet between the latch rows
+# output resets
+for n in U2.placed[len(L1.placed):]:
+    lane = lane_of("L1.g", n.gate)
+    box("m1", n.center - 0.105, n.pad[1], n.center + 0.105, lane.y)
+    land(lane, n.gate, n.center)
 for p, n in zip(L1.placed, U2.placed):
     if abs(p.center - n.center) > 1e-6 or p.gate != n.gate:
         raise RuntimeError(f"{p.name} and {n.name} do not share a gate column")
@@ -415,7 +430,8 @@ for owner, (kind, middle, x1, x2) in bands.items():
     x1, x2 = x1 - 0.1, x2 + 0.1
     box("activ", x1, middle - 0.18, x2, middle + 0.18)
     count = int((x2 - x1 - 0.2) // 0.34)
-    start = (x1 + x2) / 2 - (count - 1) * 0.34 / 2
+    # on the grid, so no rounded pair of contacts closes below their spacing
+    start = snap((x1 + x2) / 2 - (count - 1) * 0.34 / 2)
     for j in range(count):
         square("cont", start + j * 0.34, middle, 0.16)
     if kind == "ptap":
@@ -463,11 +479,11 @@ def trunk(net, x, zones, extent=()):
 
 
 def trunk_pair(a, b, zones):
-    # both drawn to the same length
+    # both drawn to the same length, and the lower end returned for the vss trunk between them
     ys = [lane_of(zone, net).y for zone in zones for net in (a, b)]
     for net in (a, b):
         trunk(net, TRUNKS[net], zones, (min(ys), max(ys)))
-    return min(ys), max(ys)
+    return [min(ys)]
 
 
 def strip_x(piece, net):
@@ -479,12 +495,12 @@ def strip_x(piece, net):
 
 
 logic = ("L1.sd", "L1.g", "U2.sd")
-trunk("ckn", strip_x(columns["C"][1], "ckn"), ["U1.g", "L1.sd", "U2.sd", "L2.g"])
+trunk("ckn", strip_x(columns["C"][1], "ckn"), ["U1.g", "L1.sd", "L1.g", "U2.sd", "L2.g"])
 trunk("t5n", strip_x(columns["S"][1], "t5n"), ["L1.sd", "U2.sd", "S1.g", "S4.g", "PB.g"])
 trunk("t5", columns["S"][1].center - 0.25, ["L1.g", "S1.g", "S4.g", "PB.g"])
 for tag, net in (("AR", "ar"), ("RA", "reset_n"), ("BA", "qb"), ("AI", "ai"), ("SA", "set_n"), ("QA", "q")):
     trunk(net, strip_x(columns[tag][1], net), logic)
-outputs = trunk_pair("outi", "outr", ["L1.sd", "L1.g", "U2.sd", "L2.sd"])
+outputs = trunk_pair("outi", "outr", ["L1.sd", "L1.g", "U2.sd"])
 trunk("vss", 0.0, ["U2.band", "L1.g", "S1.band"], outputs)
 trunk_pair("xi", "xr", ["U1.sd", "L1.sd", "L2.sd", "C1.g", "C4.g"])
 for side, direction in (("i", -1), ("r", 1)):
