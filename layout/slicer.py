@@ -202,10 +202,11 @@ for (piece, mirrored), center in zip(row, centered(row)):
     U1.add(piece, center, mirrored)
 
 # latch and logic, pmos over nmos in mirrored columns
-# outi and outr lie between q, qb and the short t5 lane, which hold still while the latch decides.
-# ai and ar are kept two lanes away, as each swings against the output beside it and slowed the decision.
+# ar runs beside outi and ai beside outr, so each follows the output beside it once the latch tips.
+# q and qb are kept two lanes away, because beside the outputs they turned the first decision after
+# power-up while the set-reset latch was still settling.
 L1 = Half("L1", "p", False, [["vdd"], ["outi", "t5n", "qb", "ar", "reset_n", "set_n", "ai", "q", "ckn"], ["xi"], ["vdd"], ["xr"], ["outr"]],
-          [["ai"], ["q"], ["outi", "set_n"], ["t5"], ["outr", "reset_n"], ["qb"], ["ar"], ["ckn"], ["vss"]])
+          [["qb"], ["ar"], ["outi", "set_n"], ["t5"], ["outr", "reset_n"], ["ai"], ["q"], ["ckn"], ["vss"]])
 U2 = Half("U2", "n", True, [["vss"], ["outi", "t5n", "qb", "ar", "reset_n", "set_n", "ai", "q", "ckn"], ["vss"],
                            ["outr", "nqb", "nr", "ns", "nq"]], None)
 # the integration nodes face each other in the pmos pair, the outputs in the nmos pair
