@@ -186,23 +186,23 @@ the bench no longer needs a shunt resistance to find its operating point.
 
 Drawn slicer late at slow
 ~~~~~~~~~~~~~~~~~~~~~~~~~
-Still open. On the extracted cell at slow the latch outputs cross the SR
-threshold 451 ps after ck for 5 mV, against 450 ps planned, q settles at
-677 ps, against 550 ps, and inputs within 8.9 mV of the threshold do not
-reach q before the clock falls (0.4 mV on the schematic). outi and outr carry
-about 21 fF of wiring each. With that wiring removed the same cell decides in
+On the second drawing at slow the latch outputs crossed the SR threshold
+451 ps after ck for 5 mV, against 450 ps planned, q settled at 677 ps,
+against 550 ps, and inputs within 8.9 mV of the threshold did not reach q
+before the clock fell (0.4 mV on the schematic). outi and outr carried about
+21 fF of wiring each. With that wiring removed the same cell decided in
 279 ps with q at 424 ps, and neither wider nor narrower latch, clock or SR
 devices helped, because a 5 mV input leaves only about 1.6 mV between outi
-and outr when they start to regenerate. A third drawing places the output
+and outr when they start to regenerate. The third drawing places the output
 resets in the latch row and the output gates beside the latch, with the latch
 at 6u/2.4u and the set-reset pull-ups at 2u. Its outi and outr carry 16.7 fF,
 and q and qb run two lanes away from them, because at 1.9 fF of coupling the
 set-reset latch, settling from its balanced operating point, pushed the first
-decision at fast the wrong way. That drawing decides 5 mV in 361 ps at slow,
-leaves 0.1 mV undecided and settles q in 616 ps (bench runs of
-signoff/slicer.toml), but it has not yet run in the lane or the mismatch run,
-so the lane keeps the second drawing and the third is kept on the branch
-slicer-draw-3.
+decision at fast the wrong way. It decides 5 mV in 361 ps at slow and leaves
+0.125 mV undecided, and lane_long at slow carried 272 bits on it without an
+error. q still settles 616 ps after ck at slow, against 550 ps planned, which
+rx_retimer absorbs because it captures q a period later. That figure stays
+open after three drawings.
 
 Reversed trim outside the search window
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -688,6 +688,11 @@ StrongARM output late when slow and cold
 Still open. At ss, 1.14 V and -40 C the latch outputs cross in 304 ps, but q settles 613 ps
 after ck, against 550 ps planned. The delay lies in the two gates after the latch (the exclusive
 set and reset gates and the set-reset latch), which were not examined further at that corner.
+The drawn and extracted slicer is later still there. The third drawing decides no 5 mV input
+before its clock falls at that corner and leaves inputs within 12.5 mV of its threshold
+undecided (23 mV on the second drawing). Its trim-range run found no operating point, failing
+gmin and source stepping at the pad's ESD diode as rx_retimer's bench does. At the other three
+crossings it decides 5 mV within 357 ps and keeps a trim range of 65 mV or more.
 
 Retimer bench without an operating point when slow and cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

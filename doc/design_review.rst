@@ -174,13 +174,13 @@ The first transistor lane was read netlist by netlist, with two short block simu
      - high
      - The latch nodes must cross the SR threshold within 450 ps for 5 mV at slow, the SR stage cannot be set and reset at once, and the smallest input that resolves before reset is a bounded term of the model.
      - Slicer bench at slow, the model's slicer term.
-     - no on the extracted slicer (second drawing), where the latch outputs cross 451 ps after ck for 5 mV at slow, q settles at 677 ps and inputs within 8.9 mV of the threshold do not reach q before ck falls (benches/slicer.sp); the schematic gave 316 ps and 492 ps (see the pending list)
+     - yes on the extracted slicer (third drawing), where the latch outputs cross 361 ps after ck for 5 mV at slow and inputs within 0.125 mV of the threshold do not reach q before ck falls (benches/slicer.sp); q settles at 616 ps against the 550 ps planned, which stays on the pending list
    * - 25
      - The capacitive trim fell from 78 mV at typical to 57 mV at slow, so 60 mV at typical would leave about 44 mV at slow.
      - medium
      - About 70 mV at typical, with each unit's switch on the ground side of its capacitor.
      - Row slicer_trim_range at every corner, in signoff/lane.toml (schematic) and signoff/slicer.toml (extracted).
-     - yes on the extracted slicer (second drawing), 71.2, 60.25 and 85.25 mV at tt, slow and fast; the first drawing gave 35 and 22.5 mV at tt and slow
+     - yes on the extracted slicer (third drawing), 77.2, 65.2 and 92.3 mV at tt, slow and fast; the first drawing gave 35 and 22.5 mV at tt and slow
    * - 26
      - Even without the decoder, the serializer's flops and the capture register, 1,334 devices remain at 5.3 to 6.5 CPU s per bit, and a 30-sample mismatch run at 5 minutes a sample adds 150 CPU minutes.
      - medium

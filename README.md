@@ -60,12 +60,12 @@ The model's openings are estimates at an error rate of 1e-12 with 0.1 UI peak-to
 | clock-path duty-cycle error (benches/clock_path.sp) | 12.0 ps | 6.2 ps | 6.6 ps | 25 ps |
 | rx_retimer wrong bits at 100 and 20 mV, swapped pairs (benches/rx_retimer.sp) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 |
 | rx_retimer setup slack of E1 and O1 | 402, 425 ps | 344, 349 ps | 434, 441 ps | |
-| slicer offset at code 0, no mismatch (benches/slicer.sp, extracted slicer) | -5.1 mV | -3.4 mV | -7.75 mV | |
-| slicer trim range, smaller excursion, extracted | 71.2 mV | 60.25 mV | 85.25 mV | 50 mV |
-| slicer decision at +5 and -5 mV, ck to latch output, extracted | 294, 293 ps | 451, 427 ps | 205, 205 ps | 450 ps at slow |
-| slicer ck to q settled, extracted | 462 ps | 677 ps | 321 ps | 550 ps at slow |
-| slicer inputs not decided before ck falls, half band, extracted | 0.1 mV | 8.9 mV | 0 mV | |
-| slicer energy per decision, extracted | 344 fJ | 281 fJ | 398 fJ | |
+| slicer offset at code 0, no mismatch (benches/slicer.sp, extracted slicer) | +0.25 mV | +2.1 mV | -2.25 mV | |
+| slicer trim range, smaller excursion, extracted | 77.2 mV | 65.2 mV | 92.3 mV | 50 mV |
+| slicer decision at +5 and -5 mV, ck to latch output, extracted | 255, 254 ps | 361, 358 ps | 178, 177 ps | 450 ps at slow |
+| slicer ck to q settled, extracted | 441 ps | 616 ps | 303 ps | 550 ps at slow |
+| slicer inputs not decided before ck falls, half band, extracted | 0 mV | 0.125 mV | 0 mV | |
+| slicer energy per decision, extracted | 321 fJ | 263 fJ | 369 fJ | |
 | slicer offset after trim, worse slicer, 30 mismatch samples, extracted | 2.9 mV at most | | | 15 mV (stretch 8) |
 | slicer offset before trim, worse slicer, 30 samples | mean -7.7 mV, sigma 5.9 mV, -17.4 to +7.4 mV | | | reported |
 | tx_clkgen phase spacing error (benches/tx_clkgen.sp) | 1.9 ps | 2.9 ps | 1.6 ps | 15 ps budget |
@@ -75,7 +75,7 @@ The model's openings are estimates at an error rate of 1e-12 with 0.1 UI peak-to
 
 The slicer rows come from the slicer bench in the sign-off run above, on the extracted slicer (signoff/slicer.toml at the three corners, and the 30 fixed-seed mismatch samples at tt of signoff/lane.toml). The other block rows come from `make blocks` on the schematic.
 
-At the crossings of the specification's ranges (`make crossed`, each block testbench run once outside CI, schematic), every block works but three. The slicer's crossed-corner figures come from the earlier schematic StrongARM (benches/slicer.sp), whose latch outputs crossed within 315 ps for 5 mV with a trim range of 65 mV or more at every crossing. The drawn and extracted slicer was run at ss, 1.14 V, -40 °C only, where no decision at 5 mV came before the clock fell, inputs within 23 mV of the threshold were not decided, and the run at the trained code found no operating point.
+At the crossings of the specification's ranges (`make crossed`, each block testbench run once outside CI, schematic), every block works but three. The slicer's crossed-corner figures come from the drawn and extracted slicer (benches/slicer.sp in benches/crossed.toml). At three crossings its latch outputs cross within 357 ps for 5 mV, with q settled within 612 ps and a trim range of 65 mV or more. At ss, 1.14 V, -40 °C no decision at 5 mV came before the clock fell, inputs within 12.5 mV of the threshold were not decided, and the trim-range run found no operating point.
 
 | crossed corner | fails |
 |---|---|
@@ -146,7 +146,7 @@ Run the unit tests and the whole sign-off, as CI does:
 | rx_retimer | four static flops that capture each slicer's result a whole clock period after its decision and bring both onto the rising edge of ck | qe qeb qo qob ck ckb re ro vdd vss |
 | rx_demux | two 1:4 demultiplexers with their dividers behind their own clock buffer | re ro ck q0..q7 ck250 vdd vss |
 
-The slicer's PMOS tail turns on when ck rises, the input pair integrates onto xi and xr, which rest at ground, and the latch regenerates outi and outr from those nodes. Each trim unit is an NMOS gate on xi or xr whose channel is the output of a NAND of its magnitude bit and its side's sign bit, so the NMOS switches sit on the ground side and never on the rising node, and an unselected unit's channel is held at vdd, where it neither inverts nor keeps charge from an earlier code. set_n falls only with outr high and outi low and reset_n only the other way round, so the set-reset latch is never set and reset at once and holds q while the slicer resets. The slicer is drawn by `layout/slicer.py` with the PDK's PCells (25 µm by 42.5 µm, 1,067 µm², 85 MOS devices), with the input pair, the latch and the resets in ABBA order and mirrored trim arrays. It passes DRC and LVS in `signoff run signoff/slicer.toml`, and every bench of `signoff/lane.toml` simulates the extracted slicer. On the extracted slicer the latch is late at slow (see the block table and `signoff/pending`). The receiver timing is as follows. rx_retimer's flops E1 and E2 take qe on two successive rising edges of ck, O1 takes qo on the next falling edge and O2 moves it onto the rising edge, so at each rising edge re holds the even bit sampled two periods earlier and ro the odd bit sampled half a period after it. rx_demux takes re and ro on the falling edge of its own buffered clock.
+The slicer's PMOS tail turns on when ck rises, the input pair integrates onto xi and xr, which rest at ground, and the latch regenerates outi and outr from those nodes. Each trim unit is an NMOS gate on xi or xr whose channel is the output of a NAND of its magnitude bit and its side's sign bit, so the NMOS switches sit on the ground side and never on the rising node, and an unselected unit's channel is held at vdd, where it neither inverts nor keeps charge from an earlier code. set_n falls only with outr high and outi low and reset_n only the other way round, so the set-reset latch is never set and reset at once and holds q while the slicer resets. The slicer is drawn by `layout/slicer.py` with the PDK's PCells (27.3 µm by 42.5 µm, 1,158 µm², 85 MOS devices), with the input pair, the latch and the resets in ABBA order and mirrored trim arrays. It passes DRC and LVS in `signoff run signoff/slicer.toml`, and every bench of `signoff/lane.toml` simulates the extracted slicer. On the extracted slicer q settles 616 ps after ck at slow, later than the 550 ps planned, and rx_retimer captures it a period later (see the block table and `signoff/pending`). The receiver timing is as follows. rx_retimer's flops E1 and E2 take qe on two successive rising edges of ck, O1 takes qo on the next falling edge and O2 moves it onto the rising edge, so at each rising edge re holds the even bit sampled two periods earlier and ro the odd bit sampled half a period after it. rx_demux takes re and ro on the falling edge of its own buffered clock.
 
 ![slicer layout](doc/plots/slicer_layout.png)
 
