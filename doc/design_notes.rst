@@ -506,6 +506,20 @@ with about 18 runs, and each slicer mismatch sample then took over 10 minutes
 and was stopped at its time limit. That run goes first again, and the slicer
 bench may take 25 minutes and the model bench 60, because a loaded machine
 more than doubles their time.
+With the block runs in parallel and the slicer's run first, a whole CI run
+took 101 minutes, 75 of them in the lane configuration's rows.
+
+Planted driver fault inside the margins
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The planted driver fault gives gr_driver's series rppd twice its length, so
+the source rises from about 50 to 83 ohm. With the slicer's second drawing it
+took the model's opening at slow below 10 mV and was caught by
+model_opening_height. The third drawing leaves only 0.125 mV undecided at
+slow, against 8.9 mV, and the model's opening rose from 17.5 to 23.5 mV, so
+the faulted driver now leaves 14.1 mV and 0.245 UI and passes every row that
+the model bench feeds. The fault stays in the sign-off configuration and is
+listed as not caught in signoff/pending. A driver fault that the lane's rows
+catch at these margins has not been planted yet.
 
 Delay code wrapped over one clock period
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -18,37 +18,37 @@ lull-ground is a ground-referenced die-to-die lane at 2 Gb/s per wire for chiple
 
 ## Results
 
-All figures below come from ngspice 45 with the PDK's models, junction areas from the PDK's own calculation and the wire loads estimated in the cells and the lane deck. The slicer is drawn and extracted (capacitance only) in every run, and every other block is simulated from its schematic. The lane figures come from the lane benches of the sign-off configuration (`make lane-long CORNER=tt`, which runs `signoff sim signoff/lane.toml lane_long --corner tt`, and likewise lane_short and the other corners). Each lane run trains the logic in Icarus on the model of that corner's blocks and runs the transistor lane with the trained codes. The lane, model and slicer figures below are from one whole sign-off run (`bash .ci/run` on a fresh clone, with the slicer's second drawing), in which each lane run simulated 328 bits and compared those after settling and the lane's latency.
+All figures below come from ngspice 45 with the PDK's models, junction areas from the PDK's own calculation and the wire loads estimated in the cells and the lane deck. The slicer is drawn and extracted (capacitance only) in every run, and every other block is simulated from its schematic. The lane figures come from the lane benches of the sign-off configuration (`make lane-long CORNER=tt`, which runs `signoff sim signoff/lane.toml lane_long --corner tt`, and likewise lane_short and the other corners). Each lane run trains the logic in Icarus on the model of that corner's blocks and runs the transistor lane with the trained codes. The lane, model and slicer figures below are from one whole sign-off run (`bash .ci/run` on a fresh clone, with the slicer's third drawing), in which each lane run simulated 328 bits and compared those after settling and the lane's latency.
 
 | figure (lane_long, long route) | tt | slow | fast | limit |
 |---|---|---|---|---|
 | PRBS7 errors / bits compared | 0 / 271 | 0 / 272 | 0 / 275 | 0, at least 254 bits |
-| eye height at the receiver pad | 98.3 mV | 101.6 mV | 105.3 mV | 80 mV at slow |
+| eye height at the receiver pad | 98.2 mV | 101.4 mV | 105.2 mV | 80 mV at slow |
 | eye width at the receiver pad | 0.85 UI | 0.83 UI | 0.85 UI | 0.5 UI at slow |
-| eye centre against 0 V | -2.0 mV | +1.6 mV | -2.4 mV | reported |
+| eye centre against 0 V | -1.7 mV | +2.7 mV | -2.6 mV | reported |
 | model eye height, same bits, no jitter or noise | 100.5 mV | 104.7 mV | 105.1 mV | |
 | model eye width, same bits | 0.90 UI | 0.89 UI | 0.88 UI | |
-| height and width error of the model | 2.2 %, 5.9 % | 3.0 %, 7.5 % | 0.2 %, 3.9 % | 20 % |
-| data-path energy, swing rail included | 3.21 pJ/bit | 2.83 pJ/bit | 3.70 pJ/bit | 10 pJ/bit at tt (stretch 6) |
+| height and width error of the model | 2.4 %, 5.8 % | 3.2 %, 7.5 % | 0.1 %, 3.8 % | 20 % |
+| data-path energy, swing rail included | 3.19 pJ/bit | 2.82 pJ/bit | 3.68 pJ/bit | 10 pJ/bit at tt (stretch 6) |
 | clock driver with its swing rail | 2.26 pJ/bit | 1.98 pJ/bit | 2.63 pJ/bit | reported |
 | clock receiver | 0.071 pJ/bit | 0.060 pJ/bit | 0.089 pJ/bit | reported |
 | delay line | 0.33 pJ/bit | 0.29 pJ/bit | 0.41 pJ/bit | reported |
-| trained trim codes (even, odd) | +2, +2 | +1, 0 | +2, +2 | |
+| trained trim codes (even, odd) | 0, 0 | 0, -1 | 0, +1 | |
 | trained delay code | 47 | 45 | 69 | |
-| MOS devices | 1,885 | 1,885 | 1,885 | |
-| CPU seconds per simulated bit of the lane deck | 7.2 | 7.0 | 7.9 | |
+| MOS devices | 1,881 | 1,881 | 1,881 | |
+| CPU seconds per simulated bit of the lane deck | 7.5 | 7.0 | 8.4 | |
 
-The short route at the typical corner (lane_short): 0 errors in 269 bits compared, a pad eye of 375.7 mV and 0.93 UI centred 1.6 mV above 0 V, 3.13 pJ/bit in the data path, 2.21 pJ/bit in the clock driver, 0.068 in the clock receiver and 0.35 in the delay line, trained trim codes +2 and +2 and delay code 59, 1,884 MOS devices and 6.7 CPU s per simulated bit.
+The short route at the typical corner (lane_short): 0 errors in 269 bits compared, a pad eye of 375.7 mV and 0.93 UI centred 1.6 mV above 0 V, 3.12 pJ/bit in the data path, 2.21 pJ/bit in the clock driver, 0.068 in the clock receiver and 0.35 in the delay line, trained trim codes -1 and -1 and delay code 59, 1,880 MOS devices and 6.7 CPU s per simulated bit.
 
 A run of a few hundred bits shows that the lane carries data. It proves no low error rate, and ngspice's devices are silent in transient, so no noise is in these runs.
 
 | model figure (model bench, `make model CORNER=slow`) | tt | slow | fast | limit |
 |---|---|---|---|---|
-| opening at 1e-12, height | 25.2 mV | 17.5 mV | 21.9 mV | 10 mV at slow |
-| opening at 1e-12, width | 0.361 UI | 0.275 UI | 0.342 UI | 0.2 UI at slow |
+| opening at 1e-12, height | 25.2 mV | 23.5 mV | 21.9 mV | 10 mV at slow |
+| opening at 1e-12, width | 0.361 UI | 0.337 UI | 0.342 UI | 0.2 UI at slow |
 | peak-distortion eye, no jitter | 86.9 mV | 87.4 mV | 82.7 mV | |
 | crosstalk term, each level | 6.1 mV | 6.2 mV | 6.0 mV | |
-| slicer term, each level | 0.2 mV | 4.2 mV | 0.04 mV | |
+| slicer term, each level | 0.2 mV | 1.2 mV | 0.04 mV | |
 
 The model's openings are estimates at an error rate of 1e-12 with 0.1 UI peak-to-peak DJ, 2.5 ps rms RJ, 1 mV rms noise and 15 mV of offset, on pulses from the blocks at the corner. The slow column comes from the model bench of the sign-off run above, with the extracted slicer. The tt and fast columns come from model bench runs made while the model was built, with the schematic blocks of that time and the earlier double-tail slicer.
 
@@ -66,8 +66,8 @@ The model's openings are estimates at an error rate of 1e-12 with 0.1 UI peak-to
 | slicer ck to q settled, extracted | 441 ps | 616 ps | 303 ps | 550 ps at slow |
 | slicer inputs not decided before ck falls, half band, extracted | 0 mV | 0.125 mV | 0 mV | |
 | slicer energy per decision, extracted | 321 fJ | 263 fJ | 369 fJ | |
-| slicer offset after trim, worse slicer, 30 mismatch samples, extracted | 2.9 mV at most | | | 15 mV (stretch 8) |
-| slicer offset before trim, worse slicer, 30 samples | mean -7.7 mV, sigma 5.9 mV, -17.4 to +7.4 mV | | | reported |
+| slicer offset after trim, worse slicer, 30 mismatch samples, extracted | 3.25 mV at most | | | 15 mV (stretch 8) |
+| slicer offset before trim, worse slicer, 30 samples | mean -2.1 mV, sigma 8.7 mV, -16.75 to +15.25 mV | | | reported |
 | tx_clkgen phase spacing error (benches/tx_clkgen.sp) | 1.9 ps | 2.9 ps | 1.6 ps | 15 ps budget |
 | tx_serializer errors in 64 bits, window setup margin (benches/tx_serializer.sp) | 0, 289 ps | 0, 203 ps | 0, 348 ps | |
 | gr_driver source resistance (benches/gr_driver_pulse.sp) | 50.1 Ω | 58.0 Ω | 45.4 Ω | |
