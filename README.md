@@ -24,7 +24,7 @@ All figures below come from ngspice 45 with the PDK's models, junction areas fro
 |---|---|---|---|---|
 | PRBS7 errors / bits compared | 0 / 271 | 0 / 272 | 0 / 275 | 0, at least 254 bits |
 | eye height at the receiver pad | 98.2 mV | 101.4 mV | 105.2 mV | 80 mV at slow |
-| eye width at the receiver pad | 0.85 UI | 0.83 UI | 0.85 UI | 0.5 UI at slow |
+| eye width at the receiver pad | 0.86 UI | 0.83 UI | 0.85 UI | 0.5 UI at slow |
 | eye centre against 0 V | -1.7 mV | +2.7 mV | -2.6 mV | reported |
 | model eye height, same bits, no jitter or noise | 100.5 mV | 104.7 mV | 105.1 mV | |
 | model eye width, same bits | 0.90 UI | 0.89 UI | 0.88 UI | |
