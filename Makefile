@@ -26,9 +26,21 @@ signoff: venv slicer-layout
 	signoff run signoff/lane.toml -j $(JOBS) || status=1; \
 	exit $$status
 
-check: test signoff
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+# the unit tests run beside the drawn slicer's sign-off, which leaves most cores idle
+check: venv slicer-layout
+	@mkdir -p build
+	@status=0; \
+	echo "stage unit tests and slicer sign-off from $$(date -u +%T)"; \
+	$(PY) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	signoff run signoff/slicer.toml -j $(JOBS) || status=1; \
+	wait $$tests || status=1; \
+	cat build/pytest.log; \
+	echo "stage lane sign-off from $$(date -u +%T)"; \
+	signoff run signoff/lane.toml -j $(JOBS) || status=1; \
+	echo "stage end at $$(date -u +%T)"; \
+	echo "open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
 
 channels: venv
 	$(PY) -m lullground.channel --write benches
