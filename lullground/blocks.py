@@ -7,10 +7,9 @@ import sys
 
 import numpy as np
 
-from . import lane, measure, model, pulse, waveform
-from .lane import EDGE, ROUTES, SOURCE_OHM, UI, WORD, Corner, LaneError, includes_models, nrz, pwl, ramp, run_ngspice
-
-ROOT = lane.ROOT
+from . import measure, model, pulse, waveform
+from .deck import (CONTROL_OHM, D_AFTER_CK250, EDGE, ROOT, ROUTES, SOURCE_OHM, TRAN, UI, WORD, Corner, LaneError, includes_models,
+                   mos_devices, nrz, print_figures, pwl, ramp, run_ngspice, static_sources, word_clock_phase)
 
 # lone bit and record length
 SETTLE_WORDS = 2
@@ -30,7 +29,7 @@ PARALLEL = 2
 def receiver_pad(enable):
     """The victim's receiver pad as in the lane, both slicers resting as its load."""
     return ["xpad_rx pad_rx vdd_rx 0 pad_esd", "xcw_pad_rx pad_rx 0 cparasitic c=10f", f"xterm pad_rx {enable} 0 rx_term",
-            *lane.static_sources("slicer_ck", [0], 0.0), *lane.static_sources("trim", [0] * 6, 0.0),
+            *static_sources("slicer_ck", [0], 0.0), *static_sources("trim", [0] * 6, 0.0),
             *[f"xslicer{k} pad_rx 0 slicer_ck0 trim0 trim1 trim2 trim3 trim4 trim5 q{k} qb{k} vdd_rx 0 slicer" for k in range(2)]]
 
 
@@ -42,7 +41,7 @@ def neighbour(enable):
 def pulse_deck(corner, route, word_phase, one, name):
     """Transmitter, channel and receiver pad, sending all zeros or a lone one on d0."""
     vdd, swing = corner.vdd, corner.vswing
-    data_start = word_phase + lane.D_AFTER_CK250
+    data_start = word_phase + D_AFTER_CK250
     lone_word = data_start + SETTLE_WORDS * WORD
     stop = lone_word + LATENCY_WORDS * WORD + TAIL_UI * UI
     words = int(np.ceil((stop - data_start) / WORD)) + 1
@@ -51,7 +50,7 @@ def pulse_deck(corner, route, word_phase, one, name):
     lines = [f"{name}, {route.name} route, corner {corner.name}", *includes_models(corner),
              *[f'.include "{ROOT}/benches/{channel}.spice"' for channel in channels],
              f"vvdd vdd 0 {ramp(vdd)}", f"vvdd_rx vdd_rx 0 {ramp(vdd)}", f"vvswing vswing 0 {ramp(swing)}",
-             *lane.static_sources("en", [1], vdd), *lane.static_sources("route", [int(route.terminated)], vdd),
+             *static_sources("en", [1], vdd), *static_sources("route", [int(route.terminated)], vdd),
              f"vck ck_src 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {UI / 2 - EDGE} {UI})", f"rck ck_src ck2g {SOURCE_OHM}"]
 
     # word streams, zeros but for one word of d0
@@ -82,7 +81,7 @@ def pulse_deck(corner, route, word_phase, one, name):
         lines += [f"xchannel pad_tx pad_rx {route.data_channel}"]
 
     vectors = "v(pad_rx) v(s0) v(ph2) v(ck250)"
-    lines += [lane.TRAN.format(stop=stop), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+    lines += [TRAN.format(stop=stop), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {name}.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines), lone_word, stop
 
@@ -100,7 +99,7 @@ def aggressor_deck(corner, route, name):
     lines = [f"{name}, corner {corner.name}", *includes_models(corner), f'.include "{ROOT}/benches/{route.data_channel}.spice"',
              f"vvdd vdd 0 {vdd}", f"vvdd_rx vdd_rx 0 {vdd}", f"vvswing vswing 0 {swing}",
              *[f"v{net}_src {net}_src 0 {level}" for net, level in (("window", vdd), ("closed", 0.0), ("enable", vdd), ("route", vdd))],
-             *[f"r{net} {net}_src {net} {lane.CONTROL_OHM}" for net in ("window", "closed", "enable", "route")],
+             *[f"r{net} {net}_src {net} {CONTROL_OHM}" for net in ("window", "closed", "enable", "route")],
              "xdriver closed closed closed closed window window closed closed enable pad_tx vswing vdd 0 gr_driver",
              "xpad_tx pad_tx vdd 0 pad_esd", "xcw_pad_tx pad_tx 0 cparasitic c=5f",
              *receiver_pad("route"),
@@ -141,7 +140,7 @@ def pulses(corner, route, extra=None):
 
     extra holds further decks to run alongside, by name, and their output is returned with the pulse.
     """
-    word_phase = lane.word_clock_phase(corner)
+    word_phase = word_clock_phase(corner)
     one, lone_word, stop = pulse_deck(corner, route, word_phase, True, "pulse_one")
     zeros, _, _ = pulse_deck(corner, route, word_phase, False, "pulse_zeros")
     decks = {"pulse_one": one, "pulse_zeros": zeros}
@@ -165,12 +164,12 @@ def pulses(corner, route, extra=None):
     if launch + TAIL_UI * UI > stop:
         raise LaneError(f"the lone one left at {launch * 1e9:.3f} ns, too late for {TAIL_UI} UI of record")
     times = np.arange(int(round(TAIL_UI * UI / STEP)) + 1) * STEP
-    victim = 0.5 * (np.interp(launch + times, t_one, one["v(pad_rx)"]) - np.interp(launch + times, t_zeros, zeros["v(pad_rx)"]))
+    victim = model.victim_pulse(t_one, one["v(pad_rx)"], t_zeros, zeros["v(pad_rx)"], launch, times)
 
     aggressor = None
     if route.aggressor:
         t_far, far = read_run(corner, "pulse_aggressor", ["v(pad_rx)"])
-        aggressor = 0.5 * (np.interp(AGGRESSOR_LAUNCH + times, t_far, far["v(pad_rx)"]) - far["v(pad_rx)"][0])
+        aggressor = model.aggressor_pulse(t_far, far["v(pad_rx)"], AGGRESSOR_LAUNCH, times)
 
     # both runs must agree before the lone one leaves, which bounds the solver's own error
     before = launch - np.arange(1, int(round(4 * UI / STEP)) + 1) * STEP
@@ -198,7 +197,7 @@ def slicer_deck(corner):
              f"vckb ckb_src 0 pulse({vdd} 0 0.975n {EDGE} {EDGE} 450p 1n)", f"rckb ckb_src ckb {SOURCE_OHM}",
              "vsmall small 0 dc 0", f"vkick in_src small pulse({-SLICER_KICK} 0 1.5n {EDGE} {EDGE} 10n 20n)",
              f"rin in_src in {SOURCE_OHM}", "xpad in vdd 0 pad_esd",
-             *[f"vt{k} t{k}_src 0 0" for k in range(6)], *[f"rt{k} t{k}_src t{k} {lane.CONTROL_OHM}" for k in range(6)],
+             *[f"vt{k} t{k}_src 0 0" for k in range(6)], *[f"rt{k} t{k}_src t{k} {CONTROL_OHM}" for k in range(6)],
              "xdut in 0 ck t0 t1 t2 t3 t4 t5 q qb vdd 0 slicer",
              "xload q qb 0 vdd ck ckb re ro vdd 0 rx_retimer", "cwq q 0 3f", "cwqb qb 0 3f",
              ".control", "set num_threads=1", "let found = vector(2)"]
@@ -254,9 +253,10 @@ def model_bench(corner):
             "jitter_mv": result.jitter_height * 1e3, "jitter_ui": result.total_jitter,
             "crosstalk_mv": result.crosstalk * 1e3, "noise_mv": result.noise * 1e3, "offset_mv": result.offset * 1e3,
             "slicer_mv": result.slicer * 1e3, "slicer_threshold_mv": threshold * 1e3,
+            "tail_mv": result.tail * 1e3, "crosstalk_tail_mv": result.crosstalk_tail * 1e3,
             "phase_ps": result.phase * 1e12, "pulse_peak_mv": float(measured.victim.max()) * 1e3,
             "pulse_quiet_uv": quiet * 1e6, "launch_ns": launch * 1e9,
-            "pulse_mos_devices": lane.mos_devices((corner.folder / "pulse_one.sp").read_text(), corner.folder), "cpu_s": cpu}
+            "pulse_mos_devices": mos_devices((corner.folder / "pulse_one.sp").read_text(), corner.folder), "cpu_s": cpu}
 
 
 def main(argv=None):
@@ -273,7 +273,7 @@ def main(argv=None):
         measured, launch, quiet, _ = pulses(corner, route)
         pulse.write(pulse_path(corner, route), measured)
         figures = {"pulse_peak_mv": float(measured.victim.max()) * 1e3, "pulse_quiet_uv": quiet * 1e6, "launch_ns": launch * 1e9}
-    lane.print_figures(figures)
+    print_figures(figures)
     return 0
 
 

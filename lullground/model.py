@@ -16,6 +16,14 @@ from scipy.stats import norm
 # shortest pulse record, in UI after the launch edge
 MIN_RECORD_UI = 100
 
+# the tail's remainder is fitted on the record's last 30 UI, in two halves, and the fit is trusted
+# only if the tail's time constant is no longer than the record
+TAIL_UI = 30
+TAIL_MAX_TAU_UI = 100
+
+# below 1 uV a cursor over the last 30 UI the tail has ended, and the solver's own error decides the fit
+TAIL_FLOOR = 1e-6
+
 
 class ModelError(ValueError):
     pass
@@ -50,6 +58,8 @@ class Budget:
     opening: float          # V at the best phase and the target error rate
     opening_width: float    # UI at the target error rate
     phase: float            # s after the launch edge, best phase
+    tail: float             # V, victim cursors past the record at the best phase
+    crosstalk_tail: float   # V, aggressor cursors past the record at its worst phase
 
     @property
     def bounded(self):
@@ -79,10 +89,82 @@ def checked_pulse(samples, step, ui, name="pulse"):
     return samples, count
 
 
+def _record(t, v, name):
+    t = np.asarray(t, dtype=float) if t is not None else np.empty(0)
+    v = np.asarray(v, dtype=float) if v is not None else np.empty(0)
+    if t.ndim != 1 or v.shape != t.shape or len(t) < 2:
+        raise ModelError(f"the {name} run needs times and levels of one length, at least two samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ModelError(f"the {name} run holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise ModelError(f"the {name} run's times do not rise")
+    return t, v
+
+
+def _span(t, launch, times, name):
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or len(times) < 2 or np.any(np.diff(times) <= 0) or times[0] < 0:
+        raise ModelError("pulse times must rise from 0 or later")
+    if launch + times[0] < t[0] or launch + times[-1] > t[-1]:
+        raise ModelError(f"the {name} run covers {t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns, not the pulse's "
+                         f"{(launch + times[0]) * 1e9:.3f} to {(launch + times[-1]) * 1e9:.3f} ns")
+    return launch + times
+
+
+def victim_pulse(t_one, one, t_zeros, zeros, launch, times):
+    """Pulse at times after launch, half the difference between a lone one and all zeros, as the driver is bipolar."""
+    t_one, one = _record(t_one, one, "lone-one")
+    t_zeros, zeros = _record(t_zeros, zeros, "all-zeros")
+    at = _span(t_one, launch, times, "lone-one")
+    _span(t_zeros, launch, times, "all-zeros")
+    return 0.5 * (np.interp(at, t_one, one) - np.interp(at, t_zeros, zeros))
+
+
+def aggressor_pulse(t, far, launch, times):
+    """Neighbour's pulse at times after launch, half the difference between its lone one and the run's starting level.
+
+    The run starts from its operating point with the neighbour sending zeros, so that level stands for all zeros.
+    """
+    t, far = _record(t, far, "aggressor")
+    at = _span(t, launch, times, "aggressor")
+    if launch <= t[0]:
+        raise ModelError("the aggressor run starts after its lone one, so it has no starting level")
+    return 0.5 * (np.interp(at, t, far) - far[0])
+
+
+def tail_remainder(samples, count):
+    """Sum of |p| at each phase over the cursors past the record, from a geometric fit to its last TAIL_UI.
+
+    The tail's ratio over half the window is the ratio of the window's two halves, pooled over the phases,
+    since one slow pole sets the decay at every phase while its sign and size differ. Each phase then adds
+    its own second half times q / (1 - q), the closed form of the series beyond it. The cursor that
+    a phase holds past the last whole UI is in the record already, so its remainder starts one UI later.
+    """
+    whole = len(samples) // count
+    half = TAIL_UI // 2
+    if whole < TAIL_UI:
+        raise ModelError(f"the pulse covers {whole} whole UI, under the {TAIL_UI} UI that its tail's fit needs")
+    window = samples[(whole - 2 * half) * count:whole * count].reshape(2 * half, count)
+    if np.abs(window).mean() < TAIL_FLOOR:
+        return np.zeros(count)
+    first, second = np.abs(window[:half].sum(axis=0)), np.abs(window[half:].sum(axis=0))
+    ratio = second.sum() / first.sum() if first.sum() > 0 else math.inf
+    tau = -half / math.log(ratio) if 0 < ratio < 1 else math.inf
+    if not tau <= TAIL_MAX_TAU_UI:
+        raise ModelError(f"the pulse's tail does not decay within {TAIL_MAX_TAU_UI} UI over its last {TAIL_UI} UI "
+                         f"(ratio {ratio:.3g} over {half} UI), so its cursors past the record cannot be summed")
+    remainder = second * ratio / (1 - ratio)
+    remainder[:len(samples) - whole * count] *= ratio ** (1 / half)
+    return remainder
+
+
 def cursor_sums(samples, count):
-    """Sum of |p| over every cursor at each phase of the UI, sample j standing for phases j, j + count, ..."""
+    """Sum of |p| over every cursor at each phase of the UI, sample j standing for phases j, j + count, ...
+
+    The cursors past the record are added as its tail's geometric remainder.
+    """
     padded = np.concatenate((samples, np.zeros(-len(samples) % count)))
-    return np.abs(padded).reshape(-1, count).sum(axis=0)
+    return np.abs(padded).reshape(-1, count).sum(axis=0) + tail_remainder(samples, count)
 
 
 def peak_distortion(samples, step, ui):
@@ -107,8 +189,15 @@ def peak_distortion(samples, step, ui):
 
 def crosstalk(samples, step, ui):
     """Largest peak-distortion sum of the aggressor's pulse over its phase, taken on each level."""
+    return crosstalk_terms(samples, step, ui)[0]
+
+
+def crosstalk_terms(samples, step, ui):
+    """Crosstalk on each level, and the part of it that the tail past the record adds at that phase."""
     samples, count = checked_pulse(samples, step, ui, "aggressor pulse")
-    return float(cursor_sums(samples, count).max())
+    sums = cursor_sums(samples, count)
+    worst = int(np.argmax(sums))
+    return float(sums[worst]), float(tail_remainder(samples, count)[worst])
 
 
 def jittered(eye, total_jitter_s):
@@ -154,8 +243,8 @@ def budget(pulse, assumptions=Assumptions(), slicer=0.0):
     eye = peak_distortion(pulse.victim, pulse.step, ui)
 
     # bounded terms, each on both inner levels
-    terms = {"crosstalk": crosstalk(pulse.aggressor, pulse.step, ui) if pulse.aggressor is not None else 0.0,
-             "noise": q * assumptions.noise, "offset": assumptions.offset, "slicer": slicer}
+    coupled, coupled_tail = crosstalk_terms(pulse.aggressor, pulse.step, ui) if pulse.aggressor is not None else (0.0, 0.0)
+    terms = {"crosstalk": coupled, "noise": q * assumptions.noise, "offset": assumptions.offset, "slicer": slicer}
     if min(terms.values()) < 0 or assumptions.dj_ui < 0 or assumptions.rj < 0:
         raise ModelError(f"bounded terms and jitter must not be negative: {terms}")
     level = sum(terms.values())
@@ -167,9 +256,12 @@ def budget(pulse, assumptions=Assumptions(), slicer=0.0):
     closed = jittered(eye, total_jitter * ui)
     best, jitter_height = best_phase(closed)
     open_width = width(eye, level, ui)
+    count = samples_per_ui(pulse.step, ui)
+    tail = tail_remainder(np.asarray(pulse.victim, dtype=float), count)[int(round(closed.phases[best] / pulse.step)) % count]
     return Budget(eye_height=height, eye_width=width(eye, 0.0, ui), total_jitter=total_jitter,
                   jitter_height=height - jitter_height, opening=jitter_height - 2 * level,
-                  opening_width=max(open_width - total_jitter, 0.0), phase=float(closed.phases[best]), **terms)
+                  opening_width=max(open_width - total_jitter, 0.0), phase=float(closed.phases[best]),
+                  tail=float(tail), crosstalk_tail=coupled_tail, **terms)
 
 
 def superpose(t, pulse, bits, start, aggressor_bits=None, aggressor_start=0.0):

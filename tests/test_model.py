@@ -212,3 +212,131 @@ def test_launch_edge_is_the_window_after_the_one():
     assert blocks.launch_edge(t, {"v(s0)": s0, "v(ph2)": shifted}, 1.2, 5e-9) == pytest.approx(8.3e-9, abs=1e-12)
     with pytest.raises(LaneError, match="never reached s0"):
         blocks.launch_edge(t, data, 1.2, 9e-9)
+
+
+# pulse extraction from the block runs
+
+def lone_bit(t, launch, low, high):
+    """A level that steps from low to high at launch and back one UI later, with 50 ps edges."""
+    return low + (high - low) * np.interp(t, [launch, launch + 50e-12, launch + UI, launch + UI + 50e-12], [0, 1, 1, 0])
+
+
+def test_victim_pulse_is_half_the_difference():
+    launch = 3e-9
+    t_one = np.arange(0, 60e-9, 2e-12)
+    t_zeros = np.arange(0, 60e-9, 3e-12)
+    one = lone_bit(t_one, launch, -0.104, 0.096)
+    zeros = np.full_like(t_zeros, -0.104)
+    times = np.arange(101 * COUNT + 1) * STEP
+    victim = model.victim_pulse(t_one, one, t_zeros, zeros, launch, times)
+    assert victim[COUNT // 2] == pytest.approx(0.1, abs=1e-12)
+    assert victim[2 * COUNT] == pytest.approx(0.0, abs=1e-12)
+    assert victim[0] == pytest.approx(0.0, abs=1e-12)
+    # with the runs swapped the pulse turns over
+    assert model.victim_pulse(t_zeros, zeros, t_one, one, launch, times)[COUNT // 2] == pytest.approx(-0.1, abs=1e-12)
+
+
+def test_aggressor_pulse_is_half_the_step_from_its_starting_level():
+    launch = 1e-9
+    t = np.arange(0, 55e-9, 2e-12)
+    far = lone_bit(t, launch, -3e-3, 5e-3)
+    times = np.arange(101 * COUNT + 1) * STEP
+    aggressor = model.aggressor_pulse(t, far, launch, times)
+    assert aggressor[COUNT // 2] == pytest.approx(4e-3, abs=1e-12)
+    assert aggressor[3 * COUNT] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("case", ["none", "nan", "short", "lengths", "order", "late"])
+def test_pulse_extraction_refuses_a_bad_run(case):
+    launch = 3e-9
+    t = np.arange(0, 60e-9, 2e-12)
+    one = lone_bit(t, launch, -0.1, 0.1)
+    zeros = np.full_like(t, -0.1)
+    times = np.arange(101 * COUNT + 1) * STEP
+    if case == "none":
+        one = None
+    elif case == "nan":
+        one = one.copy()
+        one[5000] = np.nan
+    elif case == "short":
+        t, one, zeros = t[:20000], one[:20000], zeros[:20000]
+    elif case == "lengths":
+        zeros = zeros[:-1]
+    elif case == "order":
+        t = t.copy()
+        t[100], t[101] = t[101], t[100]
+    elif case == "late":
+        launch = -1e-9
+    with pytest.raises(ModelError):
+        model.victim_pulse(t, one, t, zeros, launch, times)
+    with pytest.raises(ModelError):
+        model.aggressor_pulse(t, one if case != "lengths" else zeros, launch if case != "late" else 0.0, times)
+
+
+# cursors past the record
+
+TAU_UI = 35
+
+
+def exponential(amplitude, tau_ui=TAU_UI, start_ui=3):
+    """Zero up to start_ui, then a tail of the given time constant."""
+    x = np.arange(RECORD) / COUNT
+    return np.where(x >= start_ui, amplitude * np.exp(-(x - start_ui) / tau_ui), 0.0)
+
+
+def closed_tail(amplitude, tau_ui=TAU_UI, start_ui=3):
+    """Sum over every cursor past the record at each phase, in closed form."""
+    ratio = np.exp(-1 / tau_ui)
+    phases = np.arange(COUNT)
+    first = phases + np.ceil((RECORD - phases) / COUNT) * COUNT
+    return np.abs(amplitude) * np.exp(-(first / COUNT - start_ui) / tau_ui) / (1 - ratio)
+
+
+@pytest.mark.parametrize("amplitude", [0.2e-3, -0.2e-3])
+def test_tail_remainder_of_an_exponential(amplitude):
+    remainder = model.tail_remainder(exponential(amplitude), COUNT)
+    assert remainder == pytest.approx(closed_tail(amplitude), rel=1e-9)
+    # 0.43 mV a level past 101 UI, as the slow corner's pulse leaves
+    assert 0.40e-3 < remainder.mean() < 0.45e-3
+
+
+def test_cursor_sums_add_the_tail():
+    samples = exponential(2e-3)
+    inside = np.abs(np.concatenate((samples, np.zeros(-len(samples) % COUNT)))).reshape(-1, COUNT).sum(axis=0)
+    assert model.cursor_sums(samples, COUNT) == pytest.approx(inside + closed_tail(2e-3), rel=1e-9)
+
+
+def test_budget_prints_the_tail_and_loses_it_on_both_levels():
+    victim = trapezoid() + exponential(2e-3, start_ui=2)
+    result = model.budget(make(victim), NONE)
+    at = int(round(result.phase / STEP)) % COUNT
+    tail = closed_tail(2e-3, start_ui=2)[at]
+    assert result.tail == pytest.approx(tail, rel=1e-6)
+    aggressor = exponential(-1e-3)
+    coupled = model.budget(make(trapezoid(), aggressor), NONE)
+    worst = int(np.argmax(model.cursor_sums(aggressor, COUNT)))
+    assert coupled.crosstalk_tail == pytest.approx(closed_tail(-1e-3)[worst], rel=1e-9)
+    assert 0.2 - coupled.opening == pytest.approx(2 * coupled.crosstalk, abs=1e-12)
+
+
+@pytest.mark.parametrize("tail", ["flat", "rising", "slow", "sign"])
+def test_tail_that_does_not_decay_is_refused(tail):
+    x = np.arange(RECORD) / COUNT
+    samples = trapezoid()
+    if tail == "flat":
+        samples = samples + np.where(x > 3, 50e-6, 0.0)
+    elif tail == "rising":
+        samples = samples + np.where(x > 3, 1e-6 * np.exp(x / 35), 0.0)
+    elif tail == "slow":
+        samples = samples + exponential(2e-3, tau_ui=150)
+    elif tail == "sign":
+        samples = samples + np.where(x > 3, 20e-6 * np.sin(2 * np.pi * x / 40), 0.0)
+    with pytest.raises(ModelError, match="does not decay"):
+        model.tail_remainder(samples, COUNT)
+    with pytest.raises(ModelError, match="does not decay"):
+        model.budget(make(samples), NONE)
+
+
+def test_tail_within_the_solver_error_adds_nothing():
+    samples = trapezoid() + exponential(0.5e-6, tau_ui=1000)
+    assert np.all(model.tail_remainder(samples, COUNT) == 0.0)
