@@ -17,6 +17,10 @@ LATENCY_WORDS = 2
 TAIL_UI = 101
 STEP = 1e-12
 
+# The model bench records 71 UI, because the budget adds the cursors past the record as the tail's
+# remainder. The lane benches keep 101 UI for superposition and training, which sum the record as it is.
+BUDGET_TAIL_UI = 71
+
 # the lone one rides on d0, so it leaves through slot 0, whose drive window opens on ph2
 LONE_STREAM = 0
 
@@ -38,17 +42,16 @@ def neighbour(enable):
     return ["xpad_agg_far agg_far vdd_rx 0 pad_esd", f"xterm_agg agg_far {enable} 0 rx_term"]
 
 
-def pulse_deck(corner, route, word_phase, one, name):
+def pulse_deck(corner, route, word_phase, one, name, record_ui=TAIL_UI):
     """Transmitter, channel and receiver pad, sending all zeros or a lone one on d0."""
     vdd, swing = corner.vdd, corner.vswing
     data_start = word_phase + D_AFTER_CK250
     lone_word = data_start + SETTLE_WORDS * WORD
-    stop = lone_word + LATENCY_WORDS * WORD + TAIL_UI * UI
+    stop = lone_word + LATENCY_WORDS * WORD + record_ui * UI
     words = int(np.ceil((stop - data_start) / WORD)) + 1
 
-    channels = dict.fromkeys((route.data_channel, route.clock_channel))
     lines = [f"{name}, {route.name} route, corner {corner.name}", *includes_models(corner),
-             *[f'.include "{ROOT}/benches/{channel}.spice"' for channel in channels],
+             f'.include "{ROOT}/benches/{route.data_channel}.spice"',
              f"vvdd vdd 0 {ramp(vdd)}", f"vvdd_rx vdd_rx 0 {ramp(vdd)}", f"vvswing vswing 0 {ramp(swing)}",
              *static_sources("en", [1], vdd), *static_sources("route", [int(route.terminated)], vdd),
              f"vck ck_src 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {UI / 2 - EDGE} {UI})", f"rck ck_src ck2g {SOURCE_OHM}"]
@@ -60,16 +63,18 @@ def pulse_deck(corner, route, word_phase, one, name):
             stream[SETTLE_WORDS] = 1
         lines += [f"vd{k} d{k}_src 0 {pwl(nrz(stream, data_start, vdd, 0.0, period=WORD))}", f"rd{k} d{k}_src d{k} {SOURCE_OHM}"]
 
-    # transmitter as in the lane, the clock driver on the odd phases
+    # transmitter as in the lane
     lines += ["xclkgen ck2g ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ck250 vdd 0 tx_clkgen",
               "xserializer d0 d1 d2 d3 d4 d5 d6 d7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ck250 s0 s1 s2 s3 vdd 0 tx_serializer",
               *[f"xcw_ph{k} ph{k} 0 cparasitic c=25f" for k in range(8)],
               *[f"xcw_s{k} s{k} 0 cparasitic c=10f" for k in range(4)], "xcw_ck250 ck250 0 cparasitic c=30f",
               "xdriver s0 s1 s2 s3 ph0 ph2 ph4 ph6 en0 pad_tx vswing vdd 0 gr_driver",
-              "xpad_tx pad_tx vdd 0 pad_esd", "xcw_pad_tx pad_tx 0 cparasitic c=5f",
-              "xclock vdd 0 vdd 0 ph1 ph3 ph5 ph7 vdd pad_clock vswing vdd 0 gr_driver",
-              "xpad_clock pad_clock vdd 0 pad_esd", f"xclock_channel pad_clock pad_clock_rx {route.clock_channel}",
-              "xpad_clock_rx pad_clock_rx vdd_rx 0 pad_esd", "xterm_clock pad_clock_rx route0 0 rx_term"]
+              "xpad_tx pad_tx vdd 0 pad_esd", "xcw_pad_tx pad_tx 0 cparasitic c=5f"]
+
+    # The clock driver is left out, since the data pulse does not pass through it. Its window gates
+    # stay on the odd phases, because they are all the load its phase inputs put on tx_clkgen's ring.
+    lines += [f"xclock_window{k} ph{2 * k + 1} ph{(2 * k + 3) % 8} vdd clock_windowb{k} vdd 0 gr_driver_nand3 wn=3u wp=2u"
+              for k in range(4)]
     lines += receiver_pad("route0")
 
     # the neighbouring lane sends zeros here
@@ -86,7 +91,7 @@ def pulse_deck(corner, route, word_phase, one, name):
     return "\n".join(lines), lone_word, stop
 
 
-def aggressor_deck(corner, route, name):
+def aggressor_deck(corner, route, name, record_ui=TAIL_UI):
     """The neighbouring lane's lone one, seen at the victim's receiver pad.
 
     The victim's driver holds slot 0's drive window open on a zero with its capacitor empty, which gives
@@ -94,7 +99,7 @@ def aggressor_deck(corner, route, name):
     difference between a lone one and all zeros is the response itself.
     """
     vdd, swing = corner.vdd, corner.vswing
-    stop = AGGRESSOR_LAUNCH + TAIL_UI * UI + UI
+    stop = AGGRESSOR_LAUNCH + record_ui * UI + UI
     source = f"pulse({-swing} {swing} {AGGRESSOR_LAUNCH:.6e} {EDGE} {EDGE} {UI - EDGE} {10 * stop:.6e})"
     lines = [f"{name}, corner {corner.name}", *includes_models(corner), f'.include "{ROOT}/benches/{route.data_channel}.spice"',
              f"vvdd vdd 0 {vdd}", f"vvdd_rx vdd_rx 0 {vdd}", f"vvswing vswing 0 {swing}",
@@ -135,17 +140,17 @@ def run_all(corner, decks):
         return dict(zip(decks, pool.map(lambda name: run_ngspice(decks[name], corner.folder, name), decks)))
 
 
-def pulses(corner, route, extra=None):
+def pulses(corner, route, extra=None, record_ui=TAIL_UI):
     """Victim and aggressor pulses at the victim's receiver pad, from transistor runs at the corner.
 
     extra holds further decks to run alongside, by name, and their output is returned with the pulse.
     """
     word_phase = word_clock_phase(corner)
-    one, lone_word, stop = pulse_deck(corner, route, word_phase, True, "pulse_one")
-    zeros, _, _ = pulse_deck(corner, route, word_phase, False, "pulse_zeros")
+    one, lone_word, stop = pulse_deck(corner, route, word_phase, True, "pulse_one", record_ui)
+    zeros, _, _ = pulse_deck(corner, route, word_phase, False, "pulse_zeros", record_ui)
     decks = {"pulse_one": one, "pulse_zeros": zeros}
     if route.aggressor:
-        decks["pulse_aggressor"] = aggressor_deck(corner, route, "pulse_aggressor")
+        decks["pulse_aggressor"] = aggressor_deck(corner, route, "pulse_aggressor", record_ui)
     decks.update(extra or {})
     outputs = run_all(corner, decks)
 
@@ -161,9 +166,9 @@ def pulses(corner, route, extra=None):
         raise LaneError("ck250 started in another phase than in its own run, so the word sources are mistimed")
 
     launch = launch_edge(t_one, one, corner.vdd, lone_word)
-    if launch + TAIL_UI * UI > stop:
-        raise LaneError(f"the lone one left at {launch * 1e9:.3f} ns, too late for {TAIL_UI} UI of record")
-    times = np.arange(int(round(TAIL_UI * UI / STEP)) + 1) * STEP
+    if launch + record_ui * UI > stop:
+        raise LaneError(f"the lone one left at {launch * 1e9:.3f} ns, too late for {record_ui} UI of record")
+    times = np.arange(int(round(record_ui * UI / STEP)) + 1) * STEP
     victim = model.victim_pulse(t_one, one["v(pad_rx)"], t_zeros, zeros["v(pad_rx)"], launch, times)
 
     aggressor = None
@@ -241,7 +246,7 @@ def model_bench(corner):
     """Blocks at the corner, then the model's opening on the long route with the specification's assumptions."""
     route = ROUTES["long"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    measured, launch, quiet, outputs = pulses(corner, route, {"slicer_resolution": slicer_deck(corner)})
+    measured, launch, quiet, outputs = pulses(corner, route, {"slicer_resolution": slicer_deck(corner)}, BUDGET_TAIL_UI)
     pulse.write(pulse_path(corner, route), measured)
     band, threshold = slicer_resolution(outputs["slicer_resolution"])
     assumptions = model.Assumptions()

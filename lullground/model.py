@@ -13,11 +13,13 @@ import numpy as np
 from scipy import ndimage
 from scipy.stats import norm
 
-# shortest pulse record, in UI after the launch edge
+# shortest pulse record in UI after the launch edge, for superposition, which sums the record as it is,
+# and for the budget, which adds the cursors past the record as the tail's remainder
 MIN_RECORD_UI = 100
+MIN_BUDGET_UI = 70
 
-# the tail's remainder is fitted on the record's last 30 UI, in two halves, and the fit is trusted
-# only if the tail's time constant is no longer than the record
+# the remainder is fitted to the record's last 30 UI in two halves, and trusted only for a tail
+# whose time constant is 100 UI or less
 TAIL_UI = 30
 TAIL_MAX_TAU_UI = 100
 
@@ -79,13 +81,13 @@ def samples_per_ui(step, ui):
     return int(round(count))
 
 
-def checked_pulse(samples, step, ui, name="pulse"):
+def checked_pulse(samples, step, ui, name="pulse", minimum=MIN_RECORD_UI):
     samples = np.asarray(samples, dtype=float)
     if samples.ndim != 1 or not np.all(np.isfinite(samples)):
         raise ModelError(f"the {name} must be a finite series")
     count = samples_per_ui(step, ui)
-    if len(samples) - 1 < MIN_RECORD_UI * count:
-        raise ModelError(f"the {name} covers {(len(samples) - 1) / count:.1f} UI, under the {MIN_RECORD_UI} UI needed")
+    if len(samples) - 1 < minimum * count:
+        raise ModelError(f"the {name} covers {(len(samples) - 1) / count:.1f} UI, under the {minimum} UI needed")
     return samples, count
 
 
@@ -173,7 +175,7 @@ def peak_distortion(samples, step, ui):
     A one is lowest when every other cursor subtracts from it (each bit chosen to give -|c|), and a zero
     highest when every other cursor adds to it, so ones and zeros are picked separately, cursor by cursor.
     """
-    samples, count = checked_pulse(samples, step, ui, "victim pulse")
+    samples, count = checked_pulse(samples, step, ui, "victim pulse", MIN_BUDGET_UI)
 
     # causal, so zeros before the launch edge stand for the cursors there
     padded = np.concatenate((np.zeros(count), samples))
@@ -194,7 +196,7 @@ def crosstalk(samples, step, ui):
 
 def crosstalk_terms(samples, step, ui):
     """Crosstalk on each level, and the part of it that the tail past the record adds at that phase."""
-    samples, count = checked_pulse(samples, step, ui, "aggressor pulse")
+    samples, count = checked_pulse(samples, step, ui, "aggressor pulse", MIN_BUDGET_UI)
     sums = cursor_sums(samples, count)
     worst = int(np.argmax(sums))
     return float(sums[worst]), float(tail_remainder(samples, count)[worst])

@@ -155,11 +155,11 @@ def test_superposition_of_a_known_pulse():
 def test_short_pulse_refused():
     short = trapezoid()[:100 * COUNT]
     with pytest.raises(ModelError, match="under the 100 UI"):
-        model.budget(make(short), NONE)
-    with pytest.raises(ModelError, match="under the 100 UI"):
         model.superpose([0.0], make(short), [1], 0.0)
+    with pytest.raises(ModelError, match="under the 70 UI"):
+        model.budget(make(short[:70 * COUNT]), NONE)
     with pytest.raises(ModelError, match="aggressor pulse covers"):
-        model.budget(make(trapezoid(), np.zeros(99 * COUNT)), NONE)
+        model.budget(make(trapezoid(), np.zeros(69 * COUNT)), NONE)
 
 
 def test_bad_inputs():
@@ -335,6 +335,17 @@ def test_tail_that_does_not_decay_is_refused(tail):
         model.tail_remainder(samples, COUNT)
     with pytest.raises(ModelError, match="does not decay"):
         model.budget(make(samples), NONE)
+
+
+def test_short_record_with_its_remainder_gives_the_long_record_budget():
+    victim = trapezoid() + exponential(0.2e-3, start_ui=2)
+    aggressor = exponential(-0.1e-3, start_ui=2)
+    long = model.budget(make(victim, aggressor), Assumptions())
+    cut = 71 * COUNT + 1
+    short = model.budget(make(victim[:cut], aggressor[:cut]), Assumptions())
+    assert short.opening == pytest.approx(long.opening, abs=1e-9)
+    assert short.crosstalk == pytest.approx(long.crosstalk, abs=1e-9)
+    assert short.tail > 2 * long.tail > 0
 
 
 def test_tail_within_the_solver_error_adds_nothing():
