@@ -714,3 +714,78 @@ At ss, 1.14 V and -40 C, benches/rx_retimer.sp failed gmin and source stepping, 
 transient stopped at the pad's ESD diode. The bench could skip the operating point and ramp its
 supplies, as the lane does.
 
+
+Model bench pulses
+------------------
+
+Factor of one half without a test
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The victim's pulse is half the difference between the lone-one run and the all-zeros run, and
+the aggressor's pulse is half the difference between its own run and that run's starting level.
+Both halves were taken inline in the block bench, so dropping either one passed every unit test,
+and with the aggressor doubled the slow opening still read 11.2 mV. The extraction is now two pure
+functions in lullground/model.py (victim_pulse and aggressor_pulse). They are tested on synthetic
+records of known levels, with the two runs swapped, and with runs that are missing, cut short,
+out of order or not finite. Dropping either half, or the aggressor's starting level, now fails a
+test.
+
+Pulse tail cut off at 101 UI
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At slow the victim's cursors at the best phase fall by 0.752 every 10 UI from 50 to 100 UI
+(46.4 uV at 60 UI and 14.8 uV at 100 UI), a time constant of about 35 UI. The cursors past the
+101 UI record therefore added 0.51 mV to each level, and the opening read 1.0 mV high. The cursor
+sums now add the geometric remainder of a fit to the record's last 30 UI. The ratio of the
+window's two halves is pooled over the phases, since one pole sets the decay at every phase, and
+each phase adds its own later half times q/(1 - q). The model stops on a tail that grows, turns
+over or decays with a time constant above 100 UI. A tail under 1 uV a cursor adds nothing, which
+is the case for the aggressor's tail at slow.
+
+With the remainder a shorter record gives the same budget. The table shows the slow pulse of
+the model bench (schematic blocks with the extracted slicer, 101 UI, before the changes below)
+cut in Python to each length. The model bench now records 71 UI, and the budget needs at least
+70 UI. The lane benches keep 101 UI, because their superposition and the training sum the
+record as it is.
+
+====== ============ ========== ============================
+record opening      width      remainder at the best phase
+====== ============ ========== ============================
+101 UI 22.475 mV    0.3266 UI  0.513 mV
+81 UI  22.476 mV    0.3266 UI  0.907 mV
+71 UI  22.479 mV    0.3266 UI  1.206 mV
+61 UI  22.491 mV    0.3268 UI  1.596 mV
+51 UI  22.778 mV    0.3296 UI  1.983 mV
+41 UI  25.478 mV    0.3547 UI  1.343 mV
+====== ============ ========== ============================
+
+Clock driver in the data pulse runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The lone-one and all-zeros runs carried the clock gr_driver with its channel, pads and
+termination, although the data pulse does not pass through them. They are left out, and the
+clock driver's four window gates stay on the odd phases as the load that its phase inputs put on
+tx_clkgen, which takes each run from 1,123 to 878 MOS devices. At slow the victim's pulse moved by
+at most 1.3 uV, and the two runs fell from 307 and 314 CPU s to 229 and 230 CPU s over the same
+101 UI. With the 71 UI record they take 185 and 187 CPU s, and the whole model bench 476 CPU s
+against 732 CPU s before the changes, both runs made one after the other on this machine. The
+remainder has been run at the slow corner only.
+
+Planted driver fault that the model rows catch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The series rppd at twice its length stays inside the model's margins at slow, as noted under
+the lane above, and with the model bench's pulse changes it leaves 13.5 mV and 0.236 UI. It
+stays planted and listed as not caught. A second planted fault draws gr_driver_slot's flying
+capacitor with half its width and half its length. A quarter of the area gives about a quarter
+of the 33 pF, so each bit's charge drops the plates about four times as far and the level at the
+pad droops within the bit. At slow it takes the opening to 8.7 mV, under the 10 mV of
+model_opening_height, which is the row it names. Its width of 0.218 UI still passes
+model_opening_width.
+
+The figures are model bench runs at slow (schematic blocks with the extracted slicer, 71 UI
+record with the tail's remainder), each fault applied to a scratch copy.
+
+========================== ============ ========== ========= ==========
+model bench at slow        opening      width      PD eye    pulse peak
+========================== ============ ========== ========= ==========
+clean                      22.48 mV     0.327 UI   86.4 mV   67.3 mV
+series rppd at twice l     13.48 mV     0.236 UI   78.4 mV   56.6 mV
+flying capacitor quarter   8.74 mV      0.218 UI   70.7 mV   56.9 mV
+========================== ============ ========== ========= ==========
