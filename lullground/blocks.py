@@ -17,8 +17,8 @@ LATENCY_WORDS = 2
 TAIL_UI = 101
 STEP = 1e-12
 
-# The model bench records 71 UI, because the budget adds the cursors past the record as the tail's
-# remainder. The lane benches keep 101 UI for superposition and training, which sum the record as it is.
+# the budget adds the cursors past its 71 UI as the tail's remainder, while superposition and training
+# in the lane benches sum the 101 UI record as it is
 BUDGET_TAIL_UI = 71
 
 # the lone one rides on d0, so it leaves through slot 0, whose drive window opens on ph2
@@ -71,8 +71,8 @@ def pulse_deck(corner, route, word_phase, one, name, record_ui=TAIL_UI):
               "xdriver s0 s1 s2 s3 ph0 ph2 ph4 ph6 en0 pad_tx vswing vdd 0 gr_driver",
               "xpad_tx pad_tx vdd 0 pad_esd", "xcw_pad_tx pad_tx 0 cparasitic c=5f"]
 
-    # The clock driver is left out, since the data pulse does not pass through it. Its window gates
-    # stay on the odd phases, because they are all the load its phase inputs put on tx_clkgen's ring.
+    # the clock driver is left out, as the data pulse does not pass through it, but its window gates stay
+    # on the odd phases because they are all the load that its phase inputs put on tx_clkgen's ring
     lines += [f"xclock_window{k} ph{2 * k + 1} ph{(2 * k + 3) % 8} vdd clock_windowb{k} vdd 0 gr_driver_nand3 wn=3u wp=2u"
               for k in range(4)]
     lines += receiver_pad("route0")

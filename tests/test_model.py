@@ -351,3 +351,19 @@ def test_short_record_with_its_remainder_gives_the_long_record_budget():
 def test_tail_within_the_solver_error_adds_nothing():
     samples = trapezoid() + exponential(0.5e-6, tau_ui=1000)
     assert np.all(model.tail_remainder(samples, COUNT) == 0.0)
+
+
+def test_data_pulse_deck_carries_no_clock_driver():
+    from pathlib import Path
+
+    from lullground import blocks, deck
+    corner = deck.Corner(Path("h"), Path("n"), Path("."), 1.14, 0.19, "slow")
+    text, lone_word, stop = blocks.pulse_deck(corner, deck.ROUTES["long"], 1.6e-9, True, "pulse_one", 71)
+    drivers = [line for line in text.splitlines() if line.endswith(" gr_driver")]
+    assert drivers == ["xdriver s0 s1 s2 s3 ph0 ph2 ph4 ph6 en0 pad_tx vswing vdd 0 gr_driver"]
+    assert "channel_long_clock" not in text
+    # each odd phase drives two window gates, as in the clock driver
+    gates = [line.split()[1:3] for line in text.splitlines() if "gr_driver_nand3" in line]
+    inputs = [phase for pair in gates for phase in pair]
+    assert sorted(inputs) == sorted(["ph1", "ph3", "ph5", "ph7"] * 2)
+    assert stop == pytest.approx(lone_word + 2 * blocks.WORD + 71 * UI)
