@@ -757,6 +757,12 @@ record opening      width      remainder at the best phase
 41 UI  25.478 mV    0.3547 UI  1.343 mV
 ====== ============ ========== ============================
 
+The model bench with the 71 UI record and the remainder was also run at tt and fast. The tail's
+fitted time constant is 35.5, 35.0 and 35.8 UI at tt, slow and fast, and the remainder at the best
+phase is 1.48, 1.21 and 1.65 mV. At tt and fast the lone-one and all-zeros runs differ by 18 and
+19 uV before the bit leaves. The tail at tt is still 42 uV at 70 UI, and its ratio over 10 UI stays
+between 0.747 and 0.755 from 30 to 70 UI, so the fit follows the pole and not the solver's error.
+
 Clock driver in the data pulse runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The lone-one and all-zeros runs carried the clock gr_driver with its channel, pads and
@@ -765,8 +771,7 @@ clock driver's four window gates stay on the odd phases as the load that its pha
 tx_clkgen, which takes each run from 1,123 to 878 MOS devices. At slow the victim's pulse moved by
 at most 1.3 uV, and the two runs fell from 307 and 314 CPU s to 229 and 230 CPU s over the same
 101 UI. With the 71 UI record they take 185 and 187 CPU s, and the whole model bench 476 CPU s
-against 732 CPU s before the changes, both runs made one after the other on this machine. The
-remainder has been run at the slow corner only.
+against 732 CPU s before the changes, both runs made one after the other on this machine.
 
 Planted driver fault that the model rows catch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
