@@ -216,7 +216,7 @@ def word_clock_phase(corner):
              "xclkgen ck2g ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ck250 vdd_data 0 tx_clkgen",
              "xserializer d0 d1 d2 d3 d4 d5 d6 d7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ck250 s0 s1 s2 s3 vdd_data 0 tx_serializer",
              *[f"rd{k} d{k} 0 {SOURCE_OHM}" for k in range(8)],
-             *[f"cph{k} ph{k} 0 60f" for k in range(8)],
+             *[f"xload_ph{k} ph{k} 0 cparasitic c=60f" for k in range(8)],
              TRAN.format(stop=stop), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
              "wrdata word_clock.txt v(ck250)", ".endc", ".end"]
     run_ngspice("\n".join(lines), corner.folder, "word_clock")
