@@ -770,8 +770,8 @@ termination, although the data pulse does not pass through them. They are left o
 clock driver's four window gates stay on the odd phases as the load that its phase inputs put on
 tx_clkgen, which takes each run from 1,123 to 878 MOS devices. At slow the victim's pulse moved by
 at most 1.3 uV, and the two runs fell from 307 and 314 CPU s to 229 and 230 CPU s over the same
-101 UI. With the 71 UI record they take 185 and 187 CPU s, and the whole model bench 476 CPU s
-against 732 CPU s before the changes, both runs made one after the other on this machine.
+101 UI. With the 71 UI record they take 175 to 187 CPU s, and the whole model bench 450 and
+476 CPU s in two runs, against 732 CPU s before the changes, all on this machine.
 
 Planted driver fault that the model rows catch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
