@@ -95,6 +95,12 @@ let settle = vector(2)*0
 let edges_missing = 0
 let energy_fj = 0
 
+* mismatch sample or corner
+* The kit draws a threshold shift for every device of a mismatch sample, this bench's own clock
+* driver included, and none at a corner. A sample goes from the search at code 0 straight to the
+* trim search, because only the offsets are read over samples.
+let sample = abs(@n.xmnck.nsg13_lv_nmos[delvto]) gt 0
+
 * stages: 0 code 0, 1 timing, 2 codes +31 and -31, 3 trim search, 4 trained code, 5 done
 let failed = 0
 let stage = 0
@@ -287,7 +293,11 @@ while stage lt 5
   end
 
   * timing
-  * clock edge, then latch output and q or qb, each rising through half the supply
+  * clock edge, then the latch difference and q or qb, each rising through half the supply
+  * Both latch outputs rise together to about 0.58 V at slow before they regenerate, so one output
+  * passing half the supply times the common mode. The difference in the expected direction is used.
+  * Its window runs 250 ps past the clock's fall, because the cell's own clock inverter holds the
+  * latch in evaluation after ck falls, and a late decision is printed rather than lost.
   if ran eq 1
     let p = 0
     foreach slicer xeven xodd
@@ -300,22 +310,29 @@ while stage lt 5
         set true = qo
         set false = qob
       end
+      set latch_r = {$slicer}.outr
+      set latch_i = {$slicer}.outi
       let j = 1
       repeat 4
         let plus = j - 2*floor(j/2)
-        if plus
-          set latch = {$slicer}.outr
-          set output = $true
-        else
-          set latch = {$slicer}.outi
-          set output = $false
-        end
         let crossing = vector(3)*0 - 1
         let from = (j + 0.1 + 0.5*p)*1e-9
         let window = 0.4e-9
         let n = 0
-        foreach wave $clock $latch $output
-          let signal = v($wave)
+        repeat 3
+          if n eq 0
+            let signal = v($clock)
+          end
+          if n eq 1
+            let signal = (2*plus - 1)*(v($latch_r) - v($latch_i))
+          end
+          if n eq 2
+            if plus
+              let signal = v($true)
+            else
+              let signal = v($false)
+            end
+          end
           let below = (time ge from)*(signal lt half)
           let low_time = vecmin(time + (1 - below))
           let above = (time gt low_time)*(signal ge half)
@@ -326,8 +343,6 @@ while stage lt 5
           end
           if n eq 0
             let from = crossing[0]
-            let window = 0.5e-9
-          else
             let window = 0.75e-9
           end
           let n = n + 1
@@ -442,6 +457,21 @@ while stage lt 5
     let resolve_mv = 500*vecmax(abs(upper_high - lower_low))
     echo "offset_raw_mv = $&offset_raw_mv"
     echo "resolve_mv = $&resolve_mv"
+
+    * walk length of a sample, at 1.5 mV a code or more, with three codes to spare
+    * A walk that falls short is run again to the end code.
+    if sample
+      let p = 0
+      repeat 2
+        let direction[p] = 1 - 2*(threshold[p] ge 0)
+        let walk_length[p] = floor(abs(threshold[p])/1.5e-3) + 4
+        if walk_length[p] gt 31
+          let walk_length[p] = 31
+        end
+        let p = p + 1
+      end
+      let stage = 3
+    end
   end
   if ran eq 1
     if edges_missing eq 0
@@ -457,7 +487,7 @@ while stage lt 5
       echo "decision_ps = $&decision_ps"
       echo "q_settle_ps = $&q_settle_ps"
     else
-      echo "note: $&edges_missing of 8 decisions at 5 mV from the threshold gave no latch or q edge before the clock fell"
+      echo "note: $&edges_missing of 8 decisions at 5 mV from the threshold gave no latch difference or q edge within 750 ps of the clock edge"
     end
     echo "energy_fj = $&energy_fj"
     let stage = 2

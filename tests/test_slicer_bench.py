@@ -1,6 +1,7 @@
 """benches/slicer.sp on behavioural slicers of known threshold, trim step and regeneration."""
 
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -14,13 +15,17 @@ VDD = 1.2
 
 # a stand-in latch swings 0.6 V from the clock edge to the SR stage's threshold
 LATCH_SWING = 0.6
+SAMPLE_LINE = "let sample ="
 
 
-def run_deck(tmp_path, even, odd, standins=None, vdd=VDD):
+def run_deck(tmp_path, even, odd, standins=None, vdd=VDD, sample=False):
     """Run the bench as signoff does, with the stand-ins in place of the deck's own copies of the cells
-    and each slicer instance given its stand-in's parameters. Returns the figures and the error lines."""
+    and each slicer instance given its stand-in's parameters. The stand-ins have no mismatch to read,
+    so the line that tells a sample from a corner is replaced. Returns the figures and the error lines."""
     lines = DECK.read_text().splitlines()[1:]
     lines = [line for line in lines if not re.match(r"\.include\s+\S*circuits/", line)]
+    assert sum(line.startswith(SAMPLE_LINE) for line in lines) == 1
+    lines = [f"{SAMPLE_LINE} {int(sample)}" if line.startswith(SAMPLE_LINE) else line for line in lines]
     for index, line in enumerate(lines):
         for name, settings in (("Xeven", even), ("Xodd", odd)):
             if line.startswith(name + " ") and line.split()[-1] == "slicer":
@@ -126,6 +131,74 @@ def test_fast_slicer_decision_time(tmp_path):
     assert errors == []
     assert figures["decision_ps"] == pytest.approx(latch_time(40e-12, 5e-3) * 1e12, abs=4)
     assert figures["resolve_mv"] < 0.3
+
+
+# Both outputs rise to 0.7 V with the clock and go to the rails over 120 ps from the latch time, so
+# either output passes half the supply at the clock edge and their difference 60 ps after the latch time.
+def test_decision_is_timed_on_the_latch_difference(tmp_path):
+    slicer = dict(offset="1.1m", tau="40p", common=0.7, ramp="120p")
+    figures, errors = run_deck(tmp_path, slicer, dict(slicer, offset="-0.7m"))
+    assert errors == []
+    expected = latch_time(40e-12, 5e-3) * 1e12 + 60
+    for name in ("decision_plus_ps", "decision_minus_ps", "decision_ps"):
+        assert figures[name] == pytest.approx(expected, abs=6), name
+    # the stand-in's SR stage follows the slow difference, so q crosses with it
+    assert figures["decision_ps"] - 1 < figures["q_settle_ps"] < expected + 10
+
+
+# Before it decides, the output that will win sits at 0.7 V and the other at 0.3 V. The stand-in's
+# outputs move over about 20 ps, and their difference passes half the supply 5.5 ps before the latch time.
+@pytest.mark.parametrize("late", ["even", "odd"])
+def test_one_output_past_half_supply_is_no_decision(tmp_path, late):
+    slow, fast = dict(offset="1.1m", tau="70p", common=0.5, lead=0.4), dict(offset="-0.7m", tau="40p")
+    figures, errors = run_deck(tmp_path, *((slow, fast) if late == "even" else (fast, slow)))
+    assert errors == []
+    assert figures["decision_ps"] == pytest.approx(latch_time(70e-12, 5e-3) * 1e12 - 5.5, abs=6)
+
+
+SAMPLE_FIGURES = {"offset_raw_mv", "resolve_mv", "code_even", "code_odd", "offset_trimmed_mv"}
+
+
+@pytest.mark.parametrize("even, odd, expected", UNEQUAL[:2])
+def test_sample_measures_the_offsets_alone(tmp_path, even, odd, expected):
+    figures, errors = run_deck(tmp_path, even, odd, sample=True)
+    assert errors == []
+    assert set(figures) == SAMPLE_FIGURES
+    for name in SAMPLE_FIGURES - {"resolve_mv"}:
+        assert figures[name] == pytest.approx(expected[name], abs=TOLERANCE[name]), name
+
+
+# At 0.5 mV a code the first walk of a sample, planned at 1.5 mV a code, stops at code -10 short of
+# the crossing, and the second walk goes on to code -19, where the threshold is -0.3 mV.
+@pytest.mark.parametrize("sample", [False, True])
+def test_sample_walk_that_falls_short_is_run_to_the_end(tmp_path, sample):
+    figures, errors = run_deck(tmp_path, dict(offset="9.2m", step="0.5m"), dict(offset="-1.9m", step="2m"), sample=sample)
+    assert errors == []
+    expected = dict(offset_raw_mv=9.2, code_even=-19, code_odd=1, offset_trimmed_mv=0.3)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=TOLERANCE[name]), name
+
+
+# The deck's own clock driver is read for the kit's mismatch draw, with the kit's models.
+@pytest.mark.parametrize("section, expected", [("mos_tt", 0), ("mos_tt_mismatch", 1)])
+def test_sample_is_told_from_a_corner(tmp_path, section, expected):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set, so the kit's transistor models cannot be found")
+    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    init = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi {path}" for path in sorted((models / "osdi").glob("*.osdi")))]
+    (tmp_path / ".spiceinit").write_text("\n".join(init) + "\n")
+    lines = DECK.read_text().splitlines()
+    driver = [line for line in lines if line.startswith("XMNck ")]
+    probe = [line for line in lines if line.startswith(SAMPLE_LINE)]
+    assert len(driver) == 1 and len(probe) == 1
+    deck = ["* mismatch probe", f".lib {models}/models/cornerMOSlv.lib {section}", "Vck ck 0 0", "Vdrive ck_drive 0 1.2",
+            *driver, ".control", "set num_threads=1", *probe, 'echo "sample = $&sample"', ".endc", ".end"]
+    (tmp_path / "probe.sp").write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    found = re.findall(r"(?m)^sample = (\S+)$", done.stdout)
+    assert found == [str(expected)], done.stdout + done.stderr
 
 
 def test_slicer_that_never_decides_fails(tmp_path):
