@@ -714,3 +714,145 @@ At ss, 1.14 V and -40 C, benches/rx_retimer.sp failed gmin and source stepping, 
 transient stopped at the pad's ESD diode. The bench could skip the operating point and ramp its
 supplies, as the lane does.
 
+
+Slicer decision time
+--------------------
+
+Decision timed on the common mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+benches/slicer.sp took the decision where one latch output rose through half
+the supply. Both outputs of the StrongARM rise together before they
+regenerate, to near half the supply at slow, and the output that wins passes
+half the supply while the other is still close behind it, so the figure timed
+the common mode rather than the decision. The exclusive set and reset gates
+switch only when one output is high and the other low. The bench now takes
+the time where outr - outi, in the direction that the input calls for, rises
+through half the supply. Its window runs to 750 ps after the clock edge,
+because the cell's own clock inverter keeps the latch in evaluation for about
+75 ps after ck falls at slow, and a late decision is printed instead of being
+lost. The old and new figures of the drawn and extracted third drawing are
+given below (5 mV either side of each slicer's threshold, worse slicer).
+
+=================================================  =========  =========  =========
+figure (extracted third drawing)                   tt         slow       fast
+=================================================  =========  =========  =========
+one output through half the supply (old bench)     255.3 ps   360.7 ps   178 ps
+outr - outi through half the supply                419.1 ps   597.9 ps   286.5 ps
+q settled                                          440.8 ps   615.9 ps   303.3 ps
+=================================================  =========  =========  =========
+
+The new figures come from `signoff sim signoff/lane.toml slicer --corner
+tt,slow,fast --samples 0`. q is unchanged, since the set-reset latch always
+followed the difference. At slow the decision misses the 450 ps planned by
+148 ps, and the latch still regenerates while the reset is turning on. The
+lane does not lose bits from it (272 bits without error at slow on this
+drawing), but that margin rests on the late reset. The bench's tests now
+include a stand-in whose outputs share a common mode above half the supply
+and one whose winning output alone passes half the supply, and both fail
+the single-output timing.
+
+Mismatch samples ran the corner figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Each mismatch sample ran the whole slicer bench, 40 transients and about
+105 CPU seconds at tt, although the rows read only the offsets before and
+after trim over samples. signoff gives a deck no sign of a sample, so the
+bench reads the kit's threshold draw on its own clock-driver NMOS
+(delvto of its PSP instance), which is exactly zero at a corner and drawn
+in every sample. A sample then skips the timing run and the searches at
+codes +31 and -31, and plans its trim walk at 1.5 mV a code with three codes
+to spare, walking again to the end code if that falls short. The same
+sample (tt, seed 1, extracted cell) ran in 105 s before and 52 s after, in
+17 transients, with the same offsets (7.75 mV before trim, 1.5 mV after)
+and trim codes (-3 and -1). Corner runs are unchanged, so the trim range and
+the planted reversed trim are judged as before.
+
+Slicer out of headroom when slow and cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Still open. At ss, 1.14 V and -40 C the drawn and extracted third drawing
+gives no difference of half the supply within 750 ps of the clock edge for
+5 mV (8 of 8 decisions), leaves inputs within 12.5 mV of its threshold
+undecided, and its trim-range run finds no operating point (benches/slicer.sp
+in benches/crossed.toml at slow_cold). The thresholds of the latch's two
+pairs add up to about 1.1 V of the 1.14 V supply there, so the outputs stall
+with little overdrive on either pair. At the other three crossings the drawn
+slicer decides 5 mV in 349.2 ps (fast_hot), 593.6 ps (slow_fast_passives) and
+287.7 ps (fast_slow_passives) on outr - outi, with a trim range of 65 mV or
+more.
+
+The schematic with the drawn cell's wiring added was not a fair stand-in
+for the drawing. With the whole extracted capacitor network placed as
+cparasitic loads on the schematic (403 capacitors, 216 fF in all) it still
+left 10.6 mV undecided at slow and decided no 5 mV input within 750 ps,
+while the extracted cell decides in 598 ps with 0.125 mV undecided. Each
+node's total placed to ground was worse again (16.9 mV undecided). With the
+wiring equal, the difference lies in the devices, where the drawing has single
+fingers with their own junction areas and the schematic has the kit's estimate
+for a multi-finger device. The attempts below therefore edit the devices of
+the extracted netlist itself, keep its wiring, and scale each changed device's
+junction areas and perimeters with its width. That netlist, unchanged,
+reproduces the extracted run exactly (598 ps, 0.125 mV, 65.2 mV of trim range
+at slow).
+
+A single-slicer sweep of one decision per level at slow and slow_cold
+(schematic with wiring, used only to rank changes) showed that longer latch
+PMOS devices (0.2 um and 0.3 um) regenerate more slowly, because their added
+capacitance outweighs the lower threshold, that the latch PMOS wells on xi
+and xr change little, and that a faster clock inverter, a latch NMOS pair
+at 0.2 um and a wider input pair and tail help.
+
+Each attempt ran benches/slicer.sp at slow_cold, tt, slow and fast, from a
+copy of the crossed-corner configuration that takes the edited netlist as the
+slicer's schematic (kept only in the build folder). In the table, none means
+that no decision came within 750 ps of the clock edge, and no op that the
+trim-range run found no operating point.
+
+==============================================  ==========  ==========  ==========  ==========
+figure                                          drawn       attempt 1   attempt 2   attempt 3
+==============================================  ==========  ==========  ==========  ==========
+slow_cold: outr - outi at half supply, 5 mV     none        none        584.9 ps    563.4 ps
+slow_cold: q settled                            none        none        660.6 ps    638.3 ps
+slow_cold: undecided, half band                 12.5 mV     7.4 mV      4.25 mV     3.25 mV
+slow_cold: trim range                           no op       57.5 mV     53.8 mV     51.0 mV
+slow_cold: energy per decision                  200.7 fJ    216.5 fJ    282.7 fJ    325.7 fJ
+slow: outr - outi at half supply, 5 mV          597.9 ps    545.4 ps    500.0 ps    463.3 ps
+slow: q settled                                 615.9 ps    591.2 ps    550.5 ps    518.0 ps
+slow: undecided, half band                      0.125 mV    1 mV        1 mV        1.625 mV
+slow: trim range                                65.2 mV     67.4 mV     62.1 mV     56.7 mV
+slow: energy per decision                       263.5 fJ    275.8 fJ    322.8 fJ    366.8 fJ
+tt: outr - outi at half supply, 5 mV            419.1 ps    379.6 ps    352.8 ps    333.4 ps
+tt: trim range, energy                          77.2 mV,    79.0 mV,    73.1 mV,    68.3 mV,
+                                                320.9 fJ    332.8 fJ    376.3 fJ    422.2 fJ
+fast: outr - outi at half supply, 5 mV          286.5 ps    260.9 ps    241.9 ps    228.6 ps
+fast: trim range, energy                        92.3 mV,    95.2 mV,    85.3 mV,    80.7 mV,
+                                                368.9 fJ    381.1 fJ    427.6 fJ    481.2 fJ
+offset at code 0 without mismatch, tt           0.25 mV     0 mV        -3.9 mV     -8.6 mV
+==============================================  ==========  ==========  ==========  ==========
+
+Attempt 1 doubles the clock inverter (4u and 5u) and lengthens the latch NMOS
+pair to 0.2 um, which lowers its threshold. At slow_cold the band shrinks
+only to 7.4 mV and no 5 mV decision comes within 750 ps, and at slow the band
+grows from 0.125 to 1 mV.
+
+Attempt 2 adds an input pair and tail 1.5 times as wide (12u and 24u) to
+attempt 1, so xi and xr reach the latch PMOS threshold sooner. At slow_cold
+it decides 5 mV in 585 ps, which is after the clock falls, and 4.25 mV stays
+undecided. At slow it decides in 500 ps with q at 551 ps. The offset at
+code 0 without mismatch grows with the input pair (-3.9 mV at tt), most
+likely because its larger gate to drain capacitance kicks back into the
+input's 50 ohm source but not into the ground reference. That cause was
+not checked.
+
+Attempt 3 triples the clock inverter and doubles the input pair and tail (16u
+and 32u), with the latch NMOS pair of attempt 1. At slow_cold it decides 5 mV in 563 ps, still after the clock falls,
+with 3.25 mV undecided and 51 mV of trim range. At slow it decides in 463 ps
+and q settles in 518 ps, the only result within the 550 ps planned for q, but
+the decision still misses 450 ps, the band grows to 1.6 mV, the trim range
+falls to 56.7 mV, the energy rises by 40% and the offset at code 0 reaches
+-8.6 mV at tt.
+
+None of the three decides 5 mV before the clock falls at slow_cold or within
+450 ps at slow, so none was drawn, and circuits/slicer.spice keeps the third
+drawing. In the schematic at slow, xi and xr take about 200 ps from the
+clock edge to reach the latch PMOS threshold from ground, and the outputs
+then regenerate with little overdrive on either pair. Closing the gap will
+take more than the sizing tried here.
