@@ -729,7 +729,7 @@ switch only when one output is high and the other low. The bench now takes
 the time where outr - outi, in the direction that the input calls for, rises
 through half the supply. Its window runs to 750 ps after the clock edge,
 because the cell's own clock inverter keeps the latch in evaluation for about
-75 ps after ck falls at slow, and a late decision is printed instead of being
+100 ps after ck falls at slow, and a late decision is printed instead of being
 lost. The old and new figures of the drawn and extracted third drawing are
 given below (5 mV either side of each slicer's threshold, worse slicer).
 
