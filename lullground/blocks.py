@@ -9,7 +9,8 @@ import numpy as np
 
 from . import measure, model, pulse, waveform
 from .deck import (CONTROL_OHM, D_AFTER_CK250, EDGE, ROOT, ROUTES, SOURCE_OHM, TRAN, UI, WORD, Corner, LaneError, includes_models,
-                   mos_devices, nrz, print_figures, pwl, ramp, run_ngspice, static_sources, word_clock_phase)
+                   mos_devices, nrz, print_figures, pwl, ramp, run_ngspice, static_sources, steady_word_phase,
+                   word_clock_phase)
 
 # lone bit and record length
 SETTLE_WORDS = 2
@@ -140,29 +141,45 @@ def run_all(corner, decks):
         return dict(zip(decks, pool.map(lambda name: run_ngspice(decks[name], corner.folder, name), decks)))
 
 
+def word_clock_drift(t, ck250, vdd, expected, after):
+    """Largest distance of ck250's rising edges after a given time from the expected phase, modulo a word."""
+    edges = measure.crossings(t, ck250, vdd / 2, "rise")
+    edges = edges[edges > after]
+    if len(edges) == 0:
+        raise LaneError(f"ck250 has no rising edge after {after * 1e9:.3f} ns")
+    return float(np.max(np.abs((edges - expected + WORD / 2) % WORD - WORD / 2)))
+
+
 def pulses(corner, route, extra=None, record_ui=TAIL_UI):
     """Victim and aggressor pulses at the victim's receiver pad, from transistor runs at the corner.
 
     extra holds further decks to run alongside, by name, and their output is returned with the pulse.
     """
+    vectors = ["v(pad_rx)", "v(s0)", "v(ph2)", "v(ck250)"]
     word_phase = word_clock_phase(corner)
-    one, lone_word, stop = pulse_deck(corner, route, word_phase, True, "pulse_one", record_ui)
-    zeros, _, _ = pulse_deck(corner, route, word_phase, False, "pulse_zeros", record_ui)
-    decks = {"pulse_one": one, "pulse_zeros": zeros}
+    decks = {}
     if route.aggressor:
         decks["pulse_aggressor"] = aggressor_deck(corner, route, "pulse_aggressor", record_ui)
     decks.update(extra or {})
-    outputs = run_all(corner, decks)
+    outputs = {}
 
-    vectors = ["v(pad_rx)", "v(s0)", "v(ph2)", "v(ck250)"]
-    t_one, one = read_run(corner, "pulse_one", vectors)
-    t_zeros, zeros = read_run(corner, "pulse_zeros", vectors)
-
-    # word clock where the sources expect it
-    edges = measure.crossings(t_zeros, zeros["v(ck250)"], corner.vdd / 2, "rise")
-    edges = edges[edges > lone_word - WORD]
-    drift = (edges - word_phase + WORD / 2) % WORD - WORD / 2
-    if len(edges) == 0 or np.max(np.abs(drift)) > 150e-12:
+    # The ring of tx_clkgen has no reset, and at ss, 1.14 V, -40 C it started about one bench clock
+    # period away from the short run that predicts its phase. Both pulse decks are then run once more
+    # with the phase that the all-zeros run showed, since that run's sources do not depend on it.
+    for attempt in range(2):
+        one, lone_word, stop = pulse_deck(corner, route, word_phase, True, "pulse_one", record_ui)
+        zeros, _, _ = pulse_deck(corner, route, word_phase, False, "pulse_zeros", record_ui)
+        outputs.update(run_all(corner, {"pulse_one": one, "pulse_zeros": zeros, **decks}))
+        decks = {}
+        t_one, one = read_run(corner, "pulse_one", vectors)
+        t_zeros, zeros = read_run(corner, "pulse_zeros", vectors)
+        if word_clock_drift(t_zeros, zeros["v(ck250)"], corner.vdd, word_phase, lone_word - WORD) <= 150e-12:
+            break
+        if attempt == 0:
+            predicted, word_phase = word_phase, steady_word_phase(t_zeros, zeros["v(ck250)"], corner.vdd, stop)
+            print(f"note: ck250 rose {predicted * 1e9:.3f} ns into its word in the short run and {word_phase * 1e9:.3f} ns "
+                  "in the pulse runs, which are run again at that phase", file=sys.stderr)
+    else:
         raise LaneError("ck250 started in another phase than in its own run, so the word sources are mistimed")
 
     launch = launch_edge(t_one, one, corner.vdd, lone_word)

@@ -71,3 +71,34 @@ def test_unwritable_pulse(tmp_path):
     bad = Pulse(pulse.corner, pulse.route, pulse.step, pulse.ui, pulse.victim, pulse.aggressor[:-1])
     with pytest.raises(PulseError, match="as long as"):
         write(tmp_path / "bad.pulse", bad)
+
+
+# word clock of the pulse runs
+
+def _word_clock(phase, stop=40e-9, step=5e-12, vdd=1.2):
+    from lullground.deck import WORD
+    t = np.arange(0.0, stop, step)
+    high = ((t - phase) % WORD) < WORD / 2
+    return t, np.where(high, vdd, 0.0)
+
+
+def test_word_clock_drift_known_phase():
+    from lullground.blocks import word_clock_drift
+    t, ck250 = _word_clock(1.273e-9)
+    assert word_clock_drift(t, ck250, 1.2, 1.273e-9, 10e-9) < 10e-12
+    assert abs(word_clock_drift(t, ck250, 1.2, 0.787e-9, 10e-9) - 0.486e-9) < 10e-12
+    assert abs(word_clock_drift(t, ck250, 1.2, 1.773e-9, 10e-9) - 0.5e-9) < 10e-12
+
+
+def test_word_clock_drift_wraps_at_a_word():
+    from lullground.blocks import word_clock_drift
+    t, ck250 = _word_clock(3.9e-9)
+    assert abs(word_clock_drift(t, ck250, 1.2, 0.1e-9, 10e-9) - 0.2e-9) < 10e-12
+
+
+def test_word_clock_drift_without_edges():
+    from lullground.blocks import word_clock_drift
+    from lullground.deck import LaneError
+    t = np.arange(0.0, 40e-9, 5e-12)
+    with pytest.raises(LaneError):
+        word_clock_drift(t, np.zeros_like(t), 1.2, 1e-9, 10e-9)
