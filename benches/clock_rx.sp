@@ -2,11 +2,12 @@ clock receiver duty cycle
 .param amp=0.05 edge=180p
 
 * rails come up over the first nanosecond, so the bias is seen to settle
-vrx vrx 0 pwl(0 0 1n {vdd})
-vline vline 0 pwl(0 0 1n {vdd})
+* the dc values give the operating point for the ac run
+vrx vrx 0 dc {vdd} pwl(0 0 1n {vdd})
+vline vline 0 dc {vdd} pwl(0 0 1n {vdd})
 
 * forwarded clock at 1 GHz through the source impedance, 200 fF of pad
-vclk clk 0 pulse({-amp} {amp} 0.5n {edge} {edge} {500p - edge} 1n)
+vclk clk 0 pulse({-amp} {amp} 0.5n {edge} {edge} {500p - edge} 1n) ac 1
 rclk clk pad 50
 cpad pad 0 200f
 
@@ -24,6 +25,13 @@ XMPYB lyb yb vline vline sg13_lv_pmos w=20u l=0.13u ng=1
 
 .control
 set num_threads=1
+
+* gain to the squaring stage about the self-biased operating point
+ac lin 1 1g 1g
+let gain = abs(v(xdut.sqin)/v(pad))
+echo "gain_1ghz = $&gain"
+setplot const
+
 let misses = 0
 let duty_max = 0
 let duty_early_max = 0
@@ -100,12 +108,94 @@ foreach case 50 200
   end
 end
 
+* smallest pad amplitude that still gives ck and ckb full swing, by geometric bisection between
+* 0.05 mV and 50 mV: a pass needs six rises through 90% and six falls through 10% of the supply,
+* five periods apart, on each output from 12 ns
+alterparam edge = 180p
+setplot const
+let bottom = 0.05e-3
+let top = 50e-3
+let full_swing = 0
+let tries = 0
+let trial = 0
+let trial_mv = 0
+let pass = 0
+let search_step = 0
+while search_step lt 10
+  if search_step = 0
+    let trial = top
+  end
+  if search_step = 1
+    let trial = bottom
+  end
+  if search_step gt 1
+    let trial = sqrt(bottom*top)
+  end
+  alterparam amp = $&trial
+  reset
+  tran 10p 18.2n
+  let upper = 0.9*v(vrx)[length(v(vrx)) - 1]
+  let lower = 0.1*v(vrx)[length(v(vrx)) - 1]
+  let swing_ck_rise1 = -1
+  let swing_ck_rise6 = -1
+  let swing_ck_fall1 = -1
+  let swing_ck_fall6 = -1
+  let swing_ckb_rise1 = -1
+  let swing_ckb_rise6 = -1
+  let swing_ckb_fall1 = -1
+  let swing_ckb_fall6 = -1
+  meas tran swing_ck_rise1 when v(ck)=$&upper rise=1 td=12n
+  meas tran swing_ck_rise6 when v(ck)=$&upper rise=6 td=12n
+  meas tran swing_ck_fall1 when v(ck)=$&lower fall=1 td=12n
+  meas tran swing_ck_fall6 when v(ck)=$&lower fall=6 td=12n
+  meas tran swing_ckb_rise1 when v(ckb)=$&upper rise=1 td=12n
+  meas tran swing_ckb_rise6 when v(ckb)=$&upper rise=6 td=12n
+  meas tran swing_ckb_fall1 when v(ckb)=$&lower fall=1 td=12n
+  meas tran swing_ckb_fall6 when v(ckb)=$&lower fall=6 td=12n
+  let found = (swing_ck_rise1 gt 0) & (swing_ck_rise6 gt 0) & (swing_ck_fall1 gt 0) & (swing_ck_fall6 gt 0)
+  let found = found & (swing_ckb_rise1 gt 0) & (swing_ckb_rise6 gt 0) & (swing_ckb_fall1 gt 0) & (swing_ckb_fall6 gt 0)
+  let periods = abs(swing_ck_rise6 - swing_ck_rise1 - 5n) + abs(swing_ck_fall6 - swing_ck_fall1 - 5n)
+  let periods = periods + abs(swing_ckb_rise6 - swing_ckb_rise1 - 5n) + abs(swing_ckb_fall6 - swing_ckb_fall1 - 5n)
+  let pass = found & (periods lt 0.1n)
+  let trial_mv = trial*1e3
+  echo amplitude $&trial_mv mV, full swing $&pass
+  let tries = tries + 1
+
+  * a miss at 50 mV or a pass at the bottom ends the search and is counted as a missed edge
+  if search_step = 0
+    if pass = 0
+      let misses = misses + 1
+      let full_swing = top
+      break
+    end
+  end
+  if search_step = 1
+    if pass = 1
+      let misses = misses + 1
+      let full_swing = bottom
+      break
+    end
+  end
+  if search_step gt 1
+    if pass = 1
+      let top = trial
+    else
+      let bottom = trial
+    end
+  end
+  let full_swing = top
+  let search_step = search_step + 1
+end
+let full_swing_mv = full_swing*1e3
+
 echo "missed_edges = $&misses"
 echo "duty_error_ps = $&duty_max"
 echo "duty_error_15ns_ps = $&duty_early_max"
 echo "delay_ps = $&delay_max"
 echo "skew_ps = $&skew_max"
 echo "energy_pj = $&energy_max"
+echo "min_clock_mv = $&full_swing_mv"
+echo "search_runs = $&tries"
 .endc
 
 .end

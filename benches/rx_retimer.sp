@@ -1,11 +1,12 @@
 rx_retimer behind two slicers at +-100 mV and +-20 mV
 .param phase=3n
 
-* supplies
-Vdut vdut 0 {vdd}
-Vslicer vslicer 0 {vdd}
-Vdemux vdemux 0 {vdd}
-Vclock vclock 0 {vdd}
+* supplies ramp from zero over 1 ns with uic, as in the lane, because no dc operating point
+* of the whole bench is found at ss, 1.14 V, -40 C
+Vdut vdut 0 pwl(0 0 1n {vdd})
+Vslicer vslicer 0 pwl(0 0 1n {vdd})
+Vdemux vdemux 0 pwl(0 0 1n {vdd})
+Vclock vclock 0 pwl(0 0 1n {vdd})
 
 * clock through the delay line at code 0
 Vclk clkgen 0 PULSE(0 {vdd} 1n 50p 50p 450p 1n)
@@ -126,8 +127,8 @@ set num_threads=1
 * sampling phase from a short run
 * the slicer's own clock buffer takes about 40 ps, so each bit is centred 40 ps after ck
 save v(ck) v(vdut)
-tran 10p 4n
-let half = v(vdut)[0] / 2
+tran 10p 4n 0 10p uic
+let half = v(vdut)[length(v(vdut)) - 1] / 2
 set half_vdd = $&half
 let first = -1
 meas tran first when v(ck)=$half_vdd rise=1 from=2.5n
@@ -146,7 +147,7 @@ alterparam phase = $centre_text
 reset
 save v(ck) v(ckb) v(qe) v(qo) v(re) v(ro) v(datagen) vdut#branch v(xdut.e1) v(xdut.o1) v(xdut.xe1.master) v(xdut.xe1.masterb) v(xdut.xo1.master) v(xdut.xo1.masterb) v(xdut.xe2.master) v(xdut.xe2.slave) v(xdut.xo2.master) v(xdut.xo2.slave)
 let t_stop = $centre_text + 68n
-tran 10p $&t_stop
+tran 10p $&t_stop 0 10p uic
 let centre = $centre_text
 let half = $half_vdd
 
