@@ -714,3 +714,53 @@ At ss, 1.14 V and -40 C, benches/rx_retimer.sp failed gmin and source stepping, 
 transient stopped at the pad's ESD diode. The bench could skip the operating point and ramp its
 supplies, as the lane does.
 
+
+Clock receiver at the crossed corners
+-------------------------------------
+
+Self-biased inverters in weak inversion when slow and cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The stall of the first receiver at ss, 1.14 V and -40 C has three causes. Vtn and |Vtp| add up
+to about 1.21 V there, more than the supply, so an inverter held at its own trip point runs in
+weak inversion (3.6 uA and 147 uS in 1u/2u). The first stage, with its feedback resistor ending
+on the coupled input, gave a gain of about 1 from the pad at 1 GHz. The weak
+cross-coupled pair behind the transmission gate then held its node as a hysteresis latch. A
+scratch AC run of four AC-coupled self-biased inverters confirmed it: from the pad to the fourth
+stage at 1 GHz the gain was 0.25 with 1u/2u stages and 4.3 with 4u/8u stages, against 8.8 and 50
+at tt.
+
+The receiver now has three split-gate stages. In each, the NMOS and PMOS gates are coupled from
+the previous node through their own cap_cmim. The NMOS gate is biased by a resistor from the
+stage output, and the PMOS gate by a resistor from a diode-connected PMOS that carries a quarter
+of the stage current through rppd. The two gate voltages no longer have to add up to the supply,
+so both devices stay in strong inversion at every corner. A self-biased inverter, AC-coupled
+from stage 3, is the squaring stage, and there is no cross-coupled pair. Every stage ahead of the
+squaring point is AC-coupled, so no offset passes from one to the next. The gain from the pad to
+the squaring stage's input at 1 GHz is 42 at slow_cold (benches/clock_rx.sp, schematic).
+
+Bias resistors loading the stages
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the first split-gate sizing (1.5u NMOS, 4u PMOS, 22 uA of reference), shortening every
+bias resistor from about 31 kOhm to 12.6 kOhm and the NMOS coupling capacitors from 97 to 55 fF,
+to settle the bias faster, cut the gain at slow_cold from 30 to 7. The resistor loads the stage output against a small gm. The NMOS was
+widened to 3u, the reference PMOS narrowed to 1u so each stage carries four times its current
+(about 155 uA per stage at slow_cold), and the resistors were set to 16.8 kOhm. The phase of ck then
+moves by at most 2.8 ps between 15 and 31 ns in the receiver bench (slow_cold), and by less
+than 2 ps at the other corners.
+
+Duty of ck at slow transistors and 125 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With 1u/1.9u output inverters the duty error of ck ranged from -14.8 ps at slow_fast_passives to
++1.6 ps at fast, and the clock path reached 24.1 ps at slow_fast_passives against its 25 ps
+limit. The single inverter behind the transmission gate is the stage whose rise and fall do not
+cancel, and its edges were slow at ss and 125 C. The inverter after the squaring stage, the
+transmission gate and the three inverters behind them were doubled in width. The duty error of ck then
+stays within 7 ps at every corner and crossing, and the clock path's worst is 16.7 ps
+(slow_cold, code 0). The delay line's own duty error ranges from about +12 ps at code 0 when
+slow and cold to about -14 ps at code 127 when fast and hot, and sets most of that figure.
+
+Smallest-clock search that toggled at its bottom
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first amplitude search in benches/clock_rx.sp started at 0.4 mV. At fast and at
+fast_slow_passives the receiver gave full swing there, and the bench counted the search as a
+missed edge. The search now starts at 0.05 mV.
