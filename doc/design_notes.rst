@@ -764,3 +764,18 @@ Smallest-clock search that toggled at its bottom
 The first amplitude search in benches/clock_rx.sp started at 0.4 mV. At fast and at
 fast_slow_passives the receiver gave full swing there, and the bench counted the search as a
 missed edge. The search now starts at 0.05 mV.
+
+Clock-path duty spread over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Over 30 fixed-seed mismatch samples at tt the duty error of y at code 0 ranged from 0.74 to
+35.9 ps (sigma 10.3 ps), and 4 samples exceeded the 25 ps limit (benches/clock_duty.sp,
+schematic). In the first 12 samples ck at the output of clock_rx stayed within -0.7 to 7.2 ps,
+while y differed from ck by -4.9 to +33.2 ps. The spread therefore comes from the delay line,
+whose chain of small inverters adds the rise and fall mismatch of every stage to the high time.
+It is not fixed. The receiver's own part is held by its AC-coupled stages, as intended.
+
+Retimer bench started from ramped rails
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+benches/rx_retimer.sp now ramps its supplies from zero over 1 ns and starts its transients with
+uic, as the lane does. At slow_cold it then runs to the end with no error in its 128 bits (64 at
+100 mV and 64 at 20 mV) and no swapped pair.
