@@ -1,4 +1,4 @@
-clock receiver duty cycle
+clock receiver duty cycle, gain and smallest clock
 .param amp=0.05 edge=180p
 
 * rails come up over the first nanosecond, so the bias is seen to settle

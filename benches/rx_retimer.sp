@@ -278,11 +278,15 @@ while k lt pairs
 end
 
 * clocked nodes against the rails, a sign of a stage left floating
+* taken from the first data bit, after the rails have ramped up, and a measure that finds
+* nothing leaves 1 kV on either side
 let top = 0
 let bottom = 0
 foreach node xdut.e1 xdut.o1 xdut.xe1.master xdut.xe1.masterb xdut.xo1.master xdut.xo1.masterb xdut.xe2.master xdut.xe2.slave xdut.xo2.master xdut.xo2.slave
-  let hi = vecmax(v($node))
-  let lo = vecmin(v($node))
+  let hi = 1000
+  let lo = -1000
+  meas tran hi max v($node) from=$&centre
+  meas tran lo min v($node) from=$&centre
   if hi gt top
     let top = hi
   end
