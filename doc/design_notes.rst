@@ -763,7 +763,8 @@ Smallest-clock search that toggled at its bottom
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The first amplitude search in benches/clock_rx.sp started at 0.4 mV. At fast and at
 fast_slow_passives the receiver gave full swing there, and the bench counted the search as a
-missed edge. The search now starts at 0.05 mV.
+missed edge. The search now starts at 0.05 mV, and finds 0.37 mV at fast and 0.24 mV at
+fast_slow_passives.
 
 Clock-path duty spread over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -779,3 +780,15 @@ Retimer bench started from ramped rails
 benches/rx_retimer.sp now ramps its supplies from zero over 1 ns and starts its transients with
 uic, as the lane does. At slow_cold it then runs to the end with no error in its 128 bits (64 at
 100 mV and 64 at 20 mV) and no swapped pair.
+
+Cold lane stopped in the transmitter's pulse runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+lane_long at slow_cold (benches/crossed.toml, make lane-cold) stopped before its lane deck. In
+the transmitter's own short run, tx_clkgen's ck250 rose at 1.273 ns modulo its 4 ns period, and
+in both pulse runs at 0.787 ns, 486 ps earlier, which is about one period of the 2 GHz bench
+clock. The word sources are timed from the first run, so the bench stopped. The two decks load
+the phases differently (60 fF each in the short run, the serializer and driver in the pulse
+runs), which suggests that at this corner the ring of latches starts on another edge of the bench
+clock. The
+cause was not examined further and is not fixed, so the receive path was not reached in the lane
+at this corner.
