@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: all venv test signoff check channels plots lane-long lane-short model logic synth blocks crossed slicer-layout slicer-plot clean
+.PHONY: all venv test signoff check channels plots lane-long lane-short model logic synth blocks crossed step-study slicer-layout slicer-plot clean
 
 BLOCK_BENCHES := tx_clkgen tx_serializer gr_driver_pulse pad_esd slicer clock_rx delay_line clock_path rx_retimer rx_demux
 
@@ -53,6 +53,9 @@ blocks: venv
 
 crossed: venv
 	signoff sim benches/crossed.toml $(BLOCK_BENCHES) -j $(JOBS) --out build/crossed
+
+step-study: venv slicer-layout
+	signoff sim benches/step_study.toml step_study --corner slow --out build/step_study
 
 slicer-layout:
 	mkdir -p build/layout

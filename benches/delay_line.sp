@@ -1,78 +1,91 @@
 delay line code sweep
-.param code=0
+
+* sweep order, 1 to step down from code 127
+.param down=0
+
+* One transient steps the code, a slot for each code. The lines change at the start of a slot and
+* the clock rises after settle, so a code is timed only on settled lines and an empty chain.
+.param first_code=0 direction=127 base=8n grow=0 settle=0.8n high=0.5n edge=50p
+.func ramp1(x) = min(max(x, 0), 1)
+.func slot(t) = floor(2*max(t, 0)/((base - grow/2) + sqrt((base - grow/2)*(base - grow/2) + 2*grow*max(t, 0))))
+.func slot_start(k) = base*k + grow*k*(k - 1)/2
+.func code_at(t) = min(max(first_code + direction*(slot(t) - 1 + ramp1((t - slot_start(slot(t)))/edge)), 0), 127)
+.func fine_level(c, l) = ramp1(c - 16*floor(c/16) - l) - ramp1(c - 16*floor(c/16) - 15)
+.func clock_level(t) = ramp1((t - slot_start(slot(t)) - settle)/edge) - ramp1((t - slot_start(slot(t)) - settle - high)/edge)
 
 vsup vdd 0 {vdd}
+vorder order 0 {down}
 
-* one clock pulse, 500 ps high, through the source impedance
-vclk clk 0 pwl(0 0 100p 0 150p {vdd} 600p {vdd} 650p 0)
+* clock with 50 ps edges through the source impedance
+bclk clk 0 v = vdd*clock_level(time)
 rclk clk a 50
 
-* thermometer code as the logic decodes it, row h high while code[6:4] > h and
-* fine l high while code[3:0] > l, through the logic's output resistance and 20 fF of route
-vrow0 row0_drive 0 {vdd*min(floor(code/16), 1)}
+* code lines as the logic decodes them, row h high while code[6:4] > h and fine l high while
+* code[3:0] > l, each with 50 ps edges through the logic's output resistance and 20 fF of route
+brow0 row0_drive 0 v = vdd*ramp1(code_at(time) - 15)
 rrow0 row0_drive row0 1k
 crow0 row0 0 20f
-vrow1 row1_drive 0 {vdd*min(max(floor(code/16) - 1, 0), 1)}
+brow1 row1_drive 0 v = vdd*ramp1(code_at(time) - 31)
 rrow1 row1_drive row1 1k
 crow1 row1 0 20f
-vrow2 row2_drive 0 {vdd*min(max(floor(code/16) - 2, 0), 1)}
+brow2 row2_drive 0 v = vdd*ramp1(code_at(time) - 47)
 rrow2 row2_drive row2 1k
 crow2 row2 0 20f
-vrow3 row3_drive 0 {vdd*min(max(floor(code/16) - 3, 0), 1)}
+brow3 row3_drive 0 v = vdd*ramp1(code_at(time) - 63)
 rrow3 row3_drive row3 1k
 crow3 row3 0 20f
-vrow4 row4_drive 0 {vdd*min(max(floor(code/16) - 4, 0), 1)}
+brow4 row4_drive 0 v = vdd*ramp1(code_at(time) - 79)
 rrow4 row4_drive row4 1k
 crow4 row4 0 20f
-vrow5 row5_drive 0 {vdd*min(max(floor(code/16) - 5, 0), 1)}
+brow5 row5_drive 0 v = vdd*ramp1(code_at(time) - 95)
 rrow5 row5_drive row5 1k
 crow5 row5 0 20f
-vrow6 row6_drive 0 {vdd*min(max(floor(code/16) - 6, 0), 1)}
+brow6 row6_drive 0 v = vdd*ramp1(code_at(time) - 111)
 rrow6 row6_drive row6 1k
 crow6 row6 0 20f
-vfine0 fine0_drive 0 {vdd*min(code - 16*floor(code/16), 1)}
+bfine0 fine0_drive 0 v = vdd*fine_level(code_at(time), 0)
 rfine0 fine0_drive fine0 1k
 cfine0 fine0 0 20f
-vfine1 fine1_drive 0 {vdd*min(max(code - 16*floor(code/16) - 1, 0), 1)}
+bfine1 fine1_drive 0 v = vdd*fine_level(code_at(time), 1)
 rfine1 fine1_drive fine1 1k
 cfine1 fine1 0 20f
-vfine2 fine2_drive 0 {vdd*min(max(code - 16*floor(code/16) - 2, 0), 1)}
+bfine2 fine2_drive 0 v = vdd*fine_level(code_at(time), 2)
 rfine2 fine2_drive fine2 1k
 cfine2 fine2 0 20f
-vfine3 fine3_drive 0 {vdd*min(max(code - 16*floor(code/16) - 3, 0), 1)}
+bfine3 fine3_drive 0 v = vdd*fine_level(code_at(time), 3)
 rfine3 fine3_drive fine3 1k
 cfine3 fine3 0 20f
-vfine4 fine4_drive 0 {vdd*min(max(code - 16*floor(code/16) - 4, 0), 1)}
+bfine4 fine4_drive 0 v = vdd*fine_level(code_at(time), 4)
 rfine4 fine4_drive fine4 1k
 cfine4 fine4 0 20f
-vfine5 fine5_drive 0 {vdd*min(max(code - 16*floor(code/16) - 5, 0), 1)}
+bfine5 fine5_drive 0 v = vdd*fine_level(code_at(time), 5)
 rfine5 fine5_drive fine5 1k
 cfine5 fine5 0 20f
-vfine6 fine6_drive 0 {vdd*min(max(code - 16*floor(code/16) - 6, 0), 1)}
+bfine6 fine6_drive 0 v = vdd*fine_level(code_at(time), 6)
 rfine6 fine6_drive fine6 1k
 cfine6 fine6 0 20f
-vfine7 fine7_drive 0 {vdd*min(max(code - 16*floor(code/16) - 7, 0), 1)}
+bfine7 fine7_drive 0 v = vdd*fine_level(code_at(time), 7)
 rfine7 fine7_drive fine7 1k
 cfine7 fine7 0 20f
-vfine8 fine8_drive 0 {vdd*min(max(code - 16*floor(code/16) - 8, 0), 1)}
+bfine8 fine8_drive 0 v = vdd*fine_level(code_at(time), 8)
 rfine8 fine8_drive fine8 1k
 cfine8 fine8 0 20f
-vfine9 fine9_drive 0 {vdd*min(max(code - 16*floor(code/16) - 9, 0), 1)}
+bfine9 fine9_drive 0 v = vdd*fine_level(code_at(time), 9)
 rfine9 fine9_drive fine9 1k
 cfine9 fine9 0 20f
-vfine10 fine10_drive 0 {vdd*min(max(code - 16*floor(code/16) - 10, 0), 1)}
+bfine10 fine10_drive 0 v = vdd*fine_level(code_at(time), 10)
 rfine10 fine10_drive fine10 1k
 cfine10 fine10 0 20f
-vfine11 fine11_drive 0 {vdd*min(max(code - 16*floor(code/16) - 11, 0), 1)}
+bfine11 fine11_drive 0 v = vdd*fine_level(code_at(time), 11)
 rfine11 fine11_drive fine11 1k
 cfine11 fine11 0 20f
-vfine12 fine12_drive 0 {vdd*min(max(code - 16*floor(code/16) - 12, 0), 1)}
+bfine12 fine12_drive 0 v = vdd*fine_level(code_at(time), 12)
 rfine12 fine12_drive fine12 1k
 cfine12 fine12 0 20f
-vfine13 fine13_drive 0 {vdd*min(max(code - 16*floor(code/16) - 13, 0), 1)}
+bfine13 fine13_drive 0 v = vdd*fine_level(code_at(time), 13)
 rfine13 fine13_drive fine13 1k
 cfine13 fine13 0 20f
-vfine14 fine14_drive 0 {vdd*min(max(code - 16*floor(code/16) - 14, 0), 1)}
+bfine14 fine14_drive 0 v = vdd*fine_level(code_at(time), 14)
 rfine14 fine14_drive fine14 1k
 cfine14 fine14 0 20f
 
@@ -113,101 +126,153 @@ XMPDD dd dx vload vload sg13_lv_pmos w=2u l=0.13u ng=1
 set num_threads=1
 let delay_y = vector(128)
 let delay_yb = vector(128)
+let span = vector(2)
 let misses = 0
 let decode_errors = 0
+let crowded = 0
 let skew_max = 0
 let duty_max = 0
 let energy0 = 0
 let energy127 = 0
+* slot timing, as in the parameters
+let settle = 0.8e-9
+let high = 0.5e-9
+let margin = 0.3e-9
 
-* the end codes and the middle one run first with the falling edge too,
-* and set the time window of the others
-let tstop = 8e-9
+* every vector that outlives a run is made before the first, since let makes new ones in the run's own plot
+let half = 0
+let first = 0
+let dir = 1
+let base = 0
+let grow = 0
+let tstop = 0
 let k = 0
-while k < 128
-  let cc = k - 2 + (k gt 65)
-  if k = 0
-    let cc = 127
+let cc = 0
+let tk = 0
+let tnext = 0
+let te = 0
+let found = 0
+let last = 0
+let skew = 0
+let duty = 0
+let dutyb = 0
+let per_bit = 0
+let dy = 0
+let dyb = 0
+let step = 0
+let stepb = 0
+let step_max = 0
+let step_min = 1e6
+let range = 0
+let insertion = 0
+
+* codes 0 and 127 in two long slots, for the time each code's edges need
+tran 10p 16n
+let half = v(vdd)[0]/2
+let k = 0
+while k < 2
+  let tk = k*8e-9
+  let tin = -1
+  let tinf = -1
+  let ty = -1
+  let tyb = -1
+  let tyf = -1
+  let tybr = -1
+  meas tran tin when v(a)=half rise=1 td=$&tk
+  meas tran tinf when v(a)=half fall=1 td=$&tk
+  meas tran ty when v(y)=half rise=1 td=$&tk
+  meas tran tyb when v(yb)=half fall=1 td=$&tk
+  meas tran tyf when v(y)=half fall=1 td=$&tk
+  meas tran tybr when v(yb)=half rise=1 td=$&tk
+  let found = (tin gt 0) & (tinf gt 0) & (ty gt 0) & (tyb gt 0) & (tyf gt 0) & (tybr gt 0)
+  let last = max(max(ty, tyb), max(tyf, tybr))
+  if found & (last lt tk + 8e-9 - margin)
+    let span[k] = max(ty - tin, tyb - tin)
+    let span[k] = max(span[k], max(tyf - tinf, tybr - tinf))
+  else
+    let misses = misses + 1
   end
-  if k = 1
-    let cc = 0
+  let k = k + 1
+end
+
+* the sweep, up from code 0 or down from 127, each slot as long as its code needs, after a probe that found every edge
+if misses = 0
+  if v(order)[0] > 0.5
+    let first = 127
+    let dir = -1
   end
-  if k = 2
-    let cc = 64
-  end
-  let full = (cc eq 127) | (cc eq 0) | (cc eq 64)
-  if k > 2
-    let tstop = 0.15e-9 + (delay_y[0] + (delay_y[127] - delay_y[0])*cc/127)*1e-12 + 0.3e-9
-  end
-  if k = 2
-    let tstop = 0.75e-9 + (delay_y[0] + delay_y[127])*0.5e-12 + 0.3e-9
-  end
-  alterparam code = $&cc
+  let base = settle + high + margin + span[0] + (span[1] - span[0])*first/127
+  let grow = dir*(span[1] - span[0])/127
+  let tstop = base*128 + grow*128*127/2
+  alterparam first_code = $&first
+  alterparam direction = $&dir
+  alterparam base = $&base
+  alterparam grow = $&grow
   reset
   tran 10p $&tstop
 
-  * the lines that are high must count the code
-  let lines = 16*(v(row0_drive)[0] + v(row1_drive)[0] + v(row2_drive)[0] + v(row3_drive)[0] + v(row4_drive)[0] + v(row5_drive)[0] + v(row6_drive)[0])
-  let lines = lines + v(fine0_drive)[0] + v(fine1_drive)[0] + v(fine2_drive)[0] + v(fine3_drive)[0] + v(fine4_drive)[0] + v(fine5_drive)[0] + v(fine6_drive)[0] + v(fine7_drive)[0]
-  let lines = lines + v(fine8_drive)[0] + v(fine9_drive)[0] + v(fine10_drive)[0] + v(fine11_drive)[0] + v(fine12_drive)[0] + v(fine13_drive)[0] + v(fine14_drive)[0]
-  if abs(lines/v(vdd)[0] - cc) gt 0.01
-    let decode_errors = decode_errors + 1
-  end
+  let lines = 16*(v(row0) + v(row1) + v(row2) + v(row3) + v(row4) + v(row5) + v(row6))
+  let lines = lines + v(fine0) + v(fine1) + v(fine2) + v(fine3) + v(fine4) + v(fine5) + v(fine6) + v(fine7)
+  let lines = (lines + v(fine8) + v(fine9) + v(fine10) + v(fine11) + v(fine12) + v(fine13) + v(fine14))/v(vdd)[0]
+  let energy = -integ(i(vsup))*v(vdd)[0]
+  let k = 0
+  while k < 128
+    let cc = first + dir*k
+    let tk = base*k + grow*k*(k - 1)/2
+    let tnext = tk + base + grow*k
+    let te = tk + settle
 
-  let half = v(vdd)[0]/2
-  let tin = -1
-  let ty = -1
-  let tyb = -1
-  meas tran tin when v(a)=half rise=1
-  meas tran ty when v(y)=half rise=1
-  meas tran tyb when v(yb)=half fall=1
-  if (tin < 0) | (ty < 0) | (tyb < 0)
-    let misses = misses + 1
-  end
-  let delay_y[cc] = (ty - tin)*1e12
-  let delay_yb[cc] = (tyb - tin)*1e12
-  let skew = abs(tyb - ty)*1e12
-  if skew > skew_max
-    let skew_max = skew
-  end
+    * the lines must count the code and have settled when the clock rises
+    meas tran counted find lines at=$&te
+    if abs(counted - cc) gt 0.005
+      let decode_errors = decode_errors + 1
+    end
 
-  if full
+    let tin = -1
     let tinf = -1
+    let ty = -1
+    let tyb = -1
     let tyf = -1
     let tybr = -1
-    meas tran tinf when v(a)=half fall=1
-    meas tran tyf when v(y)=half fall=1
-    meas tran tybr when v(yb)=half rise=1
-    if (tinf < 0) | (tyf < 0) | (tybr < 0)
+    meas tran tin when v(a)=half rise=1 td=$&tk
+    meas tran tinf when v(a)=half fall=1 td=$&tk
+    meas tran ty when v(y)=half rise=1 td=$&tk
+    meas tran tyb when v(yb)=half fall=1 td=$&tk
+    meas tran tyf when v(y)=half fall=1 td=$&tk
+    meas tran tybr when v(yb)=half rise=1 td=$&tk
+    let found = (tin gt 0) & (tinf gt 0) & (ty gt 0) & (tyb gt 0) & (tyf gt 0) & (tybr gt 0)
+    let last = max(max(ty, tyb), max(tyf, tybr))
+    if found = 0
       let misses = misses + 1
+    else
+      if last > tnext - margin/2
+        let crowded = crowded + 1
+      end
     end
+    let delay_y[cc] = (ty - tin)*1e12
+    let delay_yb[cc] = (tyb - tin)*1e12
+    let skew = max(abs(tyb - ty), abs(tybr - tyf))*1e12
+    let skew_max = max(skew, skew_max)
     let duty = abs((tyf - ty) - (tinf - tin))*1e12
     let dutyb = abs((tybr - tyb) - (tinf - tin))*1e12
-    let skew = abs(tybr - tyf)*1e12
-    if skew > skew_max
-      let skew_max = skew
-    end
-    if duty > duty_max
-      let duty_max = duty
-    end
-    if dutyb > duty_max
-      let duty_max = dutyb
-    end
+    let duty_max = max(duty_max, max(duty, dutyb))
+
     * one rising and one falling edge are one 1 GHz cycle, two bits
-    let energy = -integ(i(vsup))*v(vdd)[0]
-    let e = energy[length(energy) - 1]*0.5e12
-    if cc = 0
-      let energy0 = e
+    if (cc = 0) | (cc = 127)
+      meas tran e_start find energy at=$&tk
+      meas tran e_stop find energy at=$&tnext
+      let per_bit = (e_stop - e_start)*0.5e12
+      if cc = 0
+        let energy0 = per_bit
+      else
+        let energy127 = per_bit
+      end
     end
-    if cc = 127
-      let energy127 = e
-    end
-    echo code $&cc duty error y $&duty yb $&dutyb ps, energy $&e pJ per bit
+    let dy = delay_y[cc]
+    let dyb = delay_yb[cc]
+    echo code $&cc delay y $&dy yb $&dyb ps, duty error y $&duty yb $&dutyb ps
+    let k = k + 1
   end
-  let dy = delay_y[cc]
-  let dyb = delay_yb[cc]
-  echo code $&cc delay y $&dy yb $&dyb ps
-  let k = k + 1
 end
 
 * steps of both edges
@@ -217,37 +282,28 @@ let k = 1
 while k < 128
   let step = delay_y[k] - delay_y[k - 1]
   let stepb = delay_yb[k] - delay_yb[k - 1]
-  if step > step_max
-    let step_max = step
-  end
-  if stepb > step_max
-    let step_max = stepb
-  end
-  if step < step_min
-    let step_min = step
-  end
-  if stepb < step_min
-    let step_min = stepb
-  end
+  let step_max = max(step_max, max(step, stepb))
+  let step_min = min(step_min, min(step, stepb))
   let k = k + 1
 end
-let range = delay_y[127] - delay_y[0]
-let rangeb = delay_yb[127] - delay_yb[0]
-if rangeb < range
-  let range = rangeb
-end
+let range = min(delay_y[127] - delay_y[0], delay_yb[127] - delay_yb[0])
 let insertion = delay_y[0]
 
 echo "missed_edges = $&misses"
 echo "decode_errors = $&decode_errors"
-echo "step_max_ps = $&step_max"
-echo "step_min_ps = $&step_min"
-echo "range_ps = $&range"
-echo "insertion_ps = $&insertion"
-echo "skew_ps = $&skew_max"
-echo "duty_error_ps = $&duty_max"
-echo "energy_code0_pj = $&energy0"
-echo "energy_code127_pj = $&energy127"
+echo "crowded_slots = $&crowded"
+if (misses = 0) & (decode_errors = 0) & (crowded = 0)
+  echo "step_max_ps = $&step_max"
+  echo "step_min_ps = $&step_min"
+  echo "range_ps = $&range"
+  echo "insertion_ps = $&insertion"
+  echo "skew_ps = $&skew_max"
+  echo "duty_error_ps = $&duty_max"
+  echo "energy_code0_pj = $&energy0"
+  echo "energy_code127_pj = $&energy127"
+else
+  echo "error: the sweep missed an edge, the code lines had not settled, or an edge came too close to the next code"
+end
 .endc
 
 .end
