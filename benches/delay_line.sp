@@ -134,6 +134,7 @@ let skew_max = 0
 let duty_max = 0
 let energy0 = 0
 let energy127 = 0
+
 * slot timing, as in the parameters
 let settle = 0.8e-9
 let high = 0.5e-9

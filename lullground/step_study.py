@@ -16,7 +16,7 @@ from .lane import UI, WORD, LaneError
 # trained codes of the sign-off lane runs on the long route
 CODES = {"slow": (0, -1, 45), "tt": (0, 0, 47)}
 
-# long enough to pass the clock's settling and leave about 40 decisions on a settled clock
+# long enough to pass the clock's settling at slow and leave 48 decisions on a settled clock
 WORDS = 11
 
 # cursors of the lone one, from the reference's peak
