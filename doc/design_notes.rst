@@ -714,3 +714,144 @@ At ss, 1.14 V and -40 C, benches/rx_retimer.sp failed gmin and source stepping, 
 transient stopped at the pad's ESD diode. The bench could skip the operating point and ramp its
 supplies, as the lane does.
 
+
+Simulation cost
+---------------
+
+Time step of the lane and pulse decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The lane and pulse decks capped the step at 10 ps, which with the source corners set about 126
+time points a ns and most of the lane's CPU time. The cap was chosen against a 5 ps reference
+with lullground/step_study.py (`make step-study`), which builds a short lane deck and a
+shortened lone-one pulse deck with the functions of lullground/lane.py and lullground/blocks.py
+and runs them at each setting. The lane deck ran the long route at the slow corner with the
+codes of a sign-off lane run (trim 0 and -1, delay code 45) for 11 words (46.8 ns), so 48
+decisions fall after the clock has settled at 22 ns. The pulse deck ends 12 UI after the lone
+one leaves. All figures below come from that one run of the schematic, with the extracted
+slicer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - decisions changed (of 48)
+     - receive clock later, mean and largest
+     - pad data later, mean
+     - clock against data
+     - largest pad difference
+     - lane CPU
+     - pulse CPU
+   * - 5 ps (reference)
+     -
+     -
+     -
+     -
+     -
+     - 560 s
+     - 158 s
+   * - 10 ps
+     - 0
+     - 2.6, 2.7 ps
+     - 0.7 ps
+     - 1.9 ps
+     - 1.5 mV
+     - 387 s
+     - 112 s
+   * - 15 ps with KLU
+     - 0
+     - 6.3, 6.9 ps
+     - 1.7 ps
+     - 4.5 ps
+     - 3.5 mV
+     - 257 s
+     - 81 s
+   * - 20 ps
+     - 0
+     - 9.7, 10.8 ps
+     - 2.8 ps
+     - 6.9 ps
+     - 5.1 mV
+     - 277 s
+     -
+   * - 20 ps with KLU
+     - 0
+     - 9.7, 10.8 ps
+     - 2.8 ps
+     - 6.9 ps
+     - 5.1 mV
+     - 252 s
+     - 73 s
+
+The receive clock is v(xrx.ck), both edges, and the pad data is the zero crossings of
+v(pad_rx_data), both matched edge for edge with the reference. KLU gave the same waveforms as
+the default solver at 20 ps.
+
+The lone one's peak is 133.6 mV above the pad's level in the reference. At 10 ps it is 0.13 mV
+lower, at 15 ps with KLU 0.32 mV lower and at 20 ps with KLU 0.49 mV lower. The cursors from
+one UI before the peak to four after differ from the reference by at most 0.16, 0.33 and
+0.57 mV.
+
+A setting is accepted when no decision changes, the receive clock moves by at most 5 ps against
+the pad data (half of the 10 ps centring budget) and no cursor moves by more than 0.5 mV.
+15 ps with KLU is the coarsest setting that meets this, at 34% less CPU than 10 ps in the lane
+deck and 28% less in the pulse deck. The decks that use it are transient only, because KLU
+breaks .noise. Note that the clock alone moves by 6.3 ps, so the clock path's own run must use
+the same setting as the lane. Only the slow corner and the long route were compared.
+
+Delay sweep of one run per code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+benches/delay_line.sp ran one transient for each code, each from its own operating point, and
+took 28 to 30 minutes a corner. It now steps the code within one transient. The row and fine
+lines are driven as the logic drives them, with 50 ps edges through 1 kohm and 20 fF, and each
+code has a slot of its own. The lines change at the start of the slot, the clock rises 0.8 ns
+later and falls 0.5 ns after that, and the slot ends 0.3 ns after the later output edge is
+expected. A short first run at codes 0 and 127 gives those delays, and the slot length grows
+linearly between them.
+
+A code is timed only when its lines count the code to within 0.005 of a unit at the clock edge,
+all six edges are found in its slot and the last leaves 0.15 ns before the next code starts.
+Otherwise the deck prints an error and none of the step, range or duty figures
+(missed_edges, decode_errors and crowded_slots say which check failed). The skew and the
+duty-cycle error now cover every code, not only codes 0, 64 and 127, and the energy per bit of
+codes 0 and 127 is taken over the code's own slot. tests/test_delay_bench.py runs the deck on
+a behavioural line whose delay is linear in the units that its lines count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - largest step
+     - smallest step
+     - range
+     - one run per code
+     - CPU
+   * - tt
+     - 12.2 ps
+     - 10.3 ps
+     - 1383.8 ps
+     - 11.9, 10.7, 1384 ps
+     - 6.9 min
+   * - slow
+     - 15.4 ps
+     - 13.6 ps
+     - 1816.8 ps
+     - 15.2, 14.0, 1817 ps
+     - 9.5 min
+   * - fast
+     - 10.2 ps
+     - 7.9 ps
+     - 1088.4 ps
+     - 9.7, 8.1, 1089 ps
+     - 6.6 min
+
+The figures come from `signoff sim signoff/lane.toml delay --corner tt,slow,fast -j 2` on the
+schematic, and the first runs of the same deck gave the same figures. The CPU times are from those
+first runs (tt alone, slow and fast side by side). In the three-corner run on the shared machine
+the corners took 9.1, 11.0 and 6.5 minutes of wall time and 26.5 CPU minutes together.
+
+The sweep was also run downwards from code 127 at slow (`--at down=1`), so that every code
+follows a longer one. The down sweep gave 15.5, 13.65 and 1817.2 ps and the same insertion
+delay to 0.1 ps. A code's delay differs between the two ways by 0.7 ps at most and by 0.01 ps on
+average, with either sign and no larger at the row boundaries, so a code's figure does not
+depend on the code before it. The steps differ from those of the runs of one code each by up to
+0.5 ps, which is of the same size, so the 10 ps cap on the step was kept for this deck.

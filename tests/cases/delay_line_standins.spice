@@ -1,4 +1,4 @@
-* stand-ins for benches/delay_line.sp: a delay linear in the code lines, and loads that draw nothing
+* behavioural stand-ins for the delay line bench's own tests, no kit models
 
 .subckt delay_line a y yb row0 row1 row2 row3 row4 row5 row6
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 vdd vss
