@@ -720,8 +720,8 @@ Simulation cost
 
 Time step of the lane and pulse decks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The lane and pulse decks capped the step at 10 ps, which with the source corners set about 126
-time points a ns and most of the lane's CPU time. The cap was chosen against a 5 ps reference
+The lane and pulse decks cap the step at 10 ps, which with the source corners sets about 126
+time points a ns and most of the lane's CPU time. A new cap was chosen against a 5 ps reference
 with lullground/step_study.py (`make step-study`), which builds a short lane deck and a
 shortened lone-one pulse deck with the functions of lullground/lane.py and lullground/blocks.py
 and runs them at each setting. The lane deck ran the long route at the slow corner with the
@@ -794,9 +794,10 @@ one UI before the peak to four after differ from the reference by at most 0.16, 
 A setting is accepted when no decision changes, the receive clock moves by at most 5 ps against
 the pad data (half of the 10 ps centring budget) and no cursor moves by more than 0.5 mV.
 15 ps with KLU is the coarsest setting that meets this, at 34% less CPU than 10 ps in the lane
-deck and 28% less in the pulse deck. The decks that use it are transient only, because KLU
-breaks .noise. Note that the clock alone moves by 6.3 ps, so the clock path's own run must use
-the same setting as the lane. Only the slow corner and the long route were compared.
+deck and 28% less in the pulse deck. KLU is used only in transient decks, because it breaks
+.noise. Note that the clock alone moves by 6.3 ps, so the clock path's own run must use the same
+setting as the lane. Only the slow corner and the long route were compared, and
+lullground/lane.py still holds the 10 ps line.
 
 Delay sweep of one run per code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
