@@ -111,7 +111,7 @@ def aggressor_deck(corner, route, name, record_ui=TAIL_UI):
              *receiver_pad("route"),
              f"xchannel pad_tx pad_rx agg_near agg_far {route.data_channel}",
              f"vagg agg_src 0 {source}", f"ragg agg_src agg_near {SOURCE_OHM}", *neighbour("route"),
-             f".tran 10p {stop:.6e} 0 10p", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+             TRAN.replace(" uic", "").format(stop=stop), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
              f"wrdata {name}.txt v(pad_rx)", ".endc", ".end"]
     return "\n".join(lines)
 

@@ -22,7 +22,10 @@ D_AFTER_CK250 = 1.0e-9
 
 # every run starts from zero and ramps its supplies, since the ring and the dividers have no reset
 POWER_UP = 1e-9
-TRAN = ".tran 10p {stop:.6e} 0 10p uic"
+
+# 15 ps with KLU changed none of 48 decisions against a 5 ps reference at slow and moved the
+# receive clock 4.5 ps against the data, for a third less CPU than 10 ps
+TRAN = ".option klu\n.tran 15p {stop:.6e} 0 15p uic"
 
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")

@@ -33,6 +33,7 @@ PULSE_SETTINGS = ("5p", "10p", "15p_klu", "20p_klu")
 WORD_CLOCK_STOP = 24e-9
 
 TRAN = re.compile(r"(?m)^\.tran\s.*$")
+KLU = re.compile(r"(?mi)^\.option\s+klu\s*\n")
 
 
 def tran_line(step, stop):
@@ -49,7 +50,7 @@ def with_step(deck, step, klu, stop=None):
     line = tran_line(step, stop)
     if klu:
         line = ".option klu\n" + line
-    return TRAN.sub(line, deck)
+    return TRAN.sub(line, KLU.sub("", deck))
 
 
 def timed_run(deck, folder, name):

@@ -16,6 +16,14 @@ def test_tran_line_is_replaced_and_klu_added():
     assert with_step(deck, 5e-12, False, stop=2e-8).splitlines()[2] == ".tran 5.000e-12 2.000000e-08 0 5.000e-12 uic"
 
 
+def test_klu_of_the_deck_is_dropped_for_the_reference():
+    deck = "title\nr1 a 0 1k\n.option klu\n.tran 15p 4.000000e-08 0 15p uic\n.end"
+    changed = with_step(deck, 5e-12, False)
+    assert "klu" not in changed
+    assert changed.count(".option klu") == 0
+    assert with_step(deck, 15e-12, True).count(".option klu") == 1
+
+
 @pytest.mark.parametrize("deck", ["title\n.end", "title\n.tran 10p 1n\n.tran 10p 2n\n.end"])
 def test_deck_without_one_tran_line_fails(deck):
     with pytest.raises(LaneError):
