@@ -783,12 +783,12 @@ uic, as the lane does. At slow_cold it then runs to the end with no error in its
 
 Cold lane stopped in the transmitter's pulse runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-lane_long at slow_cold (benches/crossed.toml, make lane-cold) stopped before its lane deck. In
-the transmitter's own short run, tx_clkgen's ck250 rose at 1.273 ns modulo its 4 ns period, and
-in both pulse runs at 0.787 ns, 486 ps earlier, which is about one period of the 2 GHz bench
-clock. The word sources are timed from the first run, so the bench stopped. The two decks load
-the phases differently (60 fF each in the short run, the serializer and driver in the pulse
-runs), which suggests that at this corner the ring of latches starts on another edge of the bench
-clock. The
-cause was not examined further and is not fixed, so the receive path was not reached in the lane
-at this corner.
+lane_long and lane_short at slow_cold (benches/crossed.toml, make lane-cold) stopped before their
+lane decks. In the transmitter's own short run, tx_clkgen's ck250 rose at 1.273 ns modulo its
+4 ns period, and in the pulse runs at 0.787 ns, 486 ps earlier, which is about one period of the
+2 GHz bench clock. The word sources are timed from the first run, so the bench stopped. The two
+decks load the phases differently (60 fF each in the short run, the serializer and driver in the
+pulse runs), which suggests that at this corner the ring of latches starts on another edge of
+the bench clock. The cause was not examined further and is not fixed. The receive clock path of
+the same runs settles within 5 ps of its final phase by 14.9 ns on the long route and by 10.7 ns
+on the short route.
