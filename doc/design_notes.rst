@@ -779,7 +779,9 @@ Retimer bench started from ramped rails
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 benches/rx_retimer.sp now ramps its supplies from zero over 1 ns and starts its transients with
 uic, as the lane does. At slow_cold it then runs to the end with no error in its 128 bits (64 at
-100 mV and 64 at 20 mV) and no swapped pair.
+100 mV and 64 at 20 mV) and no swapped pair, and so it does at the other three crossings. The
+master nodes of E1 and O1 dip to 119 mV below vss at slow_cold and 105 mV at
+slow_fast_passives, against about 20 mV at the fast crossings. This was not examined further.
 
 Cold lane stopped in the transmitter's pulse runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
