@@ -97,7 +97,9 @@ def aggressor_deck(corner, route, name, record_ui=TAIL_UI):
 
     The victim's driver holds slot 0's drive window open on a zero with its capacitor empty, which gives
     the line the driver's own source impedance at 0 V. The run starts from its operating point, so the
-    difference between a lone one and all zeros is the response itself.
+    difference between a lone one and all zeros is the response itself. It keeps the default solver,
+    because under KLU that operating point met a singular matrix at the slicers' set_n before gmin
+    stepping found it.
     """
     vdd, swing = corner.vdd, corner.vswing
     stop = AGGRESSOR_LAUNCH + record_ui * UI + UI
@@ -111,7 +113,7 @@ def aggressor_deck(corner, route, name, record_ui=TAIL_UI):
              *receiver_pad("route"),
              f"xchannel pad_tx pad_rx agg_near agg_far {route.data_channel}",
              f"vagg agg_src 0 {source}", f"ragg agg_src agg_near {SOURCE_OHM}", *neighbour("route"),
-             TRAN.replace(" uic", "").format(stop=stop), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+             f".tran 10p {stop:.6e} 0 10p", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
              f"wrdata {name}.txt v(pad_rx)", ".endc", ".end"]
     return "\n".join(lines)
 
