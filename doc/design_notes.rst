@@ -1013,9 +1013,15 @@ lane decks. In the transmitter's own short run, tx_clkgen's ck250 rose at 1.273 
 2 GHz bench clock. The word sources are timed from the first run, so the bench stopped. The two
 decks load the phases differently (60 fF each in the short run, the serializer and driver in the
 pulse runs), which suggests that at this corner the ring of latches starts on another edge of
-the bench clock. The cause was not examined further and is not fixed. The receive clock path of
-the same runs settles within 5 ps of its final phase by 14.9 ns on the long route and by 10.7 ns
-on the short route.
+the bench clock. The receive clock path of the same runs settles within 5 ps of its final phase
+by 14.9 ns on the long route and by 10.7 ns on the short route.
+
+The ring of tx_clkgen has no reset, so nothing makes two decks with different loads start it on
+the same edge. Once the short run's phase loads were drawn as cparasitic, the same load as in
+the pulse runs, a later lane_long at slow_cold found ck250 at 0.775 ns in the short run and at
+0.785 ns in the pulse runs, and reached its lane deck. The pulse runs still check their own
+word clock, and where it differs from the prediction by more than 150 ps both decks are run
+once more at the phase that the all-zeros run showed, whose sources do not depend on it.
 
 Simulation cost
 ---------------

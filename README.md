@@ -105,7 +105,7 @@ Run the unit tests and the whole sign-off, as CI does:
 
     make check
 
-`make check` runs `pytest` on `tests/`, draws the slicer (`make slicer-layout`, which writes build/layout/slicer.gds), runs `signoff run signoff/slicer.toml` (the drawn slicer) and `signoff run signoff/lane.toml`, and prints the open items. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
+`make check` draws the slicer (`make slicer-layout`, which writes build/layout/slicer.gds), runs `pytest` on `tests/` beside `signoff run signoff/slicer.toml` (the drawn slicer), then runs `signoff run signoff/lane.toml`, and prints the open items and the start of each stage. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
 
 | target | what it runs |
 |---|---|
@@ -115,6 +115,8 @@ Run the unit tests and the whole sign-off, as CI does:
 | `make synth` | the Yosys synthesis test of the logic |
 | `make blocks` | every block testbench at tt, slow and fast (benches/blocks.toml) |
 | `make crossed` | every block testbench at the crossed corners (benches/crossed.toml), outside CI |
+| `make lane-cold` | lane_long and lane_short at ss, 1.14 V, -40 °C (benches/crossed.toml), outside CI |
+| `make step-study` | the lane and pulse decks at several time steps against a 5 ps reference, at slow (benches/step_study.toml) |
 | `make slicer-layout` | draws the slicer into build/layout/slicer.gds |
 | `make slicer-plot` | the layout's picture, doc/plots/slicer_layout.png |
 
@@ -141,12 +143,14 @@ Run the unit tests and the whole sign-off, as CI does:
 | pad_esd | the PDK's ESD diodes and the pad metal, 200 fF at 0 V | pad vdd vss |
 | rx_term | 68 Ω rppd to ground behind an NMOS switch | pad en vss |
 | slicer | PMOS-input StrongARM against ground, 6-bit signed-magnitude capacitive trim on both integration nodes, exclusive set and reset into a set-reset latch | in ref ck t0..t5 q qb vdd vss |
-| clock_rx | AC-coupled, self-biased 1 GHz clock receiver | pad ck ckb vdd vss |
+| clock_rx | 1 GHz clock receiver of three AC-coupled split-gate inverters and a self-biased squaring inverter, with no cross-coupled pair | pad ck ckb vdd vss |
 | delay_line | inverter chain with switched MOS loads in a segmented thermometer (7 rows of 16 units and 15 fine units), 128 codes, complementary outputs, driven by the logic's decoder | a y yb row0..row6 fine0..fine14 vdd vss |
 | rx_retimer | four static flops that capture each slicer's result a whole clock period after its decision and bring both onto the rising edge of ck | qe qeb qo qob ck ckb re ro vdd vss |
 | rx_demux | two 1:4 demultiplexers with their dividers behind their own clock buffer | re ro ck q0..q7 ck250 vdd vss |
 
-The slicer's PMOS tail turns on when ck rises, the input pair integrates onto xi and xr, which rest at ground, and the latch regenerates outi and outr from those nodes. Each trim unit is an NMOS gate on xi or xr whose channel is the output of a NAND of its magnitude bit and its side's sign bit, so the NMOS switches sit on the ground side and never on the rising node, and an unselected unit's channel is held at vdd, where it neither inverts nor keeps charge from an earlier code. set_n falls only with outr high and outi low and reset_n only the other way round, so the set-reset latch is never set and reset at once and holds q while the slicer resets. The slicer is drawn by `layout/slicer.py` with the PDK's PCells (27.3 µm by 42.5 µm, 1,158 µm², 85 MOS devices), with the input pair, the latch and the resets in ABBA order and mirrored trim arrays. It passes DRC and LVS in `signoff run signoff/slicer.toml`, and every bench of `signoff/lane.toml` simulates the extracted slicer. On the extracted slicer q settles 616 ps after ck at slow, later than the 550 ps planned, and rx_retimer captures it a period later (see the block table and `signoff/pending`). The receiver timing is as follows. rx_retimer's flops E1 and E2 take qe on two successive rising edges of ck, O1 takes qo on the next falling edge and O2 moves it onto the rising edge, so at each rising edge re holds the even bit sampled two periods earlier and ro the odd bit sampled half a period after it. rx_demux takes re and ro on the falling edge of its own buffered clock.
+The slicer's PMOS tail turns on when ck rises, the input pair integrates onto xi and xr, which rest at ground, and the latch regenerates outi and outr from those nodes. Each trim unit is an NMOS gate on xi or xr whose channel is the output of a NAND of its magnitude bit and its side's sign bit, so the NMOS switches sit on the ground side and never on the rising node, and an unselected unit's channel is held at vdd, where it neither inverts nor keeps charge from an earlier code. set_n falls only with outr high and outi low and reset_n only the other way round, so the set-reset latch is never set and reset at once and holds q while the slicer resets. The slicer is drawn by `layout/slicer.py` with the PDK's PCells (27.3 µm by 42.5 µm, 1,158 µm², 85 MOS devices), with the input pair, the latch and the resets in ABBA order and mirrored trim arrays. It passes DRC and LVS in `signoff run signoff/slicer.toml`, and every bench of `signoff/lane.toml` simulates the extracted slicer. The slicer bench times a decision where outr - outi reaches half the supply in the direction of the input, because both latch outputs rise together to about 0.58 V at slow before they regenerate, and one output passing half the supply times that common mode. On that figure the extracted slicer decides 5 mV at slow about 600 ps after ck, later than the 450 ps planned, and its q settles 616 ps after ck against 550 ps planned (see the block table and `signoff/pending`). The cell's own clock inverter holds the latch in evaluation about 100 ps after ck falls, so inputs down to 0.125 mV still reach q, and rx_retimer captures q a period later. The receiver timing is as follows. rx_retimer's flops E1 and E2 take qe on two successive rising edges of ck, O1 takes qo on the next falling edge and O2 moves it onto the rising edge, so at each rising edge re holds the even bit sampled two periods earlier and ro the odd bit sampled half a period after it. rx_demux takes re and ro on the falling edge of its own buffered clock.
+
+clock_rx takes the forwarded clock, about ±50 mV at the long route's pad, to full-swing ck and ckb. Each of its three gain stages is an inverter whose NMOS and PMOS gates are coupled from the previous node through their own cap_cmim. The NMOS gate is biased through rppd from the stage's own output and the PMOS gate through rppd from a diode-connected PMOS mirror, so each stage carries four times the mirror's current. At ss, 1.14 V, -40 °C Vtn and |Vtp| add up to about 1.21 V, more than the supply, and a plain self-biased inverter there sits in weak inversion with a gain of about 1 at 1 GHz. With the two gates biased apart, both devices stay in strong inversion at every corner. A self-biased inverter, AC-coupled from the third stage, is the squaring point, and two inverter paths (one through a transmission gate) give ck and ckb. Every stage ahead of the squaring point is AC-coupled, so no stage's offset moves the crossings, and no cross-coupled pair holds the clock as a hysteresis latch.
 
 ![slicer layout](doc/plots/slicer_layout.png)
 
@@ -174,7 +178,7 @@ The cocotb bench in tests/logic closes both loops around the behavioural link of
 
 ## Budget model
 
-lullground/model.py runs peak-distortion analysis on the victim's pulse (the worst ones and zeros picked cursor by cursor at each phase), takes the aggressor's peak-distortion sum as crosstalk, shifts the eye's edges by dual-Dirac jitter (DJ plus 2 Q(BER) times RJ), and subtracts the bounded terms (offset, crosstalk, Q times the noise and the slicer's unresolved band) from both inner levels. lullground/blocks.py makes its pulses at the corner: the transistor transmitter (tx_clkgen, tx_serializer, both gr_drivers) sends a lone one and then all zeros through the channel to a pad with pad_esd, rx_term and two slicers, each over 101 UI, and the pulse is half the difference. The aggressor's far-end pulse comes from a run of its own with the victim's driver holding a zero, and the slicer's band from a bisection of its input with a 1 GHz clock. The pulse files carry their corner, route, time step, UI and sample count, and a truncated or garbled file is refused. `python -m lullground.lane model` is the model bench.
+lullground/model.py runs peak-distortion analysis on the victim's pulse (the worst ones and zeros picked cursor by cursor at each phase), takes the aggressor's peak-distortion sum as crosstalk, shifts the eye's edges by dual-Dirac jitter (DJ plus 2 Q(BER) times RJ), and subtracts the bounded terms (offset, crosstalk, Q times the noise and the slicer's unresolved band) from both inner levels. lullground/blocks.py makes its pulses at the corner: the transistor transmitter (tx_clkgen, tx_serializer and the data gr_driver, with the clock driver's window gates as the load on the odd phases) sends a lone one and then all zeros through the channel to a pad with pad_esd, rx_term and two slicers, and the pulse is half the difference (model.victim_pulse, a pure function tested on records of known levels). The model bench records 71 UI after the launch edge and the lane benches 101 UI, because their superposition and training sum the record as it is. The cursor sums add the geometric remainder of a fit to the record's last 30 UI, since the post-cursors decay with a time constant of about 35 UI, and the model bench prints it as tail_mv. If the short run that predicts tx_clkgen's word-clock phase disagrees with the pulse runs, as it did at ss, 1.14 V, -40 °C, both pulse runs are made again at the phase that the all-zeros run showed. The aggressor's far-end pulse comes from a run of its own with the victim's driver holding a zero, and the slicer's band from a bisection of its input with a 1 GHz clock. The pulse files carry their corner, route, time step, UI and sample count, and a truncated or garbled file is refused. `python -m lullground.lane model` is the model bench.
 
 ## Lane bench
 
