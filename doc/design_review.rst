@@ -193,3 +193,67 @@ The first transistor lane was read netlist by netlist, with two short block simu
      - The sweep drops the words that the whole path takes (about three), and the model has the same latency as the transistor path.
      - cocotb sweep case with the link's latency.
      - yes, four words
+
+Review of the drawn slicer and the trained lane
+-----------------------------------------------
+
+The lane with the slicer's third drawing was read netlist by netlist and its model, logic and measurement code were read and run, with short simulations of clock_rx and the slicer at ss, 1.14 V, -40 °C and shortened copies of the slow lane deck at other time steps. The findings below that concern the clock receiver, the slicer's timing, the pulse runs, the planted faults and the sign-off run's time are listed here. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Exists
+   * - 28
+     - ss, 1.14 V, -40 °C: a 50 mV clock at the pad gives 4.6 mV at ck. The self-biased stages sit about 50 mV above threshold, the first stage's feedback resistor ends on the coupled input (a gain of about 1 at 1 GHz), and the weak cross-coupled pair behind the transmission gate holds as a hysteresis latch. The long route carries no clock at a point inside the specified range.
+     - high
+     - Three AC-coupled split-gate stages, whose NMOS and PMOS gates are biased apart, and a self-biased squaring inverter, with no cross-coupled pair. The gain from the pad to the squaring stage at 1 GHz is 42 at that crossing.
+     - benches/clock_rx.sp (gain, smallest clock that toggles) and benches/clock_path.sp at the three corners and the four crossings, `make lane-cold`.
+     - yes
+   * - 29
+     - The slicer bench timed one latch output rising through half the supply, but both outputs rise together to about 0.58 V at slow before they regenerate, so the figure timed the common mode.
+     - high
+     - The decision is timed where outr - outi reaches half the supply in the direction of the input. The drawn slicer then decides 5 mV at slow in about 600 ps against the 450 ps planned, which stays on the open items.
+     - benches/slicer.sp at every corner, with stand-in tests in which one output alone above half the supply must not count.
+     - yes, the 450 ps is not met
+   * - 30
+     - At ss, 1.14 V, -40 °C |Vtp| + Vtn of the PMOS-input StrongARM is about 1.11 V of 1.14 V, and 12.5 mV stays undecided before the clock falls.
+     - medium
+     - The topology is kept. Three sizings were tried on the extracted netlist with its wiring (latch NMOS at 0.2 µm, larger clock inverter, input pair and tail), which brought the undecided band to 3.25 mV, but none decided 5 mV before the clock fell, so the cell is unchanged.
+     - benches/slicer.sp in benches/crossed.toml at slow_cold, three attempts recorded in the open items.
+     - yes, not met after three attempts
+   * - 31
+     - clock_rx's stages 2 and 3 were DC-coupled, so an inverter's trip-point mismatch (about 5.8 mV sigma) moved the crossings by about 30 ps per sigma against the 25 ps duty budget.
+     - medium
+     - Every stage ahead of the squaring point is AC-coupled. A short deck runs clock_rx into its delay_line load over 30 mismatch samples for a project row. ck at clock_rx's output stays within 7.2 ps, but the delay line's inverter chain spreads y's duty error to 35.9 ps in 4 of 30 samples.
+     - Row clock_duty_mismatch (benches/clock_duty.sp, 30 samples at tt).
+     - yes, not met (the delay line)
+   * - 32
+     - Dropping the factor of one half from the victim or the aggressor pulse passed every unit test, and with the aggressor doubled the slow opening still read 11.2 mV.
+     - medium
+     - The extraction is two pure functions of the model, tested on synthetic records with known levels in both orders and with garbled records.
+     - tests/test_model.py
+     - yes
+   * - 33
+     - The 101 UI record cut off post-cursors that decay with a time constant of about 35 UI, so the opening read about 1 mV high.
+     - low
+     - The cursor sums add the geometric remainder of a fit to the record's last 30 UI, printed by the model bench, and the model bench's record is 71 UI.
+     - tests/test_model.py with a known exponential tail and tails that do not decay, the model bench's tail_mv.
+     - yes
+   * - 34
+     - With the faster slicer the planted driver fault (series rppd at twice its length) leaves 14.1 mV and 0.245 UI at slow, above both limits, so no circuit fault moves a model row.
+     - medium
+     - The fault stays planted and listed as not caught. A second driver fault, the flying capacitor drawn at a quarter of its area, takes the slow opening to 8.7 mV and is caught by model_opening_height on the model bench.
+     - [[fault]] driver_flying_capacitor_quarter in signoff/lane.toml.
+     - yes
+   * - 35
+     - Fresh-clone CI took 97 to 101 minutes of the 120 allowed, which leaves no room for the logic's flow.
+     - high
+     - A 15 ps step cap with KLU on the lane and pulse decks (no decision changed against a 5 ps reference at slow), the data pulse without the clock driver and with a 71 UI record on the model bench, slicer mismatch samples that measure only the offsets, a delay sweep in one transient, and the unit tests beside the slicer's sign-off.
+     - The CI wall time and the time of each stage, printed by .ci/run.
+     - yes
