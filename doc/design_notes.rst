@@ -1023,6 +1023,13 @@ the pulse runs, a later lane_long at slow_cold found ck250 at 0.775 ns in the sh
 word clock, and where it differs from the prediction by more than 150 ps both decks are run
 once more at the phase that the all-zeros run showed, whose sources do not depend on it.
 
+In that run (`make lane-cold` at commit 7d8dfde, 10 ps step, schematic blocks with the extracted
+slicer) the long route carried 267 compared bits of 328 simulated with no error, with a pad eye
+of 103.5 mV and 0.85 UI and the model within 3.0 % and 6.7 % of it, and the short route 267 bits
+with no error and a pad eye of 351 mV and 0.90 UI. Both slicers trained to code -7 (long) and -8
+(short) from a threshold of 11.8 mV at code 0. The lane decks had 1,882 and 1,881 MOS devices
+and cost 4.8 and 4.2 CPU s a simulated bit.
+
 Simulation cost
 ---------------
 
