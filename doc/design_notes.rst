@@ -1001,3 +1001,72 @@ Retimer bench started from ramped rails
 benches/rx_retimer.sp now ramps its supplies from zero over 1 ns and starts its transients with
 uic, as the lane does. At slow_cold it then runs to the end with no error in its 128 bits (64 at
 100 mV and 64 at 20 mV) and no swapped pair.
+
+Delay line duty over mismatch
+-----------------------------
+
+Three attempts were made on circuits/delay_line.spice to bring the clock path within 25 ps in
+every one of the 30 mismatch samples at tt (benches/clock_duty.sp, schematic). The third meets that
+row but not the delay bench, so the cell keeps its earlier sizing and the item stays open.
+
+Wider chain stages
+~~~~~~~~~~~~~~~~~~
+The first attempt made the input stage and every chain inverter three times wider (1.5u/3u) and
+scaled the load units with them (0.45u by 0.7u). Over the 30 samples the duty error then ranged
+from 2.2 to 27.9 ps (sigma 7.0 ps against 10.3), and 4 samples still exceeded 25 ps. The high
+time of y was 13.4 ps long on average with a spread of 7.2 ps, so the offset rather than the
+spread failed. The spread shrank less than the square root of the width because the kit's 2 nm
+length mismatch is the same in every width, and at 0.13u it is a large part of a stage's drive
+error.
+
+Centring the duty on the buffer after the chain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The trip point of the buffer behind the chain (XMP7 and XMN7) moves the two edges of every period
+in opposite directions, so its P/N ratio sets the duty of both outputs. At code 0 at tt the duty
+of y moves by 3 to 4 ps for every 0.1u of the buffer PMOS, and a 4u PMOS moved it by -47 ps. The
+second attempt keeps the wider chain and widens that PMOS from 2u to 2.3u. The clock path at code
+0 at tt then moves from +11.4 to -0.3 ps, and over the 30 samples the duty error ranges from 1.1
+to 16.1 ps (sigma 4.4 ps) with every sample within 25 ps. The high time of y is 1.6 ps long on
+average with a spread of 7.1 ps.
+
+Without mismatch the same shift is larger where the edges are slower, and every corner leans
+negative at code 127 (benches/clock_path.sp, schematic, second attempt).
+
+==================  ========  ========  ========  ========
+corner              code 0    code 24   code 64   code 127
+==================  ========  ========  ========  ========
+tt                  -0.3      -0.7      -1.7      -4.6
+slow                -10.4     -12.1     -10.5     -19.3
+fast                -3.4      -4.9      -3.6      -8.5
+slow_cold           1.6       0.6       1.0       -8.1
+fast_hot            -15.8     -17.1     -18.7     -22.6
+slow_fast_passives  -14.8     -16.5     -16.9     -24.4
+fast_slow_passives  0.6       -0.8      0.1       -4.9
+==================  ========  ========  ========  ========
+
+The table gives the duty error of y in ps, and yb mirrors it within 2.5 ps. The worst of y and yb
+is 5.5, 19.3 and 8.9 ps at tt, slow and fast, and 24.4 ps at slow_fast_passives, which leaves
+0.6 ps against the limit. The drift of 4 to 10 ps from code 0 to code 127 grows with the number
+of load units turned on, and its cause was not traced.
+
+Shorter range and an offset on the code lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the second attempt the delay bench found no missed edge, but it refused its figures because
+the code lines counted more than 0.005 of a code away from the code (68 codes at tt, 60 at
+slow). Read from its per-code lines, the step was 8.9 to 12.8 ps at tt and 12.2 to 15.5 ps at
+slow, and the range was 1228 and 1653 ps, against 1384 and 1817 ps before. The clock-path bench
+gave 953 ps from code 0 to code 127 at fast, below the 1020 ps required there. The step fell by
+about a tenth, so the scaled units add less delay relative to their stages than the old ones
+did. The cause was not traced.
+
+The third attempt lengthens the load units to 0.8u, which adds on-state capacitance and leaves
+the off-state junction at code 0 as it was. Its 30 samples match the second attempt within
+0.02 ps (1.1 to 16.1 ps). The delay bench was run on it at fast only, with the bench edited for
+that run to give the code lines 1.2 ns to settle in place of 0.8 ns. The per-code lines give a
+step of 7.9 to 12.4 ps and a range of 1108 ps, but the bench again refused its figures, with 47
+codes off by more than 0.005. The count is 0.005 to 0.0065 of a code high at every code, code 0
+included, where every line is driven to ground, so longer settling does not remove it. The
+earlier units pass this check at every corner. It is not gate current, because an operating
+point of 32 wider units on one line at the fast corner gave only 30 nV across the 1 kohm. Its
+source was not found, and the bench's 0.005 was not eased. The delay rows at tt and slow and
+the clock path were not run on the third attempt.
