@@ -1066,7 +1066,9 @@ that run to give the code lines 1.2 ns to settle in place of 0.8 ns. The per-cod
 step of 7.9 to 12.4 ps and a range of 1108 ps, but the bench again refused its figures, with 47
 codes off by more than 0.005. The count is 0.005 to 0.0065 of a code high at every code, code 0
 included, where every line is driven to ground, so longer settling does not remove it. The
-earlier units pass this check at every corner. It is not gate current, because an operating
+earlier units, rerun at fast with the bench as it stands, count -0.0001 to +0.0038 of a code high
+and pass (range 1088 ps, step 7.9 to 10.2 ps), so the offset is there with them too and the wider
+units push it past 0.005. It is not gate current, because an operating
 point of 32 wider units on one line at the fast corner gave only 30 nV across the 1 kohm. Its
 source was not found, and the bench's 0.005 was not eased. The delay rows at tt and slow and
 the clock path were not run on the third attempt.
