@@ -75,16 +75,30 @@ The model's openings are estimates at an error rate of 1e-12 with 0.1 UI peak-to
 
 The slicer rows come from the slicer bench in the sign-off run above, on the extracted slicer (signoff/slicer.toml at the three corners, and the 30 fixed-seed mismatch samples at tt of signoff/lane.toml). The other block rows come from `make blocks` on the schematic.
 
-At the crossings of the specification's ranges (`make crossed`, each block testbench run once outside CI, schematic), every block works but three. The slicer's crossed-corner figures come from the drawn and extracted slicer (benches/slicer.sp in benches/crossed.toml). At three crossings its latch outputs cross within 357 ps for 5 mV, with q settled within 612 ps and a trim range of 65 mV or more. At ss, 1.14 V, -40 °C no decision at 5 mV came before the clock fell, inputs within 12.5 mV of the threshold were not decided, and the trim-range run found no operating point.
+clock_rx at each corner and crossing, from a 50 mV clock at the pad through 50 Ω into its delay_line load (benches/clock_rx.sp in `make blocks` and `make crossed`, schematic):
+
+| corner | gain, pad to squaring stage, 1 GHz | smallest clock that toggles | duty error of ck | delay | energy |
+|---|---|---|---|---|---|
+| tt | 37.4 | 0.95 mV | 4.2 ps | 176 ps | 0.359 pJ/bit |
+| slow | 27.6 | 3.85 mV | 5.1 ps | 260 ps | 0.277 pJ/bit |
+| fast | 43.8 | 0.37 mV | 5.7 ps | 119 ps | 0.481 pJ/bit |
+| ss, 1.14 V, -40 °C, slow passives | 42.0 | 5.6 mV | 6.7 ps | 248 ps | 0.251 pJ/bit |
+| ff, 1.14 V, 125 °C, fast passives | 25.9 | 0.79 mV | 5.9 ps | 152 ps | 0.401 pJ/bit |
+| ss, 1.14 V, 125 °C, fast passives | 19.1 | 4.5 mV | 4.4 ps | 239 ps | 0.310 pJ/bit |
+| ff, 1.26 V, -40 °C, slow passives | 62.0 | 0.24 mV | 9.4 ps | 135 ps | 0.415 pJ/bit |
+
+The clock path of clock_rx and delay_line (benches/clock_path.sp, schematic) has a duty error of 10.5, 6.9 and 4.7 ps at tt, slow and fast and of 16.7, 13.5, 11.5 and 8.2 ps at the four crossings in the order of the table, against 25 ps. Over 30 fixed-seed mismatch samples at tt (benches/clock_duty.sp, row clock_duty_mismatch) it ranges from 0.74 to 35.9 ps, and 4 samples exceed 25 ps. ck at clock_rx's output stays within 7.2 ps, and the spread comes from the delay line's inverter chain (see `signoff/pending`, three attempts recorded).
+
+At the crossings of the specification's ranges (`make crossed`, each block testbench run once outside CI, schematic), every block works, with two exceptions in the drawn and extracted slicer (benches/slicer.sp in benches/crossed.toml). rx_retimer's testbench ramps its supplies as the lane does and carries its 128 bits with no error at every crossing.
 
 | crossed corner | fails |
 |---|---|
-| ss, 1.14 V, -40 °C, slow passives | clock_rx gives no edge for a 50 mV clock (it toggles from 100 mV), rx_retimer's testbench finds no operating point, the schematic slicer's q settled 613 ps after ck (550 ps planned), and the extracted slicer decides no 5 mV input before its clock falls |
-| ff, 1.14 V, 125 °C, fast passives | none; the clock-path duty error is 19.6 ps of 25 |
-| ss, 1.14 V, 125 °C, fast passives | none |
-| ff, 1.26 V, -40 °C, slow passives | none |
+| ss, 1.14 V, -40 °C, slow passives | the slicer decides no 5 mV input before its clock falls, inputs within 12.5 mV of its threshold are not decided, and its trim-range run finds no operating point |
+| ff, 1.14 V, 125 °C, fast passives | none (slicer 349 ps for 5 mV, q 358 ps, trim range 85.5 mV) |
+| ss, 1.14 V, 125 °C, fast passives | the slicer decides 5 mV in 594 ps, later than the 450 ps planned, as at slow (q 612 ps, trim range 65.0 mV) |
+| ff, 1.26 V, -40 °C, slow passives | none (slicer 288 ps for 5 mV, q 305 ps, trim range 92.75 mV) |
 
-The 128-code delay sweep was not run at the crossed corners. Each failure is listed in `signoff/pending`.
+The whole lane runs at ss, 1.14 V, -40 °C too (`make lane-cold`, schematic blocks with the extracted slicer, commit 7d8dfde with the 10 ps step). lane_long carried 267 compared bits of 328 simulated with no error, with a pad eye of 103.5 mV and 0.85 UI and the model within 3.0 % and 6.7 % of it, and lane_short 267 bits with no error and a pad eye of 351 mV and 0.90 UI. The 128-code delay sweep was not run at the crossed corners. Each failure is listed in `signoff/pending`.
 
 The logic's cocotb bench runs 26 cases around the behavioural link. Its run through `signoff sim signoff/lane.toml logic` reported 0 failures, 0 outputs unknown after reset, and 3 calibration cases that ended in a flagged time-out (trim beyond range on each slicer, and the data driver disabled).
 
