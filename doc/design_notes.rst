@@ -1242,3 +1242,25 @@ units push it past 0.005. It is not gate current, because an operating
 point of 32 wider units on one line at the fast corner gave only 30 nV across the 1 kohm. Its
 source was not found, and the bench's 0.005 was not eased. The delay rows at tt and slow and
 the clock path were not run on the third attempt.
+
+Aggressor pulse run under KLU
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the 15 ps step and KLU also given to the aggressor's pulse run, its operating point met a
+singular matrix at the slicers' set_n, and dynamic gmin stepping then found it. The lane bench
+treats a singular matrix in the log as a failed run, so the model bench stopped at slow. Unlike
+the lane, clock-path and lone-one decks, which start from zero with uic, this run starts from
+its operating point. It keeps the default solver and the 10 ps step.
+
+Sign-off run time
+~~~~~~~~~~~~~~~~~
+A whole CI run on a fresh clone of commit cac7fc5 with an empty HOME took 44 minutes on 8 cores,
+against 97 to 101 minutes before. The Python environment took 29 s, the unit tests beside the
+slicer's sign-off 4.0 minutes, the lane configuration's rows 36.5 minutes and its three planted
+faults 3.3 minutes. The lane benches cost 1,806 to 2,478 CPU s each (3.4 to 4.7 CPU s a
+simulated bit), the model bench 452 CPU s at slow, and a slicer mismatch sample about 52 CPU s.
+The gain came from the 15 ps step with KLU, the data pulse without the clock driver and with a
+71 UI record on the model bench, the slicer samples that measure only the offsets, the delay
+sweep in one transient and the model bench as the only bench of the driver faults. The
+clock_duty_mismatch row added 30 short samples of about 20 CPU s each. The lane configuration
+still runs eight benches with two ngspice runs each on 8 cores, so the machine was loaded to
+about 16 runs while the lane decks ran.

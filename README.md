@@ -18,51 +18,52 @@ lull-ground is a ground-referenced die-to-die lane at 2 Gb/s per wire for chiple
 
 ## Results
 
-All figures below come from ngspice 45 with the PDK's models, junction areas from the PDK's own calculation and the wire loads estimated in the cells and the lane deck. The slicer is drawn and extracted (capacitance only) in every run, and every other block is simulated from its schematic. The lane figures come from the lane benches of the sign-off configuration (`make lane-long CORNER=tt`, which runs `signoff sim signoff/lane.toml lane_long --corner tt`, and likewise lane_short and the other corners). Each lane run trains the logic in Icarus on the model of that corner's blocks and runs the transistor lane with the trained codes. The lane, model and slicer figures below are from one whole sign-off run (`bash .ci/run` on a fresh clone, with the slicer's third drawing), in which each lane run simulated 328 bits and compared those after settling and the lane's latency.
+All figures below come from ngspice 45 with the PDK's models, junction areas from the PDK's own calculation and the wire loads estimated in the cells and the lane deck. The slicer is drawn and extracted (capacitance only) in every run, and every other block is simulated from its schematic. The lane figures come from the lane benches of the sign-off configuration (`make lane-long CORNER=tt`, which runs `signoff sim signoff/lane.toml lane_long --corner tt`, and likewise lane_short and the other corners). Each lane run trains the logic in Icarus on the model of that corner's blocks and runs the transistor lane with the trained codes. The lane, model and slicer figures below are from one whole sign-off run (`bash .ci/run` on a fresh clone of commit cac7fc5, with the slicer's third drawing, the split-gate clock_rx and a 15 ps step cap with KLU in the lane and pulse decks), in which each lane run simulated 328 bits and compared those after settling and the lane's latency.
 
 | figure (lane_long, long route) | tt | slow | fast | limit |
 |---|---|---|---|---|
-| PRBS7 errors / bits compared | 0 / 271 | 0 / 272 | 0 / 275 | 0, at least 254 bits |
-| eye height at the receiver pad | 98.2 mV | 101.4 mV | 105.2 mV | 80 mV at slow |
+| PRBS7 errors / bits compared | 0 / 270 | 0 / 273 | 0 / 270 | 0, at least 254 bits |
+| eye height at the receiver pad | 96.0 mV | 102.1 mV | 105.1 mV | 80 mV at slow |
 | eye width at the receiver pad | 0.86 UI | 0.83 UI | 0.85 UI | 0.5 UI at slow |
-| eye centre against 0 V | -1.7 mV | +2.7 mV | -2.6 mV | reported |
-| model eye height, same bits, no jitter or noise | 100.5 mV | 104.7 mV | 105.1 mV | |
-| model eye width, same bits | 0.90 UI | 0.89 UI | 0.88 UI | |
-| height and width error of the model | 2.4 %, 5.8 % | 3.2 %, 7.5 % | 0.1 %, 3.8 % | 20 % |
+| eye centre against 0 V | -0.2 mV | +3.3 mV | -2.6 mV | reported |
+| model eye height, same bits, no jitter or noise | 99.5 mV | 104.1 mV | 103.8 mV | |
+| model eye width, same bits | 0.90 UI | 0.89 UI | 0.89 UI | |
+| height and width error of the model | 3.7 %, 5.7 % | 1.9 %, 7.4 % | 1.3 %, 4.3 % | 20 % |
 | data-path energy, swing rail included | 3.19 pJ/bit | 2.82 pJ/bit | 3.68 pJ/bit | 10 pJ/bit at tt (stretch 6) |
 | clock driver with its swing rail | 2.26 pJ/bit | 1.98 pJ/bit | 2.63 pJ/bit | reported |
-| clock receiver | 0.071 pJ/bit | 0.060 pJ/bit | 0.089 pJ/bit | reported |
-| delay line | 0.33 pJ/bit | 0.29 pJ/bit | 0.41 pJ/bit | reported |
-| trained trim codes (even, odd) | 0, 0 | 0, -1 | 0, +1 | |
-| trained delay code | 47 | 45 | 69 | |
-| MOS devices | 1,881 | 1,881 | 1,881 | |
-| CPU seconds per simulated bit of the lane deck | 7.5 | 7.0 | 8.4 | |
+| clock receiver | 0.36 pJ/bit | 0.28 pJ/bit | 0.47 pJ/bit | reported |
+| delay line | 0.30 pJ/bit | 0.27 pJ/bit | 0.35 pJ/bit | reported |
+| trained trim codes (even, odd) | 0, 0 | -1, -1 | +1, +1 | |
+| trained delay code | 22 | 30 | 32 | |
+| MOS devices | 1,882 | 1,882 | 1,882 | |
+| CPU seconds per simulated bit of the lane deck | 4.3 | 3.4 | 4.7 | |
 
-The short route at the typical corner (lane_short): 0 errors in 269 bits compared, a pad eye of 375.7 mV and 0.93 UI centred 1.6 mV above 0 V, 3.12 pJ/bit in the data path, 2.21 pJ/bit in the clock driver, 0.068 in the clock receiver and 0.35 in the delay line, trained trim codes -1 and -1 and delay code 59, 1,880 MOS devices and 6.7 CPU s per simulated bit.
+The short route at the typical corner (lane_short): 0 errors in 271 bits compared, a pad eye of 375.8 mV and 0.93 UI centred 1.5 mV above 0 V, 3.12 pJ/bit in the data path, 2.22 pJ/bit in the clock driver, 0.31 in the clock receiver and 0.35 in the delay line, trained trim codes -1 and -1 and delay code 66, 1,881 MOS devices and 4.1 CPU s per simulated bit.
 
 A run of a few hundred bits shows that the lane carries data. It proves no low error rate, and ngspice's devices are silent in transient, so no noise is in these runs.
 
 | model figure (model bench, `make model CORNER=slow`) | tt | slow | fast | limit |
 |---|---|---|---|---|
-| opening at 1e-12, height | 25.2 mV | 23.5 mV | 21.9 mV | 10 mV at slow |
-| opening at 1e-12, width | 0.361 UI | 0.337 UI | 0.342 UI | 0.2 UI at slow |
-| peak-distortion eye, no jitter | 86.9 mV | 87.4 mV | 82.7 mV | |
+| opening at 1e-12, height | 24.1 mV | 22.2 mV | 20.4 mV | 10 mV at slow |
+| opening at 1e-12, width | 0.350 UI | 0.326 UI | 0.327 UI | 0.2 UI at slow |
+| peak-distortion eye, no jitter | 85.6 mV | 85.7 mV | 81.3 mV | |
 | crosstalk term, each level | 6.1 mV | 6.2 mV | 6.0 mV | |
-| slicer term, each level | 0.2 mV | 1.2 mV | 0.04 mV | |
+| slicer term, each level | 0.12 mV | 1.21 mV | 0.04 mV | |
+| cursors past the record (tail's remainder), at the best phase | 1.48 mV | 1.21 mV | 1.65 mV | |
 
-The model's openings are estimates at an error rate of 1e-12 with 0.1 UI peak-to-peak DJ, 2.5 ps rms RJ, 1 mV rms noise and 15 mV of offset, on pulses from the blocks at the corner. The slow column comes from the model bench of the sign-off run above, with the extracted slicer. The tt and fast columns come from model bench runs made while the model was built, with the schematic blocks of that time and the earlier double-tail slicer.
+The model's openings are estimates at an error rate of 1e-12 with 0.1 UI peak-to-peak DJ, 2.5 ps rms RJ, 1 mV rms noise and 15 mV of offset, on pulses from the blocks at the corner. They are taken at the best phase, which at slow lies 1,267 ps after the pulse's launch edge. The lane samples at its trained delay code instead, and the model's opening there is not yet computed. The slow column comes from the model bench of the sign-off run above. The tt and fast columns come from model bench runs of the same pulse code with a 10 ps step cap (`signoff sim signoff/lane.toml model --corner tt` and `--corner fast`), made before the step was changed, whose slow run gave 22.5 mV and 0.327 UI against 22.2 mV and 0.326 UI with the 15 ps cap.
 
 | block figure (`make blocks`; schematic, the slicer extracted) | tt | slow | fast | limit |
 |---|---|---|---|---|
-| delay step, largest (benches/delay_line.sp) | 11.9 ps | 15.2 ps | 9.7 ps | 20 ps |
-| delay range, code 0 to 127 | 1384 ps | 1817 ps | 1089 ps | 500 ps, 1020 ps at fast |
-| delay step, smallest | 10.7 ps | 14.0 ps | 8.1 ps | 0 ps (monotonic) |
-| clock-path duty-cycle error (benches/clock_path.sp) | 12.0 ps | 6.2 ps | 6.6 ps | 25 ps |
+| delay step, largest (benches/delay_line.sp) | 12.2 ps | 15.4 ps | 10.2 ps | 20 ps |
+| delay range, code 0 to 127 | 1384 ps | 1817 ps | 1088 ps | 500 ps, 1020 ps at fast |
+| delay step, smallest | 10.3 ps | 13.6 ps | 7.9 ps | 0 ps (monotonic) |
+| clock-path duty-cycle error (benches/clock_path.sp) | 10.5 ps | 6.9 ps | 4.7 ps | 25 ps |
 | rx_retimer wrong bits at 100 and 20 mV, swapped pairs (benches/rx_retimer.sp) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 |
 | rx_retimer setup slack of E1 and O1 | 402, 425 ps | 344, 349 ps | 434, 441 ps | |
 | slicer offset at code 0, no mismatch (benches/slicer.sp, extracted slicer) | +0.25 mV | +2.1 mV | -2.25 mV | |
 | slicer trim range, smaller excursion, extracted | 77.2 mV | 65.2 mV | 92.3 mV | 50 mV |
-| slicer decision at +5 and -5 mV, ck to latch output, extracted | 255, 254 ps | 361, 358 ps | 178, 177 ps | 450 ps at slow |
+| slicer decision at +5 and -5 mV, ck to outr - outi at half the supply, extracted | 419, 418 ps | 598, 591 ps | 286, 286 ps | 450 ps at slow |
 | slicer ck to q settled, extracted | 441 ps | 616 ps | 303 ps | 550 ps at slow |
 | slicer inputs not decided before ck falls, half band, extracted | 0 mV | 0.125 mV | 0 mV | |
 | slicer energy per decision, extracted | 321 fJ | 263 fJ | 369 fJ | |
@@ -73,7 +74,7 @@ The model's openings are estimates at an error rate of 1e-12 with 0.1 UI peak-to
 | gr_driver source resistance (benches/gr_driver_pulse.sp) | 50.1 Ω | 58.0 Ω | 45.4 Ω | |
 | gr_driver droop at mid-UI, long route | 7.1 mV | 5.3 mV | 8.9 mV | 8 mV planned |
 
-The slicer rows come from the slicer bench in the sign-off run above, on the extracted slicer (signoff/slicer.toml at the three corners, and the 30 fixed-seed mismatch samples at tt of signoff/lane.toml). The other block rows come from `make blocks` on the schematic.
+The slicer, delay and clock-path rows come from the sign-off run above (the slicer extracted, the delay line and clock path on the schematic, the 30 fixed-seed mismatch samples at tt of signoff/lane.toml). The delay sweep steps its code within one transient. The other block rows come from `make blocks` on the schematic.
 
 clock_rx at each corner and crossing, from a 50 mV clock at the pad through 50 Ω into its delay_line load (benches/clock_rx.sp in `make blocks` and `make crossed`, schematic):
 
@@ -119,7 +120,7 @@ Run the unit tests and the whole sign-off, as CI does:
 
     make check
 
-`make check` draws the slicer (`make slicer-layout`, which writes build/layout/slicer.gds), runs `pytest` on `tests/` beside `signoff run signoff/slicer.toml` (the drawn slicer), then runs `signoff run signoff/lane.toml`, and prints the open items and the start of each stage. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
+`make check` draws the slicer (`make slicer-layout`, which writes build/layout/slicer.gds), runs `pytest` on `tests/` beside `signoff run signoff/slicer.toml` (the drawn slicer), then runs `signoff run signoff/lane.toml`, and prints the open items and the start of each stage. On 8 cores a whole run on a fresh clone of commit cac7fc5 took 44 minutes: 29 s for the Python environment, 4 minutes for the unit tests beside the slicer's sign-off, 36.5 minutes for the lane configuration's rows and 3.3 minutes for its planted faults. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
 
 | target | what it runs |
 |---|---|
