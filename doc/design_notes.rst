@@ -1257,7 +1257,8 @@ A whole CI run on a fresh clone of commit cac7fc5 with an empty HOME took 44 min
 against 97 to 101 minutes before. The Python environment took 29 s, the unit tests beside the
 slicer's sign-off 4.0 minutes, the lane configuration's rows 36.5 minutes and its three planted
 faults 3.3 minutes. The lane benches cost 1,806 to 2,478 CPU s each (3.4 to 4.7 CPU s a
-simulated bit), the model bench 452 CPU s at slow, and a slicer mismatch sample about 52 CPU s.
+simulated bit) and the model bench 452 CPU s at slow. A slicer mismatch sample took 52 CPU s
+in a run of its own at tt, against 105 s before.
 The gain came from the 15 ps step with KLU, the data pulse without the clock driver and with a
 71 UI record on the model bench, the slicer samples that measure only the offsets, the delay
 sweep in one transient and the model bench as the only bench of the driver faults. The
