@@ -1,11 +1,10 @@
 """benches/clock_rx.sp and benches/clock_duty.sp on behavioural receivers of known gain, swing and duty."""
 
 import math
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+from standin_bench import run_on_standins
 
 ROOT = Path(__file__).resolve().parent.parent
 STANDINS = ROOT / "tests" / "cases" / "clock_standins.spice"
@@ -23,16 +22,7 @@ def run_deck(tmp_path, deck, instance, settings=None, cell="clock_rx", vdd=VDD):
         if line.startswith(instance + " ") and line.split()[-1] == "clock_rx":
             words = line.split()[:-1] + [cell]
             lines[index] = " ".join(words) + "".join(f" {key}={value}" for key, value in (settings or {}).items())
-    header = ["* clock bench on stand-in cells", f".include {STANDINS}"]
-    if vdd is not None:
-        header.append(f".param vdd={vdd}")
-    path = tmp_path / "run.sp"
-    path.write_text("\n".join(header + lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True, timeout=600)
-    text = done.stdout + done.stderr
-    (tmp_path / "run.log").write_text(text)
-    figures = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+) = (\S+)$", text)}
-    errors = [line for line in text.splitlines() if re.match(r"(?i)\s*error\b", line)]
+    _, figures, errors = run_on_standins(tmp_path, "* clock bench on stand-in cells", STANDINS, lines, vdd, timeout=600)
     return figures, errors
 
 

@@ -1,10 +1,10 @@
 """benches/delay_line.sp on a behavioural delay line whose delay is linear in the units its lines count."""
 
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+from standin_bench import run_on_standins
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "delay_line.sp"
@@ -33,18 +33,9 @@ def run_deck(tmp_path, settings=None, standins=None, vdd=VDD, down=False):
             lines[index] = ".param down=1"
     cells = tmp_path / "cells.spice"
     cells.write_text(STANDINS.read_text() if standins is None else standins)
-    header = ["* delay line bench on stand-in cells", f".include {cells}"]
-    if vdd is not None:
-        header.append(f".param vdd={vdd}")
-    deck = tmp_path / "run.sp"
-    deck.write_text("\n".join(header + lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    text = done.stdout + done.stderr
-    (tmp_path / "run.log").write_text(text)
-    figures = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+) = (\S+)$", text)}
+    text, figures, errors = run_on_standins(tmp_path, "* delay line bench on stand-in cells", cells, lines, vdd)
     delays = {int(match[1]): (float(match[2]), float(match[3]))
               for match in re.finditer(r"(?m)^code (\d+) delay y (\S+) yb (\S+) ps", text)}
-    errors = [line for line in text.splitlines() if re.match(r"(?i)\s*error\b", line)]
     return figures, delays, errors
 
 

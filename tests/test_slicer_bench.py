@@ -7,6 +7,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from standin_bench import run_on_standins
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "slicer.sp"
@@ -32,16 +33,7 @@ def run_deck(tmp_path, even, odd, standins=None, vdd=VDD, sample=False):
                 lines[index] = line + "".join(f" {key}={value}" for key, value in settings.items())
     cells = tmp_path / "cells.spice"
     cells.write_text(STANDINS.read_text() if standins is None else standins)
-    header = ["* slicer bench on stand-in cells", f".include {cells}"]
-    if vdd is not None:
-        header.append(f".param vdd={vdd}")
-    deck = tmp_path / "run.sp"
-    deck.write_text("\n".join(header + lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    text = done.stdout + done.stderr
-    (tmp_path / "run.log").write_text(text)
-    figures = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+) = (\S+)$", text)}
-    errors = [line for line in text.splitlines() if re.match(r"(?i)\s*error\b", line)]
+    _, figures, errors = run_on_standins(tmp_path, "* slicer bench on stand-in cells", cells, lines, vdd)
     return figures, errors
 
 
