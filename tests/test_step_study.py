@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lullground import lane, step_study
+from lullground import lane
 from lullground.lane import UI, LaneError
 from lullground.step_study import LaneRun, compare_lane, edge_shift, pulse_figures, with_step
 
