@@ -13,8 +13,16 @@ cpad pad 0 200f
 
 xdut pad ck ckb vrx 0 clock_rx
 
-* ck drives the delay line at code 0, its row and fine lines held low by the logic's drivers, ckb an equal gate
-xline ck y yb off off off off off off off off off off off off off off off off off off off off off off vline 0 delay_line
+* ck drives the delay line at code 0, its code lines held low by the logic's drivers, ckb an equal gate
+xline ck y yb vline 0
++ off off off off off off off off off off off off off off off off
++ off off off off off off off off off off off off off off off off
++ off off off off off off off off off off off off off off off off
++ off off off off off off off off off off off off off off off off
++ off off off off off off off off off off off off off off off off
++ off off off off off off off off off off off off off off off off
++ off off off off off off off off off off off off off off off off
++ off off off off off off off off off off off off off off off delay_line
 roff off 0 1k
 XMNB lb ckb 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPB lb ckb vline vline sg13_lv_pmos w=1u l=0.13u ng=1

@@ -58,14 +58,14 @@ def test_steps_and_range_of_the_worse_edge(tmp_path, y_ohm, yb_ohm):
     assert figures["insertion_ps"] == pytest.approx(unit_ps(600), rel=0.1)
 
 
-def test_row_worth_less_than_sixteen_fines_is_a_negative_step(tmp_path):
-    figures, delays, errors = run_deck(tmp_path, dict(row_weight=14))
+def test_a_line_that_takes_a_unit_away_is_a_negative_step(tmp_path):
+    figures, delays, errors = run_deck(tmp_path, dict(line63=-1))
     assert errors == []
     unit = unit_ps(11)
     assert figures["step_min_ps"] == pytest.approx(-unit, rel=0.2)
     assert figures["step_max_ps"] == pytest.approx(unit, rel=0.2)
-    assert figures["range_ps"] == pytest.approx((7 * 14 + 15) * unit, rel=0.03)
-    assert delays[16][0] - delays[15][0] == pytest.approx(-unit, rel=0.2)
+    assert figures["range_ps"] == pytest.approx(125 * unit, rel=0.03)
+    assert delays[64][0] - delays[63][0] == pytest.approx(-unit, rel=0.2)
 
 
 def test_a_code_figure_does_not_depend_on_the_code_before(tmp_path):
@@ -78,7 +78,7 @@ def test_a_code_figure_does_not_depend_on_the_code_before(tmp_path):
     assert sorted(down_delays) == list(range(128))
 
     # the 10 ps step cap leaves about 0.7 ps of noise on a stand-in's delay, and lines still moving
-    # at the clock edge would move a row boundary by several ps
+    # at the clock edge would move a code by several ps
     for code in range(128):
         assert down_delays[code][0] == pytest.approx(up_delays[code][0], abs=1), code
         assert down_delays[code][1] == pytest.approx(up_delays[code][1], abs=1), code
