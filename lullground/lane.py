@@ -4,6 +4,7 @@ import argparse
 import concurrent.futures
 import dataclasses
 import json
+import re
 import resource
 import subprocess
 import sys
@@ -31,11 +32,20 @@ LATENCY_ALLOWANCE = 4 * WORD
 Q_AFTER_CK250 = 0.6e-9
 ENERGY_PERIODS = 2
 
-# codes a fraction of a UI apart at every corner
-STEP_CODES = 24
+# codes of the clock path's fit, each step under one clock period at every corner, so the delay unwraps
+FIT_CODES = (0, 42, 85, 127)
 
-# the slicer's own clock buffer, from the clock pin to the tail switch
-SLICER_APERTURE = 40e-12
+# An edge already inside the line when the code changes leaves with a mixture of both loads, and the
+# line from ckr to ck takes about 4.1 ns at code 127 at slow, so each code is timed from 4.5 ns on.
+CODE_SETTLE = 4.5e-9
+CODE_SLOT = 8e-9
+
+# the data step of the sampling-delay search, its range against the clock edge and its bisection
+SAMPLING_LEVEL = 0.1
+SAMPLING_EARLY = -0.3e-9
+SAMPLING_LATE = 0.4e-9
+SAMPLING_STEPS = 12
+SAMPLING_BRACKET = 1e-12
 
 # a code change reaches the logic's input after the retimer's 2 ns and up to two words in rx_demux and the capture register
 RECEIVE_LATENCY = 12e-9
@@ -61,12 +71,10 @@ def trim_bits(code):
 
 
 def delay_lines(code):
-    """row0..row6 and fine0..fine14 of delay_line for a code: row h while code[6:4] > h, fine l while code[3:0] > l."""
+    """th0..th126 of delay_line for a code, line k high while the code is above k."""
     if isinstance(code, (bool, np.bool_)) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 127:
         raise LaneError(f"delay code {code!r} is outside 0..127")
-    rows = [int((code >> 4) > h) for h in range(7)]
-    fines = [int((code & 15) > l) for l in range(15)]
-    return rows, fines
+    return [int(code > k) for k in range(127)]
 
 
 # slicer threshold and trim step at the corner
@@ -109,6 +117,121 @@ def slicer_offset(corner):
     return threshold, step
 
 
+# slicer sampling delay
+
+def slicer_sampling_deck(corner):
+    """A data step across the even slicer's clock edge, bisected for the step time at which its decision flips.
+
+    Decisions come on four rising edges of ck, 1 ns apart. The first and third are kicks at a full
+    level of the old sign, the second sees a rising step and the fourth a falling one, each placed
+    against its own edge and bisected on its own. Every trial prints whether the step was seen, whether
+    the kick before it decided right, and the crossings of ck at half the supply and of the input at 0 V.
+    """
+    vdd, level = corner.vdd, SAMPLING_LEVEL
+    first = 0.45e-9 + EDGE / 2
+    rise_edge, fall_edge = first + 1e-9, first + 3e-9
+    stop = fall_edge + 0.95e-9
+    lines = ["slicer sampling delay for the lane", *includes_models(corner),
+             f"vvdd vdd 0 {vdd}",
+
+             # clocks through 50 ohm into inverters sized as delay_line's outputs, with the lane's spines
+             f"vck ck_src 0 pulse({vdd} 0 0.45n {EDGE} {EDGE} {UI - EDGE} {2 * UI})", f"rck ck_src ck_drive {SOURCE_OHM}",
+             "xmnck ck ck_drive 0 0 sg13_lv_nmos w=2u l=0.13u ng=1", "xmpck ck ck_drive vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=1",
+             f"vckb ckb_src 0 pulse(0 {vdd} 0.45n {EDGE} {EDGE} {UI - EDGE} {2 * UI})", f"rckb ckb_src ckb_drive {SOURCE_OHM}",
+             "xmnckb ckb ckb_drive 0 0 sg13_lv_nmos w=2u l=0.13u ng=1", "xmpckb ckb ckb_drive vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1",
+             "xcw_ck ck 0 cparasitic c=15f", "xcw_ckb ckb 0 cparasitic c=15f",
+
+             # data through 50 ohm to the pad
+             f"vin in_src 0 pwl(0 {-level} 1 {-level})", f"rin in_src in {SOURCE_OHM}", "xpad in vdd 0 pad_esd",
+             "xcw_in in 0 cparasitic c=10f",
+             *static_sources("t", trim_bits(0), vdd),
+             "xslicer in 0 ck t0 t1 t2 t3 t4 t5 q qb vdd 0 slicer",
+             "xretimer q qb 0 vdd ck ckb re ro vdd 0 rx_retimer",
+             "xcw_q q 0 cparasitic c=5f", "xcw_qb qb 0 cparasitic c=5f",
+
+             ".control", "set num_threads=1",
+             f"let rise_early = {SAMPLING_EARLY}", f"let rise_late = {SAMPLING_LATE}",
+             f"let fall_early = {SAMPLING_EARLY}", f"let fall_late = {SAMPLING_LATE}",
+             f"repeat {SAMPLING_STEPS}",
+             "let rise_mid = (rise_early + rise_late)/2", "let fall_mid = (fall_early + fall_late)/2",
+             f"let rise_start = {rise_edge - EDGE / 2} + rise_mid", f"let rise_end = rise_start + {EDGE}",
+             f"let fall_start = {fall_edge - EDGE / 2} + fall_mid", f"let fall_end = fall_start + {EDGE}",
+             f"alter @vin[pwl] = [ 0 {-level} $&rise_start {-level} $&rise_end {level} $&fall_start {level} $&fall_end {-level} ]",
+             f"tran 2p {stop}"]
+
+    # each trial's crossings and decisions, with the first search's crossing before the kick of the second
+    for name, edge, direction in (("rise", rise_edge, "rise"), ("fall", fall_edge, "fall")):
+        kick, sign = (first, 1) if name == "rise" else (rise_edge + 1e-9, -1)
+        lines += [f"let tck = -1", f"let tin = -1",
+                  f"meas tran tck when v(ck)={vdd / 2} rise=1 td={edge - 0.25e-9}",
+                  f"meas tran tin when v(in)=0 {direction}=1 td={kick + 0.6e-9}",
+                  f"meas tran q_kick find v(q) at={kick + 0.9e-9}", f"meas tran qb_kick find v(qb) at={kick + 0.9e-9}",
+                  f"meas tran q_trial find v(q) at={edge + 0.9e-9}", f"meas tran qb_trial find v(qb) at={edge + 0.9e-9}",
+                  f"let seen = {sign}*(q_trial - qb_trial) gt 0", f"let kicked = {sign}*(q_kick - qb_kick) lt 0",
+                  f'echo "trial {name} $&seen $&kicked $&tck $&tin"', f"set {name}_seen = $&seen"]
+    lines += ["destroy all",
+              "if $rise_seen > 0.5", "let rise_early = rise_mid", "else", "let rise_late = rise_mid", "end",
+              "if $fall_seen > 0.5", "let fall_early = fall_mid", "else", "let fall_late = fall_mid", "end",
+              "end", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+@dataclasses.dataclass(frozen=True)
+class SamplingDelay:
+    rise: float
+    fall: float
+
+    @property
+    def mean(self):
+        return (self.rise + self.fall) / 2
+
+
+TRIAL = re.compile(r"(?m)^trial (\w+) (.*)$")
+
+
+def sampling_delay(text, steps=SAMPLING_STEPS):
+    """Time from the clock's crossing to the data crossing at which the decision flips, for each step direction.
+
+    A seen step came early enough to be sampled. Every seen trial must lie earlier against its clock
+    edge than every trial that was not seen, both kinds must be there, and the two nearest must be
+    within SAMPLING_BRACKET, so a search whose flip lay outside its range, or that read the wrong edge
+    or the wrong sign, fails.
+    """
+    trials = {"rise": [], "fall": []}
+    for match in TRIAL.finditer(text):
+        name, fields = match[1], match[2].split()
+        if name not in trials or len(fields) != 4:
+            raise LaneError(f"sampling trial line is garbled: {match[0]!r}")
+        try:
+            seen, kicked, tck, tin = (float(field) for field in fields)
+        except ValueError:
+            raise LaneError(f"sampling trial line is garbled: {match[0]!r}") from None
+        if seen not in (0, 1) or kicked != 1:
+            raise LaneError(f"the kick before a {name} trial did not decide the old level, or its decision is not 0 or 1")
+        if not (tck > 0 and tin > 0):
+            raise LaneError(f"a {name} trial missed the clock's or the data's crossing")
+        trials[name].append((bool(seen), tin - tck))
+
+    delays = {}
+    for name, rows in trials.items():
+        if len(rows) != steps:
+            raise LaneError(f"the sampling search gave {len(rows)} {name} trials, not {steps}")
+        early = [delay for seen, delay in rows if seen]
+        late = [delay for seen, delay in rows if not seen]
+        if not early or not late:
+            raise LaneError(f"the {name} step was {'always' if early else 'never'} sampled, so the flip lies outside the search")
+        if max(early) >= min(late):
+            raise LaneError(f"a {name} step was sampled later against the clock than one that was missed")
+        if min(late) - max(early) > SAMPLING_BRACKET:
+            raise LaneError(f"the {name} search ended {1e12 * (min(late) - max(early)):.2f} ps wide")
+        delays[name] = (max(early) + min(late)) / 2
+    return SamplingDelay(delays["rise"], delays["fall"])
+
+
+def slicer_sampling(corner):
+    return sampling_delay(run_ngspice(slicer_sampling_deck(corner), corner.folder, "slicer_sampling"))
+
+
 # clock path with the lane's own loads
 
 @dataclasses.dataclass(frozen=True)
@@ -118,45 +241,74 @@ class ClockPath:
     step: float
     duty_error: float
     word_phase: float
+    sampling_delay: float
+    fit_residual: float
+
+    def phase(self, code):
+        """The model's sampling phase at a delay code, after the launch of the sampled bit and modulo one UI."""
+        return (self.launch_phase + code * self.step) % UI
 
 
-def clock_path(corner, route):
-    """Clock path at delay codes 0 and STEP_CODES, in one run of the transmitter and the receiver.
+def edge_delay(edges, reference, start, end, period):
+    """Median delay from each edge between start and end back to the reference edge before it, modulo period."""
+    edges = np.asarray(edges)
+    reference = np.asarray(reference)
+    edges = edges[(edges > start) & (edges < end)]
+    reference = reference[reference < end]
+    if len(edges) < 3 or len(reference) < 3 or not np.all(edges > reference[0]):
+        raise LaneError(f"no steady clock between {start * 1e9:.1f} and {end * 1e9:.1f} ns")
+    return float(np.median([(edge - reference[reference < edge][-1]) % period for edge in edges]))
 
-    Returns the delay from a rising clock crossing at the receiver pad to the rising edge of ck
-    at code 0 (modulo one clock period), the even slicer's decision at code 0 after the launch
-    edge of a data bit (a rising edge of ph2, modulo one UI), the step per code, the larger
-    difference at the two codes between ck's high time and half its period, and the phase of
-    tx_clkgen's ck250 against the bench clock, as word_clock_phase gives it.
+
+def unwrap_codes(codes, delays, period):
+    """Delays of increasing codes made continuous, each step taken as the least positive one modulo period."""
+    codes = np.asarray(codes)
+    if len(codes) < 2 or np.any(np.diff(codes) <= 0):
+        raise LaneError("the clock path's codes must rise")
+    steps = np.diff(delays) % period
+    return delays[0] + np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def fit_codes(codes, delays):
+    """Least-squares line through the delays of the codes, as (delay at code 0, step per code, worst residual)."""
+    slope, intercept = np.polyfit(codes, delays, 1)
+    residual = np.asarray(delays) - (intercept + slope * np.asarray(codes))
+    return float(intercept), float(slope), float(np.max(np.abs(residual)))
+
+
+def clock_path(corner, route, sampling_delay):
+    """Clock path at the delay codes FIT_CODES, in one run of the transmitter and the receiver.
+
+    Returns the delay from a rising clock crossing at the receiver pad to the rising edge of ck at
+    code 0 (modulo one clock period), the even slicer's sampling instant at code 0 after the launch
+    edge of a data bit (a rising edge of ph2, plus the slicer's sampling delay, modulo one UI) and the
+    step per code, both from a line through every code, the larger difference between ck's high time
+    and half its period, the phase of tx_clkgen's ck250 against the bench clock, as word_clock_phase
+    gives it, and the largest distance of a code from the line.
     """
     vdd, swing = corner.vdd, corner.vswing
-    switch = CLOCK_SETTLE + 4e-9
-    stop = switch + 6e-9
-    rows0, fines0 = delay_lines(0)
-    rows1, fines1 = delay_lines(STEP_CODES)
+    switches = [CLOCK_SETTLE + 4e-9 + k * CODE_SLOT for k in range(len(FIT_CODES) - 1)]
+    stop = switches[-1] + CODE_SLOT
+    windows = list(zip([CLOCK_SETTLE] + [time + CODE_SETTLE for time in switches], switches + [stop - 0.1e-9]))
+    levels = np.array([delay_lines(code) for code in FIT_CODES])
 
-    def stepped(prefix, before, after):
-        lines = []
-        for k, (low, high) in enumerate(zip(before, after)):
-            points = [(0.0, 0.0), (POWER_UP, vdd * low), (switch, vdd * low), (switch + EDGE, vdd * high)]
-            lines += [f"v{prefix}{k} {prefix}{k}_src 0 {pwl(points)}", f"r{prefix}{k} {prefix}{k}_src {prefix}{k} {CONTROL_OHM}"]
-        return lines
+    code_lines = []
+    for k in range(127):
+        points = [(0.0, 0.0), (POWER_UP, vdd * levels[0, k])]
+        for time, before, after in zip(switches, levels[:-1, k], levels[1:, k]):
+            points += [(time, vdd * before), (time + EDGE, vdd * after)]
+        code_lines += [f"vth{k} th{k}_src 0 {pwl(points)}", f"rth{k} th{k}_src th{k} {CONTROL_OHM}"]
 
     lines = [f"clock path for the lane, {route.name} route, corner {corner.name}", *includes(corner, route), *supplies(corner),
              f"vvswing_data vswing_data 0 {ramp(swing)}", f"vvswing_clock vswing_clock 0 {ramp(swing)}",
              f"vck ck_src 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {UI / 2 - EDGE} {UI})", f"rck ck_src ck2g {SOURCE_OHM}",
              *[f"rd{k} d{k} 0 {SOURCE_OHM}" for k in range(8)],
              *static_sources("en", [1], vdd), *static_sources("route", [int(route.terminated)], vdd),
-             *static_sources("te", trim_bits(0), vdd), *static_sources("to", trim_bits(0), vdd),
-             *stepped("row", rows0, rows1), *stepped("fine", fines0, fines1),
+             *static_sources("te", trim_bits(0), vdd), *static_sources("to", trim_bits(0), vdd), *code_lines,
              f"vdata data_src 0 {ramp(swing / 2)}", f"rdata data_src pad_rx_data {SOURCE_OHM}",
              "xtx ck2g d0 d1 d2 d3 d4 d5 d6 d7 en0 pad_tx_data pad_tx_clock ck250_tx vswing_data vswing_clock vdd_data vdd_clock vdd_logic lane_tx",
              f"xclock pad_tx_clock pad_rx_clock {route.clock_channel}",
-             "xrx pad_rx_data pad_rx_clock route0 te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5",
-             "+ row0 row1 row2 row3 row4 row5 row6",
-             "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14",
-             "+ q0 q1 q2 q3 q4 q5 q6 q7 ck250_rx vdd_data vdd_clock_rx vdd_delay vdd_logic lane_rx",
-             TRAN.format(stop=stop), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+             *RECEIVER_INSTANCE, TRAN.format(stop=stop), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
              "wrdata clock_path.txt v(pad_rx_clock) v(xrx.ck) v(xtx.ph2) v(ck250_tx)", ".endc", ".end"]
     run_ngspice("\n".join(lines), corner.folder, "clock_path")
 
@@ -164,24 +316,29 @@ def clock_path(corner, route):
     t = data[next(iter(data))]
     pad = measure.crossings(t, data["v(pad_rx_clock)"], 0.0, "rise")
     ck = measure.crossings(t, data["v(xrx.ck)"], vdd / 2, "rise")
+    falls = measure.crossings(t, data["v(xrx.ck)"], vdd / 2, "fall")
     launch = measure.crossings(t, data["v(xtx.ph2)"], vdd / 2, "rise")
 
-    def delay(edges, reference, start, end, period):
-        edges = edges[(edges > start) & (edges < end)]
-        reference = reference[reference < end]
-        if len(edges) < 3 or len(reference) < 3:
-            raise LaneError(f"the clock path gave no steady clock between {start * 1e9:.0f} and {end * 1e9:.0f} ns")
-        return float(np.median([(edge - reference[reference < edge][-1]) % period for edge in edges]))
-
-    pad0 = delay(ck, pad, CLOCK_SETTLE, switch, 2 * UI)
-    pad1 = delay(ck, pad, switch + 2e-9, stop - 0.1e-9, 2 * UI)
-    step = ((pad1 - pad0) % (2 * UI)) / STEP_CODES
+    after_launch = unwrap_codes(FIT_CODES, np.array([edge_delay(ck, launch, start, end, 2 * UI) for start, end in windows]), 2 * UI)
+    start, step, residual = fit_codes(FIT_CODES, after_launch)
     if not step > 0:
         raise LaneError("the delay line's delay does not rise with its code")
-    launch_phase = (delay(ck, launch, CLOCK_SETTLE, switch, 2 * UI) + SLICER_APERTURE) % UI
-    falls = measure.crossings(t, data["v(xrx.ck)"], vdd / 2, "fall")
-    duty = max(abs(delay(falls, ck, CLOCK_SETTLE, switch, 2 * UI) - UI), abs(delay(falls, ck, switch + 2e-9, stop - 0.1e-9, 2 * UI) - UI))
-    return ClockPath(pad0, launch_phase, step, duty, steady_word_phase(t, data["v(ck250_tx)"], vdd, stop))
+    pad_delay = edge_delay(ck, pad, *windows[0], 2 * UI)
+    duty = max(abs(edge_delay(falls, ck, begin, end, 2 * UI) - UI) for begin, end in windows)
+    return ClockPath(pad_delay, (start + sampling_delay) % UI, step, duty, steady_word_phase(t, data["v(ck250_tx)"], vdd, stop),
+                     sampling_delay, residual)
+
+
+RECEIVER_INSTANCE = ["xrx pad_rx_data pad_rx_clock route0 te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5",
+                     *["+ " + " ".join(f"th{k}" for k in range(first, min(first + 16, 127))) for first in range(0, 127, 16)],
+                     "+ q0 q1 q2 q3 q4 q5 q6 q7 ck250_rx vdd_data vdd_clock_rx vdd_delay vdd_logic lane_rx"]
+
+
+def receiver(corner, route):
+    """Slicer threshold and trim step in mV, and the clock path with the slicer's measured sampling delay."""
+    threshold, trim_step = slicer_offset(corner)
+    delays = slicer_sampling(corner)
+    return threshold, trim_step, clock_path(corner, route, delays.mean)
 
 
 # the lane
@@ -219,7 +376,7 @@ def words_needed(data_start):
     return int(np.ceil((stop - data_start) / WORD))
 
 
-SAVED = ["v(pad_rx_data)", "v(pad_rx_clock)", "v(ck250_rx)", "v(ck250_tx)", "v(xrx.ck)", *[f"v(q{k})" for k in range(8)],
+SAVED = ["v(pad_rx_data)", "v(pad_rx_clock)", "v(ck250_rx)", "v(ck250_tx)", "v(xrx.ck)", "v(xtx.ph2)", *[f"v(q{k})" for k in range(8)],
          *[f"i(v{name})" for name in ("vdd_data", "vswing_data", "vdd_clock", "vswing_clock", "vdd_clock_rx", "vdd_delay")]]
 
 
@@ -227,7 +384,6 @@ def lane_deck(plan):
     corner, route = plan.corner, plan.route
     vdd, swing = corner.vdd, corner.vswing
     streams = prbs.split_words(plan.bits())
-    rows, fines = delay_lines(plan.delay)
     lines = [f"lull-ground lane, {route.name} route, corner {corner.name}", *includes(corner, route), *supplies(corner),
              f"vvswing_data vswing_data 0 {ramp(swing)}", f"vvswing_clock vswing_clock 0 {ramp(swing)}",
              f"vck ck_src 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {UI / 2 - EDGE} {UI})", f"rck ck_src ck2g {SOURCE_OHM}"]
@@ -239,13 +395,10 @@ def lane_deck(plan):
     # static controls from the logic
     lines += static_sources("en", [1], vdd) + static_sources("route", [int(route.terminated)], vdd)
     lines += static_sources("te", trim_bits(plan.trim_even), vdd) + static_sources("to", trim_bits(plan.trim_odd), vdd)
-    lines += static_sources("row", rows, vdd) + static_sources("fine", fines, vdd)
+    lines += static_sources("th", delay_lines(plan.delay), vdd)
 
     lines += ["xtx ck2g d0 d1 d2 d3 d4 d5 d6 d7 en0 pad_tx_data pad_tx_clock ck250_tx vswing_data vswing_clock vdd_data vdd_clock vdd_logic lane_tx",
-              "xrx pad_rx_data pad_rx_clock route0 te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5",
-              "+ row0 row1 row2 row3 row4 row5 row6",
-              "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14",
-              "+ q0 q1 q2 q3 q4 q5 q6 q7 ck250_rx vdd_data vdd_clock_rx vdd_delay vdd_logic lane_rx"]
+              *RECEIVER_INSTANCE]
 
     # neighbouring lane as a bench source with the driver's levels, source resistance and edges
     if route.aggressor:
@@ -276,6 +429,8 @@ class Result:
     clock_settled_ns: float | None = None
     failure: str | None = None
     pad: "PadEye | None" = None
+    sampling_phase_ps: float | None = None
+    phase_error_ps: float | None = None
 
 
 def received_bits(t, data, vdd, edges, offset):
@@ -325,7 +480,23 @@ def clock_settled(t, ck, vdd, period, tolerance=SETTLED_WITHIN):
     return float(edges[0] if len(late) == 0 else edges[min(late[-1] + 1, len(edges) - 1)])
 
 
-def analyse(plan, path, word_phase):
+def sampling_phase(t, ck, launch, vdd, sampling_delay, start):
+    """The even slicer's sampling instant after the launch of the bit it samples, modulo one UI.
+
+    ck's rising crossings of half the supply after start, each against the rising crossing of ph2 before
+    it, plus the slicer's own sampling delay.
+    """
+    rises = measure.crossings(t, ck, vdd / 2, "rise")
+    launches = measure.crossings(t, launch, vdd / 2, "rise")
+    return (edge_delay(rises, launches, start, t[-1], 2 * UI) + sampling_delay) % UI
+
+
+def phase_error(measured, modelled):
+    """measured less modelled, wrapped to within half a UI."""
+    return (measured - modelled + UI / 2) % UI - UI / 2
+
+
+def analyse(plan, path, word_phase, clock):
     corner = plan.corner
     data = waveform.read_wrdata(path, SAVED)
     t = data[next(iter(data))]
@@ -371,6 +542,14 @@ def analyse(plan, path, word_phase):
         result.latency = 8 * int(np.floor((rx_edges[0] - plan.data_start) / WORD)) + shift - plan.skip
     except (LaneError, measure.MeasureError) as error:
         result.failure = "; ".join(filter(None, (result.failure, str(error))))
+
+    # sampling instant at the trained code against the model's map
+    try:
+        measured = sampling_phase(t, data["v(xrx.ck)"], data["v(xtx.ph2)"], vdd, clock.sampling_delay, SETTLE)
+        result.sampling_phase_ps = measured * 1e12
+        result.phase_error_ps = phase_error(measured, clock.phase(plan.delay)) * 1e12
+    except (LaneError, measure.MeasureError) as error:
+        result.failure = "; ".join(filter(None, (result.failure, f"sampling phase: {error}")))
     return result
 
 
@@ -450,12 +629,13 @@ def main(argv=None):
     # The receiver's runs go beside the transmitter's pulse runs, because the slow corner's
     # lane sets the wall time of the whole sign-off run.
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        receiver = pool.submit(lambda: (slicer_offset(corner), clock_path(corner, route)))
+        receiver_job = pool.submit(receiver, corner, route)
         pulse_job = pool.submit(block_pulse, corner, route)
-        (threshold, trim_step), path = receiver.result()
+        threshold, trim_step, path = receiver_job.result()
         shape = pulse_job.result()
     notes = {"slicer_threshold_mv": threshold, "trim_step_mv": trim_step, "clock_pad_to_ck_ps": path.pad_delay * 1e12,
              "clock_launch_phase_ps": path.launch_phase * 1e12, "delay_step_ps": path.step * 1e12,
+             "delay_fit_residual_ps": path.fit_residual * 1e12, "slicer_sampling_delay_ps": path.sampling_delay * 1e12,
              "clock_duty_error_ps": path.duty_error * 1e12}
     print_figures(notes)
     trim_even, trim_odd, delay = trained_codes(corner, route, shape, threshold, trim_step, path)
@@ -470,7 +650,7 @@ def main(argv=None):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     run_ngspice(deck, corner.folder, "lane")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    result = analyse(plan, corner.folder / "lane.txt", word_phase)
+    result = analyse(plan, corner.folder / "lane.txt", word_phase, path)
 
     # model against transistors on the same bits
     agreement = {}
@@ -486,7 +666,8 @@ def main(argv=None):
     figures = {"errors": result.errors, "bits": result.bits, "latency_bits": result.latency,
                "eye_height_mv": result.eye_height_mv, "eye_width_ui": result.eye_width_ui, "eye_centre_mv": result.eye_centre_mv,
                **agreement, **result.energy, "trim_even": trim_even, "trim_odd": trim_odd, "delay_code": delay,
-               "pad_bit0_ns": result.t_first * 1e9, "settled_from_bit": result.settled_bits, "clock_settled_ns": result.clock_settled_ns,
+               "sampling_phase_ps": result.sampling_phase_ps, "model_phase_ps": path.phase(delay) * 1e12,
+               "phase_error_ps": result.phase_error_ps, "pad_bit0_ns": result.t_first * 1e9, "settled_from_bit": result.settled_bits, "clock_settled_ns": result.clock_settled_ns,
                "bits_simulated": words * 8, "mos_devices": devices, "cpu_s_per_bit": cpu / (words * 8),
                "cpu_s_bench": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime}
     print_figures(figures)

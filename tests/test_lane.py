@@ -18,18 +18,16 @@ def test_trim_bits_out_of_range(code):
         lane.trim_bits(code)
 
 
-@pytest.mark.parametrize("code, rows, fines", [
-    (0, 0, 0),
-    (1, 0, 1),
-    (15, 0, 15),
-    (16, 1, 0),
-    (37, 2, 5),
-    (127, 7, 15),
-])
-def test_delay_lines_thermometer(code, rows, fines):
-    row, fine = lane.delay_lines(code)
-    assert row == [1] * rows + [0] * (7 - rows)
-    assert fine == [1] * fines + [0] * (15 - fines)
+@pytest.mark.parametrize("code", [0, 1, 15, 16, 37, 126, 127])
+def test_delay_lines_thermometer(code):
+    lines = lane.delay_lines(code)
+    assert lines == [1] * code + [0] * (127 - code)
+
+
+def test_one_code_step_changes_one_line():
+    for code in range(127):
+        changed = [k for k, (a, b) in enumerate(zip(lane.delay_lines(code), lane.delay_lines(code + 1))) if a != b]
+        assert changed == [code]
 
 
 def test_delay_lines_out_of_range():
@@ -80,7 +78,9 @@ def synthetic_run(path, plan, word_phase, latency, flip=None, clock_start=0.0, g
     columns["v(ck250_tx)"] = np.where(t < 1e-9, vdd * ((t > 0.3e-9) & (t < 0.6e-9)), square(word_phase, lane.WORD))
     rx_phase = 0.3e-9
     columns["v(ck250_rx)"] = np.where(t < clock_start, 0.0, square(rx_phase, lane.WORD))
-    columns["v(xrx.ck)"] = square(0.12e-9, 2 * lane.UI)
+    # ck rises 0.12 ns after each rising edge of ph2 and stays high 0.4 ns, ph2 high 0.7 ns of 2 ns
+    columns["v(xrx.ck)"] = np.where(((t - 0.12e-9) % (2 * lane.UI)) < 0.4e-9, vdd, 0.0)
+    columns["v(xtx.ph2)"] = np.where((t % (4 * lane.UI)) < 0.7e-9, vdd, 0.0)
 
     # pad: +-100 mV NRZ, bit 0 starting 3 ns after the first word change
     level = np.interp(t, *zip(*lane.nrz(sent, plan.data_start + 3e-9, 0.1, -0.1)))
@@ -112,6 +112,10 @@ def synthetic_run(path, plan, word_phase, latency, flip=None, clock_start=0.0, g
         np.savetxt(out, table, fmt="%.9e")
 
 
+# launch phase 95 ps and 11 ps a code, sampling 100 ps after ck
+CLOCK = lane.ClockPath(200e-12, 95e-12, 11e-12, 2e-12, 1.6e-9, 100e-12, 0.5e-12)
+
+
 def make_plan(tmp_path, route="long"):
     corner = lane.Corner(tmp_path / "h", tmp_path / "n", tmp_path, 1.2, 0.2, "tt")
     return lane.Plan(lane.ROUTES[route], corner, lane.words_needed(2.6e-9), 2.6e-9, 0, 0, 0)
@@ -120,7 +124,7 @@ def make_plan(tmp_path, route="long"):
 def test_analyse_known_lane(tmp_path):
     plan = make_plan(tmp_path)
     synthetic_run(tmp_path / "lane.txt", plan, 1.6e-9, 21)
-    result = lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9)
+    result = lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9, CLOCK)
     assert result.failure is None
     assert result.errors == 0
     assert result.bits >= lane.COMPARED_BITS
@@ -133,7 +137,7 @@ def test_analyse_known_lane(tmp_path):
 def test_energy_of_each_supply_group(tmp_path):
     plan = make_plan(tmp_path)
     synthetic_run(tmp_path / "lane.txt", plan, 1.6e-9, 21)
-    result = lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9)
+    result = lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9, CLOCK)
     # mA times V times 0.5 ns, swing rails at 0.2 V
     assert result.energy == {
         "energy_data_pj": pytest.approx(0.5 * (1.2 * 1 + 0.2 * 2), rel=1e-6),
@@ -147,7 +151,7 @@ def test_energy_of_each_supply_group(tmp_path):
 def test_analyse_finds_the_latency(tmp_path, latency):
     plan = make_plan(tmp_path)
     synthetic_run(tmp_path / "lane.txt", plan, 1.6e-9, latency)
-    result = lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9)
+    result = lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9, CLOCK)
     assert (result.errors, result.latency) == (0, latency)
 
 
@@ -155,7 +159,7 @@ def test_analyse_finds_the_latency(tmp_path, latency):
 def test_late_receive_word_clock_still_aligns(tmp_path, clock_start):
     plan = make_plan(tmp_path)
     synthetic_run(tmp_path / "lane.txt", plan, 1.6e-9, 21, clock_start=clock_start)
-    result = lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9)
+    result = lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9, CLOCK)
     assert result.failure is None
     assert (result.errors, result.latency) == (0, 21)
     if clock_start < lane.SETTLE:
@@ -183,14 +187,14 @@ def test_clock_settled_needs_a_clock():
 def test_analyse_counts_one_flipped_bit(tmp_path):
     plan = make_plan(tmp_path)
     synthetic_run(tmp_path / "lane.txt", plan, 1.6e-9, 21, flip=150)
-    result = lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9)
+    result = lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9, CLOCK)
     assert result.errors == 1
 
 
 def test_failed_alignment_keeps_eye_and_energy(tmp_path):
     plan = make_plan(tmp_path)
     synthetic_run(tmp_path / "lane.txt", plan, 1.6e-9, 21, garble=True)
-    result = lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9)
+    result = lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9, CLOCK)
     assert "no latency" in result.failure
     assert result.errors is None
     assert result.eye_height_mv == pytest.approx(200.0, abs=0.5)
@@ -200,7 +204,7 @@ def test_failed_alignment_keeps_eye_and_energy(tmp_path):
 def test_analyse_rejects_a_mistimed_word_clock(tmp_path):
     plan = make_plan(tmp_path)
     synthetic_run(tmp_path / "lane.txt", plan, 3.6e-9, 21)
-    result = lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9)
+    result = lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9, CLOCK)
     assert "mistimed" in result.failure
 
 
@@ -210,7 +214,7 @@ def test_analyse_rejects_a_cut_record(tmp_path):
     lines = (tmp_path / "lane.txt").read_text().splitlines()
     (tmp_path / "lane.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     with pytest.raises((lane.LaneError, lane.measure.MeasureError)):
-        lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9)
+        lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9, CLOCK)
 
 
 def test_main_prints_eye_and_energy_before_failing(tmp_path, monkeypatch, capsys):
@@ -218,8 +222,7 @@ def test_main_prints_eye_and_energy_before_failing(tmp_path, monkeypatch, capsys
     for name, value in {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
                         "SIGNOFF_VDD": "1.2", "SIGNOFF_VSWING": "0.2", "SIGNOFF_CORNER": "tt"}.items():
         monkeypatch.setenv(name, value)
-    monkeypatch.setattr(lane, "slicer_offset", lambda corner: (-3.0, 2.5))
-    monkeypatch.setattr(lane, "clock_path", lambda corner, route: lane.ClockPath(200e-12, 100e-12, 11e-12, 2e-12, 1.6e-9))
+    monkeypatch.setattr(lane, "receiver", lambda corner, route: (-3.0, 2.5, CLOCK))
     monkeypatch.setattr(lane, "block_pulse", lambda corner, route: synthetic_pulse())
     monkeypatch.setattr(lane, "trained_codes", lambda *arguments: (1, 1, 40))
     monkeypatch.setattr(lane, "mos_devices", lambda deck, folder: 1)
@@ -282,7 +285,7 @@ def test_error_pct():
 def test_trained_trim_cancels_the_threshold(tmp_path, threshold):
     corner = lane.Corner(tmp_path / "h", tmp_path / "n", tmp_path, 1.2, 0.2, "tt")
     shape = synthetic_pulse()
-    path = lane.ClockPath(200e-12, 120e-12, 11e-12, 2e-12, 1.6e-9)
+    path = lane.ClockPath(200e-12, 120e-12, 11e-12, 2e-12, 1.6e-9, 100e-12, 0.5e-12)
     trim_even, trim_odd, delay = lane.trained_codes(corner, lane.ROUTES["long"], shape, threshold, 2.5, path)
     # the trim raises the threshold by 2.5 mV a code, so it must end within a step of 0 mV
     for code in (trim_even, trim_odd):
@@ -363,3 +366,199 @@ def test_fold_known_trace():
         eyeplot.fold(t, v, 0.0, 5, 5)
     with pytest.raises(ValueError):
         eyeplot.fold(t, v, 0.0, 0, 3)
+
+
+# sampling instant and phase error of a lane run
+
+@pytest.mark.parametrize("code, error_ps", [(10, 15.0), (20, -95.0), (45, 130.0)])
+def test_phase_error_at_the_trained_code(tmp_path, code, error_ps):
+    # ck 120 ps after ph2 plus 100 ps of sampling delay against 95 ps + 11 ps a code, modulo one UI
+    plan = make_plan(tmp_path)
+    plan.delay = code
+    synthetic_run(tmp_path / "lane.txt", plan, 1.6e-9, 21)
+    result = lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9, CLOCK)
+    assert result.failure is None
+    assert result.sampling_phase_ps == pytest.approx(220.0, abs=3)
+    assert result.phase_error_ps == pytest.approx(error_ps, abs=3)
+
+
+def test_phase_error_wraps_to_half_a_ui():
+    assert lane.phase_error(20e-12, 480e-12) == pytest.approx(40e-12)
+    assert lane.phase_error(480e-12, 20e-12) == pytest.approx(-40e-12)
+    assert lane.phase_error(300e-12, 100e-12) == pytest.approx(200e-12)
+
+
+def test_phase_without_a_launch_record_fails(tmp_path):
+    plan = make_plan(tmp_path)
+    synthetic_run(tmp_path / "lane.txt", plan, 1.6e-9, 21)
+    lines = (tmp_path / "lane.txt").read_text().splitlines()
+    column = lines[0].split().index("v(xtx.ph2)")
+    (tmp_path / "lane.txt").write_text("\n".join(" ".join(w for i, w in enumerate(line.split()) if i != column) for line in lines) + "\n")
+    with pytest.raises(lane.waveform.WaveformError):
+        lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9, CLOCK)
+
+
+def test_phase_without_a_slicer_clock_fails(tmp_path):
+    plan = make_plan(tmp_path)
+    synthetic_run(tmp_path / "lane.txt", plan, 1.6e-9, 21)
+    lines = (tmp_path / "lane.txt").read_text().splitlines()
+    column = lines[0].split().index("v(xrx.ck)")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = "0"
+    (tmp_path / "lane.txt").write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    result = lane.analyse(plan, tmp_path / "lane.txt", 1.6e-9, CLOCK)
+    assert "sampling phase" in result.failure
+    assert result.phase_error_ps is None
+
+
+# slicer sampling delay
+
+def sampling_trials(rise_ps, fall_ps, inverted=False, kicked=1, lag=20e-12):
+    """Trial lines as the deck prints them, for a slicer that samples rise_ps and fall_ps after its clock edge."""
+    bounds = {"rise": [lane.SAMPLING_EARLY, lane.SAMPLING_LATE], "fall": [lane.SAMPLING_EARLY, lane.SAMPLING_LATE]}
+    lines = []
+    for _ in range(lane.SAMPLING_STEPS):
+        for name, delay, tck in (("rise", rise_ps * 1e-12, 1.517e-9), ("fall", fall_ps * 1e-12, 3.517e-9)):
+            middle = sum(bounds[name]) / 2
+            tin = tck - 40e-12 + middle + lag
+            seen = (tin - tck < delay) != inverted
+            lines.append(f"trial {name} {int(seen)} {kicked} {tck:.6E} {tin:.6E}")
+            bounds[name][0 if seen else 1] = middle
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("rise_ps, fall_ps", [(107.0, 141.0), (141.0, 107.0)])
+def test_sampling_delay_of_each_step(rise_ps, fall_ps):
+    delays = lane.sampling_delay("noise before\n" + sampling_trials(rise_ps, fall_ps))
+    assert delays.rise * 1e12 == pytest.approx(rise_ps, abs=0.3)
+    assert delays.fall * 1e12 == pytest.approx(fall_ps, abs=0.3)
+    assert delays.mean * 1e12 == pytest.approx((rise_ps + fall_ps) / 2, abs=0.3)
+
+
+def test_sampling_delay_before_the_clock_edge():
+    delays = lane.sampling_delay(sampling_trials(-60.0, -55.0))
+    assert delays.rise * 1e12 == pytest.approx(-60.0, abs=0.3)
+
+
+def test_sampling_decision_read_the_wrong_way_fails():
+    # an inverted decision drives the search away from the flip, to an end of its range
+    with pytest.raises(lane.LaneError, match="outside"):
+        lane.sampling_delay(sampling_trials(107.0, 107.0, inverted=True))
+
+
+def test_sampling_trials_out_of_order_fail():
+    lines = sampling_trials(107.0, 107.0).splitlines()
+    seen = lines.index(next(line for line in lines if line.startswith("trial rise 1")))
+    lines[seen] = lines[seen].replace("trial rise 1", "trial rise 0", 1)
+    with pytest.raises(lane.LaneError, match="later|outside"):
+        lane.sampling_delay("\n".join(lines))
+
+
+def test_sampling_flip_outside_the_search_fails():
+    with pytest.raises(lane.LaneError, match="outside"):
+        lane.sampling_delay(sampling_trials(600.0, 107.0))
+
+
+def test_sampling_with_a_wrong_kick_fails():
+    with pytest.raises(lane.LaneError, match="kick"):
+        lane.sampling_delay(sampling_trials(107.0, 107.0, kicked=0))
+
+
+def test_sampling_with_missing_trials_fails():
+    text = sampling_trials(107.0, 107.0)
+    with pytest.raises(lane.LaneError, match="fall trials"):
+        lane.sampling_delay("\n".join(line for line in text.splitlines() if "fall" not in line))
+    with pytest.raises(lane.LaneError, match="rise trials"):
+        lane.sampling_delay("\n".join(text.splitlines()[2:]))
+
+
+@pytest.mark.parametrize("line", ["trial rise 1 1 1.5e-9", "trial rise 1 1 1.5e-9 x", "trial sideways 1 1 1e-9 1e-9"])
+def test_sampling_garbled_trial_fails(line):
+    with pytest.raises(lane.LaneError, match="garbled"):
+        lane.sampling_delay(sampling_trials(107.0, 107.0) + line + "\n")
+
+
+def test_sampling_trial_that_missed_a_crossing_fails():
+    text = sampling_trials(107.0, 107.0).replace("trial fall 1 1 ", "trial fall 1 1 -1 ", 1)
+    with pytest.raises(lane.LaneError):
+        lane.sampling_delay(text)
+
+
+# clock path fit
+
+def test_unwrap_and_fit_of_a_linear_line():
+    codes = np.array(lane.FIT_CODES)
+    wrapped = (0.2e-9 + 14e-12 * codes) % 1e-9
+    delays = lane.unwrap_codes(codes, wrapped, 1e-9)
+    assert delays == pytest.approx(0.2e-9 + 14e-12 * codes, abs=1e-15)
+    start, step, residual = lane.fit_codes(codes, delays)
+    assert (start, step, residual) == (pytest.approx(0.2e-9, abs=1e-15), pytest.approx(14e-12, rel=1e-9), pytest.approx(0, abs=1e-15))
+
+
+def test_fit_of_a_bowed_line():
+    # 4 ps of bow at the middle codes, against the ends
+    codes = np.array(lane.FIT_CODES)
+    delays = 0.2e-9 + 14e-12 * codes + 4e-12 * (1 - ((codes - 63.5) / 63.5) ** 2)
+    _, step, residual = lane.fit_codes(codes, delays)
+    assert step == pytest.approx(14e-12, abs=0.05e-12)
+    assert 1e-12 < residual < 3e-12
+
+
+def test_unwrap_needs_rising_codes():
+    with pytest.raises(lane.LaneError):
+        lane.unwrap_codes([0, 64, 32], np.zeros(3), 1e-9)
+
+
+def test_edge_delay_needs_edges():
+    with pytest.raises(lane.LaneError, match="steady"):
+        lane.edge_delay(np.array([1e-9, 2e-9]), np.arange(10) * 1e-9, 0, 5e-9, 1e-9)
+
+
+def pwl_level(deck, name, time):
+    line = next(line for line in deck.splitlines() if line.startswith(f"v{name} "))
+    values = [float(value) for value in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+    return float(np.interp(time, values[0::2], values[1::2]))
+
+
+@pytest.mark.parametrize("step_ps", [9.0, 14.0])
+def test_clock_path_of_a_known_line(tmp_path, monkeypatch, step_ps):
+    corner = lane.Corner(tmp_path / "h", tmp_path / "n", tmp_path, 1.2, 0.2, "tt")
+    switches = [lane.CLOCK_SETTLE + 4e-9 + k * lane.CODE_SLOT for k in range(len(lane.FIT_CODES) - 1)]
+    decks = []
+
+    def code_at(time):
+        return lane.FIT_CODES[int(np.searchsorted(switches, time))]
+
+    def run(deck, folder, name):
+        # ph2 rises at 0.3 ns + 2 ns k, ck 0.2 ns + step a code after ph2 and every ns, high 0.45 ns,
+        # the pad clock crosses 0.1 ns after ph2, and ck250 rises at 0.7 ns + 4 ns k
+        decks.append(deck)
+        stop = switches[-1] + lane.CODE_SLOT
+        t = np.arange(0.0, stop, 2e-12)
+        rises = [0.3e-9 + k * 1e-9 for k in range(int(stop / 1e-9) + 1)]
+        rises = [edge + 0.2e-9 + code_at(edge) * step_ps * 1e-12 for edge in rises]
+        ck = np.zeros_like(t)
+        for edge in rises:
+            ck[(t >= edge) & (t < edge + 0.45e-9)] = 1.2
+        columns = {"v(pad_rx_clock)": 0.05 * np.sin(2 * np.pi * 1e9 * (t - 0.4e-9)), "v(xrx.ck)": ck,
+                   "v(xtx.ph2)": np.where(((t - 0.3e-9) % 2e-9) < 0.7e-9, 1.2, 0.0),
+                   "v(ck250_tx)": np.where(((t - 0.7e-9) % 4e-9) < 2e-9, 1.2, 0.0)}
+        with open(folder / "clock_path.txt", "w") as out:
+            out.write("time " + " ".join(columns) + "\n")
+            np.savetxt(out, np.column_stack([t, *columns.values()]), fmt="%.9e")
+
+    monkeypatch.setattr(lane, "run_ngspice", run)
+    monkeypatch.setattr(lane, "includes", lambda corner, route: [])
+    path = lane.clock_path(corner, lane.ROUTES["long"], 100e-12)
+    assert path.step * 1e12 == pytest.approx(step_ps, abs=0.05)
+    assert path.launch_phase * 1e12 == pytest.approx(300.0, abs=2)
+    assert path.pad_delay * 1e12 == pytest.approx(100.0, abs=2)
+    assert path.duty_error * 1e12 == pytest.approx(50.0, abs=3)
+    assert path.sampling_delay == 100e-12 and path.fit_residual < 1e-12
+    assert path.word_phase * 1e12 == pytest.approx(700.0, abs=2)
+
+    # the code lines count each code in its own slot
+    middles = [lane.CLOCK_SETTLE] + [time + lane.CODE_SETTLE for time in switches]
+    for code, time in zip(lane.FIT_CODES, middles):
+        assert sum(pwl_level(decks[0], f"th{k}", time) for k in range(127)) == pytest.approx(1.2 * code)
