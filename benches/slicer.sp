@@ -605,6 +605,113 @@ while stage lt 5
     echo "offset_trimmed_mv = $&offset_trimmed_mv"
   end
 end
+
+* sampling delay, at a corner only
+* A data step of 100 mV either way crosses each slicer's clock edge at code 0. Decisions come on
+* four edges of each clock: a kick at the old level, a rising step, a kick at the new level and a
+* falling step. Each step's time against its edge is bisected for the flip, and the delay is taken
+* from the measured crossings of the clock at half the supply and of the input at 0 V.
+if sample eq 0
+  let searches = 4
+  let early = vector(4)*0 - 0.3e-9
+  let late = vector(4)*0 + 0.4e-9
+  let early_delta = vector(4)*0 - 1
+  let late_delta = vector(4)*0 + 1
+  let kicks_wrong = 0
+  let trial_tck = vector(4)*0
+  let trial_tin = vector(4)*0
+  let trial_seen = vector(4)*0
+  let trial_kick = vector(4)*0
+  foreach source vte0 vte1 vte2 vte3 vte4 vte5 vto0 vto1 vto2 vto3 vto4 vto5
+    alter $source pwl = [ 0 0 ]
+  end
+  repeat 12
+    let middle = (early + late)/2
+    let s = 0
+    foreach source vin_even vin_odd
+      let rise_start = 1.3e-9 + 0.5e-9*s + middle[2*s] - edge/2
+      let rise_end = rise_start + edge
+      let fall_start = 3.3e-9 + 0.5e-9*s + middle[2*s + 1] - edge/2
+      let fall_end = fall_start + edge
+      alter $source pwl = [ 0 -0.1 $&rise_start -0.1 $&rise_end 0.1 $&fall_start 0.1 $&fall_end -0.1 ]
+      let s = s + 1
+    end
+    tran 2p 4.6n
+    let n = 0
+    while n lt searches
+      let s = floor(n/2)
+      let falling = n - 2*s
+      if s eq 0
+        set clock = ck
+        set input = in_even
+        set true = qe
+        set false = qeb
+      else
+        set clock = ckb
+        set input = in_odd
+        set true = qo
+        set false = qob
+      end
+      let at_edge = 1.3e-9 + 0.5e-9*s + 2e-9*falling
+      let from_clock = at_edge - 0.2e-9
+      let from_input = at_edge - 0.4e-9
+      let read_kick = at_edge - 0.25e-9
+      let read_trial = at_edge + 0.75e-9
+      let tck = -1
+      let tin = -1
+      meas tran tck when v($clock)=$&half rise=1 td=$&from_clock
+      if falling
+        meas tran tin when v($input)=0 fall=1 td=$&from_input
+      else
+        meas tran tin when v($input)=0 rise=1 td=$&from_input
+      end
+      meas tran q_kick find v($true) at=$&read_kick
+      meas tran qb_kick find v($false) at=$&read_kick
+      meas tran q_trial find v($true) at=$&read_trial
+      meas tran qb_trial find v($false) at=$&read_trial
+      let sign = 1 - 2*falling
+      let trial_tck[n] = tck
+      let trial_tin[n] = tin
+      let trial_seen[n] = sign*(q_trial - qb_trial) gt 0
+      let trial_kick[n] = sign*(q_kick - qb_kick) lt 0
+      let n = n + 1
+    end
+    destroy all
+
+    * a missed crossing or a wrong kick voids the trial
+    let n = 0
+    while n lt searches
+      if (trial_tck[n] lt 0) or (trial_tin[n] lt 0) or (trial_kick[n] eq 0)
+        let kicks_wrong = kicks_wrong + 1
+      end
+      let delay = trial_tin[n] - trial_tck[n]
+      if trial_seen[n]
+        let early[n] = middle[n]
+        let early_delta[n] = delay
+      else
+        let late[n] = middle[n]
+        let late_delta[n] = delay
+      end
+      let n = n + 1
+    end
+  end
+
+  * both ends found, in order, and within a picosecond
+  let bracket = late_delta - early_delta
+  if (kicks_wrong gt 0) or (vecmin(early_delta) lt -0.5) or (vecmax(late_delta) gt 0.5) or (vecmin(bracket) le 0) or (vecmax(bracket) gt 1e-12)
+    echo "error: the sampling-delay search missed a crossing, a kick, or the flip within its range"
+  else
+    let sampling = 0.5e12*(early_delta + late_delta)
+    let sampling_delay_ps = (sampling[0] + sampling[1])/2
+    let sampling_delay_odd_ps = (sampling[2] + sampling[3])/2
+    let sampling_rise_ps = sampling[0]
+    let sampling_fall_ps = sampling[1]
+    echo "sampling_delay_ps = $&sampling_delay_ps"
+    echo "sampling_delay_odd_ps = $&sampling_delay_odd_ps"
+    echo "sampling_rise_ps = $&sampling_rise_ps"
+    echo "sampling_fall_ps = $&sampling_fall_ps"
+  end
+end
 .endc
 
 .end

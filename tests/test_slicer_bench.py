@@ -220,3 +220,21 @@ def test_missing_latch_output_fails(tmp_path):
 def test_missing_supply_parameter_fails(tmp_path):
     figures, errors = run_deck(tmp_path, dict(), dict(), vdd=None)
     assert errors and not figures
+
+
+# A stand-in holds its input aperture after its clock's crossing, which the bench must read back
+# for each slicer, whichever has the longer one.
+@pytest.mark.parametrize("even_ps, odd_ps", [(60, 90), (90, 60)])
+def test_sampling_delay_of_each_slicer(tmp_path, even_ps, odd_ps):
+    figures, errors = run_deck(tmp_path, dict(aperture=f"{even_ps}p"), dict(aperture=f"{odd_ps}p"))
+    assert errors == []
+    assert figures["sampling_delay_ps"] == pytest.approx(even_ps, abs=1.5)
+    assert figures["sampling_delay_odd_ps"] == pytest.approx(odd_ps, abs=1.5)
+    assert figures["sampling_rise_ps"] == pytest.approx(even_ps, abs=1.5)
+    assert figures["sampling_fall_ps"] == pytest.approx(even_ps, abs=1.5)
+
+
+def test_sample_has_no_sampling_delay(tmp_path):
+    figures, errors = run_deck(tmp_path, dict(aperture="60p"), dict(), sample=True)
+    assert errors == []
+    assert "sampling_delay_ps" not in figures

@@ -37,18 +37,23 @@ R2 ro vss 1meg
 * then both go to the rails in ramp seconds (at once for ramp = 0). The state s is set and reset by
 * the difference of the outputs and holds q until it passes half the supply again.
 .subckt slicer in ref ck t0 t1 t2 t3 t4 t5 q qb vdd vss offset=0 step=2m tau=40p charge=100f decides=1 swapped=0
-+ common=0 lead=0 ramp=0
++ common=0 lead=0 ramp=0 aperture=0
 Bhigh high vss v = decides*0.5*(1 + tanh((v(ck) - v(vdd)/2)/100m))
 Bcode code vss v = tanh((v(t5) - v(vdd)/2)/10m)*(0.5*(1 + tanh((v(t0) - v(vdd)/2)/10m))
 + + 1*(1 + tanh((v(t1) - v(vdd)/2)/10m)) + 2*(1 + tanh((v(t2) - v(vdd)/2)/10m))
 + + 4*(1 + tanh((v(t3) - v(vdd)/2)/10m)) + 8*(1 + tanh((v(t4) - v(vdd)/2)/10m)))
 Bdelta delta vss v = v(in) - v(ref) - offset - step*v(code)
-Bneed need vss v = tau*1e9*ln(1 + 0.6/(abs(v(delta)) + 1n))
+* The input is held once age passes aperture, aperture after ck's crossing, and the latch starts
+* from the held input then.
+Bgate gate vss v = 0.5*(1 + tanh((v(age) - aperture*1e9)/1m))
+Cheld held vss 1p
+Bheld vss held i = (v(delta) - v(held))*(1 - v(gate))
+Bneed need vss v = tau*1e9*ln(1 + 0.6/(abs(v(held)) + 1n)) + aperture*1e9
 Cage age vss 1p
 Bage vss age i = 1p*(v(high)*1e9 - (1 - v(high))*v(age)/5p)
 Bready ready vss v = 0.5*(1 + tanh((v(age) - v(need))/10m))
 Bsplit split vss v = ramp > 0 ? min(1, max(0, (v(age) - v(need))/(max(ramp, 1f)*1e9))) : v(ready)
-Bwin win vss v = tanh(v(delta)/1u)
+Bwin win vss v = tanh(v(held)/1u)
 Boutr outr vss v = v(high)*(common + lead/2*v(win))*(1 - v(split)) + v(vdd)*v(split)*0.5*(1 + v(win))
 Bouti outi vss v = v(high)*(common - lead/2*v(win))*(1 - v(split)) + v(vdd)*v(split)*0.5*(1 - v(win))
 Cs s vss 1p
