@@ -562,3 +562,19 @@ def test_clock_path_of_a_known_line(tmp_path, monkeypatch, step_ps):
     middles = [lane.CLOCK_SETTLE] + [time + lane.CODE_SETTLE for time in switches]
     for code, time in zip(lane.FIT_CODES, middles):
         assert sum(pwl_level(decks[0], f"th{k}", time) for k in range(127)) == pytest.approx(1.2 * code)
+
+
+@pytest.mark.parametrize("aperture_ps", [40, 130])
+def test_sampling_deck_on_a_slicer_of_known_aperture(tmp_path, aperture_ps):
+    # the slicer bench's stand-ins, whose slicer holds its input aperture after its clock's crossing
+    from pathlib import Path
+
+    standins = (Path(__file__).parent / "cases" / "slicer_standins.spice").read_text()
+    cells = tmp_path / "cells.spice"
+    cells.write_text(standins.replace("ramp=0 aperture=0", f"ramp=0 aperture={aperture_ps}p"))
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    corner = lane.Corner(header, cells, tmp_path, 1.2, 0.2, "tt")
+    delays = lane.slicer_sampling(corner)
+    assert delays.rise * 1e12 == pytest.approx(aperture_ps, abs=1.5)
+    assert delays.fall * 1e12 == pytest.approx(aperture_ps, abs=1.5)
