@@ -1,5 +1,5 @@
-* supplies ahead of the code lines, because ngspice takes a parameter name past the hundredth
-* node of an instance line for an expression, and a net named vdd there became {vdd}
+* supplies ahead of the code lines, because ngspice takes a parameter name from the hundredth
+* node of an instance line on for an expression, and a net named vdd there became {vdd}
 .subckt delay_line a y yb vdd vss
 + th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15
 + th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30 th31

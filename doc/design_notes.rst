@@ -1265,3 +1265,109 @@ sweep in one transient and the model bench as the only bench of the driver fault
 clock_duty_mismatch row added 30 short samples of about 20 CPU s each. The lane configuration
 still runs eight benches with two ngspice runs each on 8 cores, so the machine was loaded to
 about 16 runs while the lane decks ran.
+
+Full-thermometer delay line
+---------------------------
+
+The delay line takes one code line for each of its 127 load units (th0 to th126, line k high while
+the code is above k), and the logic drives them as a full thermometer, so every code step turns
+exactly one unit on or off. Unit k sits on node pair k mod 16, the pair that the segmented code of
+rows and fine lines loaded at code k+1, and the idle unit stays on the last pair. Every code
+therefore loads the same node pairs with the same number of units as before, and the device count
+is unchanged (1,882 MOS devices in the lane deck). Each line keeps the logic's 1 kohm driver and
+its 20 fF of route.
+
+The delay sweep at slow (`signoff sim signoff/lane.toml delay --corner slow`, schematic) against
+the segmented line in the sign-off run of cac7fc5:
+
+==========================  ==========  ================
+figure at slow              segmented   full thermometer
+==========================  ==========  ================
+largest step                15.4 ps     14.9 ps
+smallest step               13.6 ps     13.6 ps
+range, code 0 to 127        1816.8 ps   1816.0 ps
+insertion delay, code 0                 2264.5 ps
+duty error, worst code                  11.4 ps
+==========================  ==========  ================
+
+The larger step at the row boundaries is gone, and the code lines counted every code within
+0.0005 of a unit, so the sweep's 0.005 check on the count was far from binding. benches/clock_path.sp
+was run at slow on both lines (the segmented one from a copy of commit 7a60cba), with these delays
+and duty errors of y and yb in ps:
+
+======  ==============  ==============  ==================  ==================
+code    delay, before   delay, after    duty, before        duty, after
+======  ==============  ==============  ==================  ==================
+0       2542.4          2542.1          5.5, -6.9           5.5, -6.9
+24      2886.1          2885.0          4.3, -5.6           3.1, -4.4
+64      3457.7          3456.8          1.8, -3.0           -2.2, 1.1
+127     4357.4          4354.9          -6.1, 4.8           -9.4, 8.1
+======  ==============  ==============  ==================  ==================
+
+Parameter name read as an expression on a long instance line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first sweep with the 127 lines found no edge at y or yb. With the supplies last, the instance
+line of delay_line had 130 nodes, and ngspice took the net vdd at its end for the parameter vdd
+and connected the cell to a new net named {vdd}, which left the line without a supply. In a small
+deck the substitution began at the hundredth node of an instance line. The supplies now come ahead of
+the code lines in delay_line's ports. lane_rx keeps its supplies at the end of its 161 nodes,
+because none of its nets there is a parameter name, and a new net from the hundredth node of an
+instance line on must not be one either.
+
+Duty drift at the high codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At slow the duty error of y at code 127 moved from -6.1 to -9.4 ps with the full thermometer, while
+code 0 did not move. With the lines' route cut from 20 fF to 1 fF in a scratch copy, the clock path
+gave 9.38 ps against 9.37 ps, so the route load is not the cause. Each unit's gate now has a driver
+of its own where sixteen or thirty-two units shared one, and the drift was not traced further. The
+clock-path row keeps 15.6 ps in hand at slow. The crossed corners and the clock-path mismatch run
+were not rerun on the full thermometer.
+
+Slicer sampling delay
+---------------------
+
+The model placed the even slicer's sampling instant a fixed 40 ps after ck's crossing. The slicer
+bench and the lane's receiver runs now measure it. A data step of 100 mV either way at the pad,
+through 50 ohm and pad_esd, is placed against the slicer's clock edge, and its time is bisected in
+12 steps (0.17 ps) for the flip of the decision, with the slicer at code 0, its clock from an
+inverter sized as delay_line's outputs and rx_retimer on q and qb. The delay runs from ck's
+crossing of half the supply at the slicer's pin to the data's crossing of 0 V at the pad, both
+measured in every trial. A kick decision at the old level comes before each trial.
+
+=========================================================  ======  ===========  ============  ========
+run (extracted slicer)                                     corner  rising step  falling step  mean
+=========================================================  ======  ===========  ============  ========
+benches/slicer.sp, even slicer (odd slicer 107.7 ps)       tt      106.3 ps     108.8 ps      107.5 ps
+lane.slicer_sampling                                       tt      106.1 ps     108.6 ps      107.4 ps
+lane.slicer_sampling                                       slow    151.4 ps     156.1 ps      153.8 ps
+=========================================================  ======  ===========  ============  ========
+
+The lane.slicer_sampling figures come from `signoff sim` with a scratch configuration whose command
+bench calls the function at the corner. At slow the 40 ps figure put the model's phase 114 ps,
+about eight codes, ahead of the sampling instant of the lane that was trained on it.
+
+Clock path map
+--------------
+
+The model's sampling phase at code c is the launch phase plus c times the step. The delay sweep at
+slow puts every code within 0.7 ps of the line through codes 0 and 127, and the line through codes
+0 and 24 stays within 0.7 ps of every code up to 127, so the line's nonlinearity does not limit the
+map. A step taken over 24 codes multiplies the timing error of each code's figure by the code over
+24, about 2.5 at code 60, so the clock path now fits a line through codes 0, 42, 85 and 127 in its
+one run and prints the largest residual. Each step of 42 or 43 codes stays well under one clock
+period (about 615 ps at slow), so the delays unwrap without ambiguity. An edge that is inside the
+line when its code changes leaves with part of each load, and the line takes about 4.1 ns from ckr
+to ck at code 127 at slow, so each code is timed from 4.5 ns after its change. The run is 50 ns
+long, against 32 ns with two codes.
+
+lane.receiver at slow on the long route (schematic, extracted slicer, run as above) gave a slicer
+threshold of 1.32 mV, a trim step of 2.50 mV, 563.9 ps from the pad's crossing to ck at code 0, a
+launch phase of 346.0 ps with the 153.8 ps sampling delay, a step of 14.27 ps, a duty error of
+11.2 ps and a largest residual of 0.51 ps. The step matches benches/clock_path.sp (14.29 ps from
+codes 0 and 24) and the delay sweep's line (14.30 ps).
+
+Every lane run now measures the sampling instant at its trained code, ck's rising crossing after
+the rising edge of ph2 before it, modulo one UI, after settling, plus the sampling delay from its
+own receiver runs, and prints the difference from the model's phase at that code as
+phase_error_ps. The phase_error row holds it within 10 ps either way at every corner. No lane run
+has been made with it yet.
