@@ -159,10 +159,10 @@ def slicer_sampling_deck(corner):
              f"alter @vin[pwl] = [ 0 {-level} $&rise_start {-level} $&rise_end {level} $&fall_start {level} $&fall_end {-level} ]",
              f"tran 2p {stop}"]
 
-    # each trial's crossings and decisions, with the first search's crossing before the kick of the second
+    # crossings and decisions of each trial
     for name, edge, direction in (("rise", rise_edge, "rise"), ("fall", fall_edge, "fall")):
         kick, sign = (first, 1) if name == "rise" else (rise_edge + 1e-9, -1)
-        lines += [f"let tck = -1", f"let tin = -1",
+        lines += ["let tck = -1", "let tin = -1",
                   f"meas tran tck when v(ck)={vdd / 2} rise=1 td={edge - 0.25e-9}",
                   f"meas tran tin when v(in)=0 {direction}=1 td={kick + 0.6e-9}",
                   f"meas tran q_kick find v(q) at={kick + 0.9e-9}", f"meas tran qb_kick find v(qb) at={kick + 0.9e-9}",
