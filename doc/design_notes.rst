@@ -1339,11 +1339,13 @@ run (extracted slicer)                                     corner  rising step  
 =========================================================  ======  ===========  ============  ========
 benches/slicer.sp, even slicer (odd slicer 107.7 ps)       tt      106.3 ps     108.8 ps      107.5 ps
 lane.slicer_sampling                                       tt      106.1 ps     108.6 ps      107.4 ps
+benches/slicer.sp, even slicer (odd slicer 153.1 ps)       slow    151.8 ps     155.7 ps      153.7 ps
 lane.slicer_sampling                                       slow    151.4 ps     156.1 ps      153.8 ps
 =========================================================  ======  ===========  ============  ========
 
-The lane.slicer_sampling figures come from `signoff sim` with a scratch configuration whose command
-bench calls the function at the corner. At slow the 40 ps figure put the model's phase 114 ps,
+The slicer bench figures come from `signoff sim signoff/lane.toml slicer --corner tt --samples 0`
+(and slow), the lane.slicer_sampling figures from `signoff sim` with a scratch configuration whose
+command bench calls the function at the corner. The two agree within 0.4 ps. At slow the 40 ps figure put the model's phase 114 ps,
 about eight codes, ahead of the sampling instant of the lane that was trained on it.
 
 Clock path map
