@@ -1277,21 +1277,22 @@ therefore loads the same node pairs with the same number of units as before, and
 is unchanged (1,882 MOS devices in the lane deck). Each line keeps the logic's 1 kohm driver and
 its 20 fF of route.
 
-The delay sweep at slow (`signoff sim signoff/lane.toml delay --corner slow`, schematic) against
-the segmented line in the sign-off run of cac7fc5:
+The delay sweep at slow and fast (`signoff sim signoff/lane.toml delay --corner slow`, and fast,
+schematic) against the segmented line in the sign-off run of cac7fc5:
 
-==========================  ==========  ================
-figure at slow              segmented   full thermometer
-==========================  ==========  ================
-largest step                15.4 ps     14.9 ps
-smallest step               13.6 ps     13.6 ps
-range, code 0 to 127        1816.8 ps   1816.0 ps
-insertion delay, code 0                 2264.5 ps
-duty error, worst code                  11.4 ps
-==========================  ==========  ================
+==========================  ==============  ==============  ==============  ==============
+figure                      slow, before    slow, after     fast, before    fast, after
+==========================  ==============  ==============  ==============  ==============
+largest step                15.4 ps         14.9 ps         10.2 ps         9.21 ps
+smallest step               13.6 ps         13.6 ps         7.9 ps          7.9 ps
+range, code 0 to 127        1816.8 ps       1816.0 ps       1088.4 ps       1085.5 ps
+insertion delay, code 0                     2264.5 ps                       1113.7 ps
+duty error, worst code                      11.4 ps                         10.1 ps
+==========================  ==============  ==============  ==============  ==============
 
 The larger step at the row boundaries is gone, and the code lines counted every code within
-0.0005 of a unit, so the sweep's 0.005 check on the count was far from binding. benches/clock_path.sp
+0.0005 of a unit at both corners, so the sweep's 0.005 check on the count was far from binding.
+The sweep was not run at tt. benches/clock_path.sp
 was run at slow on both lines (the segmented one from a copy of commit 7a60cba), with these delays
 and duty errors of y and yb in ps:
 
@@ -1351,12 +1352,12 @@ about eight codes, ahead of the sampling instant of the lane that was trained on
 Clock path map
 --------------
 
-The model's sampling phase at code c is the launch phase plus c times the step. The delay sweep at
-slow puts every code within 0.7 ps of the line through codes 0 and 127, and the line through codes
-0 and 24 stays within 0.7 ps of every code up to 127, so the line's nonlinearity does not limit the
-map. A step taken over 24 codes multiplies the timing error of each code's figure by the code over
-24, about 2.5 at code 60, so the clock path now fits a line through codes 0, 42, 85 and 127 in its
-one run and prints the largest residual. Each step of 42 or 43 codes stays well under one clock
+The model's sampling phase at code c is the launch phase plus c times the step. From the delay
+sweep's own figures, the line through codes 0 and 24 misses the codes up to 127 by -0.5 to +0.7 ps
+at slow but by -0.6 to +3.3 ps at fast, and a step taken over 24 codes also multiplies the timing
+error of each code's figure by the code over 24 (about 2.5 at code 60). A line fitted through codes
+0, 42, 85 and 127 misses every code by -0.8 to +0.4 ps at slow and -1.0 to +0.6 ps at fast, so the
+clock path now fits that line in its one run and prints the largest residual. Each step of 42 or 43 codes stays well under one clock
 period (about 615 ps at slow), so the delays unwrap without ambiguity. An edge that is inside the
 line when its code changes leaves with part of each load, and the line takes about 4.1 ns from ckr
 to ck at code 127 at slow, so each code is timed from 4.5 ns after its change. The run is 50 ns
