@@ -636,7 +636,8 @@ if sample eq 0
       alter $source pwl = [ 0 -0.1 $&rise_start -0.1 $&rise_end 0.1 $&fall_start 0.1 $&fall_end -0.1 ]
       let s = s + 1
     end
-    tran 2p 4.6n
+    * a 5 ps step gave the figures of a 2 ps one within 0.15 ps at tt, in a third of the time
+    tran 5p 4.6n
     let n = 0
     while n lt searches
       let s = floor(n/2)
