@@ -609,14 +609,17 @@ end
 * sampling delay, at a corner only
 * A data step of 100 mV either way crosses each slicer's clock edge at code 0. Decisions come on
 * four edges of each clock: a kick at the old level, a rising step, a kick at the new level and a
-* falling step. Each step's time against its edge is bisected for the flip, and the delay is taken
-* from the measured crossings of the clock at half the supply and of the input at 0 V.
+* falling step. Each step's place against its edge is bisected for the flip, and the delay adds the
+* mean offset of the measured crossings, the clock's at half the supply and the input's at 0 V,
+* from the places, because interpolated crossings scatter by a few tenths of a ps from trial to trial.
 if sample eq 0
   let searches = 4
   let early = vector(4)*0 - 0.3e-9
   let late = vector(4)*0 + 0.4e-9
-  let early_delta = vector(4)*0 - 1
-  let late_delta = vector(4)*0 + 1
+  let seen_count = vector(4)*0
+  let offset_sum = vector(4)*0
+  let offset_low = vector(4)*0 + 1
+  let offset_high = vector(4)*0 - 1
   let kicks_wrong = 0
   let trial_tck = vector(4)*0
   let trial_tin = vector(4)*0
@@ -685,24 +688,25 @@ if sample eq 0
       if (trial_tck[n] lt 0) or (trial_tin[n] lt 0) or (trial_kick[n] eq 0)
         let kicks_wrong = kicks_wrong + 1
       end
-      let delay = trial_tin[n] - trial_tck[n]
+      let offset = trial_tin[n] - trial_tck[n] - middle[n]
+      let offset_sum[n] = offset_sum[n] + offset
+      let offset_low[n] = min(offset_low[n], offset)
+      let offset_high[n] = max(offset_high[n], offset)
       if trial_seen[n]
         let early[n] = middle[n]
-        let early_delta[n] = delay
+        let seen_count[n] = seen_count[n] + 1
       else
         let late[n] = middle[n]
-        let late_delta[n] = delay
       end
       let n = n + 1
     end
   end
 
-  * both ends found, in order, and within a picosecond
-  let bracket = late_delta - early_delta
-  if (kicks_wrong gt 0) or (vecmin(early_delta) lt -0.5) or (vecmax(late_delta) gt 0.5) or (vecmin(bracket) le 0) or (vecmax(bracket) gt 1e-12)
-    echo "error: the sampling-delay search missed a crossing, a kick, or the flip within its range"
+  * both kinds of decision in every search, and offsets that agree within 2 ps
+  if (kicks_wrong gt 0) or (vecmin(seen_count) lt 1) or (vecmax(seen_count) gt 11) or (vecmax(offset_high - offset_low) gt 2e-12)
+    echo "error: the sampling-delay search missed a crossing or a kick, found no flip within its range, or timed a crossing on a wrong edge"
   else
-    let sampling = 0.5e12*(early_delta + late_delta)
+    let sampling = 1e12*((early + late)/2 + offset_sum/12)
     let sampling_delay_ps = (sampling[0] + sampling[1])/2
     let sampling_delay_odd_ps = (sampling[2] + sampling[3])/2
     let sampling_rise_ps = sampling[0]

@@ -47,6 +47,11 @@ SAMPLING_LATE = 0.4e-9
 SAMPLING_STEPS = 12
 SAMPLING_BRACKET = 1e-12
 
+# The crossings are interpolated between time points, so each trial's delay from its clock's crossing
+# to its data crossing, less the step's own place, scatters by a few tenths of a ps. The delay takes
+# their mean, and a larger spread means a crossing on a wrong edge.
+SAMPLING_SPREAD = 2e-12
+
 # a code change reaches the logic's input after the retimer's 2 ns and up to two words in rx_demux and the capture register
 RECEIVE_LATENCY = 12e-9
 
@@ -125,7 +130,8 @@ def slicer_sampling_deck(corner):
     Decisions come on four rising edges of ck, 1 ns apart. The first and third are kicks at a full
     level of the old sign, the second sees a rising step and the fourth a falling one, each placed
     against its own edge and bisected on its own. Every trial prints whether the step was seen, whether
-    the kick before it decided right, and the crossings of ck at half the supply and of the input at 0 V.
+    the kick before it decided right, the crossings of ck at half the supply and of the input at 0 V,
+    and the step's place against the nominal edge.
     """
     vdd, level = corner.vdd, SAMPLING_LEVEL
     first = 0.45e-9 + EDGE / 2
@@ -170,7 +176,7 @@ def slicer_sampling_deck(corner):
                   f"meas tran q_kick find v(q) at={kick + 0.9e-9}", f"meas tran qb_kick find v(qb) at={kick + 0.9e-9}",
                   f"meas tran q_trial find v(q) at={edge + 0.9e-9}", f"meas tran qb_trial find v(qb) at={edge + 0.9e-9}",
                   f"let seen = {sign}*(q_trial - qb_trial) gt 0", f"let kicked = {sign}*(q_kick - qb_kick) lt 0",
-                  f'echo "trial {name} $&seen $&kicked $&tck $&tin"', f"set {name}_seen = $&seen"]
+                  f'echo "trial {name} $&seen $&kicked $&tck $&tin $&{name}_mid"', f"set {name}_seen = $&seen"]
     lines += ["destroy all",
               "if $rise_seen > 0.5", "let rise_early = rise_mid", "else", "let rise_late = rise_mid", "end",
               "if $fall_seen > 0.5", "let fall_early = fall_mid", "else", "let fall_late = fall_mid", "end",
@@ -194,39 +200,43 @@ TRIAL = re.compile(r"(?m)^trial (\w+) (.*)$")
 def sampling_delay(text, steps=SAMPLING_STEPS):
     """Time from the clock's crossing to the data crossing at which the decision flips, for each step direction.
 
-    A seen step came early enough to be sampled. Every seen trial must lie earlier against its clock
-    edge than every trial that was not seen, both kinds must be there, and the two nearest must be
-    within SAMPLING_BRACKET, so a search whose flip lay outside its range, or that read the wrong edge
-    or the wrong sign, fails.
+    A seen step came early enough to be sampled. Every seen trial must have its step placed earlier
+    than every trial that was not seen, both kinds must be there, and the two nearest must be within
+    SAMPLING_BRACKET, so a search whose flip lay outside its range, or that read the wrong sign, fails.
+    The flip's place is turned into a delay with the mean of the trials' measured offsets, whose
+    spread must stay within SAMPLING_SPREAD, so a crossing taken on a wrong edge fails.
     """
     trials = {"rise": [], "fall": []}
     for match in TRIAL.finditer(text):
         name, fields = match[1], match[2].split()
-        if name not in trials or len(fields) != 4:
+        if name not in trials or len(fields) != 5:
             raise LaneError(f"sampling trial line is garbled: {match[0]!r}")
         try:
-            seen, kicked, tck, tin = (float(field) for field in fields)
+            seen, kicked, tck, tin, place = (float(field) for field in fields)
         except ValueError:
             raise LaneError(f"sampling trial line is garbled: {match[0]!r}") from None
         if seen not in (0, 1) or kicked != 1:
             raise LaneError(f"the kick before a {name} trial did not decide the old level, or its decision is not 0 or 1")
         if not (tck > 0 and tin > 0):
             raise LaneError(f"a {name} trial missed the clock's or the data's crossing")
-        trials[name].append((bool(seen), tin - tck))
+        trials[name].append((bool(seen), place, tin - tck - place))
 
     delays = {}
     for name, rows in trials.items():
         if len(rows) != steps:
             raise LaneError(f"the sampling search gave {len(rows)} {name} trials, not {steps}")
-        early = [delay for seen, delay in rows if seen]
-        late = [delay for seen, delay in rows if not seen]
+        early = [place for seen, place, _ in rows if seen]
+        late = [place for seen, place, _ in rows if not seen]
         if not early or not late:
             raise LaneError(f"the {name} step was {'always' if early else 'never'} sampled, so the flip lies outside the search")
         if max(early) >= min(late):
             raise LaneError(f"a {name} step was sampled later against the clock than one that was missed")
         if min(late) - max(early) > SAMPLING_BRACKET:
             raise LaneError(f"the {name} search ended {1e12 * (min(late) - max(early)):.2f} ps wide")
-        delays[name] = (max(early) + min(late)) / 2
+        offsets = [offset for _, _, offset in rows]
+        if max(offsets) - min(offsets) > SAMPLING_SPREAD:
+            raise LaneError(f"the {name} trials' crossings scatter by {1e12 * (max(offsets) - min(offsets)):.2f} ps, so one was taken on a wrong edge")
+        delays[name] = (max(early) + min(late)) / 2 + float(np.mean(offsets))
     return SamplingDelay(delays["rise"], delays["fall"])
 
 

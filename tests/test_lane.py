@@ -414,17 +414,21 @@ def test_phase_without_a_slicer_clock_fails(tmp_path):
 
 # slicer sampling delay
 
-def sampling_trials(rise_ps, fall_ps, inverted=False, kicked=1, lag=20e-12):
-    """Trial lines as the deck prints them, for a slicer that samples rise_ps and fall_ps after its clock edge."""
+def sampling_trials(rise_ps, fall_ps, inverted=False, kicked=1, lag=20e-12, scatter=0.3e-12):
+    """Trial lines as the deck prints them, for a slicer that samples rise_ps and fall_ps after its clock edge.
+
+    The printed crossings carry a fixed-seed scatter of up to scatter either way, as interpolation leaves them.
+    """
+    noise = np.random.default_rng(7).uniform(-scatter, scatter, (lane.SAMPLING_STEPS, 2, 2))
     bounds = {"rise": [lane.SAMPLING_EARLY, lane.SAMPLING_LATE], "fall": [lane.SAMPLING_EARLY, lane.SAMPLING_LATE]}
     lines = []
-    for _ in range(lane.SAMPLING_STEPS):
-        for name, delay, tck in (("rise", rise_ps * 1e-12, 1.517e-9), ("fall", fall_ps * 1e-12, 3.517e-9)):
-            middle = sum(bounds[name]) / 2
-            tin = tck - 40e-12 + middle + lag
+    for step in range(lane.SAMPLING_STEPS):
+        for side, (name, delay, tck) in enumerate((("rise", rise_ps * 1e-12, 1.517e-9), ("fall", fall_ps * 1e-12, 3.517e-9))):
+            place = sum(bounds[name]) / 2
+            tin = tck - 40e-12 + place + lag
             seen = (tin - tck < delay) != inverted
-            lines.append(f"trial {name} {int(seen)} {kicked} {tck:.6E} {tin:.6E}")
-            bounds[name][0 if seen else 1] = middle
+            lines.append(f"trial {name} {int(seen)} {kicked} {tck + noise[step, side, 0]:.6E} {tin + noise[step, side, 1]:.6E} {place:.6E}")
+            bounds[name][0 if seen else 1] = place
     return "\n".join(lines) + "\n"
 
 
@@ -473,10 +477,20 @@ def test_sampling_with_missing_trials_fails():
         lane.sampling_delay("\n".join(text.splitlines()[2:]))
 
 
-@pytest.mark.parametrize("line", ["trial rise 1 1 1.5e-9", "trial rise 1 1 1.5e-9 x", "trial sideways 1 1 1e-9 1e-9"])
+@pytest.mark.parametrize("line", ["trial rise 1 1 1.5e-9 1.6e-9", "trial rise 1 1 1.5e-9 1.6e-9 x", "trial sideways 1 1 1e-9 1e-9 0"])
 def test_sampling_garbled_trial_fails(line):
     with pytest.raises(lane.LaneError, match="garbled"):
         lane.sampling_delay(sampling_trials(107.0, 107.0) + line + "\n")
+
+
+def test_sampling_crossing_on_a_wrong_edge_fails():
+    # the clock's crossing of one trial taken half a period late
+    lines = sampling_trials(107.0, 107.0).splitlines()
+    fields = lines[6].split()
+    fields[4] = f"{float(fields[4]) + 0.5e-9:.6E}"
+    lines[6] = " ".join(fields)
+    with pytest.raises(lane.LaneError, match="wrong edge"):
+        lane.sampling_delay("\n".join(lines))
 
 
 def test_sampling_trial_that_missed_a_crossing_fails():
