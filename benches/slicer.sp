@@ -610,14 +610,17 @@ end
 * A data step of 100 mV either way crosses each slicer's clock edge at code 0. Decisions come on
 * four edges of each clock: a kick at the old level, a rising step, a kick at the new level and a
 * falling step. Each step's place against its edge is bisected for the flip, and the delay adds the
-* mean offset of the measured crossings, the clock's at half the supply and the input's at 0 V,
-* from the places, because interpolated crossings scatter by a few tenths of a ps from trial to trial.
+* offset of the measured crossings (the clock's at half the supply, the input's at 0 V) from the
+* places, averaged over the last trial of each kind, because interpolated crossings scatter by a few
+* tenths of a ps from trial to trial, and the slicer's kickback moves the input's crossing by about
+* 2 ps with the step's place.
 if sample eq 0
   let searches = 4
   let early = vector(4)*0 - 0.3e-9
   let late = vector(4)*0 + 0.4e-9
   let seen_count = vector(4)*0
-  let offset_sum = vector(4)*0
+  let early_offset = vector(4)*0
+  let late_offset = vector(4)*0
   let offset_low = vector(4)*0 + 1
   let offset_high = vector(4)*0 - 1
   let kicks_wrong = 0
@@ -689,24 +692,25 @@ if sample eq 0
         let kicks_wrong = kicks_wrong + 1
       end
       let offset = trial_tin[n] - trial_tck[n] - middle[n]
-      let offset_sum[n] = offset_sum[n] + offset
       let offset_low[n] = min(offset_low[n], offset)
       let offset_high[n] = max(offset_high[n], offset)
       if trial_seen[n]
         let early[n] = middle[n]
+        let early_offset[n] = offset
         let seen_count[n] = seen_count[n] + 1
       else
         let late[n] = middle[n]
+        let late_offset[n] = offset
       end
       let n = n + 1
     end
   end
 
-  * both kinds of decision in every search, and offsets that agree within 2 ps
-  if (kicks_wrong gt 0) or (vecmin(seen_count) lt 1) or (vecmax(seen_count) gt 11) or (vecmax(offset_high - offset_low) gt 2e-12)
+  * both kinds of decision in every search, and offsets within 20 ps, where a wrong edge is hundreds
+  if (kicks_wrong gt 0) or (vecmin(seen_count) lt 1) or (vecmax(seen_count) gt 11) or (vecmax(offset_high - offset_low) gt 20e-12)
     echo "error: the sampling-delay search missed a crossing or a kick, found no flip within its range, or timed a crossing on a wrong edge"
   else
-    let sampling = 1e12*((early + late)/2 + offset_sum/12)
+    let sampling = 1e12*((early + late)/2 + (early_offset + late_offset)/2)
     let sampling_delay_ps = (sampling[0] + sampling[1])/2
     let sampling_delay_odd_ps = (sampling[2] + sampling[3])/2
     let sampling_rise_ps = sampling[0]

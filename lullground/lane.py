@@ -47,10 +47,11 @@ SAMPLING_LATE = 0.4e-9
 SAMPLING_STEPS = 12
 SAMPLING_BRACKET = 1e-12
 
-# The crossings are interpolated between time points, so each trial's delay from its clock's crossing
-# to its data crossing, less the step's own place, scatters by a few tenths of a ps. The delay takes
-# their mean, and a larger spread means a crossing on a wrong edge.
-SAMPLING_SPREAD = 2e-12
+# Each trial's offset, its delay from the clock's crossing to the data crossing less the step's own
+# place, scatters by a few tenths of a ps between interpolated crossings, and the slicer's kickback
+# moves the data crossing by about 2 ps with the place. The delay takes the offsets of the two trials
+# nearest the flip, and a spread above 20 ps means a crossing on a wrong edge.
+SAMPLING_SPREAD = 20e-12
 
 # a code change reaches the logic's input after the retimer's 2 ns and up to two words in rx_demux and the capture register
 RECEIVE_LATENCY = 12e-9
@@ -203,8 +204,9 @@ def sampling_delay(text, steps=SAMPLING_STEPS):
     A seen step came early enough to be sampled. Every seen trial must have its step placed earlier
     than every trial that was not seen, both kinds must be there, and the two nearest must be within
     SAMPLING_BRACKET, so a search whose flip lay outside its range, or that read the wrong sign, fails.
-    The flip's place is turned into a delay with the mean of the trials' measured offsets, whose
-    spread must stay within SAMPLING_SPREAD, so a crossing taken on a wrong edge fails.
+    The flip's place is turned into a delay with the mean measured offset of the last seen and the
+    last missed trial. Every offset must lie within SAMPLING_SPREAD of the others, so a crossing taken
+    on a wrong edge fails.
     """
     trials = {"rise": [], "fall": []}
     for match in TRIAL.finditer(text):
@@ -225,18 +227,19 @@ def sampling_delay(text, steps=SAMPLING_STEPS):
     for name, rows in trials.items():
         if len(rows) != steps:
             raise LaneError(f"the sampling search gave {len(rows)} {name} trials, not {steps}")
-        early = [place for seen, place, _ in rows if seen]
-        late = [place for seen, place, _ in rows if not seen]
+        early = [(place, offset) for seen, place, offset in rows if seen]
+        late = [(place, offset) for seen, place, offset in rows if not seen]
         if not early or not late:
             raise LaneError(f"the {name} step was {'always' if early else 'never'} sampled, so the flip lies outside the search")
-        if max(early) >= min(late):
+        (early_place, early_offset), (late_place, late_offset) = max(early), min(late)
+        if early_place >= late_place:
             raise LaneError(f"a {name} step was sampled later against the clock than one that was missed")
-        if min(late) - max(early) > SAMPLING_BRACKET:
-            raise LaneError(f"the {name} search ended {1e12 * (min(late) - max(early)):.2f} ps wide")
+        if late_place - early_place > SAMPLING_BRACKET:
+            raise LaneError(f"the {name} search ended {1e12 * (late_place - early_place):.2f} ps wide")
         offsets = [offset for _, _, offset in rows]
         if max(offsets) - min(offsets) > SAMPLING_SPREAD:
             raise LaneError(f"the {name} trials' crossings scatter by {1e12 * (max(offsets) - min(offsets)):.2f} ps, so one was taken on a wrong edge")
-        delays[name] = (max(early) + min(late)) / 2 + float(np.mean(offsets))
+        delays[name] = (early_place + late_place) / 2 + (early_offset + late_offset) / 2
     return SamplingDelay(delays["rise"], delays["fall"])
 
 

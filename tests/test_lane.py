@@ -414,10 +414,11 @@ def test_phase_without_a_slicer_clock_fails(tmp_path):
 
 # slicer sampling delay
 
-def sampling_trials(rise_ps, fall_ps, inverted=False, kicked=1, lag=20e-12, scatter=0.3e-12):
+def sampling_trials(rise_ps, fall_ps, inverted=False, kicked=1, lag=20e-12, scatter=0.3e-12, drift=0.0):
     """Trial lines as the deck prints them, for a slicer that samples rise_ps and fall_ps after its clock edge.
 
-    The printed crossings carry a fixed-seed scatter of up to scatter either way, as interpolation leaves them.
+    The printed crossings carry a fixed-seed scatter of up to scatter either way, as interpolation leaves
+    them, and the data crossing moves by drift times the step's place, as the slicer's kickback moves it.
     """
     noise = np.random.default_rng(7).uniform(-scatter, scatter, (lane.SAMPLING_STEPS, 2, 2))
     bounds = {"rise": [lane.SAMPLING_EARLY, lane.SAMPLING_LATE], "fall": [lane.SAMPLING_EARLY, lane.SAMPLING_LATE]}
@@ -425,7 +426,7 @@ def sampling_trials(rise_ps, fall_ps, inverted=False, kicked=1, lag=20e-12, scat
     for step in range(lane.SAMPLING_STEPS):
         for side, (name, delay, tck) in enumerate((("rise", rise_ps * 1e-12, 1.517e-9), ("fall", fall_ps * 1e-12, 3.517e-9))):
             place = sum(bounds[name]) / 2
-            tin = tck - 40e-12 + place + lag
+            tin = tck - 40e-12 + place * (1 + drift) + lag
             seen = (tin - tck < delay) != inverted
             lines.append(f"trial {name} {int(seen)} {kicked} {tck + noise[step, side, 0]:.6E} {tin + noise[step, side, 1]:.6E} {place:.6E}")
             bounds[name][0 if seen else 1] = place
@@ -438,6 +439,13 @@ def test_sampling_delay_of_each_step(rise_ps, fall_ps):
     assert delays.rise * 1e12 == pytest.approx(rise_ps, abs=0.3)
     assert delays.fall * 1e12 == pytest.approx(fall_ps, abs=0.3)
     assert delays.mean * 1e12 == pytest.approx((rise_ps + fall_ps) / 2, abs=0.3)
+
+
+def test_sampling_delay_with_a_crossing_that_moves_with_the_step():
+    # 10 ps of drift a 0.1 ns of place, where a mean offset over every trial reads the rise 0.35 ps late
+    delays = lane.sampling_delay(sampling_trials(107.0, 141.0, scatter=0, drift=0.1))
+    assert delays.rise * 1e12 == pytest.approx(107.0, abs=0.12)
+    assert delays.fall * 1e12 == pytest.approx(141.0, abs=0.12)
 
 
 def test_sampling_delay_before_the_clock_edge():
