@@ -1320,37 +1320,56 @@ Duty drift at the high codes
 At slow the duty error of y at code 127 moved from -6.1 to -9.4 ps with the full thermometer, while
 code 0 did not move. With the lines' route cut from 20 fF to 1 fF in a scratch copy, the clock path
 gave 9.38 ps against 9.37 ps, so the route load is not the cause. Each unit's gate now has a driver
-of its own where sixteen or thirty-two units shared one, and the drift was not traced further. The
-clock-path row keeps 15.6 ps in hand at slow. The crossed corners and the clock-path mismatch run
-were not rerun on the full thermometer.
+of its own where sixteen or thirty-two units shared one, and the drift was not traced further. benches/clock_path.sp on the full thermometer gives a
+worst duty error of 10.5 ps at tt (code 0, as before) and 7.9 ps at fast (code 127, against 4.7 ps
+before), so the clock-path row keeps at least 14.5 ps in hand at the three corners. The crossed
+corners and the clock-path mismatch run were not rerun on the full thermometer.
 
 Slicer sampling delay
 ---------------------
 
 The model placed the even slicer's sampling instant a fixed 40 ps after ck's crossing. The slicer
 bench and the lane's receiver runs now measure it. A data step of 100 mV either way at the pad,
-through 50 ohm and pad_esd, is placed against the slicer's clock edge, and its time is bisected in
+through 50 ohm and pad_esd, is placed against the slicer's clock edge, and its place is bisected in
 12 steps (0.17 ps) for the flip of the decision, with the slicer at code 0, its clock from an
-inverter sized as delay_line's outputs and rx_retimer on q and qb. The delay runs from ck's
-crossing of half the supply at the slicer's pin to the data's crossing of 0 V at the pad, both
-measured in every trial. A kick decision at the old level comes before each trial.
+inverter sized as delay_line's outputs and rx_retimer on q and qb. A kick decision at the old level
+comes before each trial. The delay runs from ck's crossing of half the supply at the slicer's pin
+to the data's crossing of 0 V at the pad. Each trial measures both crossings, and their offset from
+the step's place, taken from the last seen and the last missed trial, turns the bisected place into
+the delay.
 
 =========================================================  ======  ===========  ============  ========
 run (extracted slicer)                                     corner  rising step  falling step  mean
 =========================================================  ======  ===========  ============  ========
-benches/slicer.sp, even slicer (odd slicer 107.7 ps)       tt      106.3 ps     108.8 ps      107.5 ps
-lane.slicer_sampling                                       tt      106.1 ps     108.6 ps      107.4 ps
-benches/slicer.sp, even slicer (odd slicer 153.1 ps)       slow    151.8 ps     155.7 ps      153.7 ps
-lane.slicer_sampling                                       slow    151.4 ps     156.1 ps      153.8 ps
+benches/slicer.sp, even slicer (odd slicer 107.6 ps)       tt      106.3 ps     108.8 ps      107.6 ps
+lane.slicer_sampling                                       tt      106.0 ps     108.5 ps      107.3 ps
+benches/slicer.sp, even slicer (odd slicer 153.1 ps)       slow    151.8 ps     155.7 ps      153.8 ps
+lane.slicer_sampling                                       slow    151.5 ps     156.1 ps      153.8 ps
+lane.slicer_sampling, in the receiver run below            fast                               75.2 ps
 =========================================================  ======  ===========  ============  ========
 
 The slicer bench figures come from `signoff sim signoff/lane.toml slicer --corner tt --samples 0`
 (and slow), the lane.slicer_sampling figures from `signoff sim` with a scratch configuration whose
-command bench calls the function at the corner. The two agree within 0.4 ps. At slow the 40 ps figure put the model's phase 114 ps,
-about eight codes, ahead of the sampling instant of the lane that was trained on it.
+command bench calls the function at the corner. With a 2 ps step in place of 5 ps, the slicer bench
+gave the same figures within 0.06 ps at tt and the lane's deck within 0.15 ps. The 5 ps step cuts
+the lane's search from 89 s to 39 s at tt and the whole slicer bench from 287 s to 205 s. At slow
+the 40 ps figure put the model's phase 114 ps, about eight codes, ahead of the sampling instant of
+the lane that was trained on it.
+
+Crossings that turned round at a 5 ps step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first search took the delay from the measured crossings of the last seen and the last missed
+trial and required the first to be shorter. With the step cut from 2 ps to 5 ps, the interpolated
+crossings scattered by a few tenths of a ps, more than the 0.17 ps between those two trials, and
+the slicer bench at tt refused its figure. A mean offset over all twelve trials then failed a 2 ps
+spread check, because the slicer's kickback moves the data crossing at the pad by about 2 ps with
+the step's place (offsets of -6.2 ps with the step 50 ps after the edge, -7.9 ps near the flip).
+The flip is now placed by the bisection itself, the offset comes from the two trials nearest the
+flip, and only a spread above 20 ps fails, since a crossing on a wrong edge is hundreds of ps off.
 
 Clock path map
 --------------
+
 
 The model's sampling phase at code c is the launch phase plus c times the step. From the delay
 sweep's own figures, the line through codes 0 and 24 misses the codes up to 127 by -0.5 to +0.7 ps
@@ -1363,11 +1382,26 @@ line when its code changes leaves with part of each load, and the line takes abo
 to ck at code 127 at slow, so each code is timed from 4.5 ns after its change. The run is 50 ns
 long, against 32 ns with two codes.
 
-lane.receiver at slow on the long route (schematic, extracted slicer, run as above) gave a slicer
-threshold of 1.32 mV, a trim step of 2.50 mV, 563.9 ps from the pad's crossing to ck at code 0, a
-launch phase of 346.0 ps with the 153.8 ps sampling delay, a step of 14.27 ps, a duty error of
-11.2 ps and a largest residual of 0.51 ps. The step matches benches/clock_path.sp (14.29 ps from
-codes 0 and 24) and the delay sweep's line (14.30 ps).
+lane.receiver on the long route (schematic, extracted slicer, run as above, with the first form of
+the sampling search and a 2 ps step):
+
+=====================================  ==========  ==========  ==========
+figure                                 tt          slow        fast
+=====================================  ==========  ==========  ==========
+slicer threshold at code 0             0.44 mV     1.32 mV     -2.10 mV
+trim step                              2.85 mV     2.50 mV     3.45 mV
+sampling delay                         107.4 ps    153.8 ps    75.2 ps
+pad crossing to ck, code 0             747.2 ps    563.9 ps    208.1 ps
+launch phase, sampling delay included  304.4 ps    346.0 ps    117.1 ps
+step                                   10.88 ps    14.27 ps    8.54 ps
+largest residual of the fit            0.22 ps     0.51 ps     0.83 ps
+duty error of ck, four codes           16.0 ps     11.2 ps     6.5 ps
+=====================================  ==========  ==========  ==========
+
+The step at slow matches benches/clock_path.sp (14.29 ps from codes 0 and 24) and the delay
+sweep's line (14.30 ps). The duty error of ck is the lane's own, with the slicers, rx_retimer and
+rx_demux on it and the clock from the clock driver through the channel, over codes 0 to 127, and
+no row holds it.
 
 Every lane run now measures the sampling instant at its trained code, ck's rising crossing after
 the rising edge of ph2 before it, modulo one UI, after settling, plus the sampling delay from its
