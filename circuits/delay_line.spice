@@ -50,9 +50,9 @@ Xstage32 n32 n33 vdd vss delay_line_inv
 Xstage33 n33 n34 vdd vss delay_line_inv
 
 * load units, one line each
-* Unit k sits on node pair k mod 16, so code c loads every pair with c/16 units plus one
-* below pair c mod 16, exactly as the rows and fine lines of the segmented code did.
-* Each code then keeps its set of loaded node pairs and its delay, and one step turns on one unit.
+* Unit k sits on node pair k mod 16, so code c puts floor(c/16) units on every pair and one more
+* on each pair below c mod 16, as the rows and fine lines of the segmented code did. Every code
+* keeps its loaded pairs and its delay, and one code step turns one unit on or off.
 Xunit0 n1 n2 th0 vss delay_line_load
 Xunit1 n3 n4 th1 vss delay_line_load
 Xunit2 n5 n6 th2 vss delay_line_load
