@@ -1383,7 +1383,8 @@ to ck at code 127 at slow, so each code is timed from 4.5 ns after its change. T
 long, against 32 ns with two codes.
 
 lane.receiver on the long route (schematic, extracted slicer, run as above, with the first form of
-the sampling search and a 2 ps step):
+the sampling search and a 2 ps step, and at slow again with the final search and a 5 ps step, which
+gave the same figures within 0.06 ps):
 
 =====================================  ==========  ==========  ==========
 figure                                 tt          slow        fast
