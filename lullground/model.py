@@ -218,12 +218,15 @@ def best_phase(eye):
     return best, float(height[best])
 
 
-def width(eye, margin, ui, threshold=0.0):
-    """Span in UI of the phases around the best one where ones and zeros both clear threshold by margin."""
+def clear_span(eye, margin, threshold=0.0):
+    """First and last phase in s around the tallest one where ones and zeros both clear threshold by margin.
+
+    None where they do not clear it at the tallest phase.
+    """
     opening = np.minimum(eye.ones_low - threshold, threshold - eye.zeros_high) - margin
     best, _ = best_phase(eye)
     if opening[best] <= 0:
-        return 0.0
+        return None
     if opening[0] > 0 or opening[-1] > 0:
         raise ModelError("the eye is still open at the edge of the phase sweep")
     left = best
@@ -235,24 +238,39 @@ def width(eye, margin, ui, threshold=0.0):
     phases = eye.phases
     start = phases[left - 1] + (phases[left] - phases[left - 1]) * (-opening[left - 1]) / (opening[left] - opening[left - 1])
     stop = phases[right] + (phases[right + 1] - phases[right]) * opening[right] / (opening[right] - opening[right + 1])
-    return float((stop - start) / ui)
+    return float(start), float(stop)
+
+
+def width(eye, margin, ui, threshold=0.0):
+    """Span in UI of the phases around the best one where ones and zeros both clear threshold by margin."""
+    span = clear_span(eye, margin, threshold)
+    return 0.0 if span is None else (span[1] - span[0]) / ui
+
+
+def total_jitter_ui(assumptions, ui):
+    """Dual-Dirac total jitter at the target error rate, DJ plus 2 Q RJ."""
+    if assumptions.dj_ui < 0 or assumptions.rj < 0:
+        raise ModelError(f"jitter must not be negative: {assumptions.dj_ui} UI DJ, {assumptions.rj} s RJ")
+    return assumptions.dj_ui + 2 * q_factor(assumptions.ber) * assumptions.rj / ui
+
+
+def _terms(pulse, assumptions, slicer):
+    """Peak-distortion eye, bounded terms on each level and the aggressor's tail, as the budget takes them."""
+    eye = peak_distortion(pulse.victim, pulse.step, pulse.ui)
+    coupled, coupled_tail = crosstalk_terms(pulse.aggressor, pulse.step, pulse.ui) if pulse.aggressor is not None else (0.0, 0.0)
+    terms = {"crosstalk": coupled, "noise": q_factor(assumptions.ber) * assumptions.noise, "offset": assumptions.offset,
+             "slicer": slicer}
+    if not all(math.isfinite(value) and value >= 0 for value in terms.values()):
+        raise ModelError(f"bounded terms must be finite and not negative: {terms}")
+    return eye, terms, coupled_tail
 
 
 def budget(pulse, assumptions=Assumptions(), slicer=0.0):
     """Opening at the target error rate from a pulse and the bounded terms, slicer being its smallest resolvable input."""
-    q = q_factor(assumptions.ber)
     ui = pulse.ui
-    eye = peak_distortion(pulse.victim, pulse.step, ui)
-
-    # bounded terms, each on both inner levels
-    coupled, coupled_tail = crosstalk_terms(pulse.aggressor, pulse.step, ui) if pulse.aggressor is not None else (0.0, 0.0)
-    terms = {"crosstalk": coupled, "noise": q * assumptions.noise, "offset": assumptions.offset, "slicer": slicer}
-    if min(terms.values()) < 0 or assumptions.dj_ui < 0 or assumptions.rj < 0:
-        raise ModelError(f"bounded terms and jitter must not be negative: {terms}")
+    eye, terms, coupled_tail = _terms(pulse, assumptions, slicer)
     level = sum(terms.values())
-
-    # dual-Dirac total jitter at the target rate
-    total_jitter = assumptions.dj_ui + 2 * q * assumptions.rj / ui
+    total_jitter = total_jitter_ui(assumptions, ui)
 
     _, height = best_phase(eye)
     closed = jittered(eye, total_jitter * ui)
@@ -264,6 +282,49 @@ def budget(pulse, assumptions=Assumptions(), slicer=0.0):
                   jitter_height=height - jitter_height, opening=jitter_height - 2 * level,
                   opening_width=max(open_width - total_jitter, 0.0), phase=float(closed.phases[best]),
                   tail=float(tail), crosstalk_tail=coupled_tail, **terms)
+
+
+@dataclasses.dataclass(frozen=True)
+class Opening:
+    height: float           # V at the phase and the target error rate, below 0 where it is closed
+    margin: float           # UI from the phase to the nearer edge of the opening, below 0 outside it
+    phase: float            # s after the launch edge, the phase's image within a UI of the opening's middle
+    start: float            # s, the opening's edges at the target error rate
+    stop: float
+
+
+def opening_at(pulse, phase, assumptions=Assumptions(), slicer=0.0):
+    """Opening at one sampling phase, in s after the launch edge of the sampled bit, taken modulo one UI.
+
+    The height is that of the jittered eye at the phase less both levels' bounded terms, as the budget
+    takes it at its best phase. The edges are those of the budget's width, where both levels clear 0 V
+    by the bounded terms, each moved inwards by half the total jitter. An eye that clears nowhere is
+    taken as an opening of no width at its tallest phase, so its edges cross and the margin is below 0
+    at every phase.
+    """
+    if isinstance(phase, bool) or not isinstance(phase, (int, float, np.floating, np.integer)) or not math.isfinite(phase):
+        raise ModelError(f"sampling phase {phase!r} is not a finite number of seconds")
+    ui = pulse.ui
+    eye, terms, _ = _terms(pulse, assumptions, slicer)
+    level = sum(terms.values())
+    total_jitter = total_jitter_ui(assumptions, ui)
+
+    span = clear_span(eye, level)
+    if span is None:
+        tallest = float(eye.phases[best_phase(eye)[0]])
+        span = (tallest, tallest)
+    start, stop = span[0] + total_jitter * ui / 2, span[1] - total_jitter * ui / 2
+
+    # the image of the phase in the UI about the opening's middle, which holds the whole opening
+    middle = (start + stop) / 2
+    image = middle + (phase - middle + ui / 2) % ui - ui / 2
+    closed = jittered(eye, total_jitter * ui)
+    ones = np.interp(image, closed.phases, closed.ones_low)
+    zeros = np.interp(image, closed.phases, closed.zeros_high)
+    if not (math.isfinite(ones) and math.isfinite(zeros)):
+        raise ModelError(f"phase {image * 1e12:.1f} ps lies beyond the eye's phase sweep")
+    return Opening(height=float(ones - zeros - 2 * level), margin=float(min(image - start, stop - image) / ui),
+                   phase=float(image), start=float(start), stop=float(stop))
 
 
 def superpose(t, pulse, bits, start, aggressor_bits=None, aggressor_start=0.0):

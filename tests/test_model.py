@@ -367,3 +367,107 @@ def test_data_pulse_deck_carries_no_clock_driver():
     inputs = [phase for pair in gates for phase in pair]
     assert sorted(inputs) == sorted(["ph1", "ph3", "ph5", "ph7"] * 2)
     assert stop == pytest.approx(lone_word + 2 * blocks.WORD + 71 * UI)
+
+
+# opening at a trained phase
+
+def lopsided(amplitude=0.1, mirrored=False):
+    """Rises over 0.8 UI and falls over 0.2 UI, so its tallest phase lies away from the middle of its 0 V window."""
+    x = np.arange(RECORD) / COUNT
+    corners = [0.0, 0.2, 1.0] if mirrored else [0.0, 0.8, 1.0]
+    return amplitude * np.interp(x, corners, [0, 1, 0], right=0.0)
+
+
+TEN_MV_DJ = assume(offset=10e-3, dj_ui=0.1)
+
+
+def test_opening_at_a_code_of_a_lopsided_pulse():
+    # slopes 0.125 V/UI up and 0.5 V/UI down; 10 mV clears at 0.08 and 0.98 UI, less 0.05 UI of jitter each side
+    # gives edges 0.13 and 0.93 UI; the 0 V window is 0 to 1 UI, its middle 0.5 UI, the best phase 0.77 UI
+    # code 45 of 10 ps from 350 ps: 800 ps, 1.6 UI, image 0.6 UI
+    # height 2 * 0.125 * (0.6 - 0.05) - 2 * 10 mV = 117.5 mV, margin min(0.6 - 0.13, 0.93 - 0.6) = 0.33 UI
+    shape = make(lopsided())
+    opening = model.opening_at(shape, 350e-12 + 45 * 10e-12, TEN_MV_DJ)
+    assert opening.height == pytest.approx(0.1175, abs=1e-6)
+    assert opening.margin == pytest.approx(0.33, abs=1e-5)
+    assert opening.phase == pytest.approx(300e-12, abs=1e-15)
+    assert (opening.start, opening.stop) == pytest.approx((65e-12, 465e-12), abs=5e-15)
+
+    # middle of the 0 V window: 2 * 0.125 * 0.45 - 0.02 = 92.5 mV, margin 0.37 UI
+    middle = model.opening_at(shape, 250e-12, TEN_MV_DJ)
+    assert middle.height == pytest.approx(0.0925, abs=1e-6)
+    assert middle.margin == pytest.approx(0.37, abs=1e-5)
+
+    # best phase 0.77 UI: 2 * 0.125 * 0.72 - 0.02 = 160 mV, as the budget gives it
+    result = model.budget(shape, TEN_MV_DJ)
+    assert result.phase == pytest.approx(0.77 * UI, abs=1.5e-12)
+    assert result.opening == pytest.approx(0.16, abs=2e-4)
+    assert model.opening_at(shape, result.phase, TEN_MV_DJ).height == pytest.approx(result.opening, abs=1e-12)
+    assert result.opening_width == pytest.approx(0.8, abs=1e-5)
+
+
+def test_opening_at_takes_the_nearer_edge_in_either_order():
+    # near the left edge 0.2 - 0.13 = 0.07 UI, near the right one 0.93 - 0.9 = 0.03 UI
+    shape = make(lopsided())
+    assert model.opening_at(shape, 0.2 * UI, TEN_MV_DJ).margin == pytest.approx(0.07, abs=1e-5)
+    assert model.opening_at(shape, 0.9 * UI, TEN_MV_DJ).margin == pytest.approx(0.03, abs=1e-5)
+
+    # turned round in time the edges lie at 0.07 and 0.87 UI, so 0.4 UI mirrors 0.6 UI
+    mirrored = make(lopsided(mirrored=True))
+    opening = model.opening_at(mirrored, 0.4 * UI, TEN_MV_DJ)
+    assert opening.margin == pytest.approx(0.33, abs=1e-5)
+    assert opening.height == pytest.approx(0.1175, abs=1e-6)
+    assert model.opening_at(mirrored, 0.1 * UI, TEN_MV_DJ).margin == pytest.approx(0.03, abs=1e-5)
+
+
+def test_opening_at_a_phase_outside_the_opening():
+    # 0.1 UI: 2 * 0.125 * 0.05 - 0.02 = -7.5 mV, 0.03 UI outside; a whole UI later is the same phase
+    shape = make(lopsided())
+    for phase in (0.1 * UI, 1.1 * UI, -0.9 * UI):
+        opening = model.opening_at(shape, phase, TEN_MV_DJ)
+        assert opening.height == pytest.approx(-0.0075, abs=1e-6)
+        assert opening.margin == pytest.approx(-0.03, abs=1e-5)
+
+    # 0.95 UI: the jitter reaches the pulse's end, so only the bounded terms are left, 0.02 UI outside
+    late = model.opening_at(shape, 0.95 * UI, TEN_MV_DJ)
+    assert late.height == pytest.approx(-0.02, abs=1e-6)
+    assert late.margin == pytest.approx(-0.02, abs=1e-5)
+
+
+def test_opening_at_an_eye_that_clears_nowhere():
+    # 110 mV of offset against a 100 mV peak at 0.8 UI: no phase clears, so the opening has no width there
+    # and 0.05 UI of half jitter puts even the tallest phase 0.05 UI outside; its height is
+    # 2 * 0.5 * (1 - 0.85) - 2 * 110 mV = -70 mV
+    shape = make(lopsided())
+    closed = assume(offset=110e-3, dj_ui=0.1)
+    at_peak = model.opening_at(shape, 0.8 * UI, closed)
+    assert at_peak.margin == pytest.approx(-0.05, abs=1e-5)
+    assert at_peak.height == pytest.approx(-0.07, abs=1e-6)
+    assert model.opening_at(shape, 0.5 * UI, closed).margin == pytest.approx(-0.35, abs=1e-5)
+    assert model.budget(shape, closed).opening_width == 0.0
+
+
+@pytest.mark.parametrize("phase", [float("nan"), float("inf"), None, "300p", True])
+def test_opening_at_refuses_a_bad_phase(phase):
+    with pytest.raises(ModelError, match="sampling phase"):
+        model.opening_at(make(lopsided()), phase, TEN_MV_DJ)
+
+
+def test_opening_at_refuses_a_bad_pulse_or_term():
+    with pytest.raises(ModelError, match="under the 70 UI"):
+        model.opening_at(make(lopsided()[:60 * COUNT]), 300e-12, TEN_MV_DJ)
+    garbled = lopsided()
+    garbled[4000] = np.nan
+    with pytest.raises(ModelError, match="finite"):
+        model.opening_at(make(garbled), 300e-12, TEN_MV_DJ)
+    with pytest.raises(ModelError, match="not negative"):
+        model.opening_at(make(lopsided()), 300e-12, assume(offset=-1e-3))
+    with pytest.raises(ModelError, match="not negative"):
+        model.opening_at(make(lopsided()), 300e-12, TEN_MV_DJ, slicer=-1e-3)
+    with pytest.raises(ModelError, match="not be negative"):
+        model.opening_at(make(lopsided()), 300e-12, assume(dj_ui=-0.1))
+
+
+def test_total_jitter_of_the_specification():
+    # 0.1 UI of 500 ps and 2 * 7.0345 * 2.5 ps: 85.17 ps
+    assert model.total_jitter_ui(Assumptions(), UI) * UI == pytest.approx(85.17e-12, abs=0.01e-12)
