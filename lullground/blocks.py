@@ -139,8 +139,17 @@ def launch_edge(t, data, vdd, after):
 
 
 def run_all(corner, decks):
+    """Runs decks by name, PARALLEL at once; a callable in place of a deck is a job that runs its own decks one by one.
+
+    Jobs start first, because the receiver's runs are the longest chain and would otherwise run alone at the end.
+    """
+    def run(name):
+        job = decks[name]
+        return job() if callable(job) else run_ngspice(job, corner.folder, name)
+
+    order = sorted(decks, key=lambda name: not callable(decks[name]))
     with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
-        return dict(zip(decks, pool.map(lambda name: run_ngspice(decks[name], corner.folder, name), decks)))
+        return dict(zip(order, pool.map(run, order)))
 
 
 def word_clock_drift(t, ck250, vdd, expected, after):
@@ -155,7 +164,7 @@ def word_clock_drift(t, ck250, vdd, expected, after):
 def pulses(corner, route, extra=None, record_ui=TAIL_UI):
     """Victim and aggressor pulses at the victim's receiver pad, from transistor runs at the corner.
 
-    extra holds further decks to run alongside, by name, and their output is returned with the pulse.
+    extra holds further decks or jobs to run alongside, by name, and their output is returned with the pulse.
     """
     vectors = ["v(pad_rx)", "v(s0)", "v(ph2)", "v(ck250)"]
     word_phase = word_clock_phase(corner)
@@ -261,26 +270,32 @@ def pulse_path(corner, route):
     return corner.folder / f"pulse_{route.name}.txt"
 
 
-def model_bench(corner):
-    """Blocks at the corner, then the model's opening on the long route with the specification's assumptions."""
+def model_bench(corner, jobs=None):
+    """Blocks at the corner, then the model's opening on the long route with the specification's assumptions.
+
+    jobs are run beside the block runs, by name. Returns the figures, the pulse, the slicer's band and the
+    jobs' results.
+    """
     route = ROUTES["long"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    measured, launch, quiet, outputs = pulses(corner, route, {"slicer_resolution": slicer_deck(corner)}, BUDGET_TAIL_UI)
+    measured, launch, quiet, outputs = pulses(corner, route, {"slicer_resolution": slicer_deck(corner), **(jobs or {})},
+                                              BUDGET_TAIL_UI)
     pulse.write(pulse_path(corner, route), measured)
     band, threshold = slicer_resolution(outputs["slicer_resolution"])
     assumptions = model.Assumptions()
     result = model.budget(measured, assumptions, slicer=band)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
-    return {"opening_mv": result.opening * 1e3, "opening_ui": result.opening_width,
-            "eye_height_mv": result.eye_height * 1e3, "eye_width_ui": result.eye_width,
-            "jitter_mv": result.jitter_height * 1e3, "jitter_ui": result.total_jitter,
-            "crosstalk_mv": result.crosstalk * 1e3, "noise_mv": result.noise * 1e3, "offset_mv": result.offset * 1e3,
-            "slicer_mv": result.slicer * 1e3, "slicer_threshold_mv": threshold * 1e3,
-            "tail_mv": result.tail * 1e3, "crosstalk_tail_mv": result.crosstalk_tail * 1e3,
-            "phase_ps": result.phase * 1e12, "pulse_peak_mv": float(measured.victim.max()) * 1e3,
-            "pulse_quiet_uv": quiet * 1e6, "launch_ns": launch * 1e9,
-            "pulse_mos_devices": mos_devices((corner.folder / "pulse_one.sp").read_text(), corner.folder), "cpu_s": cpu}
+    figures = {"opening_mv": result.opening * 1e3, "opening_ui": result.opening_width,
+               "eye_height_mv": result.eye_height * 1e3, "eye_width_ui": result.eye_width,
+               "jitter_mv": result.jitter_height * 1e3, "jitter_ui": result.total_jitter,
+               "crosstalk_mv": result.crosstalk * 1e3, "noise_mv": result.noise * 1e3, "offset_mv": result.offset * 1e3,
+               "slicer_mv": result.slicer * 1e3, "slicer_threshold_mv": threshold * 1e3,
+               "tail_mv": result.tail * 1e3, "crosstalk_tail_mv": result.crosstalk_tail * 1e3,
+               "phase_ps": result.phase * 1e12, "pulse_peak_mv": float(measured.victim.max()) * 1e3,
+               "pulse_quiet_uv": quiet * 1e6, "launch_ns": launch * 1e9,
+               "pulse_mos_devices": mos_devices((corner.folder / "pulse_one.sp").read_text(), corner.folder), "cpu_s": cpu}
+    return figures, measured, band, {name: outputs[name] for name in jobs or {}}
 
 
 def main(argv=None):
@@ -291,7 +306,7 @@ def main(argv=None):
     corner = Corner.from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
     if args.what == "model":
-        figures = model_bench(corner)
+        figures = model_bench(corner)[0]
     else:
         route = ROUTES[args.route]
         measured, launch, quiet, _ = pulses(corner, route)

@@ -1,7 +1,6 @@
 """Transistor lane bench: PRBS7 over one route at one corner, through the blocks of $SIGNOFF_NETLIST."""
 
 import argparse
-import concurrent.futures
 import dataclasses
 import json
 import resource
@@ -182,6 +181,12 @@ def clock_path(corner, route):
     falls = measure.crossings(t, data["v(xrx.ck)"], vdd / 2, "fall")
     duty = max(abs(delay(falls, ck, CLOCK_SETTLE, switch, 2 * UI) - UI), abs(delay(falls, ck, switch + 2e-9, stop - 0.1e-9, 2 * UI) - UI))
     return ClockPath(pad0, launch_phase, step, duty, steady_word_phase(t, data["v(ck250_tx)"], vdd, stop))
+
+
+def receiver(corner, route):
+    """Slicer threshold and trim step in mV and the clock path, from the receiver's own runs one after the other."""
+    threshold, trim_step = slicer_offset(corner)
+    return threshold, trim_step, clock_path(corner, route)
 
 
 # the lane
@@ -404,13 +409,60 @@ def error_pct(modelled, transistor):
 
 # codes and figures
 
+# the narrowest run accepted at +-h, held in a 4-bit register
+WINDOW_CODES = (1, 15)
+
+
+def window_codes(step, assumptions=model.Assumptions()):
+    """Delay codes that span the total jitter at the target error rate, rounded up."""
+    if not step > 0:
+        raise LaneError(f"delay step {step!r} s is not positive")
+    codes = int(np.ceil(model.total_jitter_ui(assumptions, UI) * UI / step - 1e-9))
+    if not WINDOW_CODES[0] <= codes <= WINDOW_CODES[1]:
+        raise LaneError(f"the jitter window of {codes} codes of {step * 1e12:.2f} ps is outside the window register's "
+                        f"{WINDOW_CODES[0]}..{WINDOW_CODES[1]}")
+    return codes
+
+
+@dataclasses.dataclass(frozen=True)
+class Training:
+    trim_even: int
+    trim_odd: int
+    delay: int
+    margin: int
+    window: int
+    narrow_eye: int
+    saturated: int
+
+
+TRAINED = ["trim_even", "trim_odd", "dly", "margin", "window", "trim_timeout_even", "trim_timeout_odd", "sweep_timeout",
+           "aligned", "trained", "narrow_eye", "saturated"]
+
+
+def training_result(text, window):
+    """Codes and status that the train command printed, checked against the window it was given."""
+    values = waveform.parse_measures(text, TRAINED)
+    for name, value in values.items():
+        if value != int(value):
+            raise LaneError(f"training printed {name} = {value}, not a whole number")
+    if values["trained"] != 1:
+        raise LaneError("the logic did not finish training; see train.log")
+    if values["window"] != window:
+        raise LaneError(f"training ran with a window of {values['window']:.0f} codes, not the {window} given")
+    if not (0 <= values["dly"] <= 127 and 0 <= values["margin"] <= 31):
+        raise LaneError(f"training ended at delay code {values['dly']:.0f} with a margin of {values['margin']:.0f} steps")
+    return Training(int(values["trim_even"]), int(values["trim_odd"]), int(values["dly"]), int(values["margin"]),
+                    int(values["window"]), int(values["narrow_eye"]), int(values["saturated"]))
+
+
 def trained_codes(corner, route, shape, threshold, trim_step, path):
-    """Trim and delay codes that the logic trains in Icarus on the model of this corner's blocks."""
+    """Codes and margin that the logic trains in Icarus on the model of this corner's blocks."""
     pulse_file = corner.folder / f"pulse_{route.name}.txt"
     pulse.write(pulse_file, shape)
+    window = window_codes(path.step)
     params = {"pulse": pulse_file.name, "route": route.name, "tx_enabled": True,
               "offset_even_mv": -threshold, "offset_odd_mv": -threshold, "trim_step_mv": trim_step,
-              "phase0_s": path.launch_phase, "step_s": path.step, "latency_s": RECEIVE_LATENCY}
+              "phase0_s": path.launch_phase, "step_s": path.step, "latency_s": RECEIVE_LATENCY, "window": window}
     params_file = corner.folder / "train.json"
     params_file.write_text(json.dumps(params, indent=1) + "\n")
     done = subprocess.run([sys.executable, "-m", "lullground.train", str(params_file), "--build", str(corner.folder / "train")],
@@ -419,20 +471,45 @@ def trained_codes(corner, route, shape, threshold, trim_step, path):
     if done.returncode != 0:
         last = (done.stderr.strip().splitlines() or [""])[-1]
         raise LaneError(f"training failed (exit {done.returncode}): {last}; see train.log")
-    codes = waveform.parse_measures(done.stdout, ["trim_even", "trim_odd", "dly", "trained"])
-    if codes["trained"] != 1:
-        raise LaneError("the logic did not finish training; see train.log")
-    return int(codes["trim_even"]), int(codes["trim_odd"]), int(codes["dly"])
+    return training_result(done.stdout, window)
 
 
-def block_pulse(corner, route):
-    """Victim and aggressor pulses at this corner from the model's own block runs."""
-    return blocks.pulses(corner, route)[0]
+def trained_figures(shape, training, path, slicer):
+    """Model opening at the trained delay code, whose phase is the clock path's at code 0 plus a step a code."""
+    opening = model.opening_at(shape, path.launch_phase + training.delay * path.step, model.Assumptions(), slicer)
+    return {"opening_trained_mv": opening.height * 1e3, "opening_trained_ui": opening.margin,
+            "trained_phase_ps": opening.phase * 1e12, "margin_steps": training.margin, "window_codes": training.window}
+
+
+def block_pulse(corner, route, jobs):
+    """Victim and aggressor pulses at this corner from the model's own block runs, the slicer's band and the jobs' results.
+
+    jobs run beside the pulse runs, so that no more than two runs share the machine at once.
+    """
+    shape, _, _, outputs = blocks.pulses(corner, route, {"slicer_resolution": blocks.slicer_deck(corner), **jobs})
+    band, _ = blocks.slicer_resolution(outputs["slicer_resolution"])
+    return shape, band, {name: outputs[name] for name in jobs}
 
 
 def model_main(corner):
-    figures = blocks.model_bench(corner)
+    route = ROUTES["long"]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    figures, shape, band, done = blocks.model_bench(corner, {"receiver": lambda: receiver(corner, route)})
+    threshold, trim_step, path = done["receiver"]
+    figures.pop("cpu_s")
     print_figures(figures)
+
+    # the logic trained on this model
+    receiver_figures = {"trim_zero_threshold_mv": threshold, "trim_step_mv": trim_step,
+                        "clock_launch_phase_ps": path.launch_phase * 1e12, "delay_step_ps": path.step * 1e12}
+    print_figures(receiver_figures)
+    training = trained_codes(corner, route, shape, threshold, trim_step, path)
+    trained = trained_figures(shape, training, path, band)
+    print_figures({"opening_trained_mv": trained["opening_trained_mv"], "opening_trained_ui": trained["opening_trained_ui"],
+                   "trained_code": training.delay, "trim_even": training.trim_even, "trim_odd": training.trim_odd,
+                   "margin_steps": training.margin, "window_codes": training.window, "narrow_eye": training.narrow_eye,
+                   "saturated": training.saturated, "trained_phase_ps": trained["trained_phase_ps"],
+                   "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before})
     return 0
 
 
@@ -449,16 +526,14 @@ def main(argv=None):
 
     # The receiver's runs go beside the transmitter's pulse runs, because the slow corner's
     # lane sets the wall time of the whole sign-off run.
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        receiver = pool.submit(lambda: (slicer_offset(corner), clock_path(corner, route)))
-        pulse_job = pool.submit(block_pulse, corner, route)
-        (threshold, trim_step), path = receiver.result()
-        shape = pulse_job.result()
+    shape, band, done = block_pulse(corner, route, {"receiver": lambda: receiver(corner, route)})
+    threshold, trim_step, path = done["receiver"]
     notes = {"slicer_threshold_mv": threshold, "trim_step_mv": trim_step, "clock_pad_to_ck_ps": path.pad_delay * 1e12,
              "clock_launch_phase_ps": path.launch_phase * 1e12, "delay_step_ps": path.step * 1e12,
              "clock_duty_error_ps": path.duty_error * 1e12}
     print_figures(notes)
-    trim_even, trim_odd, delay = trained_codes(corner, route, shape, threshold, trim_step, path)
+    training = trained_codes(corner, route, shape, threshold, trim_step, path)
+    trim_even, trim_odd, delay = training.trim_even, training.trim_odd, training.delay
 
     word_phase = path.word_phase
     data_start = word_phase + D_AFTER_CK250
@@ -483,9 +558,16 @@ def main(argv=None):
         except (LaneError, measure.MeasureError, ValueError) as error:
             result.failure = "; ".join(filter(None, (result.failure, f"model comparison: {error}")))
 
+    # model opening at the trained code, from this bench's own pulse
+    trained = {}
+    try:
+        trained = trained_figures(shape, training, path, band)
+    except model.ModelError as error:
+        result.failure = "; ".join(filter(None, (result.failure, f"opening at the trained code: {error}")))
+
     figures = {"errors": result.errors, "bits": result.bits, "latency_bits": result.latency,
                "eye_height_mv": result.eye_height_mv, "eye_width_ui": result.eye_width_ui, "eye_centre_mv": result.eye_centre_mv,
-               **agreement, **result.energy, "trim_even": trim_even, "trim_odd": trim_odd, "delay_code": delay,
+               **agreement, **result.energy, "trim_even": trim_even, "trim_odd": trim_odd, "delay_code": delay, **trained,
                "pad_bit0_ns": result.t_first * 1e9, "settled_from_bit": result.settled_bits, "clock_settled_ns": result.clock_settled_ns,
                "bits_simulated": words * 8, "mos_devices": devices, "cpu_s_per_bit": cpu / (words * 8),
                "cpu_s_bench": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime}

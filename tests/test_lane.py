@@ -220,8 +220,8 @@ def test_main_prints_eye_and_energy_before_failing(tmp_path, monkeypatch, capsys
         monkeypatch.setenv(name, value)
     monkeypatch.setattr(lane, "slicer_offset", lambda corner: (-3.0, 2.5))
     monkeypatch.setattr(lane, "clock_path", lambda corner, route: lane.ClockPath(200e-12, 100e-12, 11e-12, 2e-12, 1.6e-9))
-    monkeypatch.setattr(lane, "block_pulse", lambda corner, route: synthetic_pulse())
-    monkeypatch.setattr(lane, "trained_codes", lambda *arguments: (1, 1, 40))
+    monkeypatch.setattr(lane, "block_pulse", lambda corner, route, jobs: (synthetic_pulse(), 0.0, {name: job() for name, job in jobs.items()}))
+    monkeypatch.setattr(lane, "trained_codes", lambda *arguments: lane.Training(1, 1, 40, 5, 8, 0, 0))
     monkeypatch.setattr(lane, "mos_devices", lambda deck, folder: 1)
     monkeypatch.setattr(lane, "run_ngspice", lambda deck, folder, name: synthetic_run(folder / "lane.txt", plan, 1.6e-9, 21, garble=True))
     with pytest.raises(lane.LaneError, match="no latency"):
@@ -229,6 +229,9 @@ def test_main_prints_eye_and_energy_before_failing(tmp_path, monkeypatch, capsys
     printed = capsys.readouterr().out
     assert "eye_height_mv = " in printed and "energy_data_pj = " in printed
     assert "errors = " not in printed
+    for name in ("opening_trained_mv", "opening_trained_ui", "trained_phase_ps"):
+        assert f"{name} = " in printed
+    assert "margin_steps = 5" in printed and "window_codes = 8" in printed
 
 
 def synthetic_pulse(aggressor_scale=1.0):
@@ -283,12 +286,87 @@ def test_trained_trim_cancels_the_threshold(tmp_path, threshold):
     corner = lane.Corner(tmp_path / "h", tmp_path / "n", tmp_path, 1.2, 0.2, "tt")
     shape = synthetic_pulse()
     path = lane.ClockPath(200e-12, 120e-12, 11e-12, 2e-12, 1.6e-9)
-    trim_even, trim_odd, delay = lane.trained_codes(corner, lane.ROUTES["long"], shape, threshold, 2.5, path)
+    training = lane.trained_codes(corner, lane.ROUTES["long"], shape, threshold, 2.5, path)
     # the trim raises the threshold by 2.5 mV a code, so it must end within a step of 0 mV
-    for code in (trim_even, trim_odd):
+    for code in (training.trim_even, training.trim_odd):
         assert abs(threshold + 2.5 * code) <= 2.5
-    assert 0 <= delay <= 127
+    assert 0 <= training.delay <= 127
+    # 85.17 ps of jitter over 11 ps steps
+    assert training.window == 8
+    assert training.margin >= 1
     assert (tmp_path / "train.json").exists() and (tmp_path / "pulse_long.txt").exists()
+
+
+@pytest.mark.parametrize("step, codes", [(14.2e-12, 6), (14.19e-12, 7), (17.1e-12, 5), (85.2e-12, 1)])
+def test_window_codes_span_the_total_jitter(step, codes):
+    # 0.1 UI of 500 ps and 2 * 7.0345 * 2.5 ps: 85.17 ps, rounded up to whole codes
+    assert lane.window_codes(step) == codes
+
+
+@pytest.mark.parametrize("step", [5e-12, 1e-15, 0.0, -14e-12, float("nan")])
+def test_window_codes_outside_the_register(step):
+    with pytest.raises(lane.LaneError):
+        lane.window_codes(step)
+
+
+TRAIN_PRINTS = {"trim_even": 3, "trim_odd": -2, "dly": 47, "margin": 9, "window": 6, "trim_timeout_even": 0,
+                "trim_timeout_odd": 0, "sweep_timeout": 0, "aligned": 1, "trained": 1, "narrow_eye": 0, "saturated": 1}
+
+
+def train_text(**changes):
+    return "".join(f"{name} = {value}\n" for name, value in {**TRAIN_PRINTS, **changes}.items() if value is not None)
+
+
+def test_training_result_reads_every_code():
+    training = lane.training_result(train_text(), 6)
+    assert training == lane.Training(3, -2, 47, 9, 6, 0, 1)
+    assert lane.training_result(train_text(trim_even=-2, trim_odd=3, narrow_eye=1, saturated=0), 6) == \
+        lane.Training(-2, 3, 47, 9, 6, 1, 0)
+
+
+@pytest.mark.parametrize("changes, error", [
+    ({"margin": None}, lane.waveform.WaveformError),
+    ({"dly": "4o"}, lane.waveform.WaveformError),
+    ({"trained": 0}, lane.LaneError),
+    ({"window": 7}, lane.LaneError),
+    ({"dly": 47.5}, lane.LaneError),
+    ({"dly": 128}, lane.LaneError),
+    ({"margin": -1}, lane.LaneError),
+])
+def test_training_result_refuses_a_bad_print(changes, error):
+    with pytest.raises(error):
+        lane.training_result(train_text(**changes), 6)
+
+
+def lopsided_pulse():
+    """Rises over 0.8 UI to 100 mV and falls over 0.2 UI, on a 1 ps grid for 101 UI."""
+    from lullground import pulse
+
+    x = np.arange(101 * 500 + 1) / 500
+    victim = 0.1 * np.interp(x, [0.0, 0.8, 1.0], [0, 1, 0], right=0.0)
+    return pulse.Pulse("tt", "short", 1e-12, lane.UI, victim, None)
+
+
+def test_trained_figures_at_the_code_of_the_clock_path():
+    # the specification's terms: 85.17 ps of jitter and 7.0345 + 15 = 22.03 mV a level
+    # 22.03 mV clears at 0.1763 and 0.9559 UI, so the edges lie at 0.2614 and 0.8708 UI
+    # code 45 of 10 ps from 350 ps is 800 ps, image 0.6 UI: margin 0.8708 - 0.6 = 0.2708 UI
+    # the jitter filter reaches 43 samples back: 2 * 0.125 * (0.6 - 0.086) - 2 * 22.03 mV = 84.43 mV
+    path = lane.ClockPath(200e-12, 350e-12, 10e-12, 2e-12, 1.6e-9)
+    training = lane.Training(0, 0, 45, 7, 6, 0, 0)
+    figures = lane.trained_figures(lopsided_pulse(), training, path, 0.0)
+    assert figures["opening_trained_mv"] == pytest.approx(84.43, abs=0.01)
+    assert figures["opening_trained_ui"] == pytest.approx(0.2708, abs=1e-4)
+    assert figures["trained_phase_ps"] == pytest.approx(300.0, abs=1e-6)
+    assert (figures["margin_steps"], figures["window_codes"]) == (7, 6)
+
+    # launch phase and step swapped put the sample at 10 + 45 * 350 = 15,760 ps, whose image is 260 ps
+    swapped = lane.trained_figures(lopsided_pulse(), training, lane.ClockPath(200e-12, 10e-12, 350e-12, 2e-12, 1.6e-9), 0.0)
+    assert swapped["trained_phase_ps"] == pytest.approx(260.0, abs=1e-6)
+    # a 2 mV slicer band takes 4 mV off the height and moves the right edge in by 4 mV at 0.5 V/UI
+    banded = lane.trained_figures(lopsided_pulse(), training, path, 2e-3)
+    assert figures["opening_trained_mv"] - banded["opening_trained_mv"] == pytest.approx(4.0, abs=1e-6)
+    assert figures["opening_trained_ui"] - banded["opening_trained_ui"] == pytest.approx(0.004, abs=1e-6)
 
 
 def test_model_bench_prints_the_model_figures(tmp_path, monkeypatch, capsys):
@@ -298,10 +376,56 @@ def test_model_bench_prints_the_model_figures(tmp_path, monkeypatch, capsys):
                         "SIGNOFF_VDD": "1.14", "SIGNOFF_VSWING": "0.19", "SIGNOFF_CORNER": "slow"}.items():
         monkeypatch.setenv(name, value)
     corners = []
-    monkeypatch.setattr(blocks, "model_bench", lambda corner: corners.append(corner) or {"opening_mv": 21.5, "opening_ui": 0.31})
+
+    def bench(corner, jobs):
+        corners.append(corner)
+        return {"opening_mv": 21.5, "opening_ui": 0.31, "cpu_s": 1.0}, lopsided_pulse(), 0.0, {name: job() for name, job in jobs.items()}
+
+    trainings = []
+    monkeypatch.setattr(blocks, "model_bench", bench)
+    monkeypatch.setattr(lane, "slicer_offset", lambda corner: (-3.0, 1.7))
+    monkeypatch.setattr(lane, "clock_path", lambda corner, route: lane.ClockPath(200e-12, 350e-12, 10e-12, 2e-12, 1.6e-9))
+    monkeypatch.setattr(lane, "trained_codes", lambda *arguments: trainings.append(arguments) or lane.Training(2, 1, 45, 9, 9, 0, 0))
     assert lane.main(["model"]) == 0
-    assert capsys.readouterr().out.splitlines() == ["opening_mv = 21.5", "opening_ui = 0.31"]
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert (printed["opening_mv"], printed["opening_ui"]) == ("21.5", "0.31")
+    assert float(printed["opening_trained_mv"]) == pytest.approx(84.43, abs=0.01)
+    assert float(printed["opening_trained_ui"]) == pytest.approx(0.2708, abs=1e-4)
+    assert float(printed["trained_phase_ps"]) == pytest.approx(300.0, abs=1e-3)
+    assert (printed["trained_code"], printed["margin_steps"], printed["window_codes"], printed["narrow_eye"]) == ("45", "9", "9", "0")
+    assert float(printed["delay_step_ps"]) == pytest.approx(10.0) and float(printed["trim_step_mv"]) == pytest.approx(1.7)
+    assert "cpu_s" in printed
     assert (corners[0].name, corners[0].vdd, corners[0].vswing) == ("slow", 1.14, 0.19)
+    # the receiver's threshold and trim step are what training gets
+    assert trainings[0][3:5] == (-3.0, 1.7)
+
+
+def test_block_runs_and_jobs_share_two_places(tmp_path, monkeypatch):
+    import threading
+    import time
+
+    from lullground import blocks
+
+    lock = threading.Lock()
+    running = [0, 0]
+    started = []
+
+    def occupy(*arguments):
+        with lock:
+            started.append(arguments[-1] if arguments else "job")
+            running[0] += 1
+            running[1] = max(running[1], running[0])
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+        return arguments[-1] if arguments else "job"
+
+    monkeypatch.setattr(blocks, "run_ngspice", occupy)
+    corner = lane.Corner(tmp_path / "h", tmp_path / "n", tmp_path, 1.2, 0.2, "tt")
+    done = blocks.run_all(corner, {"one": "deck", "zeros": "deck", "aggressor": "deck", "receiver": occupy})
+    assert done == {"one": "one", "zeros": "zeros", "aggressor": "aggressor", "receiver": "job"}
+    assert running[1] == blocks.PARALLEL == 2
+    assert "job" in started[:2]
 
 
 def write_spice(path, text):
