@@ -330,6 +330,7 @@ def test_training_result_reads_every_code():
     ({"trained": 0}, lane.LaneError),
     ({"window": 7}, lane.LaneError),
     ({"dly": 47.5}, lane.LaneError),
+    ({"margin": "nan"}, lane.waveform.WaveformError),
     ({"dly": 128}, lane.LaneError),
     ({"margin": -1}, lane.LaneError),
 ])
