@@ -401,6 +401,28 @@ def test_model_bench_prints_the_model_figures(tmp_path, monkeypatch, capsys):
     assert trainings[0][3:5] == (-3.0, 1.7)
 
 
+def test_model_bench_prints_the_best_phase_before_training_fails(tmp_path, monkeypatch, capsys):
+    from lullground import blocks
+
+    for name, value in {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
+                        "SIGNOFF_VDD": "1.14", "SIGNOFF_VSWING": "0.19", "SIGNOFF_CORNER": "slow"}.items():
+        monkeypatch.setenv(name, value)
+
+    def untrained(*arguments):
+        raise lane.LaneError("the logic did not finish training; see train.log")
+
+    monkeypatch.setattr(blocks, "model_bench", lambda corner, jobs: ({"opening_mv": 8.4, "cpu_s": 1.0}, lopsided_pulse(), 0.0,
+                                                                      {name: job() for name, job in jobs.items()}))
+    monkeypatch.setattr(lane, "slicer_offset", lambda corner: (-3.0, 1.7))
+    monkeypatch.setattr(lane, "clock_path", lambda corner, route: lane.ClockPath(200e-12, 350e-12, 10e-12, 2e-12, 1.6e-9))
+    monkeypatch.setattr(lane, "trained_codes", untrained)
+    with pytest.raises(lane.LaneError, match="did not finish"):
+        lane.main(["model"])
+    printed = capsys.readouterr().out
+    assert "opening_mv = 8.4" in printed
+    assert "opening_trained_mv" not in printed
+
+
 def test_block_runs_and_jobs_share_two_places(tmp_path, monkeypatch):
     import threading
     import time
