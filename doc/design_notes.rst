@@ -1275,7 +1275,7 @@ With training that centres on the run passing at the zero threshold, the model b
 trained delay code 30. The clock path puts that code 1,161.7 ps after the launch edge (232.2 ps at
 code 0 and 14.32 ps a code), where the model's opening at 1e-12 is 6.36 mV and 0.057 UI from its
 early edge, against 10 mV and 0.1 UI. At tt the same training gave code 22 at 977.3 ps, with
-7.68 mV and 0.068 UI. Once the jitter and bounded terms are taken off, the slow eye is open from
+7.68 mV and 0.068 UI, and at fast code 32 at 855.1 ps, with 4.47 mV and 0.043 UI. Once the jitter and bounded terms are taken off, the slow eye is open from
 1,133.1 to 1,296.0 ps and tallest at 1,267 ps (22.2 mV). The worst-case one of the peak-distortion
 eye climbs from 13.4 mV at 1,000 ps to 42.6 mV at 1,267 ps and falls to 28.6 mV by 1,340 ps, so
 the middle of the zero-threshold run lies well before the top. The fix is the margin search in
@@ -1287,11 +1287,11 @@ train command does not take it yet, and the RTL's own search has not been run he
 
 Tallest phase lies near the late edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-At slow the tallest phase of the jittered eye is 0.058 UI from the late edge of the opening, and
-at tt 0.057 UI. Training that centred on the tallest point would meet the height row and miss the
+At slow the tallest phase of the jittered eye is 0.058 UI from the late edge of the opening, at
+tt 0.057 UI and at fast 0.050 UI. Training that centred on the tallest point would meet the height row and miss the
 0.1 UI margin. This is why the trained code is judged on both figures. The Python reading of the
-margin search at tt lands on codes 32 and 33, with 0.062 and 0.040 UI, so the margin at the
-trained code is only held at slow, where its row is set.
+margin search at tt lands on codes 32 and 33, with 0.062 and 0.040 UI, and at fast on code 45,
+with 0.064 UI, so the margin at the trained code is only held at slow, where its row is set.
 
 Lane bench ran three simulations at once
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1305,6 +1305,7 @@ Model bench cost of training
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Training inside the model bench needs the slicer's threshold and trim step and the clock path's
 phase and step, so the bench now runs slicer_offset and clock_path as well. At slow it took
-527 CPU s, against 313 CPU s for the block runs alone in the same session. clock_path took about
+527 CPU s, against 313 CPU s for the block runs alone in the same session, and 706 and 843 CPU s
+at tt and fast. clock_path took about
 160 s and slicer_offset about 60 s, and training in Icarus about 10 s. With the receiver's chain
 started first, the bench took about 6.5 minutes of wall time at tt.
