@@ -1291,7 +1291,8 @@ At slow the tallest phase of the jittered eye is 0.058 UI from the late edge of 
 tt 0.057 UI and at fast 0.050 UI. Training that centred on the tallest point would meet the height row and miss the
 0.1 UI margin. This is why the trained code is judged on both figures. The Python reading of the
 margin search at tt lands on codes 32 and 33, with 0.062 and 0.040 UI, and at fast on code 45,
-with 0.064 UI, so the margin at the trained code is only held at slow, where its row is set.
+with 0.064 UI. In that reading the margin at the trained code holds only at slow, where its row
+is set.
 
 Lane bench ran three simulations at once
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
