@@ -1274,39 +1274,39 @@ Zero-threshold centre samples the thin side of the eye
 With training that centres on the run passing at the zero threshold, the model bench at slow
 trained delay code 30. The clock path puts that code 1,161.7 ps after the launch edge (232.2 ps at
 code 0 and 14.32 ps a code), where the model's opening at 1e-12 is 6.36 mV and 0.057 UI from its
-early edge, against 10 mV and 0.1 UI. At tt the same training gave code 22 at 977.3 ps, with
-7.68 mV and 0.068 UI, and at fast code 32 at 855.1 ps, with 4.47 mV and 0.043 UI. Once the jitter and bounded terms are taken off, the slow eye is open from
-1,133.1 to 1,296.0 ps and tallest at 1,267 ps (22.2 mV). The worst-case one of the peak-distortion
-eye climbs from 13.4 mV at 1,000 ps to 42.6 mV at 1,267 ps and falls to 28.6 mV by 1,340 ps, so
-the middle of the zero-threshold run lies well before the top. The fix is the margin search in
-training. Its centre was read in Python from the
-behavioural link's sweep of the same slow pulse, at both thresholds moved by h trim steps with a
-window of 6 codes. That reading gives h = 17 and code 35 (1,233.2 ps), where the model's opening
+early edge, against 10 mV and 0.1 UI. At tt the same training gave code 22 at 977.3 ps, with 7.68
+mV and 0.068 UI, and at fast code 32 at 855.1 ps, with 4.47 mV and 0.043 UI. Once the jitter and
+bounded terms are taken off, the slow eye is open from 1,133.1 to 1,296.0 ps and tallest at 1,267
+ps (22.2 mV). The worst-case one of the peak-distortion eye climbs from 13.4 mV at 1,000 ps to
+42.6 mV at 1,267 ps and falls to 28.6 mV by 1,340 ps, so the middle of the zero-threshold run lies
+well before the top. The fix is the margin search in training. Its centre was read in Python from
+the behavioural link's sweep of the same slow pulse, at both thresholds moved by h trim steps with
+a window of 6 codes. That reading gives h = 17 and code 35 (1,233.2 ps), where the model's opening
 is 18.2 mV and 0.126 UI. These runs left the window out of the training parameters, since the
 train command does not take it yet, and the RTL's own search has not been run here.
 
 Tallest phase lies near the late edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-At slow the tallest phase of the jittered eye is 0.058 UI from the late edge of the opening, at
-tt 0.057 UI and at fast 0.050 UI. Training that centred on the tallest point would meet the height row and miss the
-0.1 UI margin. This is why the trained code is judged on both figures. The Python reading of the
-margin search at tt lands on codes 32 and 33, with 0.062 and 0.040 UI, and at fast on code 45,
-with 0.064 UI. In that reading the margin at the trained code holds only at slow, where its row
-is set.
+At slow the tallest phase of the jittered eye is 0.058 UI from the late edge of the opening, at tt
+0.057 UI and at fast 0.050 UI. Training that centred on the tallest point would meet the height
+row and miss the 0.1 UI margin. This is why the trained code is judged on both figures. The Python
+reading of the margin search at tt lands on codes 32 and 33, with 0.062 and 0.040 UI, and at fast
+on code 45, with 0.064 UI. In that reading the margin at the trained code holds only at slow,
+where its row is set.
 
 Lane bench ran three simulations at once
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The lane bench ran the receiver's runs in a thread of their own beside the pulse runs, which ran
-two at a time, so on the long route three ngspice runs shared the machine. Every block run and
-the receiver's chain now go through one pool of two, the receiver's chain first because it is the
+two at a time, so on the long route three ngspice runs shared the machine. Every block run and the
+receiver's chain now go through one pool of two, the receiver's chain first because it is the
 longest. The lane bench also runs the slicer's resolution search now, since the opening at its
 trained code takes the slicer's band as the model bench does.
 
 Model bench cost of training
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Training inside the model bench needs the slicer's threshold and trim step and the clock path's
-phase and step, so the bench now runs slicer_offset and clock_path as well. At slow it took
-527 CPU s, against 313 CPU s for the block runs alone in the same session, and 706 and 843 CPU s
-at tt and fast. clock_path took about
-160 s and slicer_offset about 60 s, and training in Icarus about 10 s. With the receiver's chain
-started first, the bench took about 6.5 minutes of wall time at tt.
+phase and step, so the bench now runs slicer_offset and clock_path as well. At slow it took 527
+CPU s, against 313 CPU s for the block runs alone in the same session, and 706 and 843 CPU s at tt
+and fast. clock_path took about 160 s and slicer_offset about 60 s, and training in Icarus about
+10 s. With the receiver's chain started first, the bench took about 6.5 minutes of wall time at
+tt.
