@@ -1274,16 +1274,18 @@ Zero-threshold centre samples the thin side of the eye
 With training that centres on the run passing at the zero threshold, the model bench at slow
 trained delay code 30. The clock path puts that code 1,161.7 ps after the launch edge (232.2 ps at
 code 0 and 14.32 ps a code), where the model's opening at 1e-12 is 6.36 mV and 0.057 UI from its
-early edge, against 10 mV and 0.1 UI. At tt the same training gave code 22 at 977.3 ps, with 7.68
-mV and 0.068 UI, and at fast code 32 at 855.1 ps, with 4.47 mV and 0.043 UI. Once the jitter and
-bounded terms are taken off, the slow eye is open from 1,133.1 to 1,296.0 ps and tallest at 1,267
-ps (22.2 mV). The worst-case one of the peak-distortion eye climbs from 13.4 mV at 1,000 ps to
-42.6 mV at 1,267 ps and falls to 28.6 mV by 1,340 ps, so the middle of the zero-threshold run lies
-well before the top. The fix is the margin search in training. Its centre was read in Python from
-the behavioural link's sweep of the same slow pulse, at both thresholds moved by h trim steps with
-a window of 6 codes. That reading gives h = 17 and code 35 (1,233.2 ps), where the model's opening
-is 18.2 mV and 0.126 UI. These runs left the window out of the training parameters, since the
-train command does not take it yet, and the RTL's own search has not been run here.
+early edge, against 10 mV and 0.1 UI. lane_long at slow trained the same code on its own 101 UI
+pulse, printed the same opening and carried 273 bits with no error. At tt the model bench trained
+code 22 at 977.3 ps, with 7.68 mV and 0.068 UI, and at fast code 32 at 855.1 ps, with 4.47 mV and
+0.043 UI. Once the jitter and bounded terms are taken off, the slow eye is open from 1,133.1 to
+1,296.0 ps and tallest at 1,267 ps (22.2 mV). The worst-case one of the peak-distortion eye climbs
+from 13.4 mV at 1,000 ps to 42.6 mV at 1,267 ps and falls to 28.6 mV by 1,340 ps, so the middle of
+the zero-threshold run lies well before the top. The fix is the margin search in training. Its
+centre was read in Python from the behavioural link's sweep of the same slow pulse, at both
+thresholds moved by h trim steps with a window of 6 codes. That reading gives h = 17 and code 35
+(1,233.2 ps), where the model's opening is 18.2 mV and 0.126 UI. These runs left the window out of
+the training parameters, since the train command does not take it yet, and the RTL's own search
+has not been run here.
 
 Tallest phase lies near the late edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
