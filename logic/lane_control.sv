@@ -8,7 +8,7 @@ module lane_control import lane_pkg::*; #(
 
   // register port
   input  logic        reg_we_i,
-  input  logic [2:0]  reg_addr_i,
+  input  logic [3:0]  reg_addr_i,
   input  logic [15:0] reg_wdata_i,
   output logic [15:0] reg_rdata_o,
 
@@ -25,6 +25,11 @@ module lane_control import lane_pkg::*; #(
   input  logic        sweep_done_i,
   input  logic        sweep_timeout_i,
   input  logic        aligned_i,
+  input  logic [4:0]  margin_i,
+  input  logic        narrow_i,
+  input  logic        saturated_i,
+  input  logic        rx_stopped_i,
+  output logic [3:0]  window_o,
 
   // codes, held by their phases
   input  logic [5:0]  trim_even_i,
@@ -57,16 +62,20 @@ module lane_control import lane_pkg::*; #(
     CtlHalt
   } control_state_e;
 
-  typedef enum logic [2:0] {
-    RegRoute    = 3'd0,
-    RegTxEn     = 3'd1,
-    RegTrimEven = 3'd2,
-    RegTrimOdd  = 3'd3,
-    RegDly      = 3'd4,
-    RegStatus   = 3'd5,
-    RegErrors   = 3'd6,
-    RegControl  = 3'd7
+  typedef enum logic [3:0] {
+    RegRoute    = 4'd0,
+    RegTxEn     = 4'd1,
+    RegTrimEven = 4'd2,
+    RegTrimOdd  = 4'd3,
+    RegDly      = 4'd4,
+    RegStatus   = 4'd5,
+    RegErrors   = 4'd6,
+    RegControl  = 4'd7,
+    RegMargin   = 4'd8,
+    RegWindow   = 4'd9
   } register_e;
+
+  localparam logic [3:0] WindowReset = 4'd6;
 
   control_state_e        state_q, state_d;
   logic                  restart_q, restart_d;
@@ -79,26 +88,30 @@ module lane_control import lane_pkg::*; #(
   logic                  sweep_timeout_q, sweep_timeout_d;
   logic                  aligned_q, aligned_d;
   logic                  trained_q, trained_d;
+  logic                  saturated_q, saturated_d;
+  logic                  narrow_q, narrow_d;
+  logic [4:0]            margin_q, margin_d;
+  logic [3:0]            window_q, window_d;
   logic [15:0]           errors_q, errors_d;
-  logic                  error_q;
-  logic                  tx_en_out_q;
-  logic [1:0]            mode_q;
-  logic                  term_en_q;
+  logic                  error_q, error_d;
+  logic                  tx_en_out_q, tx_en_out_d;
+  logic [1:0]            mode_q, mode_out_d;
+  logic                  term_en_q, term_en_d;
 
   logic                  busy;
   logic                  expired;
   logic [LimitWidth-1:0] limit;
-  logic                  write_route, write_tx_en, write_errors, write_control;
+  logic                  write_route, write_tx_en, write_errors, write_control, write_window;
   tx_mode_e              mode_d;
   logic                  unused_wdata;
 
-  // only bit 0 of a write carries a flag
-  assign unused_wdata = ^reg_wdata_i[15:1];
+  // the codes take their bits of a write in lane_logic, and nothing here is wider than four
+  assign unused_wdata = ^reg_wdata_i[15:4];
 
   assign busy = restart_q || (state_q == CtlTrim) || (state_q == CtlSweep) || (state_q == CtlAlign);
 
   always_comb begin
-    case (state_q)
+    unique case (state_q)
       CtlTrim:  limit = LimitWidth'(TrimLimitWords);
       CtlSweep: limit = LimitWidth'(SweepLimitWords);
       default:  limit = LimitWidth'(AlignLimitWords);
@@ -116,6 +129,7 @@ module lane_control import lane_pkg::*; #(
   assign dly_load_o       = reg_we_i && (reg_addr_i == RegDly) && !busy;
   assign write_errors     = reg_we_i && (reg_addr_i == RegErrors);
   assign write_control    = reg_we_i && (reg_addr_i == RegControl);
+  assign write_window     = reg_we_i && (reg_addr_i == RegWindow);
 
   // sequencer
   // a phase that runs out of words or whose search fails halts training and leaves
@@ -136,7 +150,12 @@ module lane_control import lane_pkg::*; #(
     sweep_timeout_d     = sweep_timeout_q;
     aligned_d           = aligned_q;
     trained_d           = trained_q;
+    saturated_d         = saturated_q;
+    narrow_d            = narrow_q;
+    margin_d            = margin_q;
+    window_d            = window_q;
     errors_d            = errors_q;
+    error_d             = word_valid_i && word_error_i;
 
     if (word_valid_i && busy) begin
       words_d = words_q + LimitWidth'(1);
@@ -151,9 +170,12 @@ module lane_control import lane_pkg::*; #(
       sweep_timeout_d     = 1'b0;
       aligned_d           = 1'b0;
       trained_d           = 1'b0;
+      saturated_d         = 1'b0;
+      narrow_d            = 1'b0;
+      margin_d            = '0;
       errors_d            = '0;
     end else if (!start_q) begin
-      case (state_q)
+      unique case (state_q)
         CtlTrim: begin
           if (trim_even_done_i && trim_odd_done_i) begin
             trim_even_timeout_d = trim_even_timeout_i;
@@ -173,8 +195,11 @@ module lane_control import lane_pkg::*; #(
         end
 
         CtlSweep: begin
+          saturated_d = saturated_q || saturated_i;
           if (sweep_done_i) begin
             sweep_timeout_d = sweep_timeout_i;
+            narrow_d        = narrow_i;
+            margin_d        = margin_i;
             if (sweep_timeout_i) begin
               state_d = CtlHalt;
             end else begin
@@ -206,7 +231,11 @@ module lane_control import lane_pkg::*; #(
           end
         end
 
-        default: ;
+        CtlHalt: ;
+
+        default: begin
+          state_d = CtlHalt;
+        end
       endcase
     end
 
@@ -225,18 +254,25 @@ module lane_control import lane_pkg::*; #(
     if (write_control && reg_wdata_i[0]) begin
       restart_d = 1'b1;
     end
+    if (write_window) begin
+      window_d = reg_wdata_i[3:0];
+    end
   end
 
   // lane controls, registered from the next state
   // the data driver is off and the termination on for the whole trim, so both
   // slicer inputs rest at ground on either route
   always_comb begin
-    case (state_d)
+    unique case (state_d)
       CtlTrim:  mode_d = ModeZeros;
       CtlSweep: mode_d = ModePrbs;
       CtlAlign: mode_d = ModeMarker;
       default:  mode_d = ModeMission;
     endcase
+
+    tx_en_out_d = tx_en_d && !restart_d && (state_d != CtlTrim);
+    mode_out_d  = restart_d ? ModeZeros : mode_d;
+    term_en_d   = route_d || restart_d || (state_d == CtlTrim);
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -252,6 +288,10 @@ module lane_control import lane_pkg::*; #(
       sweep_timeout_q     <= 1'b0;
       aligned_q           <= 1'b0;
       trained_q           <= 1'b0;
+      saturated_q         <= 1'b0;
+      narrow_q            <= 1'b0;
+      margin_q            <= '0;
+      window_q            <= WindowReset;
       errors_q            <= '0;
       error_q             <= 1'b0;
       tx_en_out_q         <= 1'b0;
@@ -269,27 +309,35 @@ module lane_control import lane_pkg::*; #(
       sweep_timeout_q     <= sweep_timeout_d;
       aligned_q           <= aligned_d;
       trained_q           <= trained_d;
+      saturated_q         <= saturated_d;
+      narrow_q            <= narrow_d;
+      margin_q            <= margin_d;
+      window_q            <= window_d;
       errors_q            <= errors_d;
-      error_q             <= word_valid_i && word_error_i;
-      tx_en_out_q         <= tx_en_d && !restart_d && (state_d != CtlTrim);
-      mode_q              <= restart_d ? ModeZeros : mode_d;
-      term_en_q           <= route_d || restart_d || (state_d == CtlTrim);
+      error_q             <= error_d;
+      tx_en_out_q         <= tx_en_out_d;
+      mode_q              <= mode_out_d;
+      term_en_q           <= term_en_d;
     end
   end
 
   // register reads, in the same cycle as reg_addr_i
   // writes to trim_even, trim_odd and dly are ignored while training is busy, and any
   // write to errors clears it
+  // busy is read at the control address, since the status byte is full
   always_comb begin
-    case (reg_addr_i)
+    unique case (reg_addr_i)
       RegRoute:    reg_rdata_o = {15'b0, route_q};
       RegTxEn:     reg_rdata_o = {15'b0, tx_en_q};
       RegTrimEven: reg_rdata_o = {10'b0, trim_even_i};
       RegTrimOdd:  reg_rdata_o = {10'b0, trim_odd_i};
       RegDly:      reg_rdata_o = {9'b0, dly_i};
-      RegStatus:   reg_rdata_o = {10'b0, busy, trained_q, aligned_q, sweep_timeout_q,
-                                  trim_odd_timeout_q, trim_even_timeout_q};
+      RegStatus:   reg_rdata_o = {8'b0, saturated_q, rx_stopped_i, narrow_q, trained_q, aligned_q,
+                                  sweep_timeout_q, trim_odd_timeout_q, trim_even_timeout_q};
       RegErrors:   reg_rdata_o = errors_q;
+      RegControl:  reg_rdata_o = {15'b0, busy};
+      RegMargin:   reg_rdata_o = {11'b0, margin_q};
+      RegWindow:   reg_rdata_o = {12'b0, window_q};
       default:     reg_rdata_o = '0;
     endcase
   end
@@ -302,5 +350,6 @@ module lane_control import lane_pkg::*; #(
   assign tx_en_o     = tx_en_out_q;
   assign mode_o      = mode_q;
   assign term_en_o   = term_en_q;
+  assign window_o    = window_q;
 
 endmodule

@@ -7,8 +7,12 @@ module lane_logic #(
   parameter int unsigned CountWords      = 8,
   parameter int unsigned ScoreWords      = 8,
   parameter int unsigned MatchWords      = 4,
+  // the sweep phase holds the zero-threshold sweep and two sweeps for each of the margin's
+  // five bits, each walking back to code 0 and stepping one word a code, and the walk to
+  // the centre
+  parameter int unsigned Sweeps          = 11,
   parameter int unsigned TrimLimitWords  = 2 * (StartWords + 32 * (DropWords + CountWords)),
-  parameter int unsigned SweepLimitWords = 2 * (StartWords + 128 * (DropWords + ScoreWords)),
+  parameter int unsigned SweepLimitWords = 2 * (Sweeps * (StartWords + 127 + 128 * (1 + DropWords + ScoreWords)) + 127),
   parameter int unsigned AlignLimitWords = 256
 ) (
   input  logic        clk_tx_i,
@@ -25,11 +29,10 @@ module lane_logic #(
   output logic        rx_term_en_o,
   output logic [5:0]  trim_even_o,
   output logic [5:0]  trim_odd_o,
-  output logic [6:0]  dly_row_o,
-  output logic [14:0] dly_fine_o,
+  output logic [126:0] dly_th_o,
 
   input  logic        reg_we_i,
-  input  logic [2:0]  reg_addr_i,
+  input  logic [3:0]  reg_addr_i,
   input  logic [15:0] reg_wdata_i,
   output logic [15:0] reg_rdata_o
 );
@@ -77,8 +80,14 @@ module lane_logic #(
   logic       trim_even_done, trim_even_timeout, trim_odd_done, trim_odd_timeout;
   logic       sweep_done, sweep_timeout, aligned;
   logic       trim_even_load, trim_odd_load, dly_load;
-  logic [6:0] dly;
-  logic       dly_step;
+  logic [6:0] dly, dly_target;
+  logic       dly_arrived;
+  logic [5:0] trim_even, trim_odd;
+  logic       trim_even_saturated, trim_odd_saturated;
+  logic signed [5:0] trim_shift;
+  logic [4:0] margin;
+  logic       narrow;
+  logic [3:0] window;
 
   lane_control #(
     .TrimLimitWords  (TrimLimitWords),
@@ -103,8 +112,14 @@ module lane_logic #(
     .sweep_done_i        (sweep_done),
     .sweep_timeout_i     (sweep_timeout),
     .aligned_i           (aligned),
-    .trim_even_i         (trim_even_o),
-    .trim_odd_i          (trim_odd_o),
+    .margin_i            (margin),
+    .narrow_i            (narrow),
+    .saturated_i         (trim_even_saturated || trim_odd_saturated),
+    // the receive clock watchdog is not wired yet, so its status bit reads 0
+    .rx_stopped_i        (1'b0),
+    .window_o            (window),
+    .trim_even_i         (trim_even),
+    .trim_odd_i          (trim_odd),
     .dly_i               (dly),
     .trim_even_load_o    (trim_even_load),
     .trim_odd_load_o     (trim_odd_load),
@@ -139,7 +154,7 @@ module lane_logic #(
     .bits_i       (even_bits),
     .load_i       (trim_even_load),
     .load_code_i  (reg_wdata_i[5:0]),
-    .code_o       (trim_even_o),
+    .code_o       (trim_even),
     .done_o       (trim_even_done),
     .timeout_o    (trim_even_timeout)
   );
@@ -157,12 +172,31 @@ module lane_logic #(
     .bits_i       (odd_bits),
     .load_i       (trim_odd_load),
     .load_code_i  (reg_wdata_i[5:0]),
-    .code_o       (trim_odd_o),
+    .code_o       (trim_odd),
     .done_o       (trim_odd_done),
     .timeout_o    (trim_odd_timeout)
   );
 
-  // delay sweep
+  // trimmed codes moved by the margin search, the trimmed ones kept in the trims
+  lane_trim_shift u_shift_even (
+    .clk_i       (clk_rx_i),
+    .rst_ni      (rst_rx_ni),
+    .code_i      (trim_even),
+    .shift_i     (trim_shift),
+    .code_o      (trim_even_o),
+    .saturated_o (trim_even_saturated)
+  );
+
+  lane_trim_shift u_shift_odd (
+    .clk_i       (clk_rx_i),
+    .rst_ni      (rst_rx_ni),
+    .code_i      (trim_odd),
+    .shift_i     (trim_shift),
+    .code_o      (trim_odd_o),
+    .saturated_o (trim_odd_saturated)
+  );
+
+  // delay sweep and margin search
   lane_sweep #(
     .StartWords (StartWords),
     .DropWords  (DropWords),
@@ -175,21 +209,27 @@ module lane_logic #(
     .word_valid_i (word_valid),
     .word_i       (word),
     .word_error_i (word_error),
+    .window_i     (window),
+    .arrived_i    (dly_arrived),
     .load_i       (dly_load),
     .load_code_i  (reg_wdata_i[6:0]),
-    .code_o       (dly),
-    .step_o       (dly_step),
+    .code_o       (dly_target),
+    .shift_o      (trim_shift),
+    .margin_o     (margin),
+    .narrow_o     (narrow),
     .done_o       (sweep_done),
     .timeout_o    (sweep_timeout)
   );
 
-  lane_delay_decoder u_delay_decoder (
-    .clk_i       (clk_rx_i),
-    .rst_ni      (rst_rx_ni),
-    .code_i      (dly),
-    .step_i      (dly_step),
-    .row_o       (dly_row_o),
-    .fine_o      (dly_fine_o)
+  // every change of the delay code, a register write included, walks one code a word
+  lane_delay_walk u_delay_walk (
+    .clk_i        (clk_rx_i),
+    .rst_ni       (rst_rx_ni),
+    .word_valid_i (word_valid),
+    .target_i     (dly_target),
+    .code_o       (dly),
+    .arrived_o    (dly_arrived),
+    .th_o         (dly_th_o)
   );
 
   // word marker and mission words

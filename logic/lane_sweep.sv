@@ -3,19 +3,23 @@ module lane_sweep import lane_pkg::*; #(
   parameter int unsigned DropWords  = 3,
   parameter int unsigned ScoreWords = 8
 ) (
-  input  logic        clk_i,
-  input  logic        rst_ni,
-  input  logic        run_i,
-  input  logic        start_i,
-  input  logic        word_valid_i,
-  input  logic [15:0] word_i,
-  input  logic        word_error_i,
-  input  logic        load_i,
-  input  logic [6:0]  load_code_i,
-  output logic [6:0]  code_o,
-  output logic        step_o,
-  output logic        done_o,
-  output logic        timeout_o
+  input  logic              clk_i,
+  input  logic              rst_ni,
+  input  logic              run_i,
+  input  logic              start_i,
+  input  logic              word_valid_i,
+  input  logic [15:0]       word_i,
+  input  logic              word_error_i,
+  input  logic [3:0]        window_i,
+  input  logic              arrived_i,
+  input  logic              load_i,
+  input  logic [6:0]        load_code_i,
+  output logic [6:0]        code_o,
+  output logic signed [5:0] shift_o,
+  output logic [4:0]        margin_o,
+  output logic              narrow_o,
+  output logic              done_o,
+  output logic              timeout_o
 );
 
   localparam int unsigned WaitLonger = (StartWords > DropWords) ? StartWords : DropWords;
@@ -24,13 +28,23 @@ module lane_sweep import lane_pkg::*; #(
 
   typedef enum logic [2:0] {
     SweepIdle,
+    SweepWalk,
     SweepDrop,
     SweepScore,
     SweepDecide,
+    SweepPass,
     SweepCentre
   } sweep_state_e;
 
+  // zero threshold, then both thresholds raised by h, then both lowered by h
+  typedef enum logic [1:0] {
+    PassZero,
+    PassPlus,
+    PassMinus
+  } sweep_pass_e;
+
   sweep_state_e         state_q, state_d;
+  sweep_pass_e          pass_q, pass_d;
   logic [6:0]           code_q, code_d;
   logic [6:0]           scored_q, scored_d;
   logic [WaitWidth-1:0] words_q, words_d;
@@ -44,27 +58,48 @@ module lane_sweep import lane_pkg::*; #(
   logic                 best_valid_q, best_valid_d;
   logic [6:0]           best_start_q, best_start_d;
   logic [7:0]           best_length_q, best_length_d;
+  logic [127:0]         raised_q, raised_d;
+  logic                 kept_q, kept_d;
+  logic [4:0]           trial_q, trial_d;
+  logic [4:0]           bit_q, bit_d;
+  logic [4:0]           margin_q, margin_d;
+  logic [6:0]           centre_q, centre_d;
+  logic signed [5:0]    shift_q, shift_d;
+  logic                 narrow_q, narrow_d;
   logic                 done_q, done_d;
-  logic                 step_ready_q;
   logic                 timeout_q, timeout_d;
 
   logic       pass, slip_edge, run_ends;
   logic [7:0] run_length;
+  logic       wide;
+  logic [6:0] best_centre;
+  logic [4:0] margin_found;
+  logic [6:0] centre_found;
 
-  assign pass       = !fail_q;
+  // the lowered pass counts a code only where it also passed raised, looked up while the
+  // code is scored to keep the lookup off the run logic's cycle
+  assign pass       = !fail_q && kept_q;
   assign slip_edge  = pass && previous_pass_q && slip_q;
   assign run_ends   = in_run_q && (!pass || slip_edge);
   assign run_length = {1'b0, scored_q} - {1'b0, run_start_q};
 
-  // each code drops DropWords words after its change, and the last of them seeds the
-  // checker, so a seed without a one fails the code
+  assign wide         = best_valid_q && (best_length_q >= {4'b0, window_i});
+  assign best_centre  = best_start_q + 7'((best_length_q - 8'd1) >> 1);
+  assign margin_found = wide ? trial_q : margin_q;
+  assign centre_found = wide ? best_centre : centre_q;
+
+  // each code drops DropWords words after the line arrives, and the last of them seeds
+  // the checker, so a seed without a one fails the code
   // a passing code is also compared with a generator seeded at the previous passing
   // code, and a one-bit slip between the two ends the run as a failing code would
   // only a run with a failing code or a slip on each side is centred, so the run open
-  // at code 127 is never joined to code 0, and a sweep in which every code passes
-  // without a slip ends in the time-out
+  // at code 127 is never joined to code 0, and a zero-threshold sweep in which every
+  // code passes without a slip ends in the time-out
+  // the margin h is searched one bit at a time from the top, two sweeps a bit, and
+  // kept where the run that passes at both +h and -h is at least window_i codes wide
   always_comb begin
     state_d         = state_q;
+    pass_d          = pass_q;
     code_d          = code_q;
     scored_d        = scored_q;
     words_d         = words_q;
@@ -78,6 +113,14 @@ module lane_sweep import lane_pkg::*; #(
     best_valid_d    = best_valid_q;
     best_start_d    = best_start_q;
     best_length_d   = best_length_q;
+    raised_d        = raised_q;
+    kept_d          = kept_q;
+    trial_d         = trial_q;
+    bit_d           = bit_q;
+    margin_d        = margin_q;
+    centre_d        = centre_q;
+    shift_d         = shift_q;
+    narrow_d        = narrow_q;
     done_d          = done_q;
     timeout_d       = timeout_q;
 
@@ -87,24 +130,44 @@ module lane_sweep import lane_pkg::*; #(
 
     if (!run_i) begin
       state_d = SweepIdle;
+      shift_d = '0;
       if (load_i) begin
         code_d = load_code_i;
       end
     end else if (start_i) begin
-      state_d         = SweepDrop;
-      code_d          = '0;
-      words_d         = WaitWidth'(StartWords);
-      previous_pass_d = 1'b0;
-      in_run_d        = 1'b0;
-      best_valid_d    = 1'b0;
-      best_start_d    = '0;
-      best_length_d   = '0;
-      done_d          = 1'b0;
-      timeout_d       = 1'b0;
+      state_d   = SweepWalk;
+      pass_d    = PassZero;
+      code_d    = '0;
+      trial_d   = '0;
+      bit_d     = 5'b10000;
+      margin_d  = '0;
+      shift_d   = '0;
+      narrow_d  = 1'b0;
+      done_d    = 1'b0;
+      timeout_d = 1'b0;
     end else begin
-      case (state_q)
+      unique case (state_q)
+        SweepIdle: begin
+          if (load_i) begin
+            code_d = load_code_i;
+          end
+        end
+
+        // back to code 0 one code a word, then StartWords for the line and the trims
+        SweepWalk: begin
+          if (arrived_i) begin
+            state_d         = SweepDrop;
+            words_d         = WaitWidth'(StartWords);
+            previous_pass_d = 1'b0;
+            in_run_d        = 1'b0;
+            best_valid_d    = 1'b0;
+            best_start_d    = '0;
+            best_length_d   = '0;
+          end
+        end
+
         SweepDrop: begin
-          if (word_valid_i) begin
+          if (word_valid_i && arrived_i) begin
             if (words_q <= WaitWidth'(1)) begin
               state_d = SweepScore;
               words_d = WaitWidth'(ScoreWords);
@@ -123,6 +186,7 @@ module lane_sweep import lane_pkg::*; #(
             if (words_q <= WaitWidth'(1)) begin
               state_d  = SweepDecide;
               scored_d = code_q;
+              kept_d   = (pass_q != PassMinus) || raised_q[code_q];
               if (code_q != 7'd127) begin
                 code_d  = code_q + 7'd1;
                 words_d = WaitWidth'(DropWords);
@@ -133,12 +197,13 @@ module lane_sweep import lane_pkg::*; #(
           end
         end
 
-        // the next code went out with the last scored word, a cycle ahead of this
-        // decision, to give the analog path more of the dropped words
         // word_i still holds the last scored word here
         SweepDecide: begin
-          if (pass) begin
+          if (!fail_q) begin
             predict_d = prbs7_state(word_i);
+          end
+          if (pass_q == PassPlus) begin
+            raised_d[scored_q] = !fail_q;
           end
 
           if (run_ends && run_bounded_q && (!best_valid_q || run_length > best_length_q)) begin
@@ -155,26 +220,68 @@ module lane_sweep import lane_pkg::*; #(
           previous_pass_d = pass;
 
           if (scored_q == 7'd127) begin
-            state_d = SweepCentre;
+            state_d = SweepPass;
           end else begin
             state_d = SweepDrop;
           end
         end
 
+        SweepPass: begin
+          state_d = SweepWalk;
+          code_d  = '0;
+          unique case (pass_q)
+            PassZero: begin
+              if (best_valid_q) begin
+                centre_d = best_centre;
+                pass_d   = PassPlus;
+                trial_d  = bit_q;
+                shift_d  = $signed({1'b0, bit_q});
+              end else begin
+                state_d   = SweepIdle;
+                code_d    = code_q;
+                done_d    = 1'b1;
+                timeout_d = 1'b1;
+              end
+            end
+
+            PassPlus: begin
+              pass_d  = PassMinus;
+              shift_d = -$signed({1'b0, trial_q});
+            end
+
+            PassMinus: begin
+              margin_d = margin_found;
+              centre_d = centre_found;
+              if (bit_q == 5'b00001) begin
+                state_d  = SweepCentre;
+                code_d   = centre_found;
+                shift_d  = '0;
+                narrow_d = (margin_found == '0);
+              end else begin
+                pass_d  = PassPlus;
+                bit_d   = bit_q >> 1;
+                trial_d = margin_found | (bit_q >> 1);
+                shift_d = $signed({1'b0, margin_found | (bit_q >> 1)});
+              end
+            end
+
+            default: begin
+              state_d = SweepIdle;
+              shift_d = '0;
+            end
+          endcase
+        end
+
         SweepCentre: begin
-          state_d = SweepIdle;
-          done_d  = 1'b1;
-          if (best_valid_q) begin
-            code_d = best_start_q + 7'((best_length_q - 8'd1) >> 1);
-          end else begin
-            timeout_d = 1'b1;
+          if (arrived_i) begin
+            state_d = SweepIdle;
+            done_d  = 1'b1;
           end
         end
 
         default: begin
-          if (load_i) begin
-            code_d = load_code_i;
-          end
+          state_d = SweepIdle;
+          shift_d = '0;
         end
       endcase
     end
@@ -183,6 +290,7 @@ module lane_sweep import lane_pkg::*; #(
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q         <= SweepIdle;
+      pass_q          <= PassZero;
       code_q          <= '0;
       scored_q        <= '0;
       words_q         <= '0;
@@ -196,11 +304,19 @@ module lane_sweep import lane_pkg::*; #(
       best_valid_q    <= 1'b0;
       best_start_q    <= '0;
       best_length_q   <= '0;
+      raised_q        <= '0;
+      kept_q          <= 1'b0;
+      trial_q         <= '0;
+      bit_q           <= '0;
+      margin_q        <= '0;
+      centre_q        <= '0;
+      shift_q         <= '0;
+      narrow_q        <= 1'b0;
       done_q          <= 1'b0;
       timeout_q       <= 1'b0;
-      step_ready_q    <= 1'b0;
     end else begin
       state_q         <= state_d;
+      pass_q          <= pass_d;
       code_q          <= code_d;
       scored_q        <= scored_d;
       words_q         <= words_d;
@@ -214,16 +330,24 @@ module lane_sweep import lane_pkg::*; #(
       best_valid_q    <= best_valid_d;
       best_start_q    <= best_start_d;
       best_length_q   <= best_length_d;
+      raised_q        <= raised_d;
+      kept_q          <= kept_d;
+      trial_q         <= trial_d;
+      bit_q           <= bit_d;
+      margin_q        <= margin_d;
+      centre_q        <= centre_d;
+      shift_q         <= shift_d;
+      narrow_q        <= narrow_d;
       done_q          <= done_d;
       timeout_q       <= timeout_d;
-      step_ready_q    <= run_i && (state_d == SweepScore) && (words_d <= WaitWidth'(1)) &&
-                         (code_d != 7'd127);
     end
   end
 
-  assign code_o      = code_q;
-  assign step_o      = step_ready_q && word_valid_i;
-  assign done_o      = done_q;
-  assign timeout_o   = timeout_q;
+  assign code_o    = code_q;
+  assign shift_o   = shift_q;
+  assign margin_o  = margin_q;
+  assign narrow_o  = narrow_q;
+  assign done_o    = done_q;
+  assign timeout_o = timeout_q;
 
 endmodule

@@ -36,7 +36,7 @@ module lane_trim import lane_pkg::*; #(
   logic [WaitWidth-1:0] words_q, words_d;
   logic [OnesWidth-1:0] ones_q, ones_d;
   logic [3:0]           word_ones_q;
-  logic                 add_q;
+  logic                 add_q, add_d;
   logic [OnesWidth-1:0] distance_q, distance_d;
   logic                 first_q, first_d;
   logic                 up_q, up_d;
@@ -75,6 +75,7 @@ module lane_trim import lane_pkg::*; #(
     up_d       = up_q;
     done_d     = done_q;
     timeout_d  = timeout_q;
+    add_d      = run_i && (state_q == TrimCount) && word_valid_i;
 
     // each word's ones are added a cycle after its strobe, to keep the adder off the word path
     if (add_q) begin
@@ -94,7 +95,13 @@ module lane_trim import lane_pkg::*; #(
       done_d    = 1'b0;
       timeout_d = 1'b0;
     end else begin
-      case (state_q)
+      unique case (state_q)
+        TrimIdle: begin
+          if (load_i) begin
+            code_d = load_code_i;
+          end
+        end
+
         TrimWait: begin
           if (word_valid_i) begin
             if (words_q <= WaitWidth'(1)) begin
@@ -149,9 +156,7 @@ module lane_trim import lane_pkg::*; #(
         end
 
         default: begin
-          if (load_i) begin
-            code_d = load_code_i;
-          end
+          state_d = TrimIdle;
         end
       endcase
     end
@@ -173,7 +178,7 @@ module lane_trim import lane_pkg::*; #(
     end else begin
       state_q     <= state_d;
       word_ones_q <= bit_ones;
-      add_q       <= run_i && (state_q == TrimCount) && word_valid_i;
+      add_q       <= add_d;
       code_q      <= code_d;
       words_q     <= words_d;
       ones_q      <= ones_d;

@@ -6,17 +6,26 @@ import math
 from pathlib import Path
 
 import numpy as np
+from scipy import stats as scipy_stats
 
 from . import model, prbs, pulse
 
 CODES = 128
 TRIM_MAGNITUDE = 31
+WINDOW_DEFAULT = 6
+WINDOW_MOST = 15
+TRIM_SAMPLES = 64
+MARGIN_BITS = (16, 8, 4, 2, 1)
 WORD_BITS = 8
 PRBS7_PERIOD = 127
 PRBS9_PERIOD = 511
 
 # a pass or fail at the sweep's edges is read this many noise sigmas either side
 NOISE_SIGMAS = 4.0
+
+# the trim's count at the farther code may fall below the nearer one's by this many standard
+# deviations of the two counts before the nearer code is required
+COUNT_SIGMAS = 3.0
 
 REQUIRED = {
     "pulse": str,
@@ -34,7 +43,12 @@ OPTIONAL = {
     "seed": (int, 1),
     "tx_latency_bits": (int, 0),
     "rx_latency_words": (int, None),
+    "window": (int, WINDOW_DEFAULT),
 }
+
+
+# the line's symbols of each serializer word, d0 first
+SYMBOLS = 2 * ((np.arange(256)[:, None] >> np.arange(WORD_BITS)[None, :]) & 1).astype(np.int8) - 1
 
 
 class LinkError(ValueError):
@@ -59,6 +73,7 @@ class Params:
     | seed | | noise generator seed, default 1 |
     | tx_latency_bits | bits | from a serializer word's capture to its d0's launch, default 0 |
     | rx_latency_words | words | from a sample to the word that returns it, default the least that is causal |
+    | window | codes | narrowest run accepted at ±h by the margin search, 1 to 15, default 6 |
     """
 
     pulse: pulse.Pulse
@@ -74,6 +89,7 @@ class Params:
     seed: int = 1
     tx_latency_bits: int = 0
     rx_latency_words: int | None = None
+    window: int = WINDOW_DEFAULT
     source: str = ""
 
     @property
@@ -122,6 +138,8 @@ def params_from(data, folder=Path("."), where="parameters", pulse_data=None):
         raise LinkError(f"{where}: step_s must be positive")
     if values["latency_s"] < 0 or values["noise_mv"] < 0 or values["tx_latency_bits"] < 0:
         raise LinkError(f"{where}: latency_s, noise_mv and tx_latency_bits must not be negative")
+    if not 1 <= values["window"] <= WINDOW_MOST:
+        raise LinkError(f"{where}: window {values['window']} is not in 1..{WINDOW_MOST}")
 
     if pulse_data is None:
         path = Path(values["pulse"])
@@ -175,22 +193,28 @@ def trim_bits(code):
     return (0x20 | code) if code > 0 else -code
 
 
-def _thermometer(value, width, name):
-    count = bin(value).count("1")
-    if value != (1 << count) - 1 or count > width:
-        raise LinkError(f"{name} lines {value:0{width}b} are not a thermometer code")
+def shifted(bits, shift):
+    """Trim bits moved by shift codes, and whether the threshold stopped at an end of the range."""
+    if shift == 0:
+        return int(bits), False
+    code = trim_code(bits) + shift
+    limited = max(-TRIM_MAGNITUDE, min(TRIM_MAGNITUDE, code))
+    return trim_bits(limited), limited != code
+
+
+def delay_code(lines):
+    """Delay code from delay_line's th0..th126, bit k being th(k); a pattern that is no thermometer fails."""
+    value = int(lines)
+    count = bin(value).count("1") if value >= 0 else -1
+    if count < 0 or count >= CODES or value != (1 << count) - 1:
+        raise LinkError(f"delay lines {value:#x} are not a thermometer code")
     return count
-
-
-def delay_code(row, fine):
-    """Delay code from delay_line's row0..row6 and fine0..fine14 lines, bit 0 being row0 or fine0."""
-    return 16 * _thermometer(int(row), 7, "row") + _thermometer(int(fine), 15, "fine")
 
 
 def delay_lines(code):
     if not 0 <= code < CODES:
         raise LinkError(f"delay code {code} is not in 0..127")
-    return (1 << (code >> 4)) - 1, (1 << (code & 15)) - 1
+    return (1 << code) - 1
 
 
 @dataclasses.dataclass(frozen=True)
@@ -239,6 +263,13 @@ class Link:
         self.history = []
         self.held = 0.0
         self._taps = {}
+        self._crosstalk = {}
+        self._eyes = {}
+
+        # words from this word back to the one whose outputs act at each bit's decision
+        word_time = WORD_BITS * self.ui
+        self._leads = [math.floor(((bit + 1 - WORD_BITS) * self.ui - params.latency_s) / word_time + 1e-9) + 1
+                       for bit in range(WORD_BITS)]
 
     # taps of one delay code
 
@@ -255,8 +286,21 @@ class Link:
             times = np.arange(len(shape.victim)) * shape.step
             victim = np.interp(lags * self.ui + tau, times, shape.victim)
             aggressor = None if shape.aggressor is None else np.interp(lags * self.ui + tau, times, shape.aggressor)
-            self._taps[code] = (lags, victim, aggressor)
-        return self._taps[code]
+            recent = lags <= lags[int(np.argmax(victim))] + 1
+            self._taps[code] = (lags, victim, aggressor, recent)
+        return self._taps[code][:3]
+
+    def crosstalk_levels(self, code):
+        """Aggressor level in V at a sample of each phase of its PRBS9, for one delay code."""
+        if code not in self._crosstalk:
+            lags, _, aggressor = self.taps(code)
+            if aggressor is None:
+                levels = np.zeros(PRBS9_PERIOD)
+            else:
+                rows = np.arange(PRBS9_PERIOD)
+                levels = self.aggressor_bits[(rows[:, None] - lags[None, :]) % PRBS9_PERIOD] @ aggressor
+            self._crosstalk[code] = levels
+        return self._crosstalk[code]
 
     # serializer side
 
@@ -266,29 +310,39 @@ class Link:
         if start + WORD_BITS > len(self.symbols):
             self.symbols = np.concatenate((self.symbols, np.zeros(len(self.symbols), dtype=np.int8)))
         driven = bool(tx_en) and self.params.tx_enabled
-        for bit in range(WORD_BITS):
-            self.symbols[start + bit] = (1 if (int(word) >> bit) & 1 else -1) if driven else 0
+        self.symbols[start:start + WORD_BITS] = SYMBOLS[int(word) & 0xFF] if driven else 0
         self.sent += 1
 
     # demultiplexer side
 
+    def levels(self, samples, code, term_en=True):
+        """Pad levels in V at increasing samples, all taken with one delay code."""
+        self.taps(code)
+        lags, victim, _, recent = self._taps[code]
+        samples = np.asarray(samples, dtype=int)
+        bits = samples[:, None] - lags[None, :]
+        if bits.min() >= 0 and bits.max() < len(self.symbols):
+            symbols = self.symbols[bits]
+        else:
+            valid = (bits >= 0) & (bits < len(self.symbols))
+            symbols = np.where(valid, self.symbols[np.clip(bits, 0, len(self.symbols) - 1)], 0)
+        level = symbols @ victim
+        driven = symbols[:, recent].any(axis=1)
+
+        # an undriven line with no termination keeps the pad's last charge
+        if np.all(driven):
+            self.held = float(level[-1])
+        else:
+            for index in range(len(samples)):
+                if driven[index]:
+                    self.held = float(level[index])
+                else:
+                    level[index] = 0.0 if term_en else self.held
+        return level + self.crosstalk_levels(code)[samples % PRBS9_PERIOD]
+
     def pad(self, sample, code, term_en=True):
         """Pad level in V at one sample, taken with the given delay code."""
-        lags, victim, aggressor = self.taps(code)
-        bits = sample - lags
-        valid = (bits >= 0) & (bits < len(self.symbols))
-        symbols = np.zeros(len(lags))
-        symbols[valid] = self.symbols[bits[valid]]
-        recent = lags <= lags[int(np.argmax(victim))] + 1
-        if np.any(symbols[recent]):
-            level = float(np.dot(victim, symbols))
-            self.held = level
-        else:
-            # an undriven line with no termination keeps the pad's last charge
-            level = 0.0 if term_en else self.held
-        if aggressor is not None:
-            level += float(np.dot(aggressor, self.aggressor_bits[bits % PRBS9_PERIOD]))
-        return level
+        return float(self.levels([sample], code, term_en)[0])
 
     def receive(self, dly, trim_even, trim_odd, term_en=True):
         """One demultiplexer word (q0 first).
@@ -297,35 +351,73 @@ class Link:
         edge, so they act from the start of that period.
         """
         self.history.append((int(dly), trim_code(trim_even), trim_code(trim_odd), bool(term_en)))
-        word_time = WORD_BITS * self.ui
-        word = 0
-        for bit in range(WORD_BITS):
-            decided = (WORD_BITS * self.received + bit + 1 - WORD_BITS) * self.ui - self.params.latency_s
-            index = min(max(0, math.floor(decided / word_time + 1e-9) + 1), len(self.history) - 1)
-            code, even, odd, term = self.history[index]
-            sample = WORD_BITS * (self.received - self.params.rx_latency_words) + bit
-            if self.decide(sample, code, even, odd, term):
-                word |= 1 << bit
+        last = len(self.history) - 1
+        entries = [self.history[min(max(0, self.received + lead), last)] for lead in self._leads]
+        first = WORD_BITS * (self.received - self.params.rx_latency_words)
+        samples = first + np.arange(WORD_BITS)
+        level = np.zeros(WORD_BITS)
+        bit = max(0, -first)
+        while bit < WORD_BITS:
+            stop = bit + 1
+            while stop < WORD_BITS and entries[stop][0] == entries[bit][0] and entries[stop][3] == entries[bit][3]:
+                stop += 1
+            level[bit:stop] = self.levels(samples[bit:stop], entries[bit][0], entries[bit][3])
+            bit = stop
+        step = self.params.trim_step_mv
+        threshold = np.array([(self.params.offset_even_mv - entry[1] * step) if (first + bit) % 2 == 0
+                              else (self.params.offset_odd_mv - entry[2] * step) for bit, entry in enumerate(entries)])
+        if self.params.noise_mv > 0:
+            threshold += self.rng.normal(0.0, self.params.noise_mv, WORD_BITS)
         self.received += 1
-        return word
+        return int(np.dot(level * 1e3 + threshold > 0, 1 << np.arange(WORD_BITS)))
+
+    def decisions(self, samples, code, trim_even, trim_odd, term_en):
+        samples = np.asarray(samples, dtype=int)
+        level = np.zeros(len(samples))
+        driven = samples >= 0
+        if np.any(driven):
+            level[driven] = self.levels(samples[driven], code, term_en)
+        even = samples % 2 == 0
+        offset = np.where(even, self.params.offset_even_mv, self.params.offset_odd_mv)
+        trim = np.where(even, trim_even, trim_odd)
+        noise = self.rng.normal(0.0, self.params.noise_mv, len(samples)) if self.params.noise_mv > 0 else 0.0
+        return level * 1e3 + offset - trim * self.params.trim_step_mv + noise > 0
 
     def decide(self, sample, code, trim_even, trim_odd, term_en):
-        level = self.pad(sample, code, term_en) if sample >= 0 else 0.0
-        even = sample % 2 == 0
-        offset = self.params.offset_even_mv if even else self.params.offset_odd_mv
-        trim = trim_even if even else trim_odd
-        noise = self.rng.normal(0.0, self.params.noise_mv) if self.params.noise_mv > 0 else 0.0
-        return level * 1e3 + offset - trim * self.params.trim_step_mv + noise > 0
+        return bool(self.decisions([sample], code, trim_even, trim_odd, term_en)[0])
 
     # what training should find
 
     def residual_mv(self, offset_mv, code):
         return offset_mv - code * self.params.trim_step_mv
 
-    def trim_expected(self, offset_mv):
-        """Trim codes that leave at most one step of offset, none where the offset is out of range."""
+    def trim_expected(self, offset_mv, code=0):
+        """Trim codes that the search may settle on, none where the offset is out of range.
+
+        Of the codes within one step of the offset, each is counted over TRIM_SAMPLES decisions at a grounded pad
+        with the aggressor's crosstalk at delay code code, and a code whose count is farther from half than
+        another's by more than COUNT_SIGMAS of their spread is left out, since the trim keeps the nearer code.
+        """
         step = self.params.trim_step_mv
-        return [code for code in range(-TRIM_MAGNITUDE, TRIM_MAGNITUDE + 1) if abs(offset_mv - code * step) <= step]
+        codes = [trim for trim in range(-TRIM_MAGNITUDE, TRIM_MAGNITUDE + 1) if abs(offset_mv - trim * step) <= step]
+        if not codes:
+            return []
+        crosstalk = 1e3 * self.crosstalk_levels(code)
+        counts = {}
+        for trim in codes:
+            level = self.residual_mv(offset_mv, trim) + crosstalk
+            if self.params.noise_mv > 0:
+                ones = float(np.mean(scipy_stats.norm.cdf(level / self.params.noise_mv)))
+            else:
+                ones = float(np.mean((level > 0) + 0.5 * (level == 0)))
+            counts[trim] = (TRIM_SAMPLES * abs(ones - 0.5), TRIM_SAMPLES * ones * (1 - ones))
+        kept = []
+        for trim in codes:
+            distance, variance = counts[trim]
+            if all(distance - other <= COUNT_SIGMAS * math.sqrt(variance + spread)
+                   for other, spread in (counts[neighbour] for neighbour in codes if neighbour != trim)):
+                kept.append(trim)
+        return kept
 
     def trim_timeout(self, offset_mv):
         """True where the trim must time out, False where it must not, None where noise and crosstalk decide."""
@@ -345,41 +437,81 @@ class Link:
         folded = np.abs(shape.aggressor[: len(shape.aggressor) // samples * samples].reshape(-1, samples)).sum(axis=0)
         return float(folded.max())
 
+    def _eye(self, worst):
+        """Lowest one and highest zero in mV over PRBS7 at each delay code, with the aggressor at its worst when worst."""
+        if worst not in self._eyes:
+            victim_bits = 2 * prbs.prbs7(PRBS7_PERIOD).astype(float) - 1
+            rows = np.arange(PRBS7_PERIOD)
+            ones = np.empty(CODES)
+            zeros = np.empty(CODES)
+            cursor = np.zeros(CODES, dtype=int)
+            for code in range(CODES):
+                lags, victim, aggressor = self.taps(code)
+                low = high = 0.0
+                if worst and aggressor is not None:
+                    crosstalk = self.crosstalk_levels(code)
+                    low, high = 1e3 * crosstalk.min(), 1e3 * crosstalk.max()
+                if not self.params.tx_enabled:
+                    level = np.zeros(PRBS7_PERIOD)
+                    expected = victim_bits
+                else:
+                    level = 1e3 * (victim_bits[(rows[:, None] - lags[None, :]) % PRBS7_PERIOD] @ victim)
+                    main = int(np.argmax(victim))
+                    cursor[code] = lags[main]
+                    expected = victim_bits[(rows - lags[main]) % PRBS7_PERIOD]
+                ones[code] = np.min(level[expected > 0]) + low
+                zeros[code] = np.max(level[expected < 0]) + high
+            self._eyes[worst] = (ones, zeros, cursor)
+        return self._eyes[worst]
+
+    def _sweep(self, trims, worst):
+        ones, zeros, cursor = self._eye(worst)
+        offsets = (self.params.offset_even_mv, self.params.offset_odd_mv)
+        margin = np.full(CODES, math.inf)
+        for bits_even, bits_odd in trims:
+            for offset, bits in zip(offsets, (bits_even, bits_odd)):
+                residual = self.residual_mv(offset, trim_code(bits))
+                margin = np.minimum(margin, np.minimum(ones + residual, -(zeros + residual)))
+        noise = NOISE_SIGMAS * self.params.noise_mv * (1 if worst else -1)
+        return Sweep(margin - noise, cursor.copy())
+
     def sweep(self, trim_even, trim_odd, worst=True):
         """Margin of each delay code over PRBS7 with both slicers at their trimmed offsets.
 
         worst takes the aggressor at its worst and the noise at NOISE_SIGMAS against the eye, otherwise
         the aggressor is left out and the noise taken for the eye.
         """
-        victim_bits = 2 * prbs.prbs7(PRBS7_PERIOD).astype(float) - 1
-        residuals = [self.residual_mv(self.params.offset_even_mv, trim_code(trim_even)),
-                     self.residual_mv(self.params.offset_odd_mv, trim_code(trim_odd))]
-        noise = NOISE_SIGMAS * self.params.noise_mv * (1 if worst else -1)
-        margin = np.empty(CODES)
-        cursor = np.zeros(CODES, dtype=int)
-        rows = np.arange(PRBS7_PERIOD)
-        for code in range(CODES):
-            lags, victim, aggressor = self.taps(code)
-            low = high = 0.0
-            if worst and aggressor is not None:
-                rows9 = np.arange(PRBS9_PERIOD)
-                crosstalk = self.aggressor_bits[(rows9[:, None] - lags[None, :]) % PRBS9_PERIOD] @ aggressor
-                low, high = 1e3 * crosstalk.min(), 1e3 * crosstalk.max()
-            if not self.params.tx_enabled:
-                level = np.zeros(PRBS7_PERIOD)
-                expected = victim_bits
+        return self._sweep([(trim_even, trim_odd)], worst)
+
+    def band(self, trim_even, trim_odd, shift, worst=True):
+        """Margin of each delay code where it must pass with both thresholds raised and lowered by shift codes."""
+        raised = (shifted(trim_even, shift)[0], shifted(trim_odd, shift)[0])
+        lowered = (shifted(trim_even, -shift)[0], shifted(trim_odd, -shift)[0])
+        return self._sweep([raised, lowered], worst)
+
+    @staticmethod
+    def _targets(strict, loose, least=1):
+        """Centre ranges of every run that lies within a run of the loose reading and spans the strict reading's
+        runs inside it, or at least least codes where it has none."""
+        strict, loose = strict.runs(), loose.runs()
+        widest = max((last - first for first, last in strict), default=-1)
+        targets = []
+        for first, last in loose:
+            if last - first < widest:
+                continue
+            inner = [(a, b) for a, b in strict if a <= last and b >= first]
+            if inner:
+                left = max(a for a, _ in inner)
+                right = min(b for _, b in inner)
+            elif last - first + 1 >= least:
+                left, right = last - least + 1, first + least - 1
             else:
-                level = 1e3 * (victim_bits[(rows[:, None] - lags[None, :]) % PRBS7_PERIOD] @ victim)
-                main = int(np.argmax(victim))
-                cursor[code] = lags[main]
-                expected = victim_bits[(rows - lags[main]) % PRBS7_PERIOD]
-            worst_margin = math.inf
-            for residual in residuals:
-                ones = level + residual + low
-                zeros = level + residual + high
-                worst_margin = min(worst_margin, np.min(np.where(expected > 0, ones, -zeros)))
-            margin[code] = worst_margin - noise
-        return Sweep(margin, cursor)
+                continue
+            targets.append(((first + right) / 2, (left + last) / 2))
+        for first, last in strict:
+            if last - first == widest and not any(a <= last and b >= first for a, b in loose):
+                targets.append(((first + last) / 2, (first + last) / 2))
+        return targets
 
     def delay_targets(self, trim_even, trim_odd):
         """Centre ranges (low, high) in codes of every eye that may be the widest bounded run.
@@ -387,21 +519,47 @@ class Link:
         Each edge of an eye lies between its worst and its best reading, and the range spans the centres
         of every such pair of edges. An empty list means that no reading has a bounded run.
         """
-        strict = self.sweep(trim_even, trim_odd, True).runs()
-        loose = self.sweep(trim_even, trim_odd, False).runs()
-        widest = max((last - first for first, last in strict), default=-1)
+        return self._targets(self.sweep(trim_even, trim_odd, True), self.sweep(trim_even, trim_odd, False))
+
+    def margin_search(self, trim_even, trim_odd, window, worst=True):
+        """Margin h that the logic's search finds on one reading, and the shifts that it tries on the way."""
+        margin = 0
+        tried = []
+        for bit in MARGIN_BITS:
+            trial = margin | bit
+            tried.append(trial)
+            runs = self.band(trim_even, trim_odd, trial, worst).runs()
+            if max((last - first + 1 for first, last in runs), default=0) >= window:
+                margin = trial
+        return margin, tried
+
+    def margin_targets(self, trim_even, trim_odd, window=None):
+        """(h, centre ranges) for every margin h that training may find, 0 standing for a narrow eye.
+
+        The margin lies between the searches on the worst and the best reading. At h of 1 or more the centre is
+        that of the widest bounded run passing at both +h and -h, and at 0 that of the zero-threshold sweep.
+        """
+        window = self.params.window if window is None else window
+        found = sorted(self.margin_search(trim_even, trim_odd, window, worst)[0] for worst in (True, False))
         targets = []
-        for first, last in loose:
-            if last - first < widest:
-                continue
-            inner = [(a, b) for a, b in strict if a <= last and b >= first]
-            left = max([first] + [a for a, _ in inner])
-            right = min([last] + [b for _, b in inner])
-            targets.append(((first + right) / 2, (left + last) / 2))
-        for first, last in strict:
-            if last - first == widest and not any(a <= last and b >= first for a, b in loose):
-                targets.append(((first + last) / 2, (first + last) / 2))
+        for shift in range(found[0], found[1] + 1):
+            if shift == 0:
+                targets.append((0, self.delay_targets(trim_even, trim_odd)))
+            else:
+                targets.append((shift, self._targets(self.band(trim_even, trim_odd, shift, True),
+                                                     self.band(trim_even, trim_odd, shift, False), window)))
         return targets
+
+    def margin_saturation(self, trim_even, trim_odd, window=None):
+        """True where a threshold must stop at an end of the trim range during the search, False where it must
+        not, None where the readings differ."""
+        window = self.params.window if window is None else window
+        readings = set()
+        for worst in (True, False):
+            _, tried = self.margin_search(trim_even, trim_odd, window, worst)
+            readings.add(any(shifted(bits, sign * trial)[1]
+                             for trial in tried for sign in (1, -1) for bits in (trim_even, trim_odd)))
+        return readings.pop() if len(readings) == 1 else None
 
     def sweep_timeout(self, trim_even, trim_odd):
         """True where the sweep must time out, False where it must not, None where the edges decide."""

@@ -6,6 +6,7 @@ import os
 import shutil
 import sys
 import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,10 +15,20 @@ TOP = "lane_logic"
 
 CASES = (
     ["trim_even_high_odd_low", "trim_even_low_odd_high", "trim_beyond_range_even", "trim_beyond_range_odd",
-     "driver_disabled", "window_at_code_zero", "short_crossing_between_codes", "narrow_eye_latency"]
+     "trim_nearer_short", "driver_disabled", "window_at_code_zero", "short_crossing_between_codes",
+     "narrow_eye_latency", "lopsided_slow", "short_tall_eye", "narrow_eye", "trimmed_far_slow"]
     + [f"align_rotation_{rotation:02d}" for rotation in range(16)]
-    + ["route_change", "reset_outputs_known"]
+    + ["route_change", "route_change_in_sweep", "route_change_in_margin", "reset_outputs_known"]
 )
+
+# the cases whose time-out counts as calibration beyond the trim range
+TRIM_RANGE_CASES = ("trim_beyond_range_even", "trim_beyond_range_odd")
+
+# relative run time, for spreading the cases over the simulators; a training is 1
+WEIGHTS = {"route_change": 2, "trimmed_far_slow": 2, "route_change_in_sweep": 1.5, "route_change_in_margin": 1.5,
+           "trim_beyond_range_even": 0.1, "trim_beyond_range_odd": 0.1, "driver_disabled": 0.2,
+           "reset_outputs_known": 0.1}
+JOBS_MOST = 4
 
 
 class BenchError(RuntimeError):
@@ -32,35 +43,40 @@ def sources(root=ROOT):
     return sorted(files, key=lambda path: (not path.stem.endswith("_pkg"), path.name))
 
 
-def simulate(build, testcases, extra_env=None, root=ROOT):
-    """Builds lane_logic and runs the named cocotb tests; returns {test: passed} from the results file."""
+def default_jobs():
+    return max(1, min(JOBS_MOST, len(os.sched_getaffinity(0))))
+
+
+def partition(testcases, jobs):
+    """The cases in at most jobs groups of about equal run time, each in the order given."""
+    groups = [[] for _ in range(max(1, min(jobs, len(testcases))))]
+    loads = [0.0] * len(groups)
+    for name in sorted(testcases, key=lambda name: -WEIGHTS.get(name, 1)):
+        index = loads.index(min(loads))
+        groups[index].append(name)
+        loads[index] += WEIGHTS.get(name, 1)
+    order = {name: position for position, name in enumerate(testcases)}
+    return [sorted(group, key=order.get) for group in groups if group]
+
+
+def _run_part(part, testcases, results, extra_env, root, seed):
     from cocotb_tools.runner import get_runner
 
-    build = Path(build).resolve()
-    if build.exists():
-        shutil.rmtree(build)
-    results = build / "results"
-    results.mkdir(parents=True)
-    os.environ.setdefault("TMPDIR", "/tmp")
-    for folder in (str(root), str(root / "tests" / "logic")):
-        if folder not in sys.path:
-            sys.path.insert(0, folder)
-
     runner = get_runner("icarus")
-    log = build / "simulation.log"
+    log = part / "simulation.log"
     try:
-        runner.build(sources=sources(root), hdl_toplevel=TOP, build_dir=build / "sim", timescale=("1ns", "1ps"),
-                     log_file=build / "build.log")
+        runner.build(sources=sources(root), hdl_toplevel=TOP, build_dir=part / "sim", timescale=("1ns", "1ps"),
+                     log_file=part / "build.log")
     except (SystemExit, Exception) as error:
-        raise BenchError(f"lane_logic does not build ({error}), see {build / 'build.log'}") from None
+        raise BenchError(f"lane_logic does not build ({error}), see {part / 'build.log'}") from None
     try:
-        runner.test(test_module="bench", hdl_toplevel=TOP, build_dir=build / "sim", test_dir=build,
-                    testcase=list(testcases), seed=1, results_xml=str(build / "results.xml"), log_file=log,
+        runner.test(test_module="bench", hdl_toplevel=TOP, build_dir=part / "sim", test_dir=part,
+                    testcase=list(testcases), seed=seed, results_xml=str(part / "results.xml"), log_file=log,
                     extra_env={"LULL_RESULTS": str(results), **(extra_env or {})})
     except (SystemExit, Exception) as error:
         raise BenchError(f"the simulation stopped ({error}), see {log}") from None
 
-    path = build / "results.xml"
+    path = part / "results.xml"
     if not path.exists():
         raise BenchError(f"no results file {path}")
     try:
@@ -75,6 +91,30 @@ def simulate(build, testcases, extra_env=None, root=ROOT):
     return outcomes
 
 
+def simulate(build, testcases, extra_env=None, root=ROOT, jobs=1):
+    """Builds lane_logic and runs the named cocotb tests in up to jobs Icarus processes, each in a part folder of
+    its own with its own fixed seed; returns {test: passed} from their results files."""
+    build = Path(build).resolve()
+    if build.exists():
+        shutil.rmtree(build)
+    results = build / "results"
+    results.mkdir(parents=True)
+    os.environ.setdefault("TMPDIR", "/tmp")
+    for folder in (str(root), str(root / "tests" / "logic")):
+        if folder not in sys.path:
+            sys.path.insert(0, folder)
+
+    groups = partition(list(testcases), jobs)
+    parts = [build / f"part{index}" for index in range(len(groups))]
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        running = [pool.submit(_run_part, part, group, results, extra_env, root, 1 + index)
+                   for index, (part, group) in enumerate(zip(parts, groups))]
+        outcomes = {}
+        for future in running:
+            outcomes.update(future.result())
+    return outcomes
+
+
 def case_result(build, name):
     path = Path(build) / "results" / f"{name}.json"
     if not path.exists():
@@ -86,15 +126,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "cocotb" / "logic")
     parser.add_argument("--root", type=Path, default=ROOT, help="project tree whose logic/ is simulated")
+    parser.add_argument("--jobs", type=int, default=default_jobs(), help=f"Icarus processes, {JOBS_MOST} at most")
     parser.add_argument("cases", nargs="*", help="a subset of the cases, while working")
     arguments = parser.parse_args(argv)
     cases = arguments.cases or CASES
     unknown = sorted(set(cases) - set(CASES))
     if unknown:
         parser.error(f"no case {', '.join(unknown)}")
+    if not 1 <= arguments.jobs <= JOBS_MOST:
+        parser.error(f"--jobs must be 1 to {JOBS_MOST}")
 
     try:
-        outcomes = simulate(arguments.build, cases, root=arguments.root.resolve())
+        outcomes = simulate(arguments.build, cases, root=arguments.root.resolve(), jobs=arguments.jobs)
     except BenchError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 2
@@ -110,7 +153,7 @@ def main(argv=None):
             continue
         if not outcomes[name]:
             failed.append((name, result.get("misses") or ["failed without a recorded miss"]))
-        if result.get("timeout_due") and result.get("timeout_flagged"):
+        if name in TRIM_RANGE_CASES and result.get("timeout_due") and result.get("timeout_flagged"):
             timeouts += 1
         if name == "reset_outputs_known":
             reset_unknown = result.get("unknown_outputs")

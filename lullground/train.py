@@ -8,7 +8,9 @@ from pathlib import Path
 
 from . import link, logic_bench
 
-FLAGS = (("trim_timeout_even", 1), ("trim_timeout_odd", 2), ("sweep_timeout", 4), ("aligned", 8), ("trained", 16))
+FLAGS = (("trim_timeout_even", 1), ("trim_timeout_odd", 2), ("sweep_timeout", 4), ("aligned", 8), ("trained", 16),
+         ("narrow_eye", 32), ("saturated", 128))
+TRAINED = 16
 
 
 def main(argv=None):
@@ -40,14 +42,16 @@ def main(argv=None):
         return 2
 
     status = result["status"]
-    print(f"trim_even = {result['trim_even']}")
-    print(f"trim_odd = {result['trim_odd']}")
-    print(f"dly = {result['dly']}")
+    for name in ("trim_even", "trim_odd", "dly", "margin", "window"):
+        if not isinstance(result.get(name), int):
+            print(f"train: {name} missing from the training result in {build}", file=sys.stderr)
+            return 2
+        print(f"{name} = {result[name]}")
     for name, mask in FLAGS:
         print(f"{name} = {int(bool(status & mask))}")
     for miss in result.get("misses", []):
         print(f"train: against the link: {miss}", file=sys.stderr)
-    if not status & 16:
+    if not status & TRAINED:
         print("train: training did not finish", file=sys.stderr)
         return 1
     if arguments.build is None:

@@ -96,12 +96,16 @@ def test_trim_change_reaches_the_logic_after_the_latency():
 
 def test_delay_lines_decode():
     for code in range(128):
-        assert link.delay_code(*link.delay_lines(code)) == code
-    assert link.delay_lines(0x5B) == (0b11111, 0b11111111111)
-    with pytest.raises(link.LinkError, match="thermometer"):
-        link.delay_code(0b101, 0)
-    with pytest.raises(link.LinkError, match="thermometer"):
-        link.delay_code(0, 0b10)
+        assert link.delay_code(link.delay_lines(code)) == code
+    assert link.delay_lines(5) == 0b11111
+    assert link.delay_lines(127) == (1 << 127) - 1
+    with pytest.raises(link.LinkError, match="not in 0..127"):
+        link.delay_lines(128)
+
+    # a gap, a line beyond th126, a top line alone and a sign are no thermometer
+    for lines in (0b101, 1 << 127, (1 << 128) - 1, 1 << 126, 0b110, -1):
+        with pytest.raises(link.LinkError, match="thermometer"):
+            link.delay_code(lines)
 
 
 def sweep_runs(phase0):
@@ -212,3 +216,110 @@ def test_crosstalk_peak_folds_the_aggressor_by_phase():
     aggressor[75] = -0.04
     assert make(trapezoid(aggressor)).crosstalk_peak() == pytest.approx(0.04, abs=1e-12)
     assert make(trapezoid()).crosstalk_peak() == 0.0
+
+
+def tent(**changes):
+    # 100 mV at one UI after launch, falling to 0 a UI either side, so the eye is 2t/5 - 100 mV at t ps in its
+    # first half and 300 - 2t/5 in its second, open from 250 to 750 ps
+    t = np.arange(400) * STEP
+    victim = np.interp(t, [0, 500e-12, 1000e-12], [0, 0.1, 0])
+    data = dict(trim_step_mv=4.0, phase0_s=3e-12, step_s=10e-12, window=10)
+    data.update(changes)
+    return make(Pulse("test", "long", STEP, UI, victim, None), **data)
+
+
+def test_shifted_saturates_at_the_ends():
+    assert link.shifted(link.trim_bits(5), 3) == (link.trim_bits(8), False)
+    assert link.shifted(link.trim_bits(5), -9) == (link.trim_bits(-4), False)
+    assert link.shifted(link.trim_bits(-12), -20) == (link.trim_bits(-31), True)
+    assert link.shifted(link.trim_bits(20), 19) == (link.trim_bits(31), True)
+    assert link.shifted(link.trim_bits(0), 31) == (link.trim_bits(31), False)
+
+    # no shift leaves even a code of +0 as it is
+    assert link.shifted(0b100000, 0) == (0b100000, False)
+
+
+def test_margin_of_a_known_eye():
+    # at h codes of 4 mV the eye passes from 250 + 10 h to 750 - 10 h ps, sampled at 3 + 10 c ps
+    line = tent()
+    band = line.band(0, 0, 20)
+    assert band.runs()[:1] == [(45, 54)]
+    assert line.margin_search(0, 0, 10) == (20, [16, 24, 20, 22, 21])
+    assert line.margin_targets(0, 0) == [(20, [(49.5, 49.5), (99.5, 99.5)])]
+
+    # a window of 11 codes ends one step lower, and 12 codes at 19
+    assert line.margin_search(0, 0, 11)[0] == 19
+    assert line.margin_search(0, 0, 12)[0] == 19
+    assert line.margin_search(0, 0, 13)[0] == 18
+
+    # an eye narrower than the window at every h is a narrow eye, centred at the zero threshold
+    assert tent(window=15).margin_targets(0, 0, 60) == [(0, [(49.5, 49.5), (99.5, 99.5)])]
+
+
+def test_margin_is_kept_with_saturated_thresholds():
+    # trimmed to -12 and +20, whose thresholds stop at -31 and +31 from h = 19 and h = 12
+    plain = tent()
+    far = tent(offset_even_mv=-48.0, offset_odd_mv=80.0)
+    even, odd = link.trim_bits(-12), link.trim_bits(20)
+    assert far.margin_targets(even, odd) == plain.margin_targets(0, 0)
+    assert far.margin_saturation(even, odd) is True
+    assert plain.margin_saturation(0, 0) is False
+
+    # a threshold trimmed to +4 passes the range when the search tries 28
+    assert tent().margin_search(0, 0, 1) == (24, [16, 24, 28, 26, 25])
+    assert tent(offset_even_mv=16.0).margin_saturation(link.trim_bits(4), 0, 1) is True
+    assert tent(offset_even_mv=12.0).margin_saturation(link.trim_bits(3), 0, 1) is False
+
+
+def test_margin_range_in_either_order(monkeypatch):
+    line = tent()
+    for readings in ({True: 17, False: 19}, {True: 19, False: 17}):
+        monkeypatch.setattr(line, "margin_search", lambda even, odd, window, worst=True: (readings[worst], []))
+        assert [shift for shift, _ in line.margin_targets(0, 0)] == [17, 18, 19]
+
+
+def test_trim_expected_keeps_the_nearer_code():
+    # 30 mV sits 0.19 mV above code 11 and 2.52 mV below code 12, and 31.9 mV is nearer 12
+    noisy = make(trapezoid(), noise_mv=1.0)
+    assert noisy.trim_expected(30.0) == [11]
+    assert noisy.trim_expected(-30.0) == [-11]
+    assert noisy.trim_expected(31.9) == [12]
+    assert noisy.trim_expected(-31.9) == [-12]
+    assert noisy.trim_expected(120.0) == []
+
+    # with no noise both counts are full, so either neighbour may be kept, unless one code lands on the offset
+    quiet = make(trapezoid())
+    assert quiet.trim_expected(30.0) == [11, 12]
+    assert quiet.trim_expected(11 * 2.71) == [11]
+
+    # crosstalk of 10 and 30 mV at delay code 5 spreads the counts, and code 0 samples none of it
+    aggressor = np.zeros(300)
+    aggressor[[5, 55, 105]] = 0.01
+    coupled = make(trapezoid(aggressor), noise_mv=1.0)
+    assert coupled.trim_expected(30.0, 5) == [11, 12]
+    assert coupled.trim_expected(30.0, 0) == [11]
+
+
+def test_window_key(tmp_path):
+    write(tmp_path / "p.pulse", trapezoid())
+    data = dict(pulse="p.pulse", route="long", tx_enabled=True, offset_even_mv=0.0, offset_odd_mv=0.0,
+                trim_step_mv=2.71, phase0_s=300e-12, step_s=12e-12, latency_s=12e-9)
+    path = tmp_path / "w.json"
+    path.write_text(json.dumps(data))
+    assert link.read_params(path).window == 6
+    path.write_text(json.dumps(dict(data, window=15)))
+    assert link.read_params(path).window == 15
+    for window, match in ((0, "not in 1..15"), (16, "not in 1..15"), ("6", "whole number"), (6.0, "whole number")):
+        path.write_text(json.dumps(dict(data, window=window)))
+        with pytest.raises(link.LinkError, match=match):
+            link.read_params(path)
+
+
+def test_targets_of_a_run_that_only_the_loose_reading_sees():
+    # with no strict run inside, the run may be any part of 20..40 at least 6 codes wide
+    assert link.Link._targets(sweep_of([]), sweep_of([(20, 40)]), 6) == [(22.5, 37.5)]
+    assert link.Link._targets(sweep_of([]), sweep_of([(20, 40)])) == [(20.0, 40.0)]
+    assert link.Link._targets(sweep_of([]), sweep_of([(20, 24)]), 6) == []
+
+    # a strict run inside still pins both edges
+    assert link.Link._targets(sweep_of([(28, 34)]), sweep_of([(20, 40)]), 6) == [(27.0, 34.0)]

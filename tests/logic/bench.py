@@ -7,29 +7,44 @@ import numpy as np
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, RisingEdge, Timer, ValueChange
 
-from lullground import link
+from lullground import link, model
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
 
 # registers
-ROUTE, TX_EN, TRIM_EVEN, TRIM_ODD, DLY, STATUS, ERRORS, CONTROL = range(8)
-TRIM_TIMEOUT_EVEN, TRIM_TIMEOUT_ODD, SWEEP_TIMEOUT, ALIGNED, TRAINED, BUSY = (1 << bit for bit in range(6))
+ROUTE, TX_EN, TRIM_EVEN, TRIM_ODD, DLY, STATUS, ERRORS, CONTROL, MARGIN, WINDOW = range(10)
+ADDRESSES = 16
+(TRIM_TIMEOUT_EVEN, TRIM_TIMEOUT_ODD, SWEEP_TIMEOUT, ALIGNED, TRAINED, NARROW_EYE, RX_STOPPED,
+ SATURATED) = (1 << bit for bit in range(8))
+BUSY = 1
+
+# register values while reset is held, training pending
+RESET_VALUES = {ROUTE: 0, TX_EN: 1, TRIM_EVEN: 0, TRIM_ODD: 0, DLY: 0, STATUS: 0, ERRORS: 0, CONTROL: BUSY, MARGIN: 0,
+                WINDOW: link.WINDOW_DEFAULT}
 
 CLOCK_NS = 4
 
 # bounds in receive clock cycles, well above the logic's own phase limits
-TRAIN_CYCLES = 40000
+TRAIN_CYCLES = 200000
 RESTART_CYCLES = 64
 MISSION_WORDS = 40
 MISSION_CYCLES = 4 * MISSION_WORDS + 200
 RESET_CYCLES = 8
 RESET_WATCH_CYCLES = 400
+POLL_CYCLES = 16
 
 OUTPUTS = ("tx_d_o", "tx_en_o", "rx_word_o", "rx_valid_o", "rx_term_en_o", "trim_even_o", "trim_odd_o",
-           "dly_row_o", "dly_fine_o", "reg_rdata_o")
+           "dly_th_o", "reg_rdata_o")
+
+# outputs that the link reads, each kept from its last change since a read of a 127-bit vector on every edge
+# costs more than the link itself
+HELD = ("dly_th_o", "trim_even_o", "trim_odd_o", "rx_term_en_o")
+
+# outputs that transmit() reads on every edge of its own
+WATCHED = ("rx_word_o", "rx_valid_o", "reg_rdata_o") + HELD
 
 
 def results_folder():
@@ -69,6 +84,11 @@ class Lane:
         self.term_mission = []
         self.collect = False
         self.mission_count = 0
+        self.released = False
+        self.dly = 0
+        self.moved = None
+        self.cycle = 0
+        self.held = {}
 
     def use(self, params):
         self.link = link.Link(params)
@@ -78,6 +98,8 @@ class Lane:
         signal = getattr(self.dut, name).value
         if not signal.is_resolvable:
             self.unknown.add(name)
+            if self.released:
+                self.miss(f"{name} unknown after reset")
             return default
         return int(signal)
 
@@ -104,8 +126,12 @@ class Lane:
         # the forwarded clock's word clock runs at the same rate, a fraction of a period later
         await Timer(1300, unit="ps")
         Clock(dut.clk_rx_i, CLOCK_NS, unit="ns").start()
+        for name in HELD:
+            self.held[name] = self.value(name, 1 if name == "rx_term_en_o" else 0)
         cocotb.start_soon(self.transmit())
         cocotb.start_soon(self.receive())
+        for name in WATCHED:
+            cocotb.start_soon(self.watch(name))
 
     async def reset(self):
         self.dut.rst_tx_ni.value = 0
@@ -113,6 +139,7 @@ class Lane:
         await ClockCycles(self.dut.clk_rx_i, RESET_CYCLES)
         self.dut.rst_tx_ni.value = 1
         self.dut.rst_rx_ni.value = 1
+        self.released = True
 
     async def transmit(self):
         dut = self.dut
@@ -129,18 +156,38 @@ class Lane:
         dut = self.dut
         while True:
             await RisingEdge(dut.clk_rx_i)
-            try:
-                dly = link.delay_code(self.value("dly_row_o"), self.value("dly_fine_o"))
-            except link.LinkError as error:
-                self.miss(f"delay lines: {error}")
-                dly = 0
-            term = self.value("rx_term_en_o", 1)
-            word = self.link.receive(dly, self.value("trim_even_o"), self.value("trim_odd_o"), term)
+            self.cycle += 1
+            term = self.held["rx_term_en_o"]
+            word = self.link.receive(self.dly, self.held["trim_even_o"], self.held["trim_odd_o"], term)
             dut.rx_q_i.value = word
             if self.collect:
                 self.term_mission.append(term)
                 if self.value("rx_valid_o"):
                     self.received.append(self.value("rx_word_o"))
+
+    def step(self, lines):
+        # a word is two receive clock cycles, and the code moves by one code a word at most
+        try:
+            dly = link.delay_code(lines)
+        except link.LinkError as error:
+            self.miss(f"delay lines: {error}")
+            return
+        if abs(dly - self.dly) > 1:
+            self.miss(f"delay code moved from {self.dly} to {dly} at once")
+        if self.moved is not None and self.cycle - self.moved < 2:
+            self.miss(f"delay code moved twice within a word, to {dly} at cycle {self.cycle}")
+        self.moved = self.cycle
+        self.dly = dly
+
+    async def watch(self, name):
+        signal = getattr(self.dut, name)
+        while True:
+            await ValueChange(signal)
+            value = self.value(name, None)
+            if name == "dly_th_o" and value is not None:
+                self.step(value)
+            if name in HELD and value is not None:
+                self.held[name] = value
 
     # register port
 
@@ -165,37 +212,71 @@ class Lane:
         return data
 
     async def wait_idle(self, limit):
-        """Receive clock cycles until busy falls, or None past limit."""
-        for cycles in range(0, limit, 16):
-            await ClockCycles(self.dut.clk_rx_i, 16)
-            status = await self.read(STATUS)
-            if status is not None and not status & BUSY:
-                return cycles
+        """Receive clock cycles from the call until busy falls, or None past limit."""
+        start = self.cycle
+        while self.cycle - start < limit:
+            await ClockCycles(self.dut.clk_rx_i, POLL_CYCLES)
+            control = await self.read(CONTROL)
+            if control is not None and not control & BUSY:
+                return self.cycle - start
         return None
+
+    async def wait_until(self, ready, limit, what):
+        """Polls ready() once a poll period until it holds; a miss past limit cycles."""
+        start = self.cycle
+        while self.cycle - start < limit:
+            await ClockCycles(self.dut.clk_rx_i, POLL_CYCLES)
+            if await ready():
+                return True
+        self.miss(f"{what} not seen within {limit} cycles")
+        return False
 
     async def bring_up(self):
         await self.start()
         await self.reset()
         await ClockCycles(self.dut.clk_rx_i, 4)
+
+        # the window goes in before the margin search, which starts after the trims
+        await self.write(WINDOW, self.link.params.window)
         route = 1 if self.route == "long" else 0
         if await self.read(ROUTE) != route:
             await self.write(ROUTE, route)
 
     # checks against the link
 
+    def trim_limit_cycles(self):
+        try:
+            return 2 * int(self.dut.TrimLimitWords.value)
+        except (AttributeError, ValueError, TypeError):
+            self.miss("the trim's phase limit cannot be read from the toplevel's parameters")
+            return 0
+
     async def train(self, limit=TRAIN_CYCLES):
+        trim_dly = self.dly
         cycles = await self.wait_idle(limit)
         result = {"cycles": cycles}
         if cycles is None:
             self.miss(f"training still busy after {limit} cycles")
             return result
         status = await self.read(STATUS)
+        margin = await self.read(MARGIN)
+        window = await self.read(WINDOW)
         trim_even, trim_odd = self.value("trim_even_o"), self.value("trim_odd_o")
-        dly = link.delay_code(self.value("dly_row_o"), self.value("dly_fine_o"))
-        result.update(status=status, trim_even=link.trim_code(trim_even), trim_odd=link.trim_code(trim_odd), dly=dly)
+        dly = self.dly
+        result.update(status=status, trim_even=link.trim_code(trim_even), trim_odd=link.trim_code(trim_odd), dly=dly,
+                      margin=margin, window=window)
+        if status is None or margin is None or window is None:
+            self.miss("status, margin or window unknown after training")
+            return result
+
+        # the trimmed codes are back on the slicers, and the delay line stands at the register's code
         for address, output in ((TRIM_EVEN, trim_even), (TRIM_ODD, trim_odd), (DLY, dly)):
             if await self.read(address) != output:
                 self.miss(f"register {address} differs from its output {output}")
+        if status & RX_STOPPED:
+            self.miss("receive clock flagged as stopped while it runs")
+        if window != self.link.params.window:
+            self.miss(f"window reads {window}, {self.link.params.window} written")
 
         # trim
         params = self.link.params
@@ -211,16 +292,20 @@ class Lane:
             elif expect is False:
                 if flagged:
                     self.miss(f"{name} trim flagged as timed out at {offset} mV of offset")
-                elif link.trim_code(code) not in self.link.trim_expected(offset):
+                elif link.trim_code(code) not in self.link.trim_expected(offset, trim_dly):
                     self.miss(f"{name} trim code {link.trim_code(code)} for {offset} mV of offset, "
-                              f"{self.link.trim_expected(offset)} expected")
+                              f"{self.link.trim_expected(offset, trim_dly)} expected")
         if status & (TRIM_TIMEOUT_EVEN | TRIM_TIMEOUT_ODD):
             result.update(timeout_due=bool(due), timeout_flagged=bool(due) and all(due))
+
+            # a trim beyond its range ends at its own end-of-range test, well before the phase limit
+            if cycles >= self.trim_limit_cycles():
+                self.miss(f"trim time-out after {cycles} cycles, not before the phase limit")
             if status & TRAINED:
                 self.miss("trained after a trim time-out")
             return result
 
-        # sweep
+        # sweep at the zero threshold
         expect = self.link.sweep_timeout(trim_even, trim_odd)
         flagged = bool(status & SWEEP_TIMEOUT)
         if expect is True:
@@ -234,10 +319,19 @@ class Lane:
             if status & TRAINED:
                 self.miss("trained after a sweep time-out")
             return result
-        targets = self.link.delay_targets(trim_even, trim_odd)
+
+        # margin search
+        targets = dict(self.link.margin_targets(trim_even, trim_odd))
         result["targets"] = targets
-        if not any(low - 0.5 <= dly <= high + 0.5 for low, high in targets):
-            self.miss(f"delay code {dly}, eye centres {targets} expected")
+        if margin not in targets:
+            self.miss(f"margin {margin}, {sorted(targets)} expected")
+        elif not any(low - 0.5 <= dly <= high + 0.5 for low, high in targets[margin]):
+            self.miss(f"delay code {dly} at margin {margin}, eye centres {targets[margin]} expected")
+        if bool(status & NARROW_EYE) != (margin == 0):
+            self.miss(f"narrow eye bit {int(bool(status & NARROW_EYE))} with a margin of {margin}")
+        saturation = self.link.margin_saturation(trim_even, trim_odd)
+        if saturation is not None and bool(status & SATURATED) != saturation:
+            self.miss(f"saturation bit {int(bool(status & SATURATED))}, {int(saturation)} expected")
         if not status & TRAINED or not status & ALIGNED:
             self.miss(f"status {status:#04x} lacks trained or aligned")
         return result
@@ -346,6 +440,24 @@ for _rotation in range(16):
     globals()[f"align_rotation_{_rotation:02d}"] = rotation_case(_rotation)
 
 
+async def retrain(lane, params, address, data):
+    """Writes a register that restarts training on the link of params, then trains and runs mission words."""
+    await lane.write(address, data)
+    lane.use(params)
+    busy = False
+    for _ in range(RESTART_CYCLES):
+        control = await lane.read(CONTROL)
+        if control is not None and control & BUSY:
+            busy = True
+            break
+    if not busy:
+        lane.miss(f"no training after the write of {data} to register {address}")
+    result = await lane.train()
+    if not lane.misses:
+        await lane.mission()
+    return result
+
+
 @cocotb.test()
 async def route_change(dut):
     long, short = case_params("lane_tt_long.json"), case_params("lane_tt_short.json")
@@ -356,20 +468,125 @@ async def route_change(dut):
         await lane.mission()
 
     # the register picks the short route, and the link becomes the short channel with it
-    await lane.write(ROUTE, 0)
+    second = await retrain(lane, short, ROUTE, 0)
+    record("route_change", lane, {"long": first, "short": second})
+
+
+async def trims_shifted(lane):
+    even = await lane.read(TRIM_EVEN)
+    return even is not None and lane.value("trim_even_o") != even and lane.dly >= 64
+
+
+@cocotb.test()
+async def route_change_in_sweep(dut):
+    long, short = case_params("lane_tt_long.json"), case_params("lane_tt_short.json")
+    lane = Lane(dut, long)
+    await lane.bring_up()
+
+    # half way through the zero-threshold sweep, since the trims leave the delay code at 0
+    async def half_way():
+        return lane.dly >= 64
+    reached = await lane.wait_until(half_way, TRAIN_CYCLES, "the middle of the first sweep")
+    if reached:
+        await lane.write(ROUTE, 0)
     lane.use(short)
-    busy = False
-    for _ in range(RESTART_CYCLES):
-        status = await lane.read(STATUS)
-        if status is not None and status & BUSY:
-            busy = True
-            break
-    if not busy:
-        lane.miss("no training after the route changed")
-    second = await lane.train()
+    result = await lane.train()
     if not lane.misses:
         await lane.mission()
-    record("route_change", lane, {"long": first, "short": second})
+    record("route_change_in_sweep", lane, result)
+
+
+@cocotb.test()
+async def route_change_in_margin(dut):
+    short, long = case_params("lane_tt_short.json"), case_params("lane_tt_long.json")
+    lane = Lane(dut, short)
+    await lane.bring_up()
+
+    # a margin sweep moves the slicers' codes away from the trimmed codes that their registers hold
+    reached = await lane.wait_until(lambda: trims_shifted(lane), TRAIN_CYCLES, "a margin sweep")
+    if reached:
+        await lane.write(ROUTE, 1)
+    lane.use(long)
+    result = await lane.train()
+    if not lane.misses:
+        await lane.mission()
+    record("route_change_in_margin", lane, result)
+
+
+# margin search
+
+def codes_from_best_phase(params, dly):
+    """Codes from the trained code to the nearest phase of the model's best, one UI apart."""
+    best = (model.budget(params.pulse).phase - params.phase0_s) / params.step_s
+    per_ui = params.ui / params.step_s
+    return min(abs(dly - (best + turn * per_ui)) for turn in range(-4, 5))
+
+
+@cocotb.test()
+async def lopsided_slow(dut):
+    params = case_params("lopsided_slow.json")
+    lane = Lane(dut, params)
+    await lane.bring_up()
+    result = await lane.train()
+    if "dly" in result:
+        result["codes_from_best"] = codes_from_best_phase(params, result["dly"])
+        if result["codes_from_best"] > 2:
+            lane.miss(f"delay code {result['dly']} is {result['codes_from_best']:.2f} codes from the model's best phase")
+    if not lane.misses:
+        await lane.mission()
+    record("lopsided_slow", lane, result)
+
+
+@cocotb.test()
+async def short_tall_eye(dut):
+    lane = Lane(dut, case_params("lane_tt_short.json"))
+    await lane.bring_up()
+    result = await lane.train()
+    if result.get("margin") != link.TRIM_MAGNITUDE:
+        lane.miss(f"margin {result.get('margin')} on the short route, {link.TRIM_MAGNITUDE} expected")
+    if not lane.misses:
+        await lane.mission()
+    record("short_tall_eye", lane, result)
+
+
+@cocotb.test()
+async def narrow_eye(dut):
+    lane = Lane(dut, case_params("narrow_eye.json"))
+    await lane.bring_up()
+    result = await lane.train()
+    if not result.get("status", 0) & NARROW_EYE or result.get("margin") != 0:
+        lane.miss(f"no narrow eye flagged (status {result.get('status')}, margin {result.get('margin')})")
+    if not lane.misses:
+        await lane.mission()
+    record("narrow_eye", lane, result)
+
+
+@cocotb.test()
+async def trimmed_far_slow(dut):
+    far = case_params("lopsided_trimmed_far.json")
+    lane = Lane(dut, far)
+    await lane.bring_up()
+    first = await lane.train()
+    if (first.get("trim_even"), first.get("trim_odd")) != (-12, 20):
+        lane.miss(f"trimmed to {first.get('trim_even')} and {first.get('trim_odd')}, -12 and +20 expected")
+    if not first.get("status", 0) & SATURATED:
+        lane.miss("no slicer flagged as saturated with trims of -12 and +20")
+
+    # the same pulse with no offset, retrained from the control register
+    # the eyes of successive bits lie one UI apart and are alike, so either may be the widest run
+    second = await retrain(lane, dataclasses.replace(far, offset_even_mv=0.0, offset_odd_mv=0.0), CONTROL, 1)
+    if "dly" in first and "dly" in second:
+        per_ui = far.ui / far.step_s
+        apart = min(abs(first["dly"] - second["dly"] - turn * per_ui) for turn in range(-4, 5))
+        if apart > 1:
+            lane.miss(f"delay code {first['dly']} with the offsets, {second['dly']} without, "
+                      f"{apart:.2f} codes apart within the UI")
+    record("trimmed_far_slow", lane, {"offsets": first, "none": second})
+
+
+@cocotb.test()
+async def trim_nearer_short(dut):
+    await training_case(dut, "trim_nearer_short", case_params("trim_nearer_short.json"))
 
 
 @cocotb.test()
@@ -379,12 +596,20 @@ async def reset_outputs_known(dut):
     await ClockCycles(dut.clk_rx_i, RESET_CYCLES)
     unknown = set()
 
+    # every register's reset value, read while reset is held
+    values = {}
+    for address in range(ADDRESSES):
+        values[address] = await lane.read(address)
+        if values[address] != RESET_VALUES.get(address, 0):
+            lane.miss(f"register {address} reads {values[address]} in reset, {RESET_VALUES.get(address, 0)} expected")
+
     # during reset, then after it for a while with the loops running
     for name in OUTPUTS:
         if not getattr(dut, name).value.is_resolvable:
             unknown.add(name)
     dut.rst_tx_ni.value = 1
     dut.rst_rx_ni.value = 1
+    lane.released = True
     for _ in range(RESET_WATCH_CYCLES):
         await RisingEdge(dut.clk_rx_i)
         await Timer(1, unit="ns")
@@ -393,7 +618,7 @@ async def reset_outputs_known(dut):
                 unknown.add(name)
     for name in sorted(unknown):
         lane.miss(f"{name} unknown after reset")
-    record("reset_outputs_known", lane, {}, unknown_outputs=len(unknown))
+    record("reset_outputs_known", lane, {"registers": values}, unknown_outputs=len(unknown))
 
 
 # one training on given link parameters, for the lane bench
