@@ -546,6 +546,13 @@ async def short_tall_eye(dut):
         lane.miss(f"margin {result.get('margin')} on the short route, {link.TRIM_MAGNITUDE} expected")
     if not lane.misses:
         await lane.mission()
+
+    # a write of the delay register walks there one code a word, which the harness checks on the way
+    await lane.write(DLY, 0)
+    async def arrived():
+        return lane.dly == 0 and await lane.read(DLY) == 0
+    await lane.wait_until(arrived, 2 * link.CODES + 8 * POLL_CYCLES, "the walk to a written delay code of 0")
+    result["walked_from"] = result.get("dly")
     record("short_tall_eye", lane, result)
 
 
