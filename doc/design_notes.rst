@@ -1265,3 +1265,52 @@ sweep in one transient and the model bench as the only bench of the driver fault
 clock_duty_mismatch row added 30 short samples of about 20 CPU s each. The lane configuration
 still runs eight benches with two ngspice runs each on 8 cores, so the machine was loaded to
 about 16 runs while the lane decks ran.
+
+Margin search
+-------------
+
+Margin and narrow eye read as 0 after training
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first build cleared the sweep's margin and narrow-eye flag on every phase's start pulse,
+so the aligner's start, which follows the margin search, wiped both before training ended. The
+cases lopsided_slow and short_tall_eye read a margin of 0 with the narrow-eye bit low. The
+control block now takes both from the sweep when it ends, as it takes the sweep time-out, and
+clears them on a restart.
+
+Centre range collapsed where the worst reading has no run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Four long-route cases (both trim-sign cases, window_at_code_zero and route_change_in_margin)
+trained at margin 29, 2 to 4.5 codes from the centre that the link expected. At h = 29 the
+link's worst reading (the aggressor at its worst and the noise at four sigma against the eye)
+has no passing code, and the expected range had shrunk to the middle of the best reading's run.
+A run that the logic accepts lies inside the best reading's run and is at least the window
+wide, so the range now covers every such run where the worst reading has none. Near the top
+of the long route's eye the range spans up to 20 codes, because the eye's top is flat and
+1 mV of noise moves its edges at ±h by several codes.
+
+Trims of -12 and +20 trained one UI apart
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+On the lopsided pulse the case with trims of -12 and +20 trained at code 42, and the same
+pulse without offsets at code 77. Both are centres of an eye of the pulse one UI apart (35.2
+codes of 14.2 ps), which the search finds equally wide, so the noise picks either. The case
+now compares the two codes within the UI.
+
+Farther trim code accepted by the bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The bench accepted any trim code within one step of the offset, so a trim that kept the farther
+of the two codes at its crossing passed. The link now counts each candidate over the trim's
+64 decisions, with the noise and the aggressor's crosstalk at the delay code that the trim ran
+at, and drops a code whose count lies farther from half than the other's by more than three
+standard deviations of the two counts. On the long synthetic pulse the aggressor spreads the
+counts so much that both codes stay acceptable, so a short-route case with 1 mV of noise and
+offsets of +30 and -30 mV (trim_nearer_short) requires codes +11 and -11.
+
+Logic bench slowed by its own reads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Eleven sweeps take a training to about 40,000 receive clock cycles, and the first bench spent
+about 0.9 ms a cycle. Reading the 127-line delay output built a logic value for every line on
+every edge, and the link evaluated each bit on its own. The outputs that the link needs are
+now kept from their last change, and the link takes a word's eight samples at once with the
+aggressor's level tabulated per delay code over its PRBS9 phases. A training costs about
+18 CPU s, against about 37 CPU s before, and the bench runs its cases in up to four Icarus
+processes.

@@ -1,7 +1,8 @@
 module lane_logic #(
   // counts in words of 8 ns
-  // four dropped words let a code change take about 27 ns from the pins to rx_q_i,
-  // which covers the 8 to 20 ns of the transistor path with a word to spare
+  // four dropped words let a delay code change take about 27 ns from the pins to rx_q_i
+  // (a trim code about 23 ns, a cycle going to the register behind the margin's shift),
+  // which covers the 8 to 20 ns of the transistor path
   parameter int unsigned StartWords      = 16,
   parameter int unsigned DropWords       = 4,
   parameter int unsigned CountWords      = 8,
