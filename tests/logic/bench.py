@@ -43,7 +43,7 @@ OUTPUTS = ("tx_d_o", "tx_en_o", "rx_word_o", "rx_valid_o", "rx_term_en_o", "trim
 # costs more than the link itself
 HELD = ("dly_th_o", "trim_even_o", "trim_odd_o", "rx_term_en_o")
 
-# outputs that transmit() reads on every edge of its own
+# every output but the two that transmit() reads on each of its edges, checked at each change
 WATCHED = ("rx_word_o", "rx_valid_o", "reg_rdata_o") + HELD
 
 
@@ -235,6 +235,8 @@ class Lane:
         await self.start()
         await self.reset()
         await ClockCycles(self.dut.clk_rx_i, 4)
+        for name in OUTPUTS:
+            self.value(name)
 
         # the window goes in before the margin search, which starts after the trims
         await self.write(WINDOW, self.link.params.window)
