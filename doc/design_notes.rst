@@ -1314,3 +1314,18 @@ now kept from their last change, and the link takes a word's eight samples at on
 aggressor's level tabulated per delay code over its PRBS9 phases. A training costs about
 18 CPU s, against about 37 CPU s before, and the bench runs its cases in up to four Icarus
 processes.
+
+Wrap fault no longer seen by the case built for it
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the planted fault sweep_joins_wrap (a run open at code 127 joined to the run from code 0)
+the case window_at_code_zero still trains at code 72, because at ±h the runs at both ends of
+its sweep are narrower than the eye in the middle. The fault is caught by 21 other cases
+(the trim-sign cases, narrow_eye, every alignment case and both route changes after a whole
+training), in which the joined run wins and training lands at code 125 or 126.
+
+Checker's seven-zeros rule unseen by the logic bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A scratch copy of the logic with the seven-zeros rule removed from lane_prbs_check passed
+every case of the logic bench. An all-zero stream still fails each code, because the sweep
+seeds its checker only from a word that holds a one, so the disabled-driver case still ends in
+the sweep time-out. The rule is seen only by a bench of the checker of its own.
