@@ -356,7 +356,7 @@ def test_trained_figures_at_the_code_of_the_clock_path():
     # 22.03 mV clears at 0.1763 and 0.9559 UI, so the edges lie at 0.2614 and 0.8708 UI
     # code 45 of 10 ps from 350 ps is 800 ps, image 0.6 UI: margin 0.8708 - 0.6 = 0.2708 UI
     # the jitter filter reaches 43 samples back: 2 * 0.125 * (0.6 - 0.086) - 2 * 22.03 mV = 84.43 mV
-    path = lane.ClockPath(200e-12, 350e-12, 10e-12, 2e-12, 1.6e-9)
+    path = lane.ClockPath(200e-12, 350e-12, 10e-12, 2e-12, 1.6e-9, 40e-12, 0.5e-12)
     training = lane.Training(0, 0, 45, 7, 6, 0, 0)
     figures = lane.trained_figures(lopsided_pulse(), training, path, 0.0)
     assert figures["opening_trained_mv"] == pytest.approx(84.43, abs=0.01)
@@ -365,7 +365,7 @@ def test_trained_figures_at_the_code_of_the_clock_path():
     assert (figures["margin_steps"], figures["window_codes"]) == (7, 6)
 
     # launch phase and step swapped put the sample at 10 + 45 * 350 = 15,760 ps, whose image is 260 ps
-    swapped = lane.trained_figures(lopsided_pulse(), training, lane.ClockPath(200e-12, 10e-12, 350e-12, 2e-12, 1.6e-9), 0.0)
+    swapped = lane.trained_figures(lopsided_pulse(), training, lane.ClockPath(200e-12, 10e-12, 350e-12, 2e-12, 1.6e-9, 40e-12, 0.5e-12), 0.0)
     assert swapped["trained_phase_ps"] == pytest.approx(260.0, abs=1e-6)
     # a 2 mV slicer band takes 4 mV off the height and moves the right edge in by 4 mV at 0.5 V/UI
     banded = lane.trained_figures(lopsided_pulse(), training, path, 2e-3)
@@ -387,8 +387,7 @@ def test_model_bench_prints_the_model_figures(tmp_path, monkeypatch, capsys):
 
     trainings = []
     monkeypatch.setattr(blocks, "model_bench", bench)
-    monkeypatch.setattr(lane, "slicer_offset", lambda corner: (-3.0, 1.7))
-    monkeypatch.setattr(lane, "clock_path", lambda corner, route: lane.ClockPath(200e-12, 350e-12, 10e-12, 2e-12, 1.6e-9))
+    monkeypatch.setattr(lane, "receiver", lambda corner, route: (-3.0, 1.7, lane.ClockPath(200e-12, 350e-12, 10e-12, 2e-12, 1.6e-9, 40e-12, 0.5e-12)))
     monkeypatch.setattr(lane, "trained_codes", lambda *arguments: trainings.append(arguments) or lane.Training(2, 1, 45, 9, 9, 0, 0))
     assert lane.main(["model"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -416,8 +415,7 @@ def test_model_bench_prints_the_best_phase_before_training_fails(tmp_path, monke
 
     monkeypatch.setattr(blocks, "model_bench", lambda corner, jobs: ({"opening_mv": 8.4, "cpu_s": 1.0}, lopsided_pulse(), 0.0,
                                                                       {name: job() for name, job in jobs.items()}))
-    monkeypatch.setattr(lane, "slicer_offset", lambda corner: (-3.0, 1.7))
-    monkeypatch.setattr(lane, "clock_path", lambda corner, route: lane.ClockPath(200e-12, 350e-12, 10e-12, 2e-12, 1.6e-9))
+    monkeypatch.setattr(lane, "receiver", lambda corner, route: (-3.0, 1.7, lane.ClockPath(200e-12, 350e-12, 10e-12, 2e-12, 1.6e-9, 40e-12, 0.5e-12)))
     monkeypatch.setattr(lane, "trained_codes", untrained)
     with pytest.raises(lane.LaneError, match="did not finish"):
         lane.main(["model"])
