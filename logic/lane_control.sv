@@ -25,6 +25,7 @@ module lane_control import lane_pkg::*; #(
   input  logic        sweep_done_i,
   input  logic        sweep_timeout_i,
   input  logic        aligned_i,
+  input  logic        rx_stopped_i,
 
   // codes, held by their phases
   input  logic [5:0]  trim_even_i,
@@ -287,7 +288,7 @@ module lane_control import lane_pkg::*; #(
       RegTrimEven: reg_rdata_o = {10'b0, trim_even_i};
       RegTrimOdd:  reg_rdata_o = {10'b0, trim_odd_i};
       RegDly:      reg_rdata_o = {9'b0, dly_i};
-      RegStatus:   reg_rdata_o = {10'b0, busy, trained_q, aligned_q, sweep_timeout_q,
+      RegStatus:   reg_rdata_o = {8'b0, rx_stopped_i, 1'b0, busy, trained_q, aligned_q, sweep_timeout_q,
                                   trim_odd_timeout_q, trim_even_timeout_q};
       RegErrors:   reg_rdata_o = errors_q;
       default:     reg_rdata_o = '0;

@@ -34,6 +34,32 @@ module lane_logic #(
   output logic [15:0] reg_rdata_o
 );
 
+  // resets, asserted at once and released on each domain's own clock
+  logic rst_tx_n, rst_rx_n;
+
+  lane_reset_sync u_reset_tx (
+    .clk_i  (clk_tx_i),
+    .rst_ni (rst_tx_ni),
+    .rst_no (rst_tx_n)
+  );
+
+  lane_reset_sync u_reset_rx (
+    .clk_i  (clk_rx_i),
+    .rst_ni (rst_rx_ni),
+    .rst_no (rst_rx_n)
+  );
+
+  // receive clock watchdog, counted on clk_tx_i
+  logic rx_stopped;
+
+  lane_rx_watchdog u_watchdog (
+    .clk_tx_i,
+    .rst_tx_ni (rst_tx_n),
+    .clk_rx_i,
+    .rst_rx_ni (rst_rx_n),
+    .stopped_o (rx_stopped)
+  );
+
   // transmit side
   // only tx_en and the mode cross from clk_rx_i, both levels held for many words
   logic       tx_en_request;
@@ -41,7 +67,7 @@ module lane_logic #(
 
   lane_tx u_tx (
     .clk_i    (clk_tx_i),
-    .rst_ni   (rst_tx_ni),
+    .rst_ni   (rst_tx_n),
     .tx_en_i  (tx_en_request),
     .mode_i   (tx_mode),
     .tx_word_i,
@@ -58,7 +84,7 @@ module lane_logic #(
 
   lane_rx_word u_rx_word (
     .clk_i        (clk_rx_i),
-    .rst_ni       (rst_rx_ni),
+    .rst_ni       (rst_rx_n),
     .rx_q_i,
     .word_o       (word),
     .word_valid_o (word_valid)
@@ -66,7 +92,7 @@ module lane_logic #(
 
   lane_prbs_check u_check (
     .clk_i        (clk_rx_i),
-    .rst_ni       (rst_rx_ni),
+    .rst_ni       (rst_rx_n),
     .word_valid_i (word_valid),
     .word_i       (word),
     .error_o      (word_error)
@@ -86,7 +112,7 @@ module lane_logic #(
     .AlignLimitWords (AlignLimitWords)
   ) u_control (
     .clk_i               (clk_rx_i),
-    .rst_ni              (rst_rx_ni),
+    .rst_ni              (rst_rx_n),
     .reg_we_i,
     .reg_addr_i,
     .reg_wdata_i,
@@ -103,6 +129,7 @@ module lane_logic #(
     .sweep_done_i        (sweep_done),
     .sweep_timeout_i     (sweep_timeout),
     .aligned_i           (aligned),
+    .rx_stopped_i        (rx_stopped),
     .trim_even_i         (trim_even_o),
     .trim_odd_i          (trim_odd_o),
     .dly_i               (dly),
@@ -132,7 +159,7 @@ module lane_logic #(
     .CountWords (CountWords)
   ) u_trim_even (
     .clk_i        (clk_rx_i),
-    .rst_ni       (rst_rx_ni),
+    .rst_ni       (rst_rx_n),
     .run_i        (trim_run),
     .start_i      (start),
     .word_valid_i (word_valid),
@@ -150,7 +177,7 @@ module lane_logic #(
     .CountWords (CountWords)
   ) u_trim_odd (
     .clk_i        (clk_rx_i),
-    .rst_ni       (rst_rx_ni),
+    .rst_ni       (rst_rx_n),
     .run_i        (trim_run),
     .start_i      (start),
     .word_valid_i (word_valid),
@@ -169,7 +196,7 @@ module lane_logic #(
     .ScoreWords (ScoreWords)
   ) u_sweep (
     .clk_i        (clk_rx_i),
-    .rst_ni       (rst_rx_ni),
+    .rst_ni       (rst_rx_n),
     .run_i        (sweep_run),
     .start_i      (start),
     .word_valid_i (word_valid),
@@ -185,7 +212,7 @@ module lane_logic #(
 
   lane_delay_decoder u_delay_decoder (
     .clk_i       (clk_rx_i),
-    .rst_ni      (rst_rx_ni),
+    .rst_ni      (rst_rx_n),
     .code_i      (dly),
     .step_i      (dly_step),
     .row_o       (dly_row_o),
@@ -197,7 +224,7 @@ module lane_logic #(
     .MatchWords (MatchWords)
   ) u_align (
     .clk_i        (clk_rx_i),
-    .rst_ni       (rst_rx_ni),
+    .rst_ni       (rst_rx_n),
     .run_i        (align_run),
     .start_i      (start),
     .mission_i    (mission),
