@@ -7,7 +7,7 @@ module lane_prbs_check import lane_pkg::*; (
 );
 
   // last seven bits of the stream, bit 0 the newest
-  logic [6:0]  history_q;
+  logic [6:0]  history_q, history_d;
   logic [22:0] stream;
   logic [15:0] error_bits;
 
@@ -23,11 +23,13 @@ module lane_prbs_check import lane_pkg::*; (
     end
   end
 
+  assign history_d = word_valid_i ? prbs7_state(word_i) : history_q;
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       history_q <= '0;
-    end else if (word_valid_i) begin
-      history_q <= prbs7_state(word_i);
+    end else begin
+      history_q <= history_d;
     end
   end
 
