@@ -7,7 +7,7 @@ import numpy as np
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
 
 from lullground import link
 
@@ -115,11 +115,14 @@ class Lane:
         self.dut.rst_rx_ni.value = 1
 
     async def transmit(self):
+        # tx_serializer takes d0..d3 on the falling edge and d4..d7 on the next rising edge
         dut = self.dut
         edge = 0
         while True:
+            await FallingEdge(dut.clk_tx_i)
+            low = self.value("tx_d_o") & 0x0F
             await RisingEdge(dut.clk_tx_i)
-            self.link.send(self.value("tx_d_o"), self.value("tx_en_o"))
+            self.link.send((self.value("tx_d_o") & 0xF0) | low, self.value("tx_en_o"))
             edge += 1
             if edge % 2 == 0:
                 dut.tx_word_i.value = self.words[self.sent % len(self.words)]
