@@ -1,4 +1,4 @@
-"""cocotb bench of lane_logic in Icarus, both loops closed around the behavioural link."""
+"""cocotb benches in Icarus: lane_logic with both loops closed around the behavioural link, and lane_prbs_check alone."""
 
 import argparse
 import json
@@ -19,6 +19,16 @@ CASES = (
     + ["route_change", "reset_outputs_known"]
 )
 
+# lane_logic cases of the flow's needs, in a module of their own
+FLOW_CASES = ("tx_half_period_launch", "reset_synchronisers", "rx_clock_stopped")
+
+# unit bench with lane_prbs_check as its toplevel
+PRBS_CHECK_TOP = "lane_prbs_check"
+PRBS_CHECK_CASES = ("prbs_words_pass", "all_zero_word_fails", "all_one_word_fails", "slip_dropped_bit_recovers",
+                    "slip_repeated_bit_recovers", "zero_mission_counts_errors", "history_held_between_words")
+
+ALL_CASES = tuple(CASES) + FLOW_CASES + PRBS_CHECK_CASES
+
 
 class BenchError(RuntimeError):
     pass
@@ -32,8 +42,8 @@ def sources(root=ROOT):
     return sorted(files, key=lambda path: (not path.stem.endswith("_pkg"), path.name))
 
 
-def simulate(build, testcases, extra_env=None, root=ROOT):
-    """Builds lane_logic and runs the named cocotb tests; returns {test: passed} from the results file."""
+def simulate(build, testcases, extra_env=None, root=ROOT, top=TOP, module="bench"):
+    """Builds the toplevel and runs the named cocotb tests of module; returns {test: passed} from the results file."""
     from cocotb_tools.runner import get_runner
 
     build = Path(build).resolve()
@@ -49,12 +59,12 @@ def simulate(build, testcases, extra_env=None, root=ROOT):
     runner = get_runner("icarus")
     log = build / "simulation.log"
     try:
-        runner.build(sources=sources(root), hdl_toplevel=TOP, build_dir=build / "sim", timescale=("1ns", "1ps"),
+        runner.build(sources=sources(root), hdl_toplevel=top, build_dir=build / "sim", timescale=("1ns", "1ps"),
                      log_file=build / "build.log")
     except (SystemExit, Exception) as error:
-        raise BenchError(f"lane_logic does not build ({error}), see {build / 'build.log'}") from None
+        raise BenchError(f"{top} does not build ({error}), see {build / 'build.log'}") from None
     try:
-        runner.test(test_module="bench", hdl_toplevel=TOP, build_dir=build / "sim", test_dir=build,
+        runner.test(test_module=module, hdl_toplevel=top, build_dir=build / "sim", test_dir=build,
                     testcase=list(testcases), seed=1, results_xml=str(build / "results.xml"), log_file=log,
                     extra_env={"LULL_RESULTS": str(results), **(extra_env or {})})
     except (SystemExit, Exception) as error:
@@ -88,23 +98,36 @@ def main(argv=None):
     parser.add_argument("--root", type=Path, default=ROOT, help="project tree whose logic/ is simulated")
     parser.add_argument("cases", nargs="*", help="a subset of the cases, while working")
     arguments = parser.parse_args(argv)
-    cases = arguments.cases or CASES
-    unknown = sorted(set(cases) - set(CASES))
+    cases = arguments.cases or ALL_CASES
+    unknown = sorted(set(cases) - set(ALL_CASES))
     if unknown:
         parser.error(f"no case {', '.join(unknown)}")
 
-    try:
-        outcomes = simulate(arguments.build, cases, root=arguments.root.resolve())
-    except BenchError as error:
-        print(f"logic bench: {error}", file=sys.stderr)
-        return 2
+    # the lane_logic bench first, since its run clears the build folder
+    runs = (
+        (arguments.build, [name for name in cases if name in CASES], TOP, "bench"),
+        (arguments.build / "flow", [name for name in cases if name in FLOW_CASES], TOP, "flow_cases"),
+        (arguments.build / "prbs_check", [name for name in cases if name in PRBS_CHECK_CASES], PRBS_CHECK_TOP,
+         "prbs_check_cases"),
+    )
+    outcomes = {}
+    folders = {}
+    for build, names, top, module in runs:
+        if not names:
+            continue
+        try:
+            outcomes.update(simulate(build, names, root=arguments.root.resolve(), top=top, module=module))
+        except BenchError as error:
+            print(f"logic bench: {error}", file=sys.stderr)
+            return 2
+        folders.update((name, build) for name in names)
 
     missing = []
     failed = []
     timeouts = 0
     reset_unknown = None
     for name in cases:
-        result = case_result(arguments.build, name)
+        result = case_result(folders[name], name)
         if name not in outcomes or result is None:
             missing.append(name)
             continue
