@@ -192,6 +192,41 @@ def test_garbled_log_fails_clearly(log, message):
         summarise(log)
 
 
+def reset_loads(sources, top, workdir):
+    """Cells on each raw reset input, and how many of those are clocked by that domain's clock."""
+    queries = {}
+    for domain in ("tx", "rx"):
+        queries[domain] = f"w:rst_{domain}_ni %co1 t:* %i"
+        queries[f"{domain}_clocked"] = f"w:rst_{domain}_ni %co1 t:* %i w:clk_{domain}_i %co1 %i"
+    files = " ".join(str(path) for path in sources)
+    script = [f"read_slang {files}", f"synth -top {top}"]
+    for name, query in queries.items():
+        script.append(f"tee -q -o {Path(workdir) / (name + '.txt')} select -list {query}")
+    env = dict(os.environ, TMPDIR="/tmp")
+    result = subprocess.run([tool("yosys"), "-q", "-p", "; ".join(script)], capture_output=True, text=True, env=env,
+                            cwd=workdir)
+    assert result.returncode == 0, result.stdout + result.stderr
+    counts = {}
+    for name in queries:
+        path = Path(workdir) / f"{name}.txt"
+        if not path.is_file():
+            raise ValueError(f"Yosys wrote no list for {name}")
+        counts[name] = len([line for line in path.read_text().splitlines() if line.strip()])
+    return counts
+
+
+def test_raw_resets_reach_only_their_synchronisers(tmp_path):
+    # two flops of each synchroniser, on the same domain's clock, and nothing else
+    counts = reset_loads(rtl_sources(), TOP, tmp_path)
+    assert counts == {"tx": 2, "tx_clocked": 2, "rx": 2, "rx_clocked": 2}
+
+
+def test_raw_reset_bypass_is_flagged(tmp_path):
+    # the case clocks the receive synchroniser on clk_tx_i and puts a flop on the raw receive reset
+    counts = reset_loads([LOGIC / "lane_reset_sync.sv", CASES / "logic_raw_reset.sv"], "raw_reset_case", tmp_path)
+    assert counts == {"tx": 2, "tx_clocked": 2, "rx": 3, "rx_clocked": 1}
+
+
 def test_rtl_compiles_in_icarus(tmp_path):
     sources = [str(path) for path in rtl_sources()]
     result = subprocess.run(
