@@ -1265,3 +1265,47 @@ sweep in one transient and the model bench as the only bench of the driver fault
 clock_duty_mismatch row added 30 short samples of about 20 CPU s each. The lane configuration
 still runs eight benches with two ngspice runs each on 8 cores, so the machine was loaded to
 about 16 runs while the lane decks ran.
+
+Logic for the flow
+------------------
+
+Launch edge not seen by the bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+lane_tx now launches d0..d3 on the rising edge and d4..d7 on the falling edge, and the bench's
+transmit coroutine reads d0..d3 at the falling edge and d4..d7 at the next rising edge, as
+tx_serializer takes them. The earlier lane_tx, which launched all eight bits on the rising edge,
+passes the same coroutine, because both designs hold the right bits at those edges. The launch
+edges are therefore checked by a case of their own (tx_half_period_launch), which records the
+time of every change of tx_d_o over 200 cycles of mission words and fails on the earlier design.
+
+Falling-edge flops mapped behind a clock inverter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+sg13g2_stdcell has no falling-edge flop, so dfflibmap maps the four flops of d4..d7 onto
+sg13g2_dfrbpq_1 with an inverter on their clock. The flow must build the clock tree through that
+inverter and time d4..d7 from the falling edge. Their reset is released by the transmit
+synchroniser on a rising edge, which leaves them half a period of recovery.
+
+Reset case that passed with a wrong synchroniser
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first reset_synchronisers case counted edges of the domain's clock and read the
+synchroniser after each. It passed with the transmit synchroniser on clk_rx_i, because the
+receive clock runs 1.3 ns behind and two edges of either clock had passed at each reading, and it
+passed with lane_align on the raw receive reset, because the blocks were read only after the
+release. The case now requires the synchroniser's output to rise at exactly the time of the
+second edge of its own clock and reads every block's reset while the synchroniser still holds
+it. The synthesis test also counts the cells on each raw reset input, which must be the two
+flops of that domain's synchroniser on that domain's clock.
+
+Held-word case that passed with no strobe
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the unit bench of lane_prbs_check, a checker that took every word into its history, whatever
+word_valid_i said, passed the case that holds a word without its strobe. The held word 0x5A5A had
+the same last seven bits as the word before it. The held word is now all zeros, and the case
+first checks with its reference model that the next word would fail after it.
+
+Misses hidden under pytest
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+The test that applies the planted checker fault runs the logic bench in a subprocess. The cocotb
+runner exits with an error on a failed case when it finds PYTEST_CURRENT_TEST in the environment,
+so the bench stopped before it printed its misses. The test now removes that variable from the
+subprocess's environment.
