@@ -38,6 +38,32 @@ module lane_logic #(
   output logic [15:0] reg_rdata_o
 );
 
+  // resets, asserted at once and released on each domain's own clock
+  logic rst_tx_n, rst_rx_n;
+
+  lane_reset_sync u_reset_tx (
+    .clk_i  (clk_tx_i),
+    .rst_ni (rst_tx_ni),
+    .rst_no (rst_tx_n)
+  );
+
+  lane_reset_sync u_reset_rx (
+    .clk_i  (clk_rx_i),
+    .rst_ni (rst_rx_ni),
+    .rst_no (rst_rx_n)
+  );
+
+  // receive clock watchdog, counted on clk_tx_i
+  logic rx_stopped;
+
+  lane_rx_watchdog u_watchdog (
+    .clk_tx_i,
+    .rst_tx_ni (rst_tx_n),
+    .clk_rx_i,
+    .rst_rx_ni (rst_rx_n),
+    .stopped_o (rx_stopped)
+  );
+
   // transmit side
   // only tx_en and the mode cross from clk_rx_i, both levels held for many words
   logic       tx_en_request;
@@ -45,7 +71,7 @@ module lane_logic #(
 
   lane_tx u_tx (
     .clk_i    (clk_tx_i),
-    .rst_ni   (rst_tx_ni),
+    .rst_ni   (rst_tx_n),
     .tx_en_i  (tx_en_request),
     .mode_i   (tx_mode),
     .tx_word_i,
@@ -62,7 +88,7 @@ module lane_logic #(
 
   lane_rx_word u_rx_word (
     .clk_i        (clk_rx_i),
-    .rst_ni       (rst_rx_ni),
+    .rst_ni       (rst_rx_n),
     .rx_q_i,
     .word_o       (word),
     .word_valid_o (word_valid)
@@ -70,7 +96,7 @@ module lane_logic #(
 
   lane_prbs_check u_check (
     .clk_i        (clk_rx_i),
-    .rst_ni       (rst_rx_ni),
+    .rst_ni       (rst_rx_n),
     .word_valid_i (word_valid),
     .word_i       (word),
     .error_o      (word_error)
@@ -96,7 +122,7 @@ module lane_logic #(
     .AlignLimitWords (AlignLimitWords)
   ) u_control (
     .clk_i               (clk_rx_i),
-    .rst_ni              (rst_rx_ni),
+    .rst_ni              (rst_rx_n),
     .reg_we_i,
     .reg_addr_i,
     .reg_wdata_i,
@@ -116,8 +142,7 @@ module lane_logic #(
     .margin_i            (margin),
     .narrow_i            (narrow),
     .saturated_i         (trim_even_saturated || trim_odd_saturated),
-    // the receive clock watchdog is not wired yet, so its status bit reads 0
-    .rx_stopped_i        (1'b0),
+    .rx_stopped_i        (rx_stopped),
     .window_o            (window),
     .trim_even_i         (trim_even),
     .trim_odd_i          (trim_odd),
@@ -148,7 +173,7 @@ module lane_logic #(
     .CountWords (CountWords)
   ) u_trim_even (
     .clk_i        (clk_rx_i),
-    .rst_ni       (rst_rx_ni),
+    .rst_ni       (rst_rx_n),
     .run_i        (trim_run),
     .start_i      (start),
     .word_valid_i (word_valid),
@@ -166,7 +191,7 @@ module lane_logic #(
     .CountWords (CountWords)
   ) u_trim_odd (
     .clk_i        (clk_rx_i),
-    .rst_ni       (rst_rx_ni),
+    .rst_ni       (rst_rx_n),
     .run_i        (trim_run),
     .start_i      (start),
     .word_valid_i (word_valid),
@@ -181,7 +206,7 @@ module lane_logic #(
   // trimmed codes moved by the margin search, the trimmed ones kept in the trims
   lane_trim_shift u_shift_even (
     .clk_i       (clk_rx_i),
-    .rst_ni      (rst_rx_ni),
+    .rst_ni      (rst_rx_n),
     .code_i      (trim_even),
     .shift_i     (trim_shift),
     .code_o      (trim_even_o),
@@ -190,7 +215,7 @@ module lane_logic #(
 
   lane_trim_shift u_shift_odd (
     .clk_i       (clk_rx_i),
-    .rst_ni      (rst_rx_ni),
+    .rst_ni      (rst_rx_n),
     .code_i      (trim_odd),
     .shift_i     (trim_shift),
     .code_o      (trim_odd_o),
@@ -204,7 +229,7 @@ module lane_logic #(
     .ScoreWords (ScoreWords)
   ) u_sweep (
     .clk_i        (clk_rx_i),
-    .rst_ni       (rst_rx_ni),
+    .rst_ni       (rst_rx_n),
     .run_i        (sweep_run),
     .start_i      (start),
     .word_valid_i (word_valid),
@@ -225,7 +250,7 @@ module lane_logic #(
   // every change of the delay code, a register write included, walks one code a word
   lane_delay_walk u_delay_walk (
     .clk_i        (clk_rx_i),
-    .rst_ni       (rst_rx_ni),
+    .rst_ni       (rst_rx_n),
     .word_valid_i (word_valid),
     .target_i     (dly_target),
     .code_o       (dly),
@@ -238,7 +263,7 @@ module lane_logic #(
     .MatchWords (MatchWords)
   ) u_align (
     .clk_i        (clk_rx_i),
-    .rst_ni       (rst_rx_ni),
+    .rst_ni       (rst_rx_n),
     .run_i        (align_run),
     .start_i      (start),
     .mission_i    (mission),

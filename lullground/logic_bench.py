@@ -1,4 +1,4 @@
-"""cocotb bench of lane_logic in Icarus, both loops closed around the behavioural link."""
+"""cocotb benches in Icarus: lane_logic with both loops closed around the behavioural link, and lane_prbs_check alone."""
 
 import argparse
 import json
@@ -21,13 +21,23 @@ CASES = (
     + ["route_change", "route_change_in_sweep", "route_change_in_margin", "reset_outputs_known"]
 )
 
+# lane_logic cases of the flow's needs, in a module of their own
+FLOW_CASES = ("tx_half_period_launch", "reset_synchronisers", "rx_clock_stopped")
+
+# unit bench with lane_prbs_check as its toplevel
+PRBS_CHECK_TOP = "lane_prbs_check"
+PRBS_CHECK_CASES = ("prbs_words_pass", "all_zero_word_fails", "all_one_word_fails", "slip_dropped_bit_recovers",
+                    "slip_repeated_bit_recovers", "zero_mission_counts_errors", "history_held_between_words")
+
+ALL_CASES = tuple(CASES) + FLOW_CASES + PRBS_CHECK_CASES
+
 # the cases whose time-out counts as calibration beyond the trim range
 TRIM_RANGE_CASES = ("trim_beyond_range_even", "trim_beyond_range_odd")
 
 # relative run time, for spreading the cases over the simulators; a training is 1
 WEIGHTS = {"route_change": 2, "trimmed_far_slow": 2, "route_change_in_sweep": 1.5, "route_change_in_margin": 1.5,
            "trim_beyond_range_even": 0.1, "trim_beyond_range_odd": 0.1, "driver_disabled": 0.2,
-           "reset_outputs_known": 0.1}
+           "reset_outputs_known": 0.1, "reset_synchronisers": 0.1}
 JOBS_MOST = 4
 
 
@@ -47,6 +57,15 @@ def default_jobs():
     return max(1, min(JOBS_MOST, len(os.sched_getaffinity(0))))
 
 
+def bench_of(name):
+    """Toplevel and cocotb module of a case; a name of no list (the lane bench's train) is a lane_logic case."""
+    if name in FLOW_CASES:
+        return TOP, "flow_cases"
+    if name in PRBS_CHECK_CASES:
+        return PRBS_CHECK_TOP, "prbs_check_cases"
+    return TOP, "bench"
+
+
 def partition(testcases, jobs):
     """The cases in at most jobs groups of about equal run time, each in the order given."""
     groups = [[] for _ in range(max(1, min(jobs, len(testcases))))]
@@ -59,18 +78,31 @@ def partition(testcases, jobs):
     return [sorted(group, key=order.get) for group in groups if group]
 
 
-def _run_part(part, testcases, results, extra_env, root, seed):
+def parts(testcases, jobs):
+    """(toplevel, module, cases) of every simulator run: the main bench's cases spread over jobs runs, each other
+    module's cases in one run of their own."""
+    benches = {}
+    for name in testcases:
+        benches.setdefault(bench_of(name), []).append(name)
+    planned = []
+    for (top, module), names in benches.items():
+        groups = partition(names, jobs) if (top, module) == (TOP, "bench") else [names]
+        planned += [(top, module, group) for group in groups]
+    return planned
+
+
+def _run_part(part, top, module, testcases, results, extra_env, root, seed):
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
     log = part / "simulation.log"
     try:
-        runner.build(sources=sources(root), hdl_toplevel=TOP, build_dir=part / "sim", timescale=("1ns", "1ps"),
+        runner.build(sources=sources(root), hdl_toplevel=top, build_dir=part / "sim", timescale=("1ns", "1ps"),
                      log_file=part / "build.log")
     except (SystemExit, Exception) as error:
-        raise BenchError(f"lane_logic does not build ({error}), see {part / 'build.log'}") from None
+        raise BenchError(f"{top} does not build ({error}), see {part / 'build.log'}") from None
     try:
-        runner.test(test_module="bench", hdl_toplevel=TOP, build_dir=part / "sim", test_dir=part,
+        runner.test(test_module=module, hdl_toplevel=top, build_dir=part / "sim", test_dir=part,
                     testcase=list(testcases), seed=seed, results_xml=str(part / "results.xml"), log_file=log,
                     extra_env={"LULL_RESULTS": str(results), **(extra_env or {})})
     except (SystemExit, Exception) as error:
@@ -92,8 +124,8 @@ def _run_part(part, testcases, results, extra_env, root, seed):
 
 
 def simulate(build, testcases, extra_env=None, root=ROOT, jobs=1):
-    """Builds lane_logic and runs the named cocotb tests in up to jobs Icarus processes, each in a part folder of
-    its own with its own fixed seed; returns {test: passed} from their results files."""
+    """Builds each toplevel and runs the named cocotb tests in up to jobs Icarus processes at once, each in a part
+    folder of its own with its own fixed seed; returns {test: passed} from their results files."""
     build = Path(build).resolve()
     if build.exists():
         shutil.rmtree(build)
@@ -104,11 +136,10 @@ def simulate(build, testcases, extra_env=None, root=ROOT, jobs=1):
         if folder not in sys.path:
             sys.path.insert(0, folder)
 
-    groups = partition(list(testcases), jobs)
-    parts = [build / f"part{index}" for index in range(len(groups))]
-    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
-        running = [pool.submit(_run_part, part, group, results, extra_env, root, 1 + index)
-                   for index, (part, group) in enumerate(zip(parts, groups))]
+    planned = parts(list(testcases), jobs)
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(planned)))) as pool:
+        running = [pool.submit(_run_part, build / f"part{index}", top, module, group, results, extra_env, root, 1 + index)
+                   for index, (top, module, group) in enumerate(planned)]
         outcomes = {}
         for future in running:
             outcomes.update(future.result())
@@ -129,8 +160,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=default_jobs(), help=f"Icarus processes, {JOBS_MOST} at most")
     parser.add_argument("cases", nargs="*", help="a subset of the cases, while working")
     arguments = parser.parse_args(argv)
-    cases = arguments.cases or CASES
-    unknown = sorted(set(cases) - set(CASES))
+    cases = arguments.cases or ALL_CASES
+    unknown = sorted(set(cases) - set(ALL_CASES))
     if unknown:
         parser.error(f"no case {', '.join(unknown)}")
     if not 1 <= arguments.jobs <= JOBS_MOST:

@@ -16,12 +16,12 @@ def fake_run(monkeypatch, tmp_path, outcomes, results):
 
 
 def passing():
-    results = {name: {"misses": []} for name in logic_bench.CASES}
+    results = {name: {"misses": []} for name in logic_bench.ALL_CASES}
     results["reset_outputs_known"]["unknown_outputs"] = 0
     results["trim_beyond_range_even"].update(timeout_due=True, timeout_flagged=True)
     results["trim_beyond_range_odd"].update(timeout_due=True, timeout_flagged=False)
     results["driver_disabled"].update(timeout_due=True, timeout_flagged=True)
-    return {name: True for name in logic_bench.CASES}, results
+    return {name: True for name in logic_bench.ALL_CASES}, results
 
 
 def figures(text):
@@ -88,3 +88,38 @@ def test_jobs_out_of_range(tmp_path):
             assert stop.code == 2
         else:
             raise AssertionError(f"--jobs {jobs} accepted")
+
+
+def test_every_case_runs_once_in_its_own_bench():
+    planned = logic_bench.parts(list(logic_bench.ALL_CASES), 4)
+    names = [name for _, _, group in planned for name in group]
+    assert sorted(names) == sorted(logic_bench.ALL_CASES)
+    for top, module, group in planned:
+        assert all(logic_bench.bench_of(name) == (top, module) for name in group)
+    benches = [(top, module) for top, module, _ in planned]
+    assert benches.count(("lane_logic", "bench")) == 4
+    assert benches.count(("lane_logic", "flow_cases")) == 1
+    assert benches.count(("lane_prbs_check", "prbs_check_cases")) == 1
+    assert logic_bench.bench_of("train") == ("lane_logic", "bench")
+
+
+def test_prbs_check_miss_counts(monkeypatch, tmp_path, capsys):
+    outcomes, results = passing()
+    outcomes["all_zero_word_fails"] = False
+    results["all_zero_word_fails"]["misses"] = ["an all-zero word after prbs7 not flagged"]
+    outcomes["rx_clock_stopped"] = False
+    results["rx_clock_stopped"]["misses"] = ["stopped bit set None transmit cycles after the receive clock stopped"]
+    fake_run(monkeypatch, tmp_path, outcomes, results)
+    out = capsys.readouterr().out
+    assert figures(out)["failures"] == "2"
+    assert "miss: all_zero_word_fails: an all-zero word after prbs7 not flagged" in out
+    assert "miss: rx_clock_stopped: stopped bit set None" in out
+
+
+def test_missing_prbs_check_result_is_a_failure(monkeypatch, tmp_path, capsys):
+    outcomes, results = passing()
+    del results["slip_dropped_bit_recovers"]
+    assert fake_run(monkeypatch, tmp_path, outcomes, results) != 0
+    out = capsys.readouterr().out
+    assert figures(out)["failures"] == "1"
+    assert "miss: slip_dropped_bit_recovers: no result" in out
