@@ -1277,22 +1277,22 @@ therefore loads the same node pairs with the same number of units as before, and
 is unchanged (1,882 MOS devices in the lane deck). Each line keeps the logic's 1 kohm driver and
 its 20 fF of route.
 
-The delay sweep at slow and fast (`signoff sim signoff/lane.toml delay --corner slow`, and fast,
-schematic) against the segmented line in the sign-off run of cac7fc5:
+The delay sweep at tt, slow and fast (`signoff sim signoff/lane.toml delay --corner slow`, and
+likewise, schematic) against the segmented line in the sign-off run of cac7fc5:
 
-==========================  ==============  ==============  ==============  ==============
-figure                      slow, before    slow, after     fast, before    fast, after
-==========================  ==============  ==============  ==============  ==============
-largest step                15.4 ps         14.9 ps         10.2 ps         9.21 ps
-smallest step               13.6 ps         13.6 ps         7.9 ps          7.9 ps
-range, code 0 to 127        1816.8 ps       1816.0 ps       1088.4 ps       1085.5 ps
-insertion delay, code 0                     2264.5 ps                       1113.7 ps
-duty error, worst code                      11.4 ps                         10.1 ps
-==========================  ==============  ==============  ==============  ==============
+==========================  ==========  ==========  ==========  ==========  ==========  ==========
+figure                      tt, before  tt, after   slow,       slow,       fast,       fast,
+                                                    before      after       before      after
+==========================  ==========  ==========  ==========  ==========  ==========  ==========
+largest step                12.2 ps     11.6 ps     15.4 ps     14.9 ps     10.2 ps     9.21 ps
+smallest step               10.3 ps     10.2 ps     13.6 ps     13.6 ps     7.9 ps      7.9 ps
+range, code 0 to 127        1383.8 ps   1381.9 ps   1816.8 ps   1816.0 ps   1088.4 ps   1085.5 ps
+insertion delay, code 0                 1567.2 ps               2264.5 ps               1113.7 ps
+duty error, worst code                  9.4 ps                  11.4 ps                 10.1 ps
+==========================  ==========  ==========  ==========  ==========  ==========  ==========
 
 The larger step at the row boundaries is gone, and the code lines counted every code within
-0.0005 of a unit at both corners, so the sweep's 0.005 check on the count was far from binding.
-The sweep was not run at tt. benches/clock_path.sp
+0.0005 of a unit at every corner, so the sweep's 0.005 check on the count was far from binding. benches/clock_path.sp
 was run at slow on both lines (the segmented one from a copy of commit 7a60cba), with these delays
 and duty errors of y and yb in ps:
 
