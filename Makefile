@@ -66,7 +66,7 @@ blocks: venv
 crossed: venv
 	signoff sim benches/crossed.toml $(BLOCK_BENCHES) -j $(JOBS) --out build/crossed
 
-# one lane bench at a time, because each runs up to three ngspice runs at once
+# one lane bench at a time, because each runs up to two ngspice runs at once
 lane-cold: venv
 	signoff sim benches/crossed.toml lane_long lane_short --corner slow_cold -j 1 --out build/cold
 

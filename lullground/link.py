@@ -492,8 +492,18 @@ class Link:
     @staticmethod
     def _targets(strict, loose, least=1):
         """Centre ranges of every run that lies within a run of the loose reading and spans the strict reading's
-        runs inside it, or at least least codes where it has none."""
+        runs inside it, or at least least codes where it has none.
+
+        An end code that fails on the strict reading may fail in a sweep where the rest of the run passes as on
+        the loose one, which bounds a run that the loose reading leaves open, so those runs are loose runs too.
+        """
+        bounded = loose.margin.copy()
+        for code in (0, CODES - 1):
+            if not strict.passing[code]:
+                bounded[code] = strict.margin[code]
+        edged = Sweep(bounded, loose.cursor).runs()
         strict, loose = strict.runs(), loose.runs()
+        loose += [run for run in edged if run not in loose]
         widest = max((last - first for first, last in strict), default=-1)
         targets = []
         for first, last in loose:

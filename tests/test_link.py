@@ -323,3 +323,22 @@ def test_targets_of_a_run_that_only_the_loose_reading_sees():
 
     # a strict run inside still pins both edges
     assert link.Link._targets(sweep_of([(28, 34)]), sweep_of([(20, 40)]), 6) == [(27.0, 34.0)]
+
+
+def test_targets_count_a_run_bounded_by_an_end_code_that_may_fail():
+    cursor = np.zeros(link.CODES, dtype=int)
+    loose = np.full(link.CODES, -1.0)
+    loose[0:21] = 1.0
+    loose[60:71] = 1.0
+    strict = np.full(link.CODES, -1.0)
+    strict[5:16] = 1.0
+    strict[62:69] = 1.0
+    targets = link.Link._targets(link.Sweep(strict, cursor), link.Sweep(loose, cursor))
+    # codes 1 to 20 pass once code 0 fails, which the loose reading alone leaves open at code 0
+    assert (8.0, 12.5) in targets
+    assert all(low <= high for low, high in targets)
+
+    # with code 0 passing on both readings the run stays open and only the bounded one counts
+    strict[0] = 1.0
+    targets = link.Link._targets(link.Sweep(strict, cursor), link.Sweep(loose, cursor))
+    assert (8.0, 12.5) not in targets

@@ -126,6 +126,9 @@ class Lane:
         # the forwarded clock's word clock runs at the same rate, a fraction of a period later
         await Timer(1300, unit="ps")
         Clock(dut.clk_rx_i, CLOCK_NS, unit="ns").start()
+        self.start_loops()
+
+    def start_loops(self):
         for name in HELD:
             self.held[name] = self.value(name, 1 if name == "rx_term_en_o" else 0)
         cocotb.start_soon(self.transmit())

@@ -41,8 +41,7 @@ class FlowLane(Lane):
         await Timer(1300, unit="ps")
         self.clock_rx = Clock(dut.clk_rx_i, CLOCK_NS, unit="ns")
         self.clock_rx.start()
-        cocotb.start_soon(self.transmit())
-        cocotb.start_soon(self.receive())
+        self.start_loops()
 
     def handle(self, path):
         handle = self.dut
