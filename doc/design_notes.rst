@@ -1564,3 +1564,14 @@ The test that applies the planted checker fault runs the logic bench in a subpro
 runner exits with an error on a failed case when it finds PYTEST_CURRENT_TEST in the environment,
 so the bench stopped before it printed its misses. The test now removes that variable from the
 subprocess's environment.
+
+Margin target left out a run bounded by a failing end code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the half-period launch and the reset synchronisers merged, window_at_code_zero trained at
+code 14 with margin 29, and the bench expected a centre between 57.5 and 77.5. At ±29 the low run
+passes from code 1 up on the loose reading, but its code 0 passes on that reading too, so the run
+is open there and was never a candidate, while the strict reading fails code 0 and has no run at
+all. In the RTL's sweep the noise failed code 0 and passed the rest, which bounds the low run and
+makes it the widest. The link's targets now also count the runs of the loose reading in which an
+end code that fails on the strict reading fails, and the case passes at code 14. The centre rule
+in the RTL is unchanged, and tests/test_link.py holds a case of such an end code.

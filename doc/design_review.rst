@@ -257,3 +257,79 @@ The lane with the slicer's third drawing was read netlist by netlist and its mod
      - A 15 ps step cap with KLU on the lane and pulse decks (no decision changed against a 5 ps reference at slow), the data pulse without the clock driver and with a 71 UI record on the model bench, slicer mismatch samples that measure only the offsets, a delay sweep in one transient, and the unit tests beside the slicer's sign-off.
      - The CI wall time and the time of each stage, printed by .ci/run.
      - yes
+
+Review of the trained lane's logic and its model
+------------------------------------------------
+
+The same reading of the lane with the slicer's third drawing covered the training logic, its cocotb bench and the model at the trained code. The cocotb bench was run with one-line mutations of the RTL in scratch copies, and the model bench's pulse at slow was read at the phase of the trained code. A second reader, who had only the specification and the changed plan, added the last four findings. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Exists
+   * - 36
+     - Long route, slow corner, trained delay code 45: training centred on the middle of the run that passes at the zero threshold, 1,156 ps after launch. The peak-distortion eye is lopsided (open at 0 V from 955 to 1,376 ps, tallest at 1,268 ps), and with the specification's jitter and bounded terms the opening there is 6.3 mV against 23.5 mV at the best phase. The model rows were met only at a phase that the lane never samples.
+     - high
+     - After the trim, training sweeps again with both thresholds moved by +h and -h trim steps about their trimmed codes and searches h for the largest value at which the codes passing at both still form a run as wide as the jitter window (the window register, set by the benches from the corner's delay step). The centre is the middle of that run, and h is kept in the margin register. The model bench trains the RTL on its own model and prints the opening at the trained code.
+     - Rows opening_trained_height and opening_trained_margin on the model bench at slow, the lane benches' trained figures at every corner, cocotb cases lopsided_slow, short_tall_eye and narrow_eye.
+     - yes
+   * - 37
+     - At the end of a slow sweep the delay code went from 127 to 45 in one word, which removes 82 codes of load (about 1.2 ns) at once from the line that clocks the slicers, rx_retimer and rx_demux, whose ck250 is the receive logic's clock.
+     - high
+     - Every change of the delay code walks one code per word (lane_delay_walk), at the start and end of each sweep, between sweeps and on a register write, and a sweep counts its dropped words only after the line has arrived.
+     - The cocotb harness checks on every word of every case that the code moves by one code at most, and the short-route case writes the delay register and follows the walk.
+     - yes, no transistor run of a walk
+   * - 38
+     - All eight bits of the 16:8 stage launched on the rising edge, while tx_serializer takes d0..d3 on the falling edge and d4..d7 on the next rising edge, so each bit had to change 0.5 to 1.5 ns after the edge, and hold buffers at fast would eat the setup margin at slow.
+     - medium
+     - d0..d3 launch on the rising edge and d4..d7 on the falling edge, each half a period before the edge that takes it.
+     - cocotb case tx_half_period_launch (every change of each half timed against the clock), the bench's transmit coroutine reading each half on the serializer's own edge. The flow's timing of these outputs is not built.
+     - yes, the flow is not
+   * - 39
+     - The resets were released straight from the pins, so a release one cycle apart at two flops left both trims idle until the phase limit, which flagged two false trim time-outs.
+     - medium
+     - A two-flop synchroniser in each clock domain (asynchronous assertion, release on that domain's clock) drives every block of the domain.
+     - cocotb case reset_synchronisers, and a synthesis test in which each raw reset reaches only its own synchroniser's two flops. Recovery and removal in the flow are not built.
+     - yes, the flow is not
+   * - 40
+     - With the seven-zeros rule removed, the trim's end-of-range test removed, the farther trim code kept or the error count without reset, the cocotb bench still passed.
+     - medium
+     - A unit bench of lane_prbs_check in Icarus, trim time-outs that must end before the phase limit, the nearer trim code under noise, any unknown output failing every case, the reset case reading every register address, and route changes in the middle of a sweep and of the margin search.
+     - prbs_check_cases (seven cases with lane_prbs_check as toplevel), cocotb cases trim_nearer_short, route_change_in_sweep and route_change_in_margin. Each slip was applied once by hand to a scratch copy: the seven-zeros slip fails none of the lane_logic cases, because the sweep seeds its checker only from a word with a one, and is caught by the unit bench (planted as tests/faults/prbs_check_zero_run_removed.patch); the end-test slip fails both trim-range cases (time-out at the phase limit), the farther-code slip fails four trim cases, and the error-count slip fails reset_outputs_known.
+     - yes
+   * - 41
+     - When clock_rx gave no clock, no phase limit of the receive side could count and busy read high for ever.
+     - medium
+     - A watchdog on the transmit clock counts the cycles since a toggle of the receive clock changed and sets a status bit, which comes straight from a transmit-domain flop into the combinational register read.
+     - cocotb case rx_clock_stopped (the bit read with the receive clock stopped, then mission words after it restarts).
+     - yes
+   * - 42
+     - The margin search runs out of trim range for ordinary offsets: at slow the eye stays six codes wide up to about 40 mV a side, so h reaches 16 to 25 steps, and a slicer trimmed to -12 or +20 hits ±31 while the run is still wide.
+     - high
+     - Each threshold saturates at ±31 and the search goes on, since the other side still narrows the run, and a status bit says that a slicer saturated.
+     - cocotb case trimmed_far_slow (trims of -12 and +20 must centre within one code of the case without offset), and short_tall_eye, where h reaches 31.
+     - yes
+   * - 43
+     - Training ran on the model's own map from code to phase, so a map off by some tens of picoseconds would leave the trained-code row printing the model's figure while the lane sampled elsewhere. The slicer's sampling instant was a constant 40 ps in the bench.
+     - high
+     - The slicer bench and the lane's receiver runs measure the slicer's sampling delay by stepping the data across its clock edge (107.6 ps at tt and 153.8 ps at slow), the clock path fits its step over codes 0, 42, 85 and 127, and every lane run prints its own sampling instant at the trained code against the model's phase.
+     - Row phase_error on lane_long at every corner, benches/slicer.sp (sampling_delay_ps).
+     - yes
+   * - 44
+     - The segmented delay code of rows and fine lines switched sixteen lines at each of its seven row boundaries, so an edge inside the line saw up to sixteen codes of wrong load until all had switched.
+     - medium
+     - Each of the 127 load units has its own line (th0..th126), driven as a full thermometer by the RTL, so every step changes exactly one line.
+     - benches/delay_line.sp (the code lines must count every code), the cocotb harness (a line pattern that is no thermometer is a miss).
+     - yes
+   * - 45
+     - If only the lane bench trained, the trained-code row and a planted fault aimed at it would rerun a whole lane bench after the rows.
+     - medium
+     - The model bench trains the RTL on its own model and prints the trained-code figures, and the planted model faults aim at the model bench.
+     - The model bench's trained figures and the CI wall time printed by .ci/run.
+     - yes
