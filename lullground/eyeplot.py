@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import waveform
+from . import measure, waveform
 
 UI = 500e-12
 
@@ -28,11 +28,31 @@ def fold(t, v, t_first, first_bit, last_bit):
     return grid, np.array(traces)
 
 
-def plot(path, t_first, first_bit, last_bit, png, title):
-    data = waveform.read_wrdata(path, ["v(pad_rx_data)"])
+def sampling_phase(t, ck, t_first, first_bit, last_bit, delay, direction):
+    """Where the slicers sample within a bit at the pad, s after its start: the median over the folded bits of ck's
+    mid-swing crossings in the direction given, plus the slicer's sampling delay, modulo one UI."""
+    level = 0.5 * (np.max(ck) + np.min(ck))
+    if not np.max(ck) - np.min(ck) > 0:
+        raise ValueError("ck does not toggle")
+    edges = measure.crossings(t, ck, level, direction)
+    edges = edges[(edges >= t_first + first_bit * UI) & (edges < t_first + last_bit * UI)]
+    if len(edges) < 2:
+        raise ValueError(f"ck has no {direction} edge within the folded bits")
+    return float(np.median((edges + delay - t_first) % UI))
+
+
+def plot(path, t_first, first_bit, last_bit, png, title, sampling_delay=None):
+    names = ["v(pad_rx_data)"] + (["v(xrx.ck)"] if sampling_delay is not None else [])
+    data = waveform.read_wrdata(path, names)
     grid, traces = fold(data["time"], data["v(pad_rx_data)"], t_first, first_bit, last_bit)
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     axis.plot(grid * 1e12, traces.T * 1e3, color="tab:blue", linewidth=0.4, alpha=0.4)
+
+    # the even slicer samples after a rising edge of ck, the odd one after a falling edge
+    if sampling_delay is not None:
+        for direction, style in (("rise", "-"), ("fall", "--")):
+            phase = sampling_phase(data["time"], data["v(xrx.ck)"], t_first, first_bit, last_bit, sampling_delay, direction)
+            axis.axvline((phase + UI / 2) * 1e12, color="tab:red", linestyle=style, linewidth=0.8)
     axis.set_xlabel("time (ps)")
     axis.set_ylabel("receiver pad (mV)")
     axis.set_title(title, fontsize=9)
@@ -51,8 +71,9 @@ def main(argv=None):
     parser.add_argument("last_bit", type=int)
     parser.add_argument("png")
     parser.add_argument("--title", default="")
+    parser.add_argument("--sampling-delay", type=float, help="slicer's sampling delay, s; marks where each slicer samples")
     args = parser.parse_args(argv)
-    plot(args.record, args.t_first, args.first_bit, args.last_bit, args.png, args.title)
+    plot(args.record, args.t_first, args.first_bit, args.last_bit, args.png, args.title, args.sampling_delay)
 
 
 if __name__ == "__main__":
