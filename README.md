@@ -12,7 +12,7 @@ lull-ground is a ground-referenced die-to-die lane at 2 Gb/s per wire for chiple
  ----->|tx_clkgen  |------+                                                     | +---------+ +----------+ +---------+
        | 2 GHz ring| ph1,3,5,7 +-----------+                                   ck/ckb         |rx_retimer|-|rx_demux |-> q0..q7
        +-----------+---------->| gr_driver |-pad==channel==pad->|clock_rx|->|delay_line|----+----------+ +---------+-> ck250
-                               |  (clock)  |                                dly0..dly6
+                               |  (clock)  |                                th0..th126
                                +-----------+
 ```
 
@@ -159,7 +159,7 @@ Run the unit tests and the whole sign-off, as CI does:
 | rx_term | 68 Ω rppd to ground behind an NMOS switch | pad en vss |
 | slicer | PMOS-input StrongARM against ground, 6-bit signed-magnitude capacitive trim on both integration nodes, exclusive set and reset into a set-reset latch | in ref ck t0..t5 q qb vdd vss |
 | clock_rx | 1 GHz clock receiver of three AC-coupled split-gate inverters and a self-biased squaring inverter, with no cross-coupled pair | pad ck ckb vdd vss |
-| delay_line | inverter chain with switched MOS loads in a segmented thermometer (7 rows of 16 units and 15 fine units), 128 codes, complementary outputs, driven by the logic's decoder | a y yb row0..row6 fine0..fine14 vdd vss |
+| delay_line | inverter chain with 127 switched MOS load units, each on its own line, 128 codes, complementary outputs | a y yb vdd vss th0..th126 |
 | rx_retimer | four static flops that capture each slicer's result a whole clock period after its decision and bring both onto the rising edge of ck | qe qeb qo qob ck ckb re ro vdd vss |
 | rx_demux | two 1:4 demultiplexers with their dividers behind their own clock buffer | re ro ck q0..q7 ck250 vdd vss |
 
@@ -169,35 +169,43 @@ clock_rx takes the forwarded clock, about ±50 mV at the long route's pad, to fu
 
 ![slicer layout](doc/plots/slicer_layout.png)
 
-The delay line has a complementary output yb beside y, because the odd slicer samples on the falling edge of the delayed clock and both slicers take their clock through the same internal buffer. For a code c, row h is high while c[6:4] > h and fine line l is high while c[3:0] > l.
+The delay line has a complementary output yb beside y, because the odd slicer samples on the falling edge of the delayed clock and both slicers take their clock through the same internal buffer. The logic drives the 127 unit lines as a full thermometer, so line k is high while the code is above k and every step of the code changes exactly one line. Unit k sits on node pair k mod 16 of the chain, which spreads each sixteen codes over the whole chain. The supplies come ahead of the unit lines in the port list, because ngspice reads a net named like a parameter (vdd) as that parameter from the hundredth node of an instance line on.
 
 The slicer trim code t5..t0 is signed magnitude. t5 = 1 raises the input threshold, so a slicer that decides one at too low an input is trimmed with t5 = 1.
 
 ## Logic
 
-The logic in logic/ runs at 125 MHz on a 16-bit word, with a 16:8 stage at 250 MHz into tx_serializer and an 8:16 stage from rx_demux. Both 250 MHz clocks come from the analog blocks (ck250 of tx_clkgen and of rx_demux), and each side divides its own word clock. The sequencer is on the receive side, and the transmitter follows its mode through two-flop synchronisers. `make synth` maps it onto the PDK's standard cells with Yosys and fails on any latch or error.
+The logic in logic/ runs at 125 MHz on a 16-bit word, with a 16:8 stage at 250 MHz into tx_serializer and an 8:16 stage from rx_demux. Both 250 MHz clocks come from the analog blocks (ck250 of tx_clkgen and of rx_demux), and each side makes its word rate with an enable that is high in every other cycle. The sequencer is on the receive side, and the transmitter follows its mode through two-flop synchronisers. tx_serializer takes d0..d3 on the falling edge of ck250 and d4..d7 on the next rising edge, so the 16:8 stage launches d0..d3 on the rising edge and d4..d7 on the falling edge, half a period before the edge that takes each half. Each clock domain releases its reset through its own two-flop synchroniser (asserted at once, released on the second edge of that domain's clock). A watchdog on the transmit clock sets a status bit when the receive clock has not toggled for 16 transmit cycles, and the bit comes straight from a transmit-domain flop, so it can be read with the receive clock stopped. `make synth` maps the logic onto the PDK's standard cells with Yosys and fails on any latch or error.
 
 | register | address | width | function |
 |---|---|---|---|
 | route | 0 | 1 | 0 short, 1 long; a change retrains |
 | tx_en | 1 | 1 | data driver enable; the clock driver always runs |
-| trim_even, trim_odd | 2, 3 | 6 each | slicer trim codes |
-| dly | 4 | 7 | delay code |
-| status | 5 | 8 | bit 0 and 1 trim time-out (even, odd), bit 2 sweep time-out, bit 3 aligned, bit 4 trained, bit 5 busy |
+| trim_even, trim_odd | 2, 3 | 6 each | trimmed slicer codes; the slicers carry the trimmed code ± h during the margin search |
+| dly | 4 | 7 | delay code on the line; a write walks there one code a word |
+| status | 5 | 8 | bit 0 and 1 trim time-out (even, odd), 2 sweep time-out, 3 aligned, 4 trained, 5 narrow eye, 6 receive clock stopped, 7 a slicer's threshold saturated |
 | errors | 6 | 16 | saturating count of mission words that fail the PRBS7 check; a write clears it |
-| control | 7 | 1 | writing 1 to bit 0 starts training again |
+| control | 7 | 1 | writing 1 to bit 0 starts training again; bit 0 reads busy |
+| margin | 8 | 5 | vertical margin h that training found, in trim steps |
+| window | 9 | 4 | narrowest run accepted at ±h, in delay codes, 6 after reset |
 
-After reset or a change of route the sequencer trims each slicer with the data driver off and the termination on, so both slicer inputs rest at ground, and searches the code at which ones and zeros are equally likely. A trim that reaches either end of its range without a crossing ends training with its time-out bit set. The sweep then steps the delay code over all 128 codes with PRBS7 running. After each change it drops four words (a change may take about 27 ns to reach the logic's input, against 8 to 20 ns for the transistor path) and scores the code with a self-synchronising PRBS7 check of the rebuilt serial stream. A run of seven or more zeros is an error, the checker seeds only from a word holding a one, and a one-bit slip of PRBS phase between adjacent passing codes is an eye edge. The centre is taken on the widest passing run with a failing code or a slip on each side, and code 127 is never joined to code 0. A sweep in which every code passes without a slip ends in the sweep time-out. The transmitter then sends the 0x00FF word marker, whose 16 rotations all differ, the aligner finds the word boundary, and mission words flow. Each phase has a limit in words.
+Addresses 10 to 15 read 0. Writes to trim_even, trim_odd and dly are ignored while training is busy.
 
-The cocotb bench in tests/logic closes both loops around the behavioural link of lullground/link.py. The link superposes the corner's pulses on the bits sent, samples at phase0 + code × step of the clock path, and decides with each slicer's offset against its trim code, with the transistor path's latency. Its cases are the trim at +30 and -30 mV on each slicer, an offset beyond the trim range on each slicer, the data driver disabled, a passing window that straddles code 0, the short route with a crossing between two codes, single-code eyes at 8 to 20 ns of latency, word alignment from each of the 16 starting rotations with mission words that are not PRBS, a route change that retrains, and a reset test that fails on any unknown output. `python -m lullground.logic_bench` is the command bench `logic`, which prints failures, reset_unknown and timeouts_flagged (the figures logic.failures, logic.reset_unknown and logic.timeouts_flagged of the sign-off rows) and lists each failed case.
+After reset or a change of route the sequencer trims each slicer with the data driver off and the termination on, so both slicer inputs rest at ground, and searches the code at which ones and zeros are equally likely. A trim that reaches either end of its range without a crossing ends training with its time-out bit set, before the phase's limit. The sweep then steps the delay code over all 128 codes with PRBS7 running. After each change it drops four words (a change may take about 27 ns to reach the logic's input, against 8 to 20 ns for the transistor path) and scores the code with a self-synchronising PRBS7 check of the rebuilt serial stream. A run of seven or more zeros is an error, the checker seeds only from a word holding a one, and a one-bit slip of PRBS phase between adjacent passing codes is an eye edge. A passing run needs a failing code or a slip on each side, and code 127 is never joined to code 0. A sweep in which every code passes without a slip, or no run is bounded, ends in the sweep time-out.
+
+The eye is lopsided, so training does not centre on the middle of the run that passes at the zero threshold. It sweeps again with both slicers' thresholds raised by h trim steps about their trimmed codes and then lowered by h, and a code counts only where it passed both. h is searched one bit at a time from 16 down to 1 and kept where the widest bounded run at ±h is at least `window` codes wide. The lane and model benches set the window from the corner's measured delay step, so that it spans the 85.2 ps of total jitter at 1e-12 (0.1 UI of DJ and 2 × 7.03 × 2.5 ps of RJ). Training centres on that run, stores h in the margin register and restores the trimmed codes. A threshold that would pass ±31 stops there, sets the saturated bit, and the search goes on, since the other side still narrows the run. If even h = 1 leaves a run narrower than the window, training centres on the zero-threshold run and sets the narrow-eye bit. Every change of the delay code walks one code a word (lane_delay_walk), at the start and end of each sweep, between sweeps and on a register write, and a sweep counts its dropped words only after the line has arrived. The transmitter then sends the 0x00FF word marker, whose 16 rotations all differ, the aligner finds the word boundary, and mission words flow. Each phase has a limit in words that covers its longest search.
+
+The cocotb bench in tests/logic closes both loops around the behavioural link of lullground/link.py. The link superposes the corner's pulses on the bits sent, samples at phase0 + code × step of the clock path, and decides with each slicer's offset against its trim code, with the transistor path's latency. The expected trained code is the centre of the widest run at the margin that the link's own ±h search finds on its worst and best readings of noise and crosstalk. Its cases are the trim at +30 and -30 mV on each slicer, an offset beyond the trim range on each slicer, the nearer trim code under noise, the data driver disabled, a passing window that straddles code 0, the short route with a crossing between two codes, single-code eyes at 8 to 20 ns of latency, a lopsided eye like the slow corner's that must train within two codes of the model's best phase, the short route's tall eye (h reaches 31), a narrow eye, slicers trimmed to -12 and +20 that must centre within a code of the same eye without offset, word alignment from each of the 16 starting rotations, route changes during training, in the middle of a sweep and in the middle of the margin search, and a reset test that reads every register address. Every case fails on an unknown output after reset and on a delay code that moves by more than one code between words. Three cases of lane_logic check the half-period launch, the reset synchronisers and the watchdog, and a unit bench with lane_prbs_check as its toplevel checks that all-zero and all-one words fail, PRBS7 words pass, a one-bit slip recovers within seven bits, and an all-zero mission stream counts errors. `python -m lullground.logic_bench` runs them in up to four Icarus processes and is the command bench `logic`, which prints failures, reset_unknown and timeouts_flagged (the figures logic.failures, logic.reset_unknown and logic.timeouts_flagged of the sign-off rows, the last counting the two trim-range cases) and lists each failed case.
 
 ## Budget model
 
 lullground/model.py runs peak-distortion analysis on the victim's pulse (the worst ones and zeros picked cursor by cursor at each phase), takes the aggressor's peak-distortion sum as crosstalk, shifts the eye's edges by dual-Dirac jitter (DJ plus 2 Q(BER) times RJ), and subtracts the bounded terms (offset, crosstalk, Q times the noise and the slicer's unresolved band) from both inner levels. lullground/blocks.py makes its pulses at the corner: the transistor transmitter (tx_clkgen, tx_serializer and the data gr_driver, with the clock driver's window gates as the load on the odd phases) sends a lone one and then all zeros through the channel to a pad with pad_esd, rx_term and two slicers, and the pulse is half the difference (model.victim_pulse, a pure function tested on records of known levels). The model bench records 71 UI after the launch edge and the lane benches 101 UI, because their superposition and training sum the record as it is. The cursor sums add the geometric remainder of a fit to the record's last 30 UI, since the post-cursors decay with a time constant of about 35 UI, and the model bench prints it as tail_mv. If the short run that predicts tx_clkgen's word-clock phase disagrees with the pulse runs, as it did at ss, 1.14 V, -40 °C, both pulse runs are made again at the phase that the all-zeros run showed. The aggressor's far-end pulse comes from a run of its own with the victim's driver holding a zero, and the slicer's band from a bisection of its input with a 1 GHz clock. The pulse files carry their corner, route, time step, UI and sample count, and a truncated or garbled file is refused. `python -m lullground.lane model` is the model bench.
 
+The model prints its opening at two phases, each in seconds after the launch edge of the sampled bit. The best phase is where the jittered eye is tallest, and the specification's rows model_opening_height and model_opening_width are taken there. The trained phase is where the lane samples: the model bench also measures the slicer's threshold, trim step and sampling delay and the clock path's phase and step, trains the RTL on its own model in Icarus (`python -m lullground.train`) and prints the opening at the trained code (model.opening_trained_mv, at least 10 mV at slow) and the distance from the trained phase to the nearer edge of the opening (model.opening_trained_ui, at least 0.1 UI at slow, half the specification's width). The phase of delay code c is the clock path's phase at code 0 plus c times its step, taken modulo one UI onto the eye (model.opening_at). The edges of the opening are where both levels clear 0 V by the bounded terms, each moved inwards by half the total jitter, as for the opening's width. At every corner the tallest phase lies only about 0.05 UI from the late edge of the opening, so the margin search, which centres between the edges at ±h, gives the larger distance.
+
 ## Lane bench
 
-`python -m lullground.lane long|short` is the command bench of `lane_long` and `lane_short`. It reads the corner's model header and the blocks' netlist from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and runs in `$SIGNOFF_DIR`. At its corner it first measures what the link needs: the slicer's threshold and trim step, the clock path's phase and delay step, and the victim and aggressor pulses. It trains the RTL on that link in Icarus (`python -m lullground.train`), then runs the whole transistor lane with the trained trim codes and the decoded delay lines. Eight PRBS7 streams (serial bit 8n+k on dk) and the 2 GHz clock come from bench sources with 50 Ω source resistance and 50 ps edges, and every static control comes through 1 kΩ. On the long route a neighbouring lane is a bench source running PRBS9 at the same levels into the coupled aggressor line, whose far end has its own rx_term and pad_esd. Every net between blocks carries an estimated wire capacitance. The capture register of the logic is reduced to the gate load that its flops present. The bench counts received bits on the receive word clock's own edges, searches the latency on both sides, compares at least 254 bits after settling, and prints errors, bits compared, the PRBS7 eye at the receiver pad with its centre against 0 V, the model's eye on the same bits, and the energy per bit of each supply group over two whole PRBS7 periods.
+`python -m lullground.lane long|short` is the command bench of `lane_long` and `lane_short`. It reads the corner's model header and the blocks' netlist from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and runs in `$SIGNOFF_DIR`. At its corner it first measures what the link needs: the slicer's threshold, trim step and sampling delay, the clock path's phase and delay step, and the victim and aggressor pulses. It trains the RTL on that link in Icarus (`python -m lullground.train`, with the window register set from the delay step), then runs the whole transistor lane with the trained trim codes and the trained code's 127 unit lines. Eight PRBS7 streams (serial bit 8n+k on dk) and the 2 GHz clock come from bench sources with 50 Ω source resistance and 50 ps edges, and every static control comes through 1 kΩ. On the long route a neighbouring lane is a bench source running PRBS9 at the same levels into the coupled aggressor line, whose far end has its own rx_term and pad_esd. Every net between blocks carries an estimated wire capacitance. The capture register of the logic is reduced to the gate load that its flops present. The bench counts received bits on the receive word clock's own edges, searches the latency on both sides, compares at least 254 bits after settling, and prints errors, bits compared, the PRBS7 eye at the receiver pad with its centre against 0 V, the model's eye on the same bits, and the energy per bit of each supply group over two whole PRBS7 periods. It also prints the model's opening at its trained code from its own pulse, and its own sampling instant at that code: the even slicer's clock crossing against the launch of the bit it samples (a rising edge of ph2), modulo one UI, plus the slicer's sampling delay, less the model's phase for that code (lane_long.phase_error_ps, within 10 ps either way at every corner, the centring budget). The slicer's sampling delay is measured by stepping a 100 mV data step across its clock edge and bisecting the step's place for the flip of the decision, and the clock path's step is fitted over codes 0, 42, 85 and 127 of one run.
 
 | supply group | blocks |
 |---|---|
