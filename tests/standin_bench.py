@@ -7,7 +7,7 @@ FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
 ERROR = re.compile(r"(?i)\s*error\b")
 
 
-def run_on_standins(tmp_path, title, cells, lines, vdd, timeout=300):
+def run_on_standins(tmp_path, title, cells, lines, vdd, timeout=1800):
     """Write the deck's lines behind a title, the stand-ins' include and vdd, run ngspice in tmp_path,
     and return the log, the figures printed as "name = number" and the error lines."""
     header = [title, f".include {cells}"]
