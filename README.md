@@ -18,27 +18,34 @@ lull-ground is a ground-referenced die-to-die lane at 2 Gb/s per wire for chiple
 
 ## Results
 
-All figures below come from ngspice 45 with the PDK's models, junction areas from the PDK's own calculation and the wire loads estimated in the cells and the lane deck. The slicer is drawn and extracted (capacitance only) in every run, and every other block is simulated from its schematic. The lane figures come from the lane benches of the sign-off configuration (`make lane-long CORNER=tt`, which runs `signoff sim signoff/lane.toml lane_long --corner tt`, and likewise lane_short and the other corners). Each lane run trains the logic in Icarus on the model of that corner's blocks and runs the transistor lane with the trained codes. The lane, model and slicer figures below are from one whole sign-off run (`bash .ci/run` on a fresh clone of commit cac7fc5, with the slicer's third drawing, the split-gate clock_rx and a 15 ps step cap with KLU in the lane and pulse decks), in which each lane run simulated 328 bits and compared those after settling and the lane's latency.
+All figures below come from ngspice 45 with the PDK's models, junction areas from the PDK's own calculation and the wire loads estimated in the cells and the lane deck. The slicer is drawn and extracted (capacitance only) in every run, and every other block is simulated from its schematic. The lane figures come from the lane benches of the sign-off configuration (`make lane-long CORNER=tt`, which runs `signoff sim signoff/lane.toml lane_long --corner tt`, and likewise lane_short and the other corners). Each lane run trains the logic in Icarus on the model of that corner's blocks, with the margin search, and runs the transistor lane with the trained codes. The lane, model and slicer figures below are from one whole sign-off run (`bash .ci/run` on a fresh clone of commit 14128b8, with the full-thermometer delay line, the measured sampling delay and a 15 ps step cap with KLU in the lane and pulse decks), in which each lane run simulated 328 bits and compared those after settling and the lane's latency.
 
 | figure (lane_long, long route) | tt | slow | fast | limit |
 |---|---|---|---|---|
-| PRBS7 errors / bits compared | 0 / 270 | 0 / 273 | 0 / 270 | 0, at least 254 bits |
-| eye height at the receiver pad | 96.0 mV | 102.1 mV | 105.1 mV | 80 mV at slow |
-| eye width at the receiver pad | 0.86 UI | 0.83 UI | 0.85 UI | 0.5 UI at slow |
-| eye centre against 0 V | -0.2 mV | +3.3 mV | -2.6 mV | reported |
-| model eye height, same bits, no jitter or noise | 99.5 mV | 104.1 mV | 103.8 mV | |
+| PRBS7 errors / bits compared | 0 / 272 | 0 / 273 | 0 / 269 | 0, at least 254 bits |
+| eye height at the receiver pad | 96.3 mV | 102.0 mV | 102.9 mV | 80 mV at slow |
+| eye width at the receiver pad | 0.86 UI | 0.83 UI | 0.86 UI | 0.5 UI at slow |
+| eye centre against 0 V | +1.3 mV | +2.2 mV | +1.1 mV | reported |
+| model eye height, same bits, no jitter or noise | 99.5 mV | 104.1 mV | 103.9 mV | |
 | model eye width, same bits | 0.90 UI | 0.89 UI | 0.89 UI | |
-| height and width error of the model | 3.7 %, 5.7 % | 1.9 %, 7.4 % | 1.3 %, 4.3 % | 20 % |
+| height and width error of the model | 3.4 %, 5.3 % | 2.1 %, 7.3 % | 0.9 %, 3.4 % | 20 % |
 | data-path energy, swing rail included | 3.19 pJ/bit | 2.82 pJ/bit | 3.68 pJ/bit | 10 pJ/bit at tt (stretch 6) |
 | clock driver with its swing rail | 2.26 pJ/bit | 1.98 pJ/bit | 2.63 pJ/bit | reported |
 | clock receiver | 0.36 pJ/bit | 0.28 pJ/bit | 0.47 pJ/bit | reported |
-| delay line | 0.30 pJ/bit | 0.27 pJ/bit | 0.35 pJ/bit | reported |
+| delay line | 0.42 pJ/bit | 0.27 pJ/bit | 0.46 pJ/bit | reported |
 | trained trim codes (even, odd) | 0, 0 | -1, -1 | +1, +1 | |
-| trained delay code | 22 | 30 | 32 | |
+| trained delay code, margin h, window | 117, 17, 8 codes | 28, 18, 6 codes | 101, 14, 10 codes | |
+| model's phase at the trained code, after launch | 1,077 ps | 1,246 ps | 979 ps | |
+| model opening at 1e-12 at the trained code, from the lane's own pulse | 22.5 mV, 0.081 UI to the nearer edge | 19.7 mV, 0.101 UI | 17.2 mV, 0.038 UI | 10 mV and 0.1 UI at slow |
+| slicer's sampling delay after ck (measured by the bench) | 107.3 ps | 153.8 ps | 75.2 ps | |
+| sampling instant at the trained code less the model's phase | -1.1 ps | -1.2 ps | -0.7 ps | ±10 ps |
+| ck duty error with the lane's loads, codes 0, 42, 85 and 127 | 16.0 ps | 11.2 ps | 6.5 ps | reported |
 | MOS devices | 1,882 | 1,882 | 1,882 | |
-| CPU seconds per simulated bit of the lane deck | 4.3 | 3.4 | 4.7 | |
+| CPU seconds per simulated bit of the lane deck | 4.9 | 3.7 | 5.5 | |
 
-The short route at the typical corner (lane_short): 0 errors in 271 bits compared, a pad eye of 375.8 mV and 0.93 UI centred 1.5 mV above 0 V, 3.12 pJ/bit in the data path, 2.22 pJ/bit in the clock driver, 0.31 in the clock receiver and 0.35 in the delay line, trained trim codes -1 and -1 and delay code 66, 1,881 MOS devices and 4.1 CPU s per simulated bit.
+The delay line's energy at tt and fast rose from 0.30 and 0.35 pJ/bit because training now lands at codes 117 and 101, which load the line with more units than the codes 22 and 32 of the zero-threshold centre.
+
+The short route at the typical corner (lane_short): 0 errors in 271 bits compared, a pad eye of 375.5 mV and 0.93 UI centred 1.3 mV above 0 V, 3.12 pJ/bit in the data path, 2.22 pJ/bit in the clock driver, 0.31 in the clock receiver and 0.35 in the delay line, trained trim codes -1 and -1, delay code 60 at the largest margin (h = 31, where a threshold saturates, as the short route's tall eye allows), a sampling instant 0.16 ps before the model's phase, 1,881 MOS devices and 4.7 CPU s per simulated bit.
 
 A run of a few hundred bits shows that the lane carries data. It proves no low error rate, and ngspice's devices are silent in transient, so no noise is in these runs.
 
@@ -46,12 +53,15 @@ A run of a few hundred bits shows that the lane carries data. It proves no low e
 |---|---|---|---|---|
 | opening at 1e-12, height | 24.1 mV | 22.2 mV | 20.4 mV | 10 mV at slow |
 | opening at 1e-12, width | 0.350 UI | 0.326 UI | 0.327 UI | 0.2 UI at slow |
+| best phase, after the launch edge | 1,089 ps | 1,267 ps | 973 ps | |
+| opening at 1e-12 at the trained code (28 at slow, 1,246 ps), height | | 19.7 mV | | 10 mV at slow |
+| the same, distance from the trained phase to the nearer edge | | 0.101 UI | | 0.1 UI at slow |
 | peak-distortion eye, no jitter | 85.6 mV | 85.7 mV | 81.3 mV | |
 | crosstalk term, each level | 6.1 mV | 6.2 mV | 6.0 mV | |
 | slicer term, each level | 0.12 mV | 1.21 mV | 0.04 mV | |
 | cursors past the record (tail's remainder), at the best phase | 1.48 mV | 1.21 mV | 1.65 mV | |
 
-The model's openings are estimates at an error rate of 1e-12 with 0.1 UI peak-to-peak DJ, 2.5 ps rms RJ, 1 mV rms noise and 15 mV of offset, on pulses from the blocks at the corner. They are taken at the best phase, which at slow lies 1,267 ps after the pulse's launch edge. The lane samples at its trained delay code instead, and the model's opening there is not yet computed. The slow column comes from the model bench of the sign-off run above. The tt and fast columns come from model bench runs of the same pulse code with a 10 ps step cap (`signoff sim signoff/lane.toml model --corner tt` and `--corner fast`), made before the step was changed, whose slow run gave 22.5 mV and 0.327 UI against 22.2 mV and 0.326 UI with the 15 ps cap.
+The model's openings are estimates at an error rate of 1e-12 with 0.1 UI peak-to-peak DJ, 2.5 ps rms RJ, 1 mV rms noise and 15 mV of offset, on pulses from the blocks at the corner. The first rows are taken at the best phase, where the jittered eye is tallest, and the trained rows at the phase of the delay code that the logic trains on the model bench's own model (margin h = 18 trim steps, window 6 codes). The slow column comes from the model bench of the sign-off run above, which took 983 CPU s. The tt and fast best-phase columns come from model bench runs of the same pulse code with a 10 ps step cap (`signoff sim signoff/lane.toml model --corner tt` and `--corner fast`), made before the step was changed, whose slow run gave 22.5 mV and 0.327 UI against 22.2 mV and 0.326 UI with the 15 ps cap, and their best phases from later runs of the model bench with the 15 ps cap. At tt and fast the trained figures are in the lane table above: the margin search lands 0.081 and 0.038 UI from the nearer edge there, under the 0.1 UI that the row holds at slow only. Why the centre of the run at ±h falls nearer an edge of the opening at those corners was not studied.
 
 | block figure (`make blocks`; schematic, the slicer extracted) | tt | slow | fast | limit |
 |---|---|---|---|---|
