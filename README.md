@@ -65,16 +65,17 @@ The model's openings are estimates at an error rate of 1e-12 with 0.1 UI peak-to
 
 | block figure (`make blocks`; schematic, the slicer extracted) | tt | slow | fast | limit |
 |---|---|---|---|---|
-| delay step, largest (benches/delay_line.sp) | 12.2 ps | 15.4 ps | 10.2 ps | 20 ps |
-| delay range, code 0 to 127 | 1384 ps | 1817 ps | 1088 ps | 500 ps, 1020 ps at fast |
-| delay step, smallest | 10.3 ps | 13.6 ps | 7.9 ps | 0 ps (monotonic) |
-| clock-path duty-cycle error (benches/clock_path.sp) | 10.5 ps | 6.9 ps | 4.7 ps | 25 ps |
+| delay step, largest (benches/delay_line.sp) | 11.6 ps | 14.9 ps | 9.21 ps | 20 ps |
+| delay range, code 0 to 127 | 1382 ps | 1816 ps | 1086 ps | 500 ps, 1020 ps at fast |
+| delay step, smallest | 10.2 ps | 13.6 ps | 7.9 ps | 0 ps (monotonic) |
+| clock-path duty-cycle error (benches/clock_path.sp) | 10.5 ps | 9.4 ps | 7.9 ps | 25 ps |
 | rx_retimer wrong bits at 100 and 20 mV, swapped pairs (benches/rx_retimer.sp) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 |
 | rx_retimer setup slack of E1 and O1 | 402, 425 ps | 344, 349 ps | 434, 441 ps | |
 | slicer offset at code 0, no mismatch (benches/slicer.sp, extracted slicer) | +0.25 mV | +2.1 mV | -2.25 mV | |
 | slicer trim range, smaller excursion, extracted | 77.2 mV | 65.2 mV | 92.3 mV | 50 mV |
 | slicer decision at +5 and -5 mV, ck to outr - outi at half the supply, extracted | 419, 418 ps | 598, 591 ps | 286, 286 ps | 450 ps at slow |
 | slicer ck to q settled, extracted | 441 ps | 616 ps | 303 ps | 550 ps at slow |
+| slicer sampling delay after ck, even and odd slicer, extracted | 107.6, 107.6 ps | 153.8, 153.1 ps | 75.3, 75.2 ps | |
 | slicer inputs not decided before ck falls, half band, extracted | 0 mV | 0.125 mV | 0 mV | |
 | slicer energy per decision, extracted | 321 fJ | 263 fJ | 369 fJ | |
 | slicer offset after trim, worse slicer, 30 mismatch samples, extracted | 3.25 mV at most | | | 15 mV (stretch 8) |
@@ -98,7 +99,7 @@ clock_rx at each corner and crossing, from a 50 mV clock at the pad through 50 �
 | ss, 1.14 V, 125 °C, fast passives | 19.1 | 4.5 mV | 4.4 ps | 239 ps | 0.310 pJ/bit |
 | ff, 1.26 V, -40 °C, slow passives | 62.0 | 0.24 mV | 9.4 ps | 135 ps | 0.415 pJ/bit |
 
-The clock path of clock_rx and delay_line (benches/clock_path.sp, schematic) has a duty error of 10.5, 6.9 and 4.7 ps at tt, slow and fast and of 16.7, 13.5, 11.5 and 8.2 ps at the four crossings in the order of the table, against 25 ps. Over 30 fixed-seed mismatch samples at tt (benches/clock_duty.sp, row clock_duty_mismatch) it ranges from 0.74 to 35.9 ps, and 4 samples exceed 25 ps. ck at clock_rx's output stays within 7.2 ps, and the spread comes from the delay line's inverter chain (see `signoff/pending`, three attempts recorded).
+The clock path of clock_rx and delay_line (benches/clock_path.sp, schematic) has a duty error of 10.5, 9.4 and 7.9 ps at tt, slow and fast with the full-thermometer line, against 6.9 and 4.7 ps at slow and fast with the segmented one, whose run at the four crossings gave 16.7, 13.5, 11.5 and 8.2 ps in the order of the table (not run again), against 25 ps. The rise at slow and fast is at code 127 and was not traced. Over 30 fixed-seed mismatch samples at tt (benches/clock_duty.sp, row clock_duty_mismatch) it ranges from 0.72 to 35.7 ps in the sign-off run above, and 4 samples exceed 25 ps. ck at clock_rx's output stays within 7.2 ps, and the spread comes from the delay line's inverter chain (see `signoff/pending`, three attempts recorded).
 
 At the crossings of the specification's ranges (`make crossed`, each block testbench run once outside CI, schematic), every block works, with two exceptions in the drawn and extracted slicer (benches/slicer.sp in benches/crossed.toml). rx_retimer's testbench ramps its supplies as the lane does and carries its 128 bits with no error at every crossing.
 
@@ -111,7 +112,7 @@ At the crossings of the specification's ranges (`make crossed`, each block testb
 
 The whole lane runs at ss, 1.14 V, -40 °C too (`make lane-cold`, schematic blocks with the extracted slicer, commit 7d8dfde with the 10 ps step). lane_long carried 267 compared bits of 328 simulated with no error, with a pad eye of 103.5 mV and 0.85 UI and the model within 3.0 % and 6.7 % of it, and lane_short 267 bits with no error and a pad eye of 351 mV and 0.90 UI. The 128-code delay sweep was not run at the crossed corners. Each failure is listed in `signoff/pending`.
 
-The logic's cocotb bench runs 26 cases around the behavioural link. Its run through `signoff sim signoff/lane.toml logic` reported 0 failures, 0 outputs unknown after reset, and 3 calibration cases that ended in a flagged time-out (trim beyond range on each slicer, and the data driver disabled).
+The logic's benches run 43 cases: 33 of lane_logic around the behavioural link, 3 of lane_logic for the flow's needs and 7 of lane_prbs_check alone. In the sign-off run above the logic bench reported 0 failures, 0 outputs unknown after reset, and 2 calibration cases that ended in a flagged time-out (trim beyond range on each slicer).
 
 ![eye, long route, tt](doc/plots/eye_long_tt.png) ![eye, long route, slow](doc/plots/eye_long_slow.png) ![eye, short route, tt](doc/plots/eye_short_tt.png)
 
@@ -130,7 +131,7 @@ Run the unit tests and the whole sign-off, as CI does:
 
     make check
 
-`make check` draws the slicer (`make slicer-layout`, which writes build/layout/slicer.gds), runs `pytest` on `tests/` beside `signoff run signoff/slicer.toml` (the drawn slicer), then runs `signoff run signoff/lane.toml`, and prints the open items and the start of each stage. On 8 cores a whole run on a fresh clone of commit cac7fc5 took 44 minutes: 29 s for the Python environment, 4 minutes for the unit tests beside the slicer's sign-off, 36.5 minutes for the lane configuration's rows and 3.3 minutes for its planted faults. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
+`make check` draws the slicer (`make slicer-layout`, which writes build/layout/slicer.gds), runs `pytest` on `tests/` beside `signoff run signoff/slicer.toml` (the drawn slicer), then runs `signoff run signoff/lane.toml`, and prints the open items and the start of each stage. On 8 cores a whole run on a fresh clone of commit 14128b8 took 71 minutes: 43 s for the Python environment, 10.3 minutes for the unit tests beside the slicer's sign-off, 51 minutes for the lane configuration's rows and 9.3 minutes for its planted faults. The lane rows grew from 36.5 minutes and the faults from 3.3 minutes in the run of cac7fc5 because every model and lane bench now also runs the slicer's sampling-delay search, the clock path at four codes and a training with the margin search. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
 
 | target | what it runs |
 |---|---|
