@@ -116,7 +116,7 @@ The logic's benches run 43 cases: 33 of lane_logic around the behavioural link, 
 
 ![eye, long route, tt](doc/plots/eye_long_tt.png) ![eye, long route, slow](doc/plots/eye_long_slow.png) ![eye, short route, tt](doc/plots/eye_short_tt.png)
 
-The eye plots are made by `python -m lullground.eyeplot` from the records of the lane runs of the sign-off run above (bits 40 to 299 at the pad, 39 to 299 at slow).
+The eye plots are made by `python -m lullground.eyeplot` from the records of the lane runs of the sign-off run above (bits 40 to 299 at the pad, 39 to 299 at slow). The red lines mark where the even slicer (solid) and the odd slicer (dashed) sample at the trained code, from ck's crossings in the same record plus the slicer's sampling delay that the lane bench measured, placed on the bit boundaries of the pad.
 
 ## Running
 
