@@ -73,12 +73,14 @@ lane-cold: venv
 step-study: venv slicer-layout
 	signoff sim benches/step_study.toml step_study --corner slow --out build/step_study
 
+# the PDK's PCell library writes its preprocessed modules under TMPDIR by fixed names, so two
+# drawings at once (the planted layout faults) each need a folder of their own
 slicer-layout:
-	mkdir -p build/layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/slicer.py -rd out=build/layout/slicer.gds
+	mkdir -p build/layout/tmp
+	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/slicer.py -rd out=build/layout/slicer.gds
 
 slicer-plot: slicer-layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
+	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
 
 clean:
 	rm -rf build
