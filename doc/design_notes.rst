@@ -1575,3 +1575,12 @@ all. In the RTL's sweep the noise failed code 0 and passed the rest, which bound
 makes it the widest. The link's targets now also count the runs of the loose reading in which an
 end code that fails on the strict reading fails, and the case passes at code 14. The centre rule
 in the RTL is unchanged, and tests/test_link.py holds a case of such an end code.
+
+Two slicer drawings raced on one temporary file
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In one CI run the slicer's planted fault trim_sign_reversed failed to build: the PDK's PCell
+library writes each preprocessed PCell module to a file of fixed name under the temporary folder
+(bondpad_code_pre.py and the like), loads it and deletes it, and the two planted layout faults
+draw the slicer at the same time, so one drawing deleted the file that the other was loading. The
+earlier runs had passed by their timing. `make slicer-layout` and `make slicer-plot` now point
+TMPDIR at build/layout/tmp of their own tree, so each drawing has its own folder.
