@@ -131,7 +131,7 @@ Run the unit tests and the whole sign-off, as CI does:
 
     make check
 
-`make check` draws the slicer (`make slicer-layout`, which writes build/layout/slicer.gds), runs `pytest` on `tests/` beside `signoff run signoff/slicer.toml` (the drawn slicer), then runs `signoff run signoff/lane.toml`, and prints the open items and the start of each stage. On 8 cores a whole run on a fresh clone of commit 14128b8 took 71 minutes: 43 s for the Python environment, 10.3 minutes for the unit tests beside the slicer's sign-off, 51 minutes for the lane configuration's rows and 9.3 minutes for its planted faults. The lane rows grew from 36.5 minutes and the faults from 3.3 minutes in the run of cac7fc5 because every model and lane bench now also runs the slicer's sampling-delay search, the clock path at four codes and a training with the margin search. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
+`make check` draws the slicer (`make slicer-layout`, which writes build/layout/slicer.gds), runs `pytest` on `tests/` beside `signoff run signoff/slicer.toml` (the drawn slicer), then runs `signoff run signoff/lane.toml`, and prints the open items and the start of each stage. On 8 cores a whole run on a fresh clone of commit 91f0b10 took 64 minutes: 45 s for the Python environment, 10.2 minutes for the unit tests beside the slicer's sign-off, 45 minutes for the lane configuration's rows and 7.6 minutes for its planted faults, with every figure of the lane and model benches the same as in the run of 14128b8, which took 71 minutes on a machine loaded with other runs. The lane rows grew from 36.5 minutes and the faults from 3.3 minutes in the run of cac7fc5 because every model and lane bench now also runs the slicer's sampling-delay search, the clock path at four codes and a training with the margin search. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
 
 | target | what it runs |
 |---|---|
