@@ -664,7 +664,7 @@ def trained_codes(corner, route, shape, threshold, trim_step, path):
 
 def trained_figures(shape, training, path, slicer):
     """Model opening at the trained delay code, whose phase is the clock path's at code 0 plus a step a code."""
-    opening = model.opening_at(shape, path.launch_phase + training.delay * path.step, model.Assumptions(), slicer)
+    opening = model.opening_at(shape, path.phase(training.delay), model.Assumptions(), slicer)
     return {"opening_trained_mv": opening.height * 1e3, "opening_trained_ui": opening.margin,
             "trained_phase_ps": opening.phase * 1e12, "margin_steps": training.margin, "window_codes": training.window}
 

@@ -121,11 +121,13 @@ class Lane:
         dut.clk_tx_i.value = 0
         dut.clk_rx_i.value = 0
         await Timer(1, unit="ns")
-        Clock(dut.clk_tx_i, CLOCK_NS, unit="ns").start()
+        self.clock_tx = Clock(dut.clk_tx_i, CLOCK_NS, unit="ns")
+        self.clock_tx.start()
 
         # the forwarded clock's word clock runs at the same rate, a fraction of a period later
         await Timer(1300, unit="ps")
-        Clock(dut.clk_rx_i, CLOCK_NS, unit="ns").start()
+        self.clock_rx = Clock(dut.clk_rx_i, CLOCK_NS, unit="ns")
+        self.clock_rx.start()
         self.start_loops()
 
     def start_loops(self):

@@ -1,5 +1,4 @@
 import cocotb
-from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, First, ReadOnly, RisingEdge, Timer, ValueChange
 from cocotb.utils import get_sim_time
 
@@ -21,27 +20,7 @@ RX_BLOCKS = ("u_rx_word.rst_ni", "u_check.rst_ni", "u_control.rst_ni", "u_trim_e
 
 
 class FlowLane(Lane):
-    """Lane whose clocks can be stopped and started again."""
-
-    async def start(self):
-        dut = self.dut
-        dut.rst_tx_ni.value = 0
-        dut.rst_rx_ni.value = 0
-        dut.tx_word_i.value = 0
-        dut.rx_q_i.value = 0
-        dut.reg_we_i.value = 0
-        dut.reg_addr_i.value = STATUS
-        dut.reg_wdata_i.value = 0
-
-        dut.clk_tx_i.value = 0
-        dut.clk_rx_i.value = 0
-        await Timer(1, unit="ns")
-        self.clock_tx = Clock(dut.clk_tx_i, CLOCK_NS, unit="ns")
-        self.clock_tx.start()
-        await Timer(1300, unit="ps")
-        self.clock_rx = Clock(dut.clk_rx_i, CLOCK_NS, unit="ns")
-        self.clock_rx.start()
-        self.start_loops()
+    """Lane whose signals inside lane_logic are read by their paths."""
 
     def handle(self, path):
         handle = self.dut
