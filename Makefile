@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: all venv test signoff check channels plots lane-long lane-short lane-cold model logic synth blocks crossed step-study slicer-layout slicer-plot clean
+.PHONY: all venv test signoff check channels plots lane-long lane-short lane-cold model logic synth blocks crossed step-study slicer-layout slicer-plot clean datasheet eye-long-fast training-trace
 
 BLOCK_BENCHES := tx_clkgen tx_serializer gr_driver_pulse pad_esd slicer clock_rx delay_line clock_path rx_retimer rx_demux
 
@@ -84,3 +84,30 @@ slicer-plot: slicer-layout
 
 clean:
 	rm -rf build
+
+# the sign-off run's folder (signoff leaves lane/ and slicer/ there) and its name, such as "CI run of 91f0b10"
+RUN ?= build/signoff
+RUN_NAME ?=
+LONG_RUN ?=
+LONG_RUN_NAME ?=
+
+define need_run_name
+$(if $(RUN_NAME),,$(error set RUN_NAME to the name of the run in $(RUN), such as RUN_NAME="CI run of 91f0b10"))
+endef
+
+datasheet: venv
+	$(need_run_name)
+	$(PY) -m lullground.datasheet $(RUN)/lane/report.json $(RUN)/slicer/report.json --run "$(RUN_NAME)" \
+		$(if $(LONG_RUN),--long-run $(LONG_RUN) --long-run-name "$(LONG_RUN_NAME)") -o doc/datasheet.rst
+
+eye-long-fast: venv
+	$(need_run_name)
+	$(PY) -m lullground.runplots eye $(RUN)/lane lane_long fast doc/plots/eye_long_fast.png --run-name "$(RUN_NAME)"
+
+# one training of the RTL on the model of lane_long at slow, from the run's own link parameters and pulse
+training-trace: venv
+	$(need_run_name)
+	mkdir -p build/trace
+	LULL_TRACE=$(CURDIR)/build/trace/training_slow.csv $(PY) -m lullground.train $(RUN)/lane/spec/lane_long/slow/train.json --build build/trace/train
+	$(PY) -m lullground.runplots trace build/trace/training_slow.csv doc/plots/training_trace.png \
+		--title "training on the model of lane_long at slow, $(RUN_NAME)"
