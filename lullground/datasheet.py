@@ -192,7 +192,7 @@ class Run:
             spec = report["checks"]["spec"]
             self.items = {item["name"]: item for item in spec["items"]}
             self.notes = list(spec.get("notes", []))
-            self.figures = {name: float(value) for name, value in report["figures"].items()}
+            self.figures = {name: float(value) for name, value in report["figures"].items() if value is not None}
             self.checks = report["checks"]
             self.inputs = dict(report.get("inputs", {}))
             self.verdict = report["verdict"]

@@ -278,3 +278,12 @@ def test_main_writes_the_datasheet(run, tmp_path):
                              "--run", "typed-in run", "-o", str(output)])
     assert status == 0
     assert output.read_text() == build(run)
+
+
+def test_figure_left_empty_by_the_report_fails_naming_it(run):
+    path = run / "lane" / "report.json"
+    report = json.loads(path.read_text())
+    report["figures"]["spec.eye_height"] = None
+    path.write_text(json.dumps(report))
+    with pytest.raises(datasheet.DatasheetError, match="spec.eye_height"):
+        build(run)
