@@ -1584,3 +1584,28 @@ library writes each preprocessed PCell module to a file of fixed name under the 
 draw the slicer at the same time, so one drawing deleted the file that the other was loading. The
 earlier runs had passed by their timing. `make slicer-layout` and `make slicer-plot` now point
 TMPDIR at build/layout/tmp of their own tree, so each drawing has its own folder.
+
+Datasheet and plots
+-------------------
+
+Lane rows labelled schematic with the slicer extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The lane configuration's spec/values.csv names the netlist of every lane row
+"schematic", including the rows whose benches simulate the drawn and extracted slicer,
+because the configuration is of kind models. A datasheet that copied that label would
+hide the extraction. The generator takes the extracted slicer from the run's own inputs
+(build/layout/slicer.gds among them) and names the source above each table.
+
+The report holds only the worst value of a row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+report.json keeps one figure a row, the worst over its corners or samples, so the
+per-corner columns come from spec/values.csv and the bench logs beside it. The generator
+picks the worst of each row from those values and refuses a run in which it differs from
+the report's figure, so values left from another run cannot enter the datasheet.
+
+Training trace times rounded
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first version of the cocotb bench's trace wrote times with six significant digits,
+which is 1 ns at the end of a 159 µs training and 1 µs past a millisecond. It was seen
+on reading the file before any plot was kept. Times are now written in ns with three
+decimals.

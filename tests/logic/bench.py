@@ -8,6 +8,7 @@ import numpy as np
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer, ValueChange
+from cocotb.utils import get_sim_time
 
 from lullground import link, model
 
@@ -45,6 +46,10 @@ HELD = ("dly_th_o", "trim_even_o", "trim_odd_o", "rx_term_en_o")
 
 # every output but the two that transmit() reads on each of its edges, checked at each change
 WATCHED = ("rx_word_o", "rx_valid_o", "reg_rdata_o") + HELD
+
+# sequencer states for the training trace, in the order of their enumerations in the RTL
+CONTROL_STATES = ("trim", "sweep", "align", "mission", "halt")
+SWEEP_PASSES = ("zero", "plus", "minus")
 
 
 def results_folder():
@@ -89,6 +94,8 @@ class Lane:
         self.moved = None
         self.cycle = 0
         self.held = {}
+        self.trace_path = os.environ.get("LULL_TRACE")
+        self.trace = []
 
     def use(self, params):
         self.link = link.Link(params)
@@ -137,6 +144,10 @@ class Lane:
         cocotb.start_soon(self.receive())
         for name in WATCHED:
             cocotb.start_soon(self.watch(name))
+        if self.trace_path:
+            for signal in (self.dut.u_control.state_q, self.dut.u_sweep.pass_q):
+                cocotb.start_soon(self.watch_state(signal))
+            self.note()
 
     async def reset(self):
         self.dut.rst_tx_ni.value = 0
@@ -196,6 +207,40 @@ class Lane:
                 self.step(value)
             if name in HELD and value is not None:
                 self.held[name] = value
+                if self.trace_path:
+                    self.note()
+
+    # training trace, only with LULL_TRACE set
+
+    def state(self):
+        control = self.dut.u_control.state_q.value
+        if not control.is_resolvable:
+            return "unknown"
+        state = CONTROL_STATES[int(control)]
+        if state == "sweep":
+            sweep = self.dut.u_sweep.pass_q.value
+            state += "_" + (SWEEP_PASSES[int(sweep)] if sweep.is_resolvable else "unknown")
+        return state
+
+    def note(self):
+        try:
+            trims = [link.trim_code(self.held[name]) for name in ("trim_even_o", "trim_odd_o")]
+        except link.LinkError:
+            trims = [None, None]
+        row = (*trims, self.dly, self.state())
+        if not self.trace or self.trace[-1][1:] != row:
+            self.trace.append((get_sim_time(unit="ns"), *row))
+
+    async def watch_state(self, signal):
+        while True:
+            await ValueChange(signal)
+            self.note()
+
+    def write_trace(self):
+        lines = ["time_ns,trim_even,trim_odd,dly,state"]
+        lines += [",".join("" if item is None else f"{item:.3f}" if isinstance(item, float) else str(item)
+                           for item in row) for row in self.trace]
+        Path(self.trace_path).write_text("\n".join(lines) + "\n")
 
     # register port
 
@@ -371,6 +416,8 @@ def record(name, lane, result, **extra):
     result = dict(result, case=name, misses=lane.misses, unknown=sorted(lane.unknown), mission_words=lane.mission_count,
                   **extra)
     (results_folder() / f"{name}.json").write_text(json.dumps(result, indent=1, default=str))
+    if lane.trace_path:
+        lane.write_trace()
     assert not lane.misses, "; ".join(lane.misses)
 
 
