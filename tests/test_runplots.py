@@ -1,8 +1,10 @@
+import itertools
+import json
 from pathlib import Path
 
 import pytest
 
-from lullground import runplots
+from lullground import logic_bench, runplots
 
 TRACE = Path(__file__).resolve().parent / "cases" / "training_trace.csv"
 
@@ -61,3 +63,29 @@ def test_eye_needs_the_bench_figures_and_record(tmp_path):
                                         "slicer_sampling_delay_ps = 75.2\n")
     with pytest.raises(runplots.PlotError, match="lane.txt"):
         runplots.eye(tmp_path, "lane_long", "fast", tmp_path / "eye.png", "typed-in run", "schematic")
+
+
+def test_trace_of_a_training_ends_at_the_trained_codes(tmp_path):
+    # one training of lane_logic in Icarus on a typed-in link whose slicers trim to unequal codes
+    cases = logic_bench.ROOT / "tests" / "cases"
+    params = json.loads((cases / "lopsided_trimmed_far.json").read_text())
+    params["pulse"] = str(cases / params["pulse"])
+    (tmp_path / "train.json").write_text(json.dumps(params))
+    trace_path = tmp_path / "trace.csv"
+    outcomes = logic_bench.simulate(tmp_path / "build", ["train"], {"LULL_TRAIN_PARAMS": str(tmp_path / "train.json"),
+                                                                   "LULL_TRACE": str(trace_path)})
+    result = logic_bench.case_result(tmp_path / "build", "train")
+    assert outcomes == {"train": True}
+
+    rows = runplots.read_trace(trace_path)
+    states = [state for *_, state in rows]
+    assert states[0] == "trim" and states[-1] == "mission"
+    assert [state for state, _ in itertools.groupby(states)][:4] == ["trim", "sweep_zero", "sweep_plus", "sweep_minus"]
+    assert rows[-1][1:4] == (result["trim_even"], result["trim_odd"], result["dly"])
+
+    # the margin search moves each threshold by ±h about its own trimmed code, and h ends as the margin
+    assert result["trim_even"] != result["trim_odd"]
+    margin = result["margin"]
+    assert any(row[1] == result["trim_even"] + margin for row in rows if row[4] == "sweep_plus")
+    assert any(row[2] == result["trim_odd"] - margin for row in rows if row[4] == "sweep_minus")
+    assert all(abs(row[1]) <= 31 and abs(row[2]) <= 31 for row in rows)
