@@ -9,7 +9,7 @@ import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
-from statistics import NormalDist
+from statistics import NormalDist, mean, stdev
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "python -m lullground.datasheet"
@@ -240,6 +240,19 @@ class Run:
                 raise DatasheetError(f"{self.label} run has no figures of {bench} at {corner} ({path} does not exist)")
             self._benches[key] = read_figures(path)
         return self._benches[key]
+
+    def deck_figure(self, bench, where, name):
+        """A figure that a deck bench prints exactly once in its run's log."""
+        path = self.folder / "spec" / bench / where / "run.log"
+        try:
+            text = path.read_text()
+        except FileNotFoundError:
+            raise DatasheetError(f"{self.label} run has no log of {bench} at {where} ({path} does not exist)") from None
+        values = [match.group(2) for match in map(FIGURE_LINE.match, text.splitlines())
+                  if match and match.group(1) == name]
+        if len(values) != 1:
+            raise DatasheetError(f"{self.label} run: {bench} at {where} printed {name} {len(values)} times, not once")
+        return number(values[0], f"{path}: {name}")
 
     def has_bench(self, bench, corner):
         return (self.folder / "spec" / bench / corner / "command.log").exists()
@@ -522,6 +535,13 @@ class Sheet:
         alone = self.judge("slicer_trim_range", self.slicer)
         samples = len(offset.values)
         where, spread_value = next(iter(spread.items()))
+
+        # offsets before trim of each sample, from the slicer bench's own logs
+        raw = [self.lane.deck_figure("slicer", sample.replace(" ", "_"), "offset_raw_mv") for sample in offset.values]
+        if samples < 2 or not math.isclose(stdev(raw), spread_value, rel_tol=1e-6):
+            raise DatasheetError(f"lane run: the offsets before trim in the slicer samples' logs give a sigma of "
+                                 f"{stdev(raw) if samples > 1 else float('nan'):.4g} mV, not the report's "
+                                 f"{spread_value:.4g} mV")
         rows = [
             ["trim range, smaller excursion (mV)"] + self.row_cells(trim, 1) + [trim.limit.text(), trim.status],
             ["the same in the slicer's own run (mV)"]
@@ -536,6 +556,9 @@ class Sheet:
             [f"offset before trim, sigma of {samples} samples (mV)"]
             + [fmt(spread_value, 2) if c == "tt" else "" for c in self.corners]
             + ["reported", spread_status],
+            ["the same, mean, least and greatest (mV)"]
+            + [f"{fmt(mean(raw), 2, True)}, {fmt(min(raw), 2, True)} to {fmt(max(raw), 2, True)}" if c == "tt" else ""
+               for c in self.corners] + ["reported", ""],
         ]
         if not where.startswith("tt"):
             raise DatasheetError(f"lane run: the spread before trim was taken at {where}, not at tt")

@@ -287,3 +287,27 @@ def test_figure_left_empty_by_the_report_fails_naming_it(run):
     path.write_text(json.dumps(report))
     with pytest.raises(datasheet.DatasheetError, match="spec.eye_height"):
         build(run)
+
+
+def test_offsets_before_trim_from_the_sample_logs(run):
+    assert cells(build(run), "the same, mean, least and greatest (mV)")[0] == "+2.00, -6.25 to +10.25"
+
+
+def test_sample_log_that_disagrees_with_the_sigma_fails(run):
+    path = run / "lane" / "spec" / "slicer" / "tt_sample_3" / "run.log"
+    path.write_text(path.read_text().replace("offset_raw_mv = 10.25", "offset_raw_mv = 20.5"))
+    with pytest.raises(datasheet.DatasheetError, match="sigma"):
+        build(run)
+
+
+def test_missing_sample_log_fails(run):
+    shutil.rmtree(run / "lane" / "spec" / "slicer" / "tt_sample_2")
+    with pytest.raises(datasheet.DatasheetError, match="slicer at tt_sample_2"):
+        build(run)
+
+
+def test_sample_figure_printed_twice_fails(run):
+    path = run / "lane" / "spec" / "slicer" / "tt_sample_1" / "run.log"
+    path.write_text(path.read_text() + "offset_raw_mv = 2.0\n")
+    with pytest.raises(datasheet.DatasheetError, match="2 times"):
+        build(run)
