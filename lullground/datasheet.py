@@ -536,6 +536,9 @@ class Sheet:
         samples = len(offset.values)
         where, spread_value = next(iter(spread.items()))
 
+        def slicer_cells(name, digits, sign=False):
+            return [fmt(self.lane.deck_figure("slicer", corner, name), digits, sign) for corner in self.corners]
+
         # offsets before trim of each sample, from the slicer bench's own logs
         raw = [self.lane.deck_figure("slicer", sample.replace(" ", "_"), "offset_raw_mv") for sample in offset.values]
         if samples < 2 or not math.isclose(stdev(raw), spread_value, rel_tol=1e-6):
@@ -547,6 +550,12 @@ class Sheet:
             ["the same in the slicer's own run (mV)"]
             + [fmt(alone.values[c], 1) if c in alone.values else "not run" for c in self.corners]
             + [alone.limit.text(), alone.status],
+            ["offset at code 0, no mismatch (mV)"] + slicer_cells("offset_raw_mv", 2, True) + ["reported", ""],
+            ["decision at ±5 mV, ck to outr - outi at half the supply (ps)"] + slicer_cells("decision_ps", 1)
+            + ["450 ps planned at slow", ""],
+            ["ck to q settled (ps)"] + slicer_cells("q_settle_ps", 1) + ["550 ps planned at slow", ""],
+            ["inputs not decided before ck falls, half band (mV)"] + slicer_cells("resolve_mv", 3) + ["reported", ""],
+            ["energy per decision (fJ)"] + slicer_cells("energy_fj", 0) + ["reported", ""],
             [f"offset after trim, worst of {samples} samples (mV)"]
             + [fmt(offset.worst[1], 2) if c == "tt" else "" for c in self.corners]
             + [offset.limit.text(), offset.status],
@@ -566,7 +575,8 @@ class Sheet:
                 + ("\nThe slicer is drawn and extracted (capacitance only) in both runs. " if self.slicer_drawn else
                    "\nThe lane run simulates the slicer from its schematic, and the slicer's own run extracts it. ")
                 + "The trim range comes from the slicer bench at each corner, in the lane configuration and in the "
-                  "slicer's own configuration. "
+                  "slicer's own configuration. The decision and settling times stand beside the plan's budgets, "
+                  "which are not limits of the specification. "
                   f"The offsets come from {samples} fixed-seed mismatch samples at tt, each the worse of the even and "
                   f"odd slicer, and the worst sample was {offset.worst[0]}.\n\n"
                 + grid(self.corner_header("corner"), rows) + "\n" + self.pending_text())

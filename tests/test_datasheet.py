@@ -311,3 +311,11 @@ def test_sample_figure_printed_twice_fails(run):
     path.write_text(path.read_text() + "offset_raw_mv = 2.0\n")
     with pytest.raises(datasheet.DatasheetError, match="2 times"):
         build(run)
+
+
+def test_slicer_timing_at_each_corner(run):
+    text = build(run)
+    assert cells(text, "decision at ±5 mV, ck to outr - outi at half the supply (ps)") == [
+        "412.5", "590.5", "280.5", "450 ps planned at slow", ""]
+    assert cells(text, "ck to q settled (ps)")[:3] == ["435.2", "610.8", "300.2"]
+    assert cells(text, "offset at code 0, no mismatch (mV)")[:3] == ["+0.50", "-1.75", "+2.25"]
