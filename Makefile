@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: all venv test signoff check channels plots lane-long lane-short lane-cold model logic synth blocks crossed step-study slicer-layout slicer-plot clean
+.PHONY: all venv test signoff check channels plots lane-long lane-short lane-cold model logic synth blocks crossed step-study slicer-layout slicer-plot clean model-long
 
 BLOCK_BENCHES := tx_clkgen tx_serializer gr_driver_pulse pad_esd slicer clock_rx delay_line clock_path rx_retimer rx_demux
 
@@ -84,3 +84,9 @@ slicer-plot: slicer-layout
 
 clean:
 	rm -rf build
+
+# one bench at a time, because each runs two ngspice runs at once; the short route at tt only
+model-long: venv
+	signoff sim benches/model_long.toml model_long --corner tt,slow,fast -j 1 --out build/model_long/long
+	signoff sim benches/model_long.toml model_long_short --corner tt -j 1 --out build/model_long/short
+	$(PY) -m lullground.longrun collect build/model_long/longrun.json build/model_long/long build/model_long/short

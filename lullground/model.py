@@ -355,3 +355,148 @@ def _train(t, samples, step, ui, bits, start, name):
         grid[index * count:index * count + len(samples)] += sign * samples
     times = start + step * np.arange(len(grid))
     return np.interp(t, times, grid, left=0.0, right=0.0)
+
+
+# bits of the long run handled at once, which keeps each table of cursors under about 7 MB at 101 UI
+CHUNK_BITS = 8192
+
+
+@dataclasses.dataclass(frozen=True)
+class Count:
+    bits: int
+    errors_high: int        # threshold raised by the offset
+    errors_low: int         # threshold lowered by the offset
+    phase: float            # s after the launch edge of each decided bit
+    aggressor_phase: float  # s after the aggressor's launch, where its peak-distortion sum is largest
+
+    @property
+    def errors(self):
+        return max(self.errors_high, self.errors_low)
+
+
+def _cursor_grid(samples, count):
+    # a UI of zeros ahead, since the pulse is causal, and room behind for the last cursor's neighbour
+    return np.concatenate((np.zeros(count), samples, np.zeros(-len(samples) % count + 2 * count)))
+
+
+def _sampled(grid, count, times, step, pattern, reference):
+    """Sum over cursors k of bit reference - k (from a repeating pattern, 0 sending minus the pulse) times the pulse at times + k UI."""
+    cursors = len(grid) // count - 3
+    position = times / step + count
+    index = np.floor(position).astype(np.int64)
+    if index.min() < 0 or index.max() >= 3 * count:
+        raise ModelError("a jittered sampling instant lies more than a UI outside the phase's own UI")
+    fraction = (position - index)[:, None]
+    offsets = index[:, None] + count * np.arange(cursors)[None, :]
+    values = grid[offsets] * (1 - fraction) + grid[offsets + 1] * fraction
+    signs = 2.0 * pattern[(reference[:, None] - np.arange(cursors)[None, :]) % len(pattern)] - 1.0
+    return np.einsum("ij,ij->i", signs, values)
+
+
+def _pattern(bits, name):
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or len(bits) == 0 or not np.isin(bits, (0, 1)).all():
+        raise ModelError(f"the {name} pattern must be a series of 0 and 1")
+    return bits.astype(np.int8)
+
+
+def long_run(pulse, phase, bits, seed, pattern, aggressor_pattern=None, assumptions=Assumptions(), slicer=0.0,
+             chunk=CHUNK_BITS):
+    """Errors counted bit by bit, sampling each bit at phase after its launch edge with a jitter of its own.
+
+    The victim sends its repeating pattern and the aggressor its own, each bit adding its pulse shifted by
+    its place, as superpose does. Each bit's sampling instant moves by DJ (half the peak-to-peak either way,
+    equally likely) plus Gaussian RJ, both pulses are interpolated there, and Gaussian noise is added. The
+    offset is bounded, so each sample is decided against the threshold raised and lowered by it, and a
+    decision counts as right only where it clears that threshold by the slicer's band. The aggressor's
+    phase against the victim is not fixed, so the victim samples it at its worst phase, as the budget's
+    crosstalk term does. The draws come from their own streams of the seed, so the chunk does not change them.
+    """
+    if isinstance(bits, (bool, np.bool_)) or not isinstance(bits, (int, np.integer)) or bits < 1:
+        raise ModelError(f"bit count {bits!r} must be a whole number above 0")
+    if isinstance(phase, bool) or not isinstance(phase, (int, float, np.floating, np.integer)) or not math.isfinite(phase):
+        raise ModelError(f"sampling phase {phase!r} is not a finite number of seconds")
+    if not (isinstance(chunk, (int, np.integer)) and chunk > 0):
+        raise ModelError(f"chunk {chunk!r} must be a whole number above 0")
+    samples, count = checked_pulse(pulse.victim, pulse.step, pulse.ui, "victim pulse")
+    ui, step = pulse.ui, pulse.step
+    pattern = _pattern(pattern, "victim")
+    if not all(math.isfinite(value) and value >= 0 for value in
+               (assumptions.dj_ui, assumptions.rj, assumptions.noise, assumptions.offset, slicer)):
+        raise ModelError(f"jitter, noise, offset and slicer band must be finite and not negative: {assumptions}, {slicer}")
+
+    # the phase's image in its first UI, and the bit whose launch it follows
+    whole = math.floor(phase / ui)
+    within = phase - whole * ui
+    grid = _cursor_grid(samples, count)
+
+    neighbour = None
+    aggressor_phase = 0.0
+    if aggressor_pattern is not None:
+        if pulse.aggressor is None:
+            raise ModelError(f"the {pulse.route} route's pulse has no aggressor")
+        coupled, _ = checked_pulse(pulse.aggressor, step, ui, "aggressor pulse")
+        aggressor_phase = int(np.argmax(cursor_sums(coupled, count))) * step
+        neighbour = (_cursor_grid(coupled, count), _pattern(aggressor_pattern, "aggressor"))
+
+    streams = [np.random.default_rng(stream) for stream in np.random.SeedSequence(seed).spawn(3)]
+    dj_stream, rj_stream, noise_stream = streams
+    errors_high = errors_low = 0
+    for first in range(0, bits, chunk):
+        size = min(chunk, bits - first)
+        decided = np.arange(first, first + size)
+        jitter = np.where(dj_stream.random(size) < 0.5, -0.5, 0.5) * assumptions.dj_ui * ui + rj_stream.normal(0.0, 1.0, size) * assumptions.rj
+        noise = noise_stream.normal(0.0, 1.0, size) * assumptions.noise
+
+        level = _sampled(grid, count, within + jitter, step, pattern, decided + whole) + noise
+        if neighbour is not None:
+            level += _sampled(neighbour[0], count, aggressor_phase + jitter, step, neighbour[1], decided)
+        sign = 2.0 * pattern[decided % len(pattern)] - 1.0
+        errors_high += int(np.count_nonzero(sign * (level - assumptions.offset) <= slicer))
+        errors_low += int(np.count_nonzero(sign * (level + assumptions.offset) <= slicer))
+    return Count(bits, errors_high, errors_low, float(phase), float(aggressor_phase))
+
+
+# largest Q of the bathtub, an error rate of about 1e-89
+BATHTUB_Q_MAX = 20.0
+BATHTUB_STEPS = 60
+
+
+def bathtub(pulse, assumptions=Assumptions(), slicer=0.0, threshold=0.0):
+    """Error rate at each phase of the peak-distortion eye, as the rate at which that phase is an edge of the opening.
+
+    At an error rate with factor Q a phase is open where, over every phase within half the total jitter
+    (DJ plus 2 Q RJ) of it, the worst one and the worst zero clear the threshold by the bounded terms with
+    Q times the noise, which is the budget's own width. The rate is taken where that Q is found by bisection.
+    A phase closed at Q = 0 gets 0.5, and one still open at BATHTUB_Q_MAX gets that Q's rate.
+    Returns the phases in s after the launch edge and the rates.
+    """
+    ui, step = pulse.ui, pulse.step
+    eye, terms, _ = _terms(pulse, assumptions, slicer)
+    fixed = terms["crosstalk"] + terms["offset"] + terms["slicer"]
+    total_jitter_ui(assumptions, ui)
+    clear = np.minimum(eye.ones_low - threshold, threshold - eye.zeros_high)
+
+    def half_window(q):
+        return np.rint((assumptions.dj_ui * ui + 2 * q * assumptions.rj) / 2 / step).astype(np.int64)
+
+    # clearance over each half window, one row per half window in steps
+    widest = int(half_window(np.array([BATHTUB_Q_MAX]))[0])
+    rows = [clear]
+    for _ in range(widest):
+        last = rows[-1]
+        rows.append(np.minimum(last, np.minimum(np.concatenate(([-np.inf], last[:-1])), np.concatenate((last[1:], [-np.inf])))))
+    table = np.array(rows)
+    columns = np.arange(len(clear))
+
+    def opened(q):
+        return table[half_window(q), columns] - fixed - q * assumptions.noise > 0
+
+    low, high = np.zeros(len(clear)), np.full(len(clear), BATHTUB_Q_MAX)
+    at_zero, at_top = opened(low), opened(high)
+    for _ in range(BATHTUB_STEPS):
+        middle = (low + high) / 2
+        inside = opened(middle)
+        low, high = np.where(inside, middle, low), np.where(inside, high, middle)
+    q = np.where(at_top, BATHTUB_Q_MAX, np.where(at_zero, low, 0.0))
+    return eye.phases, norm.sf(q)
