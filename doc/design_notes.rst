@@ -1584,3 +1584,16 @@ library writes each preprocessed PCell module to a file of fixed name under the 
 draw the slicer at the same time, so one drawing deleted the file that the other was loading. The
 earlier runs had passed by their timing. `make slicer-layout` and `make slicer-plot` now point
 TMPDIR at build/layout/tmp of their own tree, so each drawing has its own folder.
+
+Long runs on the model
+----------------------
+
+Known edge crossed half a step early
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first known-answer case for random jitter counted 910 errors where 1,165 were worked out by
+hand. Its rectangular pulse steps from 0 to 50 mV between two samples 1 ps apart, and the long run
+interpolates the pulse linearly, so a change of bit crosses 0 V at 249.5 ps and not at the 250 ps
+edge sample. The sample 10 ps after the edge was 2.1 sigma from the crossing, and 0.0179 of the
+51,200 changes of bit gives the 910 counted. The case now samples 10 ps after the interpolated
+crossing. The bathtub plot's test met the same half step in a launch clock drawn as a bare step,
+and its clock now has edges of 20 ps.

@@ -1,5 +1,6 @@
 import numpy as np
 import pytest
+from scipy.stats import norm
 
 from lullground import model
 from lullground.model import Assumptions, Eye, ModelError
@@ -471,3 +472,65 @@ def test_opening_at_refuses_a_bad_pulse_or_term():
 def test_total_jitter_of_the_specification():
     # 0.1 UI of 500 ps and 2 * 7.0345 * 2.5 ps: 85.17 ps
     assert model.total_jitter_ui(Assumptions(), UI) * UI == pytest.approx(85.17e-12, abs=0.01e-12)
+
+
+# bathtub
+
+def bathtub_q(shape, assumptions, phase_ui, threshold=0.0):
+    phases, rates = model.bathtub(shape, assumptions, threshold=threshold)
+    return float(norm.isf(np.interp(phase_ui * UI, phases, rates)))
+
+
+def test_bathtub_of_rj_on_each_edge():
+    # 10 mV clears at 0.08 and 0.98 UI, so 20 ps inside the early edge is 4 sigma of 5 ps and 15 ps
+    # inside the late one 3 sigma; the jitter window moves in whole steps of 1 ps, 0.2 sigma
+    shape = make(lopsided())
+    rj = assume(offset=10e-3, rj=5e-12)
+    assert bathtub_q(shape, rj, 0.08 + 0.04) == pytest.approx(4.0, abs=0.15)
+    assert bathtub_q(shape, rj, 0.98 - 0.03) == pytest.approx(3.0, abs=0.15)
+
+
+def test_bathtub_dj_moves_each_edge_by_half():
+    shape = make(lopsided())
+    jittered = assume(offset=10e-3, rj=5e-12, dj_ui=0.1)
+    assert bathtub_q(shape, jittered, 0.08 + 0.05 + 0.04) == pytest.approx(4.0, abs=0.15)
+    assert bathtub_q(shape, jittered, 0.98 - 0.05 - 0.03) == pytest.approx(3.0, abs=0.15)
+
+
+def test_bathtub_of_noise_at_mid_eye():
+    # at 0.5 UI the one stands 62.5 mV above 0 V and the zero as far below, so 10 mV of offset leaves
+    # 52.5 mV, 10.5 times 5 mV rms
+    shape = make(lopsided())
+    assert bathtub_q(shape, assume(offset=10e-3, noise=5e-3), 0.5) == pytest.approx(10.5, abs=1e-6)
+
+
+def test_bathtub_threshold_in_either_direction():
+    # a threshold 20 mV up takes the ones' clearance to 42.5 mV, and 20 mV down the zeros' alike
+    shape = make(lopsided())
+    noisy = assume(noise=5e-3)
+    assert bathtub_q(shape, noisy, 0.5, threshold=20e-3) == pytest.approx(8.5, abs=1e-6)
+    assert bathtub_q(shape, noisy, 0.5, threshold=-20e-3) == pytest.approx(8.5, abs=1e-6)
+    assert bathtub_q(shape, noisy, 0.5) == pytest.approx(12.5, abs=1e-6)
+
+
+def test_bathtub_crosses_1e12_at_the_edges_of_the_opening():
+    shape = make(lopsided())
+    full = Assumptions(dj_ui=0.1, rj=2.5e-12, noise=1e-3, offset=10e-3)
+    phases, rates = model.bathtub(shape, full)
+    inside = phases[rates <= 1e-12]
+    opening = model.opening_at(shape, 0.5 * UI, full)
+    assert (inside[0], inside[-1]) == pytest.approx((opening.start, opening.stop), abs=1.5e-12)
+
+
+def test_bathtub_of_an_eye_that_never_clears():
+    phases, rates = model.bathtub(make(lopsided()), assume(offset=110e-3))
+    assert np.all(rates == 0.5)
+
+
+def test_bathtub_refuses_a_bad_pulse():
+    garbled = lopsided()
+    garbled[4000] = np.nan
+    with pytest.raises(ModelError):
+        model.bathtub(make(garbled))
+    with pytest.raises(ModelError):
+        model.bathtub(make(lopsided()[:60 * COUNT]))
