@@ -9,12 +9,17 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import blocks, measure, model, pulse, waveform
+from . import blocks, measure, model, prbs, pulse, waveform
 from .deck import UI
 from .lane import SETTLE
 
 # lowest rate drawn
 FLOOR = 1e-20
+
+# the bit-by-bit counts beside the bathtub, one run of its own at each phase
+COUNT_STEP = 10e-12
+COUNT_BITS = 2 ** 18
+COUNT_SEED = 1
 
 
 class PlotError(ValueError):
@@ -58,7 +63,16 @@ def around(edges, middle, ui=UI):
     return left + shift, right + shift
 
 
-def plot(pulse_file, record, command_log, slicer_log, png, title):
+def counted(shape, start, stop, band, bits=COUNT_BITS, seed=COUNT_SEED, step=COUNT_STEP):
+    """Phases from start to stop and the worse offset sign's errors that a long run of the model counts at each."""
+    aggressor = prbs.prbs9(511) if shape.aggressor is not None else None
+    phases = np.arange(start, stop + step / 2, step)
+    errors = [model.long_run(shape, float(phase), bits, seed, prbs.prbs7(127), aggressor, model.Assumptions(), band).errors
+              for phase in phases]
+    return phases, np.array(errors)
+
+
+def plot(pulse_file, record, command_log, slicer_log, png, title, bits=COUNT_BITS):
     shape = pulse.read(pulse_file)
     band, _ = blocks.slicer_resolution(Path(slicer_log).read_text())
     lane = waveform.parse_measures(Path(command_log).read_text(), ["sampling_phase_ps", "delay_code"])
@@ -70,10 +84,16 @@ def plot(pulse_file, record, command_log, slicer_log, png, title):
     data = waveform.read_wrdata(record, ["v(pad_rx_data)", "v(xtx.ph2)"])
     left, right = around(pad_edges(data["time"], data["v(pad_rx_data)"], data["v(xtx.ph2)"], SETTLE), middle)
     sampled = float(wrapped(lane["sampling_phase_ps"] * 1e-12, middle))
+    swept, errors = counted(shape, left - 0.1 * UI, right + 0.1 * UI, band, bits)
 
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     axis.plot(phases / UI, np.log10(np.maximum(rates, FLOOR)), color="tab:blue", linewidth=1.2, label="model, offset and crosstalk bounded")
     axis.axhline(-12, color="grey", linestyle=":", linewidth=0.8)
+    hit = errors > 0
+    axis.plot(swept[hit] / UI, np.log10(errors[hit] / bits), "o", color="tab:orange", markersize=3,
+              label=f"errors counted in {bits} PRBS7 bits")
+    axis.plot(swept[~hit] / UI, np.full(np.count_nonzero(~hit), np.log10(3 / bits)), "v", color="tab:orange", markersize=3,
+              fillstyle="none", label="no error, 3/N bound")
     for edge in (left, right):
         axis.axvline(edge / UI, color="tab:green", linewidth=0.9, label="lane pad eye at 0 V" if edge == left else None)
     axis.axvline(sampled / UI, color="tab:red", linewidth=0.9, label=f"lane sampling, code {lane['delay_code']:.0f}")
@@ -88,7 +108,8 @@ def plot(pulse_file, record, command_log, slicer_log, png, title):
     Path(png).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(png)
     plt.close(figure)
-    return {"pad_left_ui": left / UI, "pad_right_ui": right / UI, "sampling_ui": sampled / UI,
+    return {"counted_from_ui": swept[~hit][0] / UI if np.any(~hit) else float("nan"),
+            "counted_to_ui": swept[~hit][-1] / UI if np.any(~hit) else float("nan"), "pad_left_ui": left / UI, "pad_right_ui": right / UI, "sampling_ui": sampled / UI,
             "opening_start_ui": opening.start / UI, "opening_stop_ui": opening.stop / UI}
 
 
@@ -97,10 +118,11 @@ def main(argv=None):
     parser.add_argument("folder", type=Path, help="a lane run's folder: pulse_long.txt, lane.txt, command.log, slicer_resolution.log")
     parser.add_argument("png", type=Path)
     parser.add_argument("--title", default="")
+    parser.add_argument("--bits", type=int, default=COUNT_BITS, help="bits counted at each phase")
     args = parser.parse_args(argv)
     folder = args.folder
     placed = plot(folder / "pulse_long.txt", folder / "lane.txt", folder / "command.log", folder / "slicer_resolution.log",
-                  args.png, args.title)
+                  args.png, args.title, args.bits)
     for name, value in placed.items():
         print(f"{name} = {value:.4f}")
     return 0

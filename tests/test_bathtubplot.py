@@ -3,6 +3,7 @@ import pytest
 
 from lullground import bathtubplot
 from lullground.bathtubplot import PlotError
+from lullground.pulse import Pulse
 
 UI = 500e-12
 FIRST = 0.1e-9
@@ -59,3 +60,12 @@ def test_bad_records_are_refused():
     _, closed, _ = record(300e-12, [-100e-12, 0.0, 100e-12, 200e-12])
     with pytest.raises(PlotError, match="closed"):
         bathtubplot.pad_edges(t, closed, launch, 2e-9)
+
+
+def test_counted_errors_either_side_of_a_known_edge():
+    # 50 mV from 0.5 to 1.5 UI: at 0.3 UI every change of bit fails, at 1.0 UI none does, jitter and offset included
+    x = np.arange(101 * 500 + 1) / 500
+    shape = Pulse("synthetic", "short", 1e-12, UI, np.where((x >= 0.5) & (x < 1.5), 0.05, 0.0), None)
+    phases, errors = bathtubplot.counted(shape, 0.3 * UI, 1.0 * UI, 0.0, bits=127 * 20, step=0.7 * UI)
+    assert phases == pytest.approx([0.3 * UI, 1.0 * UI])
+    assert list(errors) == [64 * 20, 0]
