@@ -474,6 +474,8 @@ def bathtub(pulse, assumptions=Assumptions(), slicer=0.0, threshold=0.0):
     ui, step = pulse.ui, pulse.step
     eye, terms, _ = _terms(pulse, assumptions, slicer)
     fixed = terms["crosstalk"] + terms["offset"] + terms["slicer"]
+
+    # refuses negative jitter
     total_jitter_ui(assumptions, ui)
     clear = np.minimum(eye.ones_low - threshold, threshold - eye.zeros_high)
 
