@@ -4,7 +4,8 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: all venv test signoff check channels plots lane-long lane-short lane-cold model logic synth blocks crossed step-study slicer-layout slicer-plot clean datasheet eye-long-fast training-trace
+.PHONY: all venv test signoff check channels plots lane-long lane-short lane-cold model logic synth blocks crossed step-study slicer-layout slicer-plot clean datasheet eye-long-fast training-trace model-long
+
 
 BLOCK_BENCHES := tx_clkgen tx_serializer gr_driver_pulse pad_esd slicer clock_rx delay_line clock_path rx_retimer rx_demux
 
@@ -111,3 +112,9 @@ training-trace: venv
 	LULL_TRACE=$(CURDIR)/build/trace/training_slow.csv $(PY) -m lullground.train $(RUN)/lane/spec/lane_long/slow/train.json --build build/trace/train
 	$(PY) -m lullground.runplots trace build/trace/training_slow.csv doc/plots/training_trace.png \
 		--title "training on the model of lane_long at slow, $(RUN_NAME)"
+
+# one bench at a time, because each runs two ngspice runs at once; the short route at tt only
+model-long: venv
+	signoff sim benches/model_long.toml model_long --corner tt,slow,fast -j 1 --out build/model_long/long
+	signoff sim benches/model_long.toml model_long_short --corner tt -j 1 --out build/model_long/short
+	$(PY) -m lullground.longrun collect build/model_long/longrun.json build/model_long/long build/model_long/short

@@ -1609,3 +1609,16 @@ The first version of the cocotb bench's trace wrote times with six significant d
 which is 1 ns at the end of a 159 µs training and 1 µs past a millisecond. It was seen
 on reading the file before any plot was kept. Times are now written in ns with three
 decimals.
+
+Long runs on the model
+----------------------
+
+Known edge crossed half a step early
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first known-answer case for random jitter counted 910 errors where 1,165 were worked out by
+hand. Its rectangular pulse steps from 0 to 50 mV between two samples 1 ps apart, and the long run
+interpolates the pulse linearly, so a change of bit crosses 0 V at 249.5 ps and not at the 250 ps
+edge sample. The sample 10 ps after the edge was 2.1 sigma from the crossing, and 0.0179 of the
+51,200 changes of bit gives the 910 counted. The case now samples 10 ps after the interpolated
+crossing. The bathtub plot's test met the same half step in a launch clock drawn as a bare step,
+and its clock now has edges of 20 ps.
