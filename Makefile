@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: all venv test signoff check channels plots lane-long lane-short lane-cold model logic synth blocks crossed step-study slicer-layout slicer-plot clean
+.PHONY: all venv test signoff check channels plots lane-long lane-short lane-cold model logic synth blocks crossed step-study slicer-layout slicer-plot flow logic-plot clean
 
 BLOCK_BENCHES := tx_clkgen tx_serializer gr_driver_pulse pad_esd slicer clock_rx delay_line clock_path rx_retimer rx_demux
 
@@ -81,6 +81,13 @@ slicer-layout:
 
 slicer-plot: slicer-layout
 	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
+
+# the logic through the PDK's stock OpenROAD flow, in build/flow
+flow: venv
+	$(PY) -m lullground.flow --work build/flow
+
+logic-plot:
+	klayout -zz -r flow/plot.py -rd gds=build/flow/results/ihp-sg13g2/lane_logic/base/6_final.gds -rd png=doc/plots/logic_layout.png
 
 clean:
 	rm -rf build

@@ -1584,3 +1584,17 @@ library writes each preprocessed PCell module to a file of fixed name under the 
 draw the slicer at the same time, so one drawing deleted the file that the other was loading. The
 earlier runs had passed by their timing. `make slicer-layout` and `make slicer-plot` now point
 TMPDIR at build/layout/tmp of their own tree, so each drawing has its own folder.
+
+Logic flow
+----------
+
+Pin beside a power via on the right edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first run of lane_logic through the stock OpenROAD flow (`python -m lullground.flow`) left one
+Metal3 spacing violation that the detailed router could not clear, between the pin of clk_tx_i on
+the right edge and a VDD via. Every row's Metal1 rail is joined to the TopMetal1 ring on the left
+and right edges by a via stack through Metal2 to Metal5, and the routing tracks (0.48 µm in x and
+0.42 µm in y, on the cells' own grid) put a row boundary on every ninth Metal3 track, so the pin
+placer can set a pin one track from a stack. The run was stopped at the 16th stubborn-tiles
+iteration with the violation still there. The pins are now placed on the upper and lower edges
+only (PLACE_PINS_ARGS), where no rail meets the ring, and the next run routed with no violation.
