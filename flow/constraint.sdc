@@ -1,8 +1,8 @@
 current_design lane_logic
 
 # clocks
-# both 250 MHz clocks come from the analog blocks; the 125 MHz word rate is an enable on
-# each of them, not a clock, so constraining both at 4 ns covers it
+# both 250 MHz clocks come from the analog blocks, and the 125 MHz word rate is an enable
+# on each of them, not a clock, so constraining both at 4 ns covers it
 set clk_period 4.0
 create_clock -name clk_tx -period $clk_period [get_ports clk_tx_i]
 create_clock -name clk_rx -period $clk_period [get_ports clk_rx_i]
@@ -27,7 +27,7 @@ set_load 0.01 [all_outputs]
 # flops from the same net that enters here, not from this block's tree
 
 # tx_serializer takes tx_d_o[3:0] on the falling edge and tx_d_o[7:4] on the next rising
-# edge; 0.3 ns is the setup of its flops and 0.1 ns their hold
+# edge, and its flops are given 0.3 ns of setup and 0.1 ns of hold
 set tx_low [get_ports {tx_d_o[0] tx_d_o[1] tx_d_o[2] tx_d_o[3]}]
 set tx_high [get_ports {tx_d_o[4] tx_d_o[5] tx_d_o[6] tx_d_o[7]}]
 set_output_delay -clock clk_tx -clock_fall -max 0.3 $tx_low
@@ -35,9 +35,9 @@ set_output_delay -clock clk_tx -clock_fall -min -0.1 $tx_low
 set_output_delay -clock clk_tx -max 0.3 $tx_high
 set_output_delay -clock clk_tx -min -0.1 $tx_high
 
-# rx_demux opens its word latches on the falling edge of its own clk_rx and q changes 0.77 ns
-# after it at slow and 0.64 ns at fast (its schematic bench); 1.0 ns leaves room for the
-# wire from rx_demux and the crossed corners
+# rx_demux opens its word latches after the falling edge of clk_rx, and in its schematic
+# bench q changes 2.77 ns after the rising edge at slow and 2.64 ns at fast, about 0.7 ns
+# after the falling edge, so 1.0 ns leaves room for the wire and the crossed corners
 set_input_delay -clock clk_rx -clock_fall -max 1.0 [get_ports {rx_q_i[*]}]
 set_input_delay -clock clk_rx -clock_fall -min 0.5 [get_ports {rx_q_i[*]}]
 
@@ -53,15 +53,16 @@ set_output_delay -clock clk_rx -min -0.1 $core_outputs
 
 # levels into the analog blocks
 # trims, delay code, termination and driver enable hold for many words and no analog block
-# clocks them, so each is held to settling within one period of its launch
+# clocks them, so each is only held to settle within one period of its launch
 set levels [get_ports {trim_even_o[*] trim_odd_o[*] dly_th_o[*] rx_term_en_o tx_en_o}]
 set_max_delay -to $levels $clk_period
 
 # crossings
 # the clocks are asynchronous, but -allow_paths keeps every crossing under the one-period
 # bound below, because the gray-coded mode bits must reach their synchroniser within one
-# cycle of each other; the crossings are the synchronisers' first flops and status bit 6
-# (receive clock stopped), read from a transmit flop on reg_rdata_o
+# cycle of each other
+# the crossings end at the synchronisers' first flops and at status bit 6 (receive clock
+# stopped), which is read from a transmit flop on reg_rdata_o
 set_clock_groups -asynchronous -allow_paths -group clk_tx -group clk_rx
 set_max_delay -ignore_clock_latency -from [get_clocks clk_tx] -to [get_clocks clk_rx] $clk_period
 set_max_delay -ignore_clock_latency -from [get_clocks clk_rx] -to [get_clocks clk_tx] $clk_period
@@ -69,9 +70,9 @@ set_false_path -hold -from [get_clocks clk_tx] -to [get_clocks clk_rx]
 set_false_path -hold -from [get_clocks clk_rx] -to [get_clocks clk_tx]
 
 # resets
-# asserted asynchronously and released through each domain's two-flop synchroniser; the
-# port to the synchroniser is bounded like a crossing, and recovery and removal are timed
-# from the synchronised reset to every other flop
+# each reset asserts at once and releases through its domain's two-flop synchroniser, so
+# the port to the synchroniser is bounded like a crossing, and recovery and removal are
+# timed from the synchronised reset to every other flop
 set resets [get_ports {rst_tx_ni rst_rx_ni}]
 set_input_delay -clock clk_tx 0.0 [get_ports rst_tx_ni]
 set_input_delay -clock clk_rx 0.0 [get_ports rst_rx_ni]
