@@ -1622,3 +1622,17 @@ edge sample. The sample 10 ps after the edge was 2.1 sigma from the crossing, an
 51,200 changes of bit gives the 910 counted. The case now samples 10 ps after the interpolated
 crossing. The bathtub plot's test met the same half step in a launch clock drawn as a bare step,
 and its clock now has edges of 20 ps.
+
+Logic flow
+----------
+
+Pin beside a power via on the right edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first run of lane_logic through the stock OpenROAD flow (`python -m lullground.flow`) left one
+Metal3 spacing violation that the detailed router could not clear, between the pin of clk_tx_i on
+the right edge and a VDD via. Every row's Metal1 rail is joined to the TopMetal1 ring on the left
+and right edges by a via stack through Metal2 to Metal5, and the routing tracks (0.48 µm in x and
+0.42 µm in y, on the cells' own grid) put a row boundary on every ninth Metal3 track, so the pin
+placer can set a pin one track from a stack. The run was stopped at the 16th stubborn-tiles
+iteration with the violation still there. The pins are now placed on the upper and lower edges
+only (PLACE_PINS_ARGS), where no rail meets the ring, and the next run routed with no violation.
