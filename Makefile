@@ -99,7 +99,8 @@ endef
 datasheet: venv
 	$(need_run_name)
 	$(PY) -m lullground.datasheet $(RUN)/lane/report.json $(RUN)/slicer/report.json --run "$(RUN_NAME)" \
-		$(if $(LONG_RUN),--long-run $(LONG_RUN) --long-run-name "$(LONG_RUN_NAME)") -o doc/datasheet.rst
+		$(if $(LONG_RUN),--long-run $(LONG_RUN) --long-run-name "$(LONG_RUN_NAME)") \
+		$(if $(FLOW_RUN),--flow-run $(FLOW_RUN) --flow-run-name "$(FLOW_RUN_NAME)") -o doc/datasheet.rst
 
 eye-long-fast: venv
 	$(need_run_name)

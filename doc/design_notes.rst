@@ -1622,3 +1622,13 @@ edge sample. The sample 10 ps after the edge was 2.1 sigma from the crossing, an
 51,200 changes of bit gives the 910 counted. The case now samples 10 ps after the interpolated
 crossing. The bathtub plot's test met the same half step in a launch clock drawn as a bare step,
 and its clock now has edges of 20 ps.
+
+Datasheet read a long-run file that nothing wrote
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The datasheet's long-run reader expected one object for each route and corner with a bare
+error count, phase and opening, while ``make model-long`` collects a list of runs, each with
+the counts at +15 and -15 mV of offset at the trained and best phases, the rate or its bound
+and the assumptions. It was found when the file of the run at a557249 was first given to the
+generator, which refused it. The reader now takes the collected list, checks every field,
+the worse count and the 3/N bound against the bits, requires one run for each column and the
+same assumptions in every run, and its test case is a file in that layout.

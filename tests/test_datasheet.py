@@ -101,17 +101,162 @@ def test_flow_figures_when_the_run_holds_them(run):
         values.writelines(f"{name},tt,{value},ns,configured\n" for name, value in figures.items())
     text = build(run)
     assert "was not part of this run" not in text
-    assert cells(text, "worst setup slack, slow Liberty corner (ns)") == ["0.125", "at least 0", "met"]
-    assert cells(text, "worst hold slack, fast Liberty corner (ns)") == ["0.250", "at least 0", "met"]
+    assert cells(text, "worst setup slack, slow Liberty corner (ns)") == ["+0.125", "at least 0", "met", "typed-in run"]
+    assert cells(text, "worst hold slack, fast Liberty corner (ns)") == ["+0.250", "at least 0", "met", "typed-in run"]
+    with pytest.raises(datasheet.DatasheetError, match="separate flow run is not used"):
+        build(run, flow_run=run / "flow", flow_run_name="a typed-in flow run")
 
 
-def test_long_runs_absent_and_given(run):
+def test_long_runs_absent(run):
     assert "The long runs of the model are not part of this datasheet." in build(run)
+    assert "the long runs of the model" in build(run).split("Not in this run")[1]
+
+
+def test_long_runs_of_the_typed_in_file(run):
     text = build(run, long_run=run / "long_run.json", long_run_name="a typed-in long run")
-    rows = [cells for cells in (line.strip("|").split("|") for line in text.splitlines() if line.startswith("| long "))]
-    assert [[cell.strip() for cell in row] for row in rows] == [["long", "tt", "3 in 2,000,000 bits", "1,075", "22.2"],
-                                                                ["long", "slow", "0 in 1,000,000 bits", "1,246", "19.5"]]
-    assert "from a typed-in long run" in text
+    assert "except the long runs of the model from a typed-in long run," in text.split("\n\n")[1]
+    assert "come from a typed-in long run (long_run.json)" in text
+    assert "model estimate with 0.1 UI peak-to-peak DJ, 2.5 ps rms RJ, 1 mV rms noise and 15 mV of offset" in text
+    assert "The 4,096 PRBS7 bits" in text
+    assert cells(text, "bits at each phase") == ["4,096"] * 4
+    assert cells(text, "delay code trained on the model") == ["117", "28", "101", "60"]
+    assert cells(text, "phase of that code, after the launch edge (ps)") == ["1,075", "1,246", "980", "760"]
+    assert cells(text, "errors at +15 and -15 mV, trained phase") == ["0 and 0", "6 and 2", "0 and 0", "0 and 0"]
+    assert cells(text, "error rate or its 95% bound, trained phase") == [
+        "below 7.3e-4", "1.5e-3 counted", "below 7.3e-4", "below 7.3e-4"]
+    assert cells(text, "opening at 1e-12 at the trained phase (mV)") == ["22.2", "19.8", "17.2", "315.0"]
+    assert cells(text, "trained phase to the nearer edge of the opening (UI)") == ["0.083", "0.100", "0.037", "0.395"]
+    assert cells(text, "best phase of the opening, after the launch edge (ps)") == ["1,090", "1,267", "973", "657"]
+    assert cells(text, "errors at +15 and -15 mV, best phase") == ["0 and 0", "1 and 3", "0 and 0", "0 and 0"]
+    assert cells(text, "error rate or its 95% bound, best phase")[1] == "7.3e-4 counted"
+    assert cells(text, "opening at 1e-12 at the best phase (mV)") == ["23.5", "22.2", "20.5", "322.0"]
+    assert cells(text, "opening width at 1e-12 at the best phase (UI)") == ["0.347", "0.325", "0.328", "0.790"]
+    assert "long runs of the model" not in text.split("Not in this run")[1]
+
+
+def edit_long_run(folder, change):
+    path = folder / "long_run.json"
+    data = json.loads(path.read_text())
+    runs = {(run["route"], run["corner"]): run for run in data["runs"]}
+    change(data, runs)
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("plus, minus", [(6, 2), (2, 6)])
+def test_long_run_rate_from_the_worse_offset_in_either_order(run, plus, minus):
+    def change(data, runs):
+        runs["long", "slow"]["phases"]["trained"].update(errors_offset_plus=plus, errors_offset_minus=minus)
+    text = build(run, long_run=edit_long_run(run, change), long_run_name="a typed-in long run")
+    assert cells(text, "errors at +15 and -15 mV, trained phase")[1] == f"{plus} and {minus}"
+    assert cells(text, "error rate or its 95% bound, trained phase")[1] == "1.5e-3 counted"
+
+
+@pytest.mark.parametrize("plus, minus", [(6, 2), (2, 6)])
+def test_long_run_error_count_that_is_not_the_worse_fails(run, plus, minus):
+    def change(data, runs):
+        runs["long", "slow"]["phases"]["trained"].update(errors_offset_plus=plus, errors_offset_minus=minus,
+                                                          errors=2, error_rate=2 / 4096)
+    with pytest.raises(datasheet.DatasheetError, match="not the worse of"):
+        build(run, long_run=edit_long_run(run, change), long_run_name="a typed-in long run")
+
+
+def trained(route, corner, **values):
+    return lambda data, runs: runs[route, corner]["phases"]["trained"].update(values)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data, runs: runs["long", "slow"].pop("bits"), "lacks bits"),
+    (lambda data, runs: runs["long", "tt"]["phases"]["best"].pop("opening_mv"), "best phase lacks opening_mv"),
+    (lambda data, runs: runs["long", "tt"]["assumptions"].pop("rj_ps"), "lacks rj_ps"),
+    (trained("long", "slow", errors_offset_plus=5000, errors=5000, error_rate=5000 / 4096), "5000 errors in 4096"),
+    (trained("long", "tt", error_rate=0.0), "error rate 0.0"),
+    (trained("long", "slow", error_rate_kind="bound"), "'bound'"),
+    (trained("long", "tt", bits=2048), "2048 bits where the run gives 4096"),
+    (trained("long", "tt", opening_mv="wide"), "opening_mv"),
+    (trained("short", "tt", aggressor_phase_ps=300.0), "no aggressor"),
+    (trained("long", "fast", aggressor_phase_ps=None), "aggressor_phase_ps"),
+    (lambda data, runs: data["runs"].remove(runs["long", "fast"]), "no run of the long route at fast"),
+    (lambda data, runs: data["runs"].remove(runs["short", "tt"]), "no run of the short route at tt"),
+    (lambda data, runs: data["runs"].append(runs["long", "tt"]), "given twice"),
+    (lambda data, runs: runs["long", "tt"].update(route="medium"), "medium route at tt is not a channel"),
+    (lambda data, runs: runs["short", "tt"].update(corner="slow"), "short route at slow is not a channel"),
+    (lambda data, runs: runs["long", "fast"]["assumptions"].update(offset_mv=10.0), "other assumptions"),
+    (lambda data, runs: runs["long", "fast"].update(source="schematic"), "not the model"),
+    (lambda data, runs: data.update(runs=[]), "no list of runs"),
+])
+def test_garbled_long_run_fails(run, change, message):
+    path = edit_long_run(run, change)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        build(run, long_run=path, long_run_name="a typed-in long run")
+
+
+def test_truncated_long_run_file_fails(run):
+    path = run / "long_run.json"
+    path.write_text(path.read_text()[:300])
+    with pytest.raises(datasheet.DatasheetError, match="not valid JSON"):
+        build(run, long_run=path, long_run_name="a typed-in long run")
+
+
+def test_long_run_in_the_older_layout_fails(run):
+    path = run / "long_run.json"
+    path.write_text(json.dumps({"long": {"tt": {"bits": 1000, "errors": 0, "phase_ps": 1075.0, "opening_mv": 22.0}}}))
+    with pytest.raises(datasheet.DatasheetError, match="no list of runs"):
+        build(run, long_run=path, long_run_name="a typed-in long run")
+
+
+# flow figures from a run of the flow bench alone
+
+def test_flow_run_of_the_typed_in_values(run):
+    text = build(run, flow_run=run / "flow", flow_run_name="a typed-in flow run")
+    assert "was not part of this run" not in text
+    assert "except the flow's figures from a typed-in flow run," in text.split("\n\n")[1]
+    assert "so these figures come from a typed-in flow run" in text
+    assert cells(text, "detailed-route violations") == ["0", "at most 0", "met", "a typed-in flow run"]
+    assert cells(text, "antenna violations") == ["2", "at most 0", "unmet", "a typed-in flow run"]
+    assert cells(text, "worst setup slack, slow Liberty corner (ns)") == ["+1.250", "at least 0", "met",
+                                                                          "a typed-in flow run"]
+    assert cells(text, "worst hold slack, slow Liberty corner (ns)")[0] == "+0.050"
+    assert cells(text, "worst setup slack, fast Liberty corner (ns)")[0] == "+2.500"
+    assert cells(text, "worst hold slack, fast Liberty corner (ns)") == ["-0.125", "at least 0", "unmet",
+                                                                         "a typed-in flow run"]
+    assert "the flow bench, whose figures come from a typed-in flow run" in text.split("Not in this run")[1]
+
+
+def edit_flow(folder, row, line=None):
+    path = folder / "flow" / "spec" / "values.csv"
+    lines = [text for text in path.read_text().splitlines() if not text.startswith(f"{row},")]
+    if line is not None:
+        lines.append(line)
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("row, line, message", [
+    ("flow_hold_slow", None, "no value of row flow_hold_slow"),
+    ("flow_setup_fast", "flow_setup_fast,tt,2.5,violations,configured", "in 'violations'"),
+    ("flow_routed", "flow_routed,tt,none,violations,configured", "flow_routed"),
+    ("flow_antenna", "flow_antenna,tt,0.0,violations", "short or long line"),
+])
+def test_garbled_flow_run_fails(run, row, line, message):
+    edit_flow(run, row, line)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        build(run, flow_run=run / "flow", flow_run_name="a typed-in flow run")
+
+
+def test_flow_row_given_twice_fails(run):
+    edit_flow(run, "nothing", "flow_routed,tt,1.0,violations,configured")
+    with pytest.raises(datasheet.DatasheetError, match="flow_routed at tt twice"):
+        build(run, flow_run=run / "flow", flow_run_name="a typed-in flow run")
+
+
+def test_missing_flow_run_fails(run):
+    with pytest.raises(datasheet.DatasheetError, match="does not exist"):
+        build(run, flow_run=run / "none", flow_run_name="a typed-in flow run")
+
+
+def test_flow_run_needs_its_name(run):
+    with pytest.raises(datasheet.DatasheetError, match="flow run needs its name"):
+        build(run, flow_run=run / "flow")
 
 
 # worst values
@@ -215,22 +360,6 @@ def test_garbled_figure_line_fails(run):
 def test_run_needs_a_name(run):
     with pytest.raises(datasheet.DatasheetError, match="name"):
         datasheet.build(run / "lane" / "report.json", run / "slicer" / "report.json", " ")
-
-
-@pytest.mark.parametrize("change, message", [
-    (lambda data: data["long"]["slow"].pop("bits"), "bits"),
-    (lambda data: data["long"]["slow"].update(errors=2000000), "errors in"),
-    (lambda data: data["long"]["slow"].update(opening_mv="wide"), "opening_mv"),
-    (lambda data: data.update(medium={"tt": {}}), "medium"),
-    (lambda data: data["long"].update(hot={"bits": 1, "errors": 0, "phase_ps": 1.0, "opening_mv": 1.0}), "hot"),
-])
-def test_garbled_long_run_fails(run, change, message):
-    path = run / "long_run.json"
-    data = json.loads(path.read_text())
-    change(data)
-    path.write_text(json.dumps(data))
-    with pytest.raises(datasheet.DatasheetError, match=message):
-        build(run, long_run=path, long_run_name="a typed-in long run")
 
 
 def test_long_run_needs_its_name(run):
