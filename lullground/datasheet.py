@@ -1,4 +1,5 @@
-"""Datasheet of the lane, written from the reports of one sign-off run of signoff/lane.toml and signoff/slicer.toml."""
+"""Datasheet of the lane, written from the reports of one sign-off run of signoff/lane.toml and signoff/slicer.toml,
+with the model's long runs and a run of the flow bench alone where they are given."""
 
 import argparse
 import csv
