@@ -8,6 +8,7 @@ import math
 import re
 import sys
 import tomllib
+from textwrap import indent
 from dataclasses import dataclass
 from pathlib import Path
 from statistics import NormalDist, mean, stdev
@@ -842,26 +843,26 @@ class Sheet:
             label, digits = labels[name]
             if present:
                 row = self.judge(name)
-                value, status, source = row.worst[1], row.status, self.run_name
+                value, status = row.worst[1], row.status
             else:
                 if name not in self.limits:
                     raise DatasheetError(f"no limit of row {name} in the configuration")
                 limit = self.limits[name]
                 value = self.flow_run[1][name][1]
                 status = "met" if limit.holds(value) else "unmet"
-                source = self.flow_run[0]
             limit_text = self.limits[name].text(unit=False).replace(" at tt", "")
-            rows.append([label, fmt(value, digits, sign=digits > 0), limit_text, status, source])
+            rows.append([label, fmt(value, digits, sign=digits > 0), limit_text, status])
         text = ("\nThe logic is taken through the PDK's stock OpenROAD flow and timed with a 5% derate at the slow "
                 "and fast Liberty corners.")
         if not present:
             text += (f" The {self.run_name} held no flow bench, so these figures come from {self.flow_run[0]}, a "
                      "run of the flow bench of signoff/lane.toml alone, and are judged here against the "
                      "specification's limits.")
-            self.gaps.append(f"the flow bench, whose figures come from {self.flow_run[0]}")
+            self.gaps.append("the flow bench (its figures come from a separate run)")
+        table = grid([(None, "figure"), (None, "value"), (None, "limit"), (None, "status")], rows)
+        source = self.run_name if present else self.flow_run[0]
         return (section("Logic flow") + text + "\n\n"
-                + grid([(None, "figure"), (None, "value"), (None, "limit"), (None, "status"), (None, "run")], rows)
-                + "\n" + self.pending_text())
+                + f".. table:: Figures from {source}\n\n" + indent(table, "   ") + "\n" + self.pending_text())
 
     def long_runs(self):
         if self.long_run is None:

@@ -101,8 +101,11 @@ def test_flow_figures_when_the_run_holds_them(run):
         values.writelines(f"{name},tt,{value},ns,configured\n" for name, value in figures.items())
     text = build(run)
     assert "was not part of this run" not in text
-    assert cells(text, "worst setup slack, slow Liberty corner (ns)") == ["+0.125", "at least 0", "met", "typed-in run"]
-    assert cells(text, "worst hold slack, fast Liberty corner (ns)") == ["+0.250", "at least 0", "met", "typed-in run"]
+    assert ".. table:: Figures from typed-in run\n" in text
+    assert cells(text.replace("\n   |", "\n|"), "worst setup slack, slow Liberty corner (ns)") == [
+        "+0.125", "at least 0", "met"]
+    assert cells(text.replace("\n   |", "\n|"), "worst hold slack, fast Liberty corner (ns)") == [
+        "+0.250", "at least 0", "met"]
     with pytest.raises(datasheet.DatasheetError, match="separate flow run is not used"):
         build(run, flow_run=run / "flow", flow_run_name="a typed-in flow run")
 
@@ -208,19 +211,18 @@ def test_long_run_in_the_older_layout_fails(run):
 # flow figures from a run of the flow bench alone
 
 def test_flow_run_of_the_typed_in_values(run):
-    text = build(run, flow_run=run / "flow", flow_run_name="a typed-in flow run")
+    text = build(run, flow_run=run / "flow", flow_run_name="a typed-in flow run").replace("\n   |", "\n|")
     assert "was not part of this run" not in text
+    assert ".. table:: Figures from a typed-in flow run\n" in text
     assert "except the flow's figures from a typed-in flow run," in text.split("\n\n")[1]
     assert "so these figures come from a typed-in flow run" in text
-    assert cells(text, "detailed-route violations") == ["0", "at most 0", "met", "a typed-in flow run"]
-    assert cells(text, "antenna violations") == ["2", "at most 0", "unmet", "a typed-in flow run"]
-    assert cells(text, "worst setup slack, slow Liberty corner (ns)") == ["+1.250", "at least 0", "met",
-                                                                          "a typed-in flow run"]
+    assert cells(text, "detailed-route violations") == ["0", "at most 0", "met"]
+    assert cells(text, "antenna violations") == ["2", "at most 0", "unmet"]
+    assert cells(text, "worst setup slack, slow Liberty corner (ns)") == ["+1.250", "at least 0", "met"]
     assert cells(text, "worst hold slack, slow Liberty corner (ns)")[0] == "+0.050"
     assert cells(text, "worst setup slack, fast Liberty corner (ns)")[0] == "+2.500"
-    assert cells(text, "worst hold slack, fast Liberty corner (ns)") == ["-0.125", "at least 0", "unmet",
-                                                                         "a typed-in flow run"]
-    assert "the flow bench, whose figures come from a typed-in flow run" in text.split("Not in this run")[1]
+    assert cells(text, "worst hold slack, fast Liberty corner (ns)") == ["-0.125", "at least 0", "unmet"]
+    assert "the flow bench (its figures come from a separate run)" in text.split("Not in this run")[1]
 
 
 def edit_flow(folder, row, line=None):
