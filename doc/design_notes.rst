@@ -1636,3 +1636,13 @@ and right edges by a via stack through Metal2 to Metal5, and the routing tracks 
 placer can set a pin one track from a stack. The run was stopped at the 16th stubborn-tiles
 iteration with the violation still there. The pins are now placed on the upper and lower edges
 only (PLACE_PINS_ARGS), where no rail meets the ring, and the next run routed with no violation.
+
+Datasheet read a long-run file that nothing wrote
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The datasheet's long-run reader expected one object for each route and corner with a bare
+error count, phase and opening, while ``make model-long`` collects a list of runs, each with
+the counts at +15 and -15 mV of offset at the trained and best phases, the rate or its bound
+and the assumptions. It was found when the file of the run at a557249 was first given to the
+generator, which refused it. The reader now takes the collected list, checks every field,
+the worse count and the 3/N bound against the bits, requires one run for each column and the
+same assumptions in every run, and its test case is a file in that layout.

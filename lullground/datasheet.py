@@ -1,4 +1,5 @@
-"""Datasheet of the lane, written from the reports of one sign-off run of signoff/lane.toml and signoff/slicer.toml."""
+"""Datasheet of the lane, written from the reports of one sign-off run of signoff/lane.toml and signoff/slicer.toml,
+with the model's long runs and a run of the flow bench alone where they are given."""
 
 import argparse
 import csv
@@ -7,6 +8,7 @@ import math
 import re
 import sys
 import tomllib
+from textwrap import indent
 from dataclasses import dataclass
 from pathlib import Path
 from statistics import NormalDist, mean, stdev
@@ -101,6 +103,29 @@ def read_figures(path):
     return figures
 
 
+def read_values(path, label):
+    """{row: {where: (value, unit)}} of a run's spec/values.csv."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"{label} run: {path} does not exist") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{label} run: {path} cannot be read ({error})") from None
+    reader = csv.DictReader(text.splitlines())
+    if reader.fieldnames is None or not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames):
+        raise DatasheetError(f"{label} run: {path} has no row, where, value, unit and netlist columns")
+    values = {}
+    for line in reader:
+        if None in line.values() or None in line:
+            raise DatasheetError(f"{label} run: {path} has a short or long line: {line}")
+        found = values.setdefault(line["row"], {})
+        if line["where"] in found:
+            raise DatasheetError(f"{label} run: {path} gives row {line['row']} at {line['where']} twice")
+        found[line["where"]] = (number(line["value"], f"{path}: {line['row']}"), line["unit"])
+    return values
+
+
 @dataclass(frozen=True)
 class Limit:
     low: float = None
@@ -131,6 +156,9 @@ class Limit:
             words += " (project)"
         return words
 
+    def holds(self, value):
+        return (self.low is None or value >= self.low) and (self.high is None or value <= self.high)
+
     def worst(self, values):
         """The value of values (where: value) that stands worst against the limit, with its where."""
         if not values:
@@ -145,6 +173,11 @@ class Limit:
 
 def plain(value):
     return f"{value:g}"
+
+
+def scientific(value):
+    mantissa, exponent = f"{value:.1e}".split("e")
+    return f"{mantissa}e{int(exponent)}"
 
 
 def read_limits(config, root):
@@ -200,25 +233,9 @@ class Run:
         except (KeyError, TypeError, ValueError, AttributeError) as error:
             raise DatasheetError(f"{label} report {self.path} lacks its figures or spec items ({error!r})") from None
         self.folder = self.path.parent
-        self.values = self._read_values(self.folder / "spec" / "values.csv")
+        self.values = {row: {where: value for where, (value, _) in found.items()}
+                       for row, found in read_values(self.folder / "spec" / "values.csv", label).items()}
         self._benches = {}
-
-    def _read_values(self, path):
-        try:
-            text = path.read_text()
-        except FileNotFoundError:
-            raise DatasheetError(f"{self.label} run: {path} does not exist") from None
-        except (OSError, UnicodeDecodeError) as error:
-            raise DatasheetError(f"{self.label} run: {path} cannot be read ({error})") from None
-        reader = csv.DictReader(text.splitlines())
-        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
-            raise DatasheetError(f"{self.label} run: {path} has no row, where, value and netlist columns")
-        values = {}
-        for line in reader:
-            if None in line.values() or None in line:
-                raise DatasheetError(f"{self.label} run: {path} has a short or long line: {line}")
-            values.setdefault(line["row"], {})[line["where"]] = number(line["value"], f"{path}: {line['row']}")
-        return values
 
     def row(self, name):
         """Every value of a spec row, by where."""
@@ -395,7 +412,8 @@ def section(title, char="-"):
 
 
 class Sheet:
-    def __init__(self, lane, slicer, run_name, limits, corners, long_run=None):
+    def __init__(self, lane, slicer, run_name, limits, corners, long_run=None, flow_run=None):
+        self.flow_run = flow_run
         self.lane = lane
         self.slicer = slicer
         self.run_name = run_name
@@ -451,10 +469,17 @@ class Sheet:
 
     def header(self):
         title = "lull-ground lane datasheet"
+        others = []
+        if self.long_run is not None:
+            others.append(f"the long runs of the model from {self.long_run[1]}")
+        if self.flow_run is not None:
+            others.append(f"the flow's figures from {self.flow_run[0]}")
+        besides = f", except {join_words(others)}," if others else ""
         return (f"{title}\n{'=' * len(title)}\n\n"
                 f"The tables of this datasheet are generated by ``{COMMAND}`` (``make datasheet``) from the "
-                f"{self.run_name}, the sign-off run of signoff/lane.toml and signoff/slicer.toml, and are not edited "
-                f"by hand. The lane run's verdict was {self.lane.verdict} and the slicer run's {self.slicer.verdict}.\n\n"
+                f"{self.run_name}, the sign-off run of signoff/lane.toml and signoff/slicer.toml{besides} and are not "
+                f"edited by hand. The lane run's verdict was {self.lane.verdict} and the slicer run's "
+                f"{self.slicer.verdict}.\n\n"
                 "lull-ground is a ground-referenced die-to-die lane in SG13G2 1.2 V CMOS. One data wire runs at 2 Gb/s "
                 "beside a forwarded 1 GHz half-rate clock, and both are driven by flying MIM capacitors charged from "
                 "a swing rail and switched across the pad through rppd, so the pad swings about the package ground. "
@@ -790,7 +815,12 @@ class Sheet:
 
     def flow(self):
         present = [name for name in FLOW_ROWS if name in self.lane.values]
-        if not present:
+        if present and len(present) != len(FLOW_ROWS):
+            missing = ", ".join(name for name in FLOW_ROWS if name not in present)
+            raise DatasheetError(f"lane run holds some flow rows but not {missing}")
+        if present and self.flow_run is not None:
+            raise DatasheetError("the lane run holds the flow figures, so a separate flow run is not used")
+        if not present and self.flow_run is None:
             texts = sorted({self.lane.items[name].get("text", "") for name in FLOW_ROWS if name in self.lane.items})
             reasons = sorted({short_reason(self.lane.items[name].get("pending", ""))
                               for name in FLOW_ROWS if name in self.lane.items} - {""})
@@ -802,9 +832,7 @@ class Sheet:
                 sentence += f" Its rows are unmet and pending: {'; '.join(reasons)}."
             self.gaps.append("the flow bench")
             return section("Logic flow") + "\n" + sentence + "\n"
-        if len(present) != len(FLOW_ROWS):
-            missing = ", ".join(name for name in FLOW_ROWS if name not in present)
-            raise DatasheetError(f"lane run holds some flow rows but not {missing}")
+
         labels = {"flow_routed": ("detailed-route violations", 0), "flow_antenna": ("antenna violations", 0),
                   "flow_setup_slow": ("worst setup slack, slow Liberty corner (ns)", 3),
                   "flow_hold_slow": ("worst hold slack, slow Liberty corner (ns)", 3),
@@ -812,35 +840,93 @@ class Sheet:
                   "flow_hold_fast": ("worst hold slack, fast Liberty corner (ns)", 3)}
         rows = []
         for name in FLOW_ROWS:
-            row = self.judge(name)
             label, digits = labels[name]
-            rows.append([label, fmt(row.worst[1], digits), row.limit.text(unit=False).replace(" at tt", ""),
-                         row.status])
-        return (section("Logic flow")
-                + "\nThe logic through the PDK's stock OpenROAD flow, timed with a 5% derate at the slow and fast "
-                  "Liberty corners.\n\n"
-                + grid([(None, "figure"), (None, "value"), (None, "limit"), (None, "status")], rows) + "\n" + self.pending_text())
+            if present:
+                row = self.judge(name)
+                value, status = row.worst[1], row.status
+            else:
+                if name not in self.limits:
+                    raise DatasheetError(f"no limit of row {name} in the configuration")
+                limit = self.limits[name]
+                value = self.flow_run[1][name][1]
+                status = "met" if limit.holds(value) else "unmet"
+            limit_text = self.limits[name].text(unit=False).replace(" at tt", "")
+            rows.append([label, fmt(value, digits, sign=digits > 0), limit_text, status])
+        text = ("\nThe logic is taken through the PDK's stock OpenROAD flow and timed with a 5% derate at the slow "
+                "and fast Liberty corners.")
+        if not present:
+            text += (f" The {self.run_name} held no flow bench, so these figures come from {self.flow_run[0]}, a "
+                     "run of the flow bench of signoff/lane.toml alone, and are judged here against the "
+                     "specification's limits.")
+            self.gaps.append("the flow bench (its figures come from a separate run)")
+        table = grid([(None, "figure"), (None, "value"), (None, "limit"), (None, "status")], rows)
+        source = self.run_name if present else self.flow_run[0]
+        return (section("Logic flow") + text + "\n\n"
+                + f".. table:: Figures from {source}\n\n" + indent(table, "   ") + "\n" + self.pending_text())
 
     def long_runs(self):
         if self.long_run is None:
             self.gaps.append("the long runs of the model")
             return (section("Long runs of the model")
                     + "\nThe long runs of the model are not part of this datasheet.\n")
-        path, name, runs = self.long_run
-        header = [(None, "route"), (None, "corner"), (None, "errors in bits"), (None, "phase after launch (ps)"),
-                  (None, "opening at 1e-12 (mV)")]
-        rows = []
-        for route in ROUTES:
-            for corner in self.corners:
-                if corner in runs.get(route, {}):
-                    run = runs[route][corner]
-                    rows.append([route, corner, f"{run['errors']:,} in {run['bits']:,} bits", fmt(run["phase_ps"], 0),
-                                 fmt(run["opening_mv"], 1)])
+        path, name, runs, terms, source = self.long_run
+        columns = self.channel_columns()
+        offset = plain(terms["offset_mv"])
+
+        def cells(get):
+            return [get(runs[column]) for column in columns]
+
+        def phase_cells(phase, key, digits, sign=False):
+            return cells(lambda run: fmt(run["phases"][phase][key], digits, sign))
+
+        def errors(phase):
+            return cells(lambda run: f"{run['phases'][phase]['errors_offset_plus']:,} and "
+                                     f"{run['phases'][phase]['errors_offset_minus']:,}")
+
+        def rate(phase):
+            def text(run):
+                result = run["phases"][phase]
+                if result["error_rate_kind"] == "bound":
+                    return f"below {scientific(result['error_rate'])}"
+                return f"{scientific(result['error_rate'])} counted"
+            return cells(text)
+
+        rows = [
+            ["bits at each phase"] + cells(lambda run: f"{run['bits']:,}"),
+            ["seed"] + cells(lambda run: str(run["seed"])),
+            ["delay code trained on the model"] + cells(lambda run: str(run["trained_code"])),
+            ["phase of that code, after the launch edge (ps)"] + phase_cells("trained", "phase_ps", 0),
+            [f"errors at +{offset} and -{offset} mV, trained phase"] + errors("trained"),
+            ["error rate or its 95% bound, trained phase"] + rate("trained"),
+            ["opening at 1e-12 at the trained phase (mV)"] + phase_cells("trained", "opening_mv", 1),
+            ["trained phase to the nearer edge of the opening (UI)"]
+            + phase_cells("trained", "opening_margin_ui", 3),
+            ["best phase of the opening, after the launch edge (ps)"] + phase_cells("best", "phase_ps", 0),
+            [f"errors at +{offset} and -{offset} mV, best phase"] + errors("best"),
+            ["error rate or its 95% bound, best phase"] + rate("best"),
+            ["opening at 1e-12 at the best phase (mV)"] + phase_cells("best", "opening_mv", 1),
+            ["opening width at 1e-12 at the best phase (UI)"] + cells(lambda run: fmt(run["opening_width_ui"], 3)),
+            ["slicer's undecided band (mV)"] + cells(lambda run: fmt(run["slicer_band_mv"], 2)),
+            ["CPU seconds of the bench, block runs included"] + cells(lambda run: fmt(run["cpu_s"], 0)),
+        ]
+        bits = sorted({run["bits"] for run in runs.values()})
+        told = (f"{bits[0]:,}" if len(bits) == 1 else f"{bits[0]:,} to {bits[-1]:,}")
+        if bits == [2 ** 20]:
+            told = "2^20 (1,048,576)"
+        assumptions = (f"{plain(terms['dj_ui'])} UI peak-to-peak DJ, {plain(terms['rj_ps'])} ps rms RJ, "
+                       f"{plain(terms['noise_mv'])} mV rms noise and {offset} mV of offset either way")
         return (section("Long runs of the model")
-                + f"\nBit-by-bit runs of the model from {name} ({Path(path).name}). Their error counts are "
-                  "estimates of the model under its own noise and jitter, not measurements, and a count of zero "
-                  "bounds the error rate only to about the inverse of the bits run.\n\n"
-                + grid(header, rows) + "\n" + self.pending_text())
+                + f"\nThe figures of this section come from {name} ({Path(path).name}), bit-by-bit runs of the "
+                  f"budget model on the pulses of each corner's blocks ({source}). Each channel is run at the phase "
+                  "of the delay code that the logic trains on that model, where the lane samples, and at the best "
+                  "phase. Every bit is sampled with its own jitter and noise and is decided against the threshold "
+                  f"raised and lowered by the offset, and the rate is that of the worse of the two counts. The aggressor of the "
+                  "long route is sampled at its worst phase.\n\n"
+                  f"The counts are a model estimate with {assumptions}, as the file gives them. The {told} PRBS7 "
+                  "bits of a run show no rate near 1e-12, which only the extrapolation gives, so a run without an "
+                  "error is given the 95% bound of 3 over the bits run and never a rate of 0. The openings at 1e-12 "
+                  "are that extrapolation, taken at the same phases.\n\n"
+                + grid(self.channel_header(tail=()), rows) + "\n" + self.pending_text())
 
     def not_held(self):
         gaps = list(self.gaps)
@@ -864,36 +950,140 @@ def join_words(items):
     return ", ".join(items[:-1]) + " and " + items[-1]
 
 
-def read_long_run(path, corners):
-    """Long model runs: {route: {corner: {bits, errors, phase_ps, opening_mv}}}."""
+LONG_RUN_FIELDS = ("route", "corner", "source", "bits", "seed", "assumptions", "slicer_band_mv", "trained_code",
+                   "margin_steps", "window_codes", "opening_width_ui", "tail_mv", "cpu_s", "phases")
+LONG_RUN_ASSUMPTIONS = ("dj_ui", "rj_ps", "noise_mv", "offset_mv", "ber")
+PHASES = ("trained", "best")
+PHASE_FIELDS = ("phase_ps", "bits", "errors_offset_plus", "errors_offset_minus", "errors", "error_rate",
+                "error_rate_kind", "opening_mv", "opening_margin_ui", "aggressor_phase_ps", "cpu_s")
+
+# errors at which a Poisson count of zero has 5% probability
+ZERO_COUNT_BOUND = 3.0
+
+
+def whole(value, where, least=0):
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise DatasheetError(f"{where} must be a whole number of at least {least}, got {value!r}")
+    return value
+
+
+def real(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DatasheetError(f"{where} must be a finite number, got {value!r}")
+    return float(value)
+
+
+def fields(record, names, where):
+    if not isinstance(record, dict):
+        raise DatasheetError(f"{where} is not an object")
+    missing = [name for name in names if name not in record]
+    if missing:
+        raise DatasheetError(f"{where} lacks {', '.join(missing)}")
+    return record
+
+
+def check_phase(phase, bits, route, where):
+    fields(phase, PHASE_FIELDS, where)
+    for name in ("phase_ps", "opening_mv", "opening_margin_ui", "cpu_s", "error_rate"):
+        real(phase[name], f"{where}: {name}")
+    if whole(phase["bits"], f"{where}: bits", 1) != bits:
+        raise DatasheetError(f"{where}: {phase['bits']} bits where the run gives {bits}")
+    plus = whole(phase["errors_offset_plus"], f"{where}: errors_offset_plus")
+    minus = whole(phase["errors_offset_minus"], f"{where}: errors_offset_minus")
+    errors = whole(phase["errors"], f"{where}: errors")
+    for name, value in (("errors_offset_plus", plus), ("errors_offset_minus", minus)):
+        if value > bits:
+            raise DatasheetError(f"{where}: {name} counts {value} errors in {bits} bits")
+    if errors != max(plus, minus):
+        raise DatasheetError(f"{where}: errors is {errors}, not the worse of {plus} and {minus}")
+    kind, rate = ("bound", ZERO_COUNT_BOUND / bits) if errors == 0 else ("counted", errors / bits)
+    if phase["error_rate_kind"] != kind or not math.isclose(phase["error_rate"], rate, rel_tol=1e-9):
+        raise DatasheetError(f"{where}: error rate {phase['error_rate']!r} ({phase['error_rate_kind']!r}) where "
+                             f"{errors} errors in {bits} bits give {rate:.6g} ({kind})")
+    if route == "short":
+        if phase["aggressor_phase_ps"] is not None:
+            raise DatasheetError(f"{where}: the short route has no aggressor, but aggressor_phase_ps is given")
+    else:
+        real(phase["aggressor_phase_ps"], f"{where}: aggressor_phase_ps")
+
+
+def read_long_run(path, channels):
+    """Long model runs as make model-long collects them: ({(route, corner): run}, assumptions). Every channel must
+    have exactly one run, and every run the same assumptions."""
     data = read_json(path, "long-run file")
-    if not isinstance(data, dict) or not data:
-        raise DatasheetError(f"long-run file {path} holds no route")
-    for route, by_corner in data.items():
-        if route not in ROUTES:
-            raise DatasheetError(f"long-run file {path}: unknown route {route!r}")
-        if not isinstance(by_corner, dict) or not by_corner:
-            raise DatasheetError(f"long-run file {path}: route {route} holds no corner")
-        for corner, run in by_corner.items():
-            where = f"long-run file {path}: {route} at {corner}"
-            if corner not in corners:
-                raise DatasheetError(f"{where}: no such corner")
-            if not isinstance(run, dict):
-                raise DatasheetError(f"{where} is not an object")
-            for key in ("bits", "errors"):
-                value = run.get(key)
-                if isinstance(value, bool) or not isinstance(value, int) or value < 0:
-                    raise DatasheetError(f"{where}: {key} must be a count, got {value!r}")
-            if run["bits"] == 0 or run["errors"] > run["bits"]:
-                raise DatasheetError(f"{where}: {run['errors']} errors in {run['bits']} bits")
-            for key in ("phase_ps", "opening_mv"):
-                value = run.get(key)
-                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                    raise DatasheetError(f"{where}: {key} must be a number, got {value!r}")
-    return data
+    if not isinstance(data, dict) or not isinstance(data.get("runs"), list) or not data["runs"]:
+        raise DatasheetError(f"long-run file {path} holds no list of runs")
+    runs = {}
+    assumptions = None
+    for index, record in enumerate(data["runs"]):
+        fields(record, LONG_RUN_FIELDS, f"long-run file {path}: run {index + 1}")
+        channel = (record["route"], record["corner"])
+        where = f"long-run file {path}: {channel[0]} route at {channel[1]}"
+        if channel not in channels:
+            raise DatasheetError(f"{where} is not a channel of the datasheet")
+        if channel in runs:
+            raise DatasheetError(f"{where} is given twice")
+        if record["source"] != "model":
+            raise DatasheetError(f"{where}: source is {record['source']!r}, not the model")
+        bits = whole(record["bits"], f"{where}: bits", 1)
+        whole(record["seed"], f"{where}: seed")
+        for name in ("trained_code", "margin_steps", "window_codes"):
+            whole(record[name], f"{where}: {name}")
+        for name in ("slicer_band_mv", "opening_width_ui", "tail_mv", "cpu_s"):
+            real(record[name], f"{where}: {name}")
+
+        terms = fields(record["assumptions"], LONG_RUN_ASSUMPTIONS, f"{where}: assumptions")
+        terms = {name: real(terms[name], f"{where}: assumptions: {name}") for name in LONG_RUN_ASSUMPTIONS}
+        if assumptions is None:
+            assumptions = terms
+        elif terms != assumptions:
+            raise DatasheetError(f"{where} ran under other assumptions ({terms}) than the first run ({assumptions})")
+
+        fields(record["phases"], PHASES, f"{where}: phases")
+        for name in PHASES:
+            check_phase(record["phases"][name], bits, channel[0], f"{where}: {name} phase")
+        runs[channel] = record
+    missing = [f"{route} route at {corner}" for route, corner in channels if (route, corner) not in runs]
+    if missing:
+        raise DatasheetError(f"long-run file {path} has no run of the {join_words(missing)}")
+    return runs, assumptions
 
 
-def build(lane_report, slicer_report, run_name, config=None, root=ROOT, long_run=None, long_run_name=None):
+def read_flow_run(folder, limits):
+    """{row: (where, value)} of the flow rows in a run of the flow bench alone; each row must hold one value in its
+    limit's unit."""
+    path = Path(folder) / "spec" / "values.csv"
+    values = read_values(path, "flow")
+    found = {}
+    for name in FLOW_ROWS:
+        if name not in values:
+            raise DatasheetError(f"flow run has no value of row {name} in {path}")
+        if len(values[name]) != 1:
+            raise DatasheetError(f"flow run gives row {name} at {', '.join(values[name])}, where one value is expected")
+        (where, (value, unit)), = values[name].items()
+        if name in limits and unit != limits[name].unit:
+            raise DatasheetError(f"flow run gives row {name} in {unit!r}, where its limit is in {limits[name].unit!r}")
+        found[name] = (where, value)
+    return found
+
+
+def long_run_source(root):
+    """How the long-run bench's configuration simulates the blocks whose pulses the model runs on."""
+    path = Path(root) / "benches" / "model_long.toml"
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise DatasheetError(f"the long-run configuration {path} does not exist") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"the long-run configuration {path} cannot be read ({error})") from None
+    drawn = sorted(cell["name"] for cell in data.get("cell", []) if cell.get("layout"))
+    if not drawn:
+        return "the schematic blocks, with no block extracted"
+    return f"the schematic blocks with the drawn {join_words(drawn)} extracted"
+
+
+def build(lane_report, slicer_report, run_name, config=None, root=ROOT, long_run=None, long_run_name=None,
+          flow_run=None, flow_run_name=None):
     if not run_name or not run_name.strip():
         raise DatasheetError("the run needs a name")
     config = Path(config) if config is not None else Path(root) / "signoff" / "lane.toml"
@@ -902,10 +1092,18 @@ def build(lane_report, slicer_report, run_name, config=None, root=ROOT, long_run
     slicer = Run(slicer_report, "slicer")
     runs = None
     if long_run is not None:
-        if not long_run_name:
+        if not long_run_name or not long_run_name.strip():
             raise DatasheetError("a long-run file needs the name of the run that wrote it")
-        runs = (long_run, long_run_name, read_long_run(long_run, [corner["name"] for corner in corners]))
-    return Sheet(lane, slicer, run_name.strip(), limits, corners, runs).text()
+        names = [corner["name"] for corner in corners]
+        channels = ([("long", corner) for corner in names if corner in lane.row("prbs_long")]
+                    + [("short", corner) for corner in lane.row("prbs_short")])
+        runs = (long_run, long_run_name.strip(), *read_long_run(long_run, channels), long_run_source(root))
+    flow = None
+    if flow_run is not None:
+        if not flow_run_name or not flow_run_name.strip():
+            raise DatasheetError("a flow run needs its name")
+        flow = (flow_run_name.strip(), read_flow_run(flow_run, limits))
+    return Sheet(lane, slicer, run_name.strip(), limits, corners, runs, flow).text()
 
 
 def main(argv=None):
@@ -916,11 +1114,13 @@ def main(argv=None):
     parser.add_argument("--config", type=Path, help="the lane's sign-off configuration, signoff/lane.toml by default")
     parser.add_argument("--long-run", type=Path, help="results of the long model runs (JSON)")
     parser.add_argument("--long-run-name", help="name of the run that wrote the long-run file")
+    parser.add_argument("--flow-run", type=Path, help="folder of a run of the flow bench alone, for a lane run without it")
+    parser.add_argument("--flow-run-name", help="name of that flow run")
     parser.add_argument("-o", "--output", type=Path, default=ROOT / "doc" / "datasheet.rst")
     arguments = parser.parse_args(argv)
     try:
         text = build(arguments.lane, arguments.slicer, arguments.run, arguments.config, ROOT, arguments.long_run,
-                     arguments.long_run_name)
+                     arguments.long_run_name, arguments.flow_run, arguments.flow_run_name)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 2
