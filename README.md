@@ -16,6 +16,8 @@ lull-ground is a ground-referenced die-to-die lane at 2 Gb/s per wire for chiple
                                +-----------+
 ```
 
+The IP is signed off by `signoff`, a sign-off command installed on the design machines and not part of this repository, which the project needs to run its checks. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and that list is printed at the end of every CI run. The drawn slicer's configuration (signoff/slicer.toml) passes, and the lane's (signoff/lane.toml) is open on the items of that list. The datasheet, doc/datasheet.rst, gives the figures with one column per route.
+
 ## Results
 
 All figures below come from ngspice 45 with the PDK's models, junction areas from the PDK's own calculation and the wire loads estimated in the cells and the lane deck. The slicer is drawn and extracted (capacitance only) in every run, and every other block is simulated from its schematic. The lane figures come from the lane benches of the sign-off configuration (`make lane-long CORNER=tt`, which runs `signoff sim signoff/lane.toml lane_long --corner tt`, and likewise lane_short and the other corners). Each lane run trains the logic in Icarus on the model of that corner's blocks, with the margin search, and runs the transistor lane with the trained codes. The lane, model and slicer figures below are from one whole sign-off run (`bash .ci/run` on a fresh clone of commit 14128b8, with the full-thermometer delay line, the measured sampling delay and a 15 ps step cap with KLU in the lane and pulse decks), in which each lane run simulated 328 bits and compared those after settling and the lane's latency.
@@ -118,9 +120,50 @@ The logic's benches run 43 cases: 33 of lane_logic around the behavioural link, 
 
 The eye plots are made by `python -m lullground.eyeplot` from the records of the lane runs of the sign-off run above (bits 40 to 299 at the pad, 39 to 299 at slow). The red lines mark where the even slicer (solid) and the odd slicer (dashed) sample at the trained code, from ck's crossings in the same record plus the slicer's sampling delay that the lane bench measured, placed on the bit boundaries of the pad.
 
+![eye, long route, fast](doc/plots/eye_long_fast.png)
+
+The eye at fast is made the same way by `make eye-long-fast` from the lane_long run at fast of the whole sign-off run of 91f0b10 (bits 37 to 299, trained code 101).
+
+The model's long runs (`make model-long`, benches/model_long.toml, run once at commit a557249 outside CI) carry 1,048,576 PRBS7 bits bit by bit on each corner's pulses: the victim's pulse superposed on PRBS7 and the aggressor's on PRBS9 at its worst phase, sampled once a bit with a seeded dual-Dirac DJ of 0.1 UI peak to peak, a Gaussian RJ of 2.5 ps rms and 1 mV rms of noise, against a threshold moved by +15 mV and by -15 mV. The pulses come from the schematic blocks with the extracted slicer, and each run trains the RTL on its own model as the model bench does. These are model estimates.
+
+| long run of the model, 1,048,576 bits each | long tt | long slow | long fast | short tt |
+|---|---|---|---|---|
+| trained code, phase after launch | 117, 1,077 ps | 28, 1,246 ps | 101, 979 ps | 60, 760 ps |
+| errors at the trained code, +15 / -15 mV | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| errors at the best phase, +15 / -15 mV | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| error rate, upper bound at 95% confidence (3/N) | 2.9e-6 | 2.9e-6 | 2.9e-6 | 2.9e-6 |
+| opening at 1e-12 at the trained code (extrapolated) | 22.5 mV | 19.7 mV | 17.2 mV | 315 mV |
+| opening at 1e-12 at the best phase (extrapolated) | 23.7 mV | 22.2 mV | 20.3 mV | 322 mV |
+
+A million PRBS7 bits do not reach the worst pattern of the peak-distortion eye, so the counts bound the error rate only near 1e-6, and the rate at 1e-12 comes from the extrapolation alone. On the slow pulse, counts of 2^18 bits at fixed phases find no error from 1,050 to 1,307 ps after launch, wider than the 1,095 to 1,311 ps where the model's bathtub stays under 1e-3.
+
+![bathtub, long route, slow](doc/plots/bathtub_long_slow.png)
+
+The bathtub (`python -m lullground.bathtubplot`) is the model's extrapolated error rate against the sampling phase at slow, on the pulse of the lane_long run at slow of the sign-off run of 91f0b10, with the edges of that run's transistor eye at the pad (0.834 UI apart), the lane's sampling instant at code 28 and the counted points of the long run.
+
+![training trace](doc/plots/training_trace.png)
+
+The training trace (`make training-trace`) is one training of lane_logic in Icarus on the model of lane_long at slow, from the link parameters and pulse of the same run: the trims settle at -1 and -1 within 0.38 µs, the zero-threshold sweep and the margin search at h = 16, 24, 20, 18 and 19 follow, and training centres at code 28 with h = 18 at 158.8 µs.
+
+The logic goes through the PDK's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) by `python -m lullground.flow`, the command bench `flow` of signoff/lane.toml. The flow repairs against the slow and fast Liberty together, and the bench then times the routed design once with each Liberty alone on the flow's own OpenRCX extraction, with a 5% derate. The figures below are from `signoff sim signoff/lane.toml flow` on commit 6055878 (standard cells, routed layout with OpenRCX extraction).
+
+| flow figure | value | limit |
+|---|---|---|
+| detailed-route violations | 0 | 0 |
+| antenna violations after routing | 0 (3 diodes inserted by the flow) | 0 |
+| worst setup and hold slack, slow Liberty (1.08 V, 125 °C) | +0.105 ns, +0.224 ns | 0 |
+| worst setup and hold slack, fast Liberty (1.32 V, -40 °C) | +1.000 ns, +0.065 ns | 0 |
+| cells, of which flops | 4,678, 649 | |
+| cell area, die | 79,333 µm² (45% of the core), 456.4 µm × 456.4 µm | |
+| run time | about 12 minutes wall and 21 CPU minutes on 2 threads | |
+
+The PDK's extraction rules hold one nominal model, so both corners are timed on the same parasitics. With every RC scaled by 1.11 at slow the setup slack is 0.048 ns, and scaled by 0.89 at fast the hold slack is 0.065 ns (not part of the bench). The PDK's slow and fast Liberty are at 1.08 V and 1.32 V, wider than the specified 1.14 V to 1.26 V.
+
+![logic layout](doc/plots/logic_layout.png)
+
 ## Running
 
-The project needs ngspice 45, the ihp-sg13g2 PDK under `$PDK_ROOT`, Python 3 with `venv`, Icarus Verilog 13, Yosys with read_slang, Verilator, KLayout, Magic and Netgen, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45, the ihp-sg13g2 PDK under `$PDK_ROOT`, Python 3 with `venv`, Icarus Verilog 13, Yosys with read_slang, Verilator, KLayout, Magic, Netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Set up the Python environment and run the lane at one corner:
 
@@ -145,6 +188,11 @@ Run the unit tests and the whole sign-off, as CI does:
 | `make step-study` | the lane and pulse decks at several time steps against a 5 ps reference, at slow (benches/step_study.toml) |
 | `make slicer-layout` | draws the slicer into build/layout/slicer.gds |
 | `make slicer-plot` | the layout's picture, doc/plots/slicer_layout.png |
+| `make flow` | the logic through the stock OpenROAD flow into build/flow, with the flow bench's figures |
+| `make logic-plot` | the routed logic's picture, doc/plots/logic_layout.png, after `make flow` |
+| `make model-long` | the model's long runs at tt, slow and fast on the long route and at tt on the short route (benches/model_long.toml), outside CI |
+| `make datasheet RUN=... RUN_NAME=...` | doc/datasheet.rst from the reports of a sign-off run (with LONG_RUN and FLOW_RUN for the long runs and a flow run) |
+| `make eye-long-fast`, `make training-trace` | the eye at fast and the training trace from a sign-off run's records |
 
 ## Contents
 
@@ -153,11 +201,12 @@ Run the unit tests and the whole sign-off, as CI does:
 | circuits/ | one transistor subcircuit per block, sizes explained beside each device |
 | benches/ | channel models, the lane's top level, the block testbenches (plain ngspice decks) and the configurations of the block and crossed-corner runs |
 | logic/ | the lane's logic in synthesisable SystemVerilog, one module a file |
+| flow/ | the OpenROAD flow's configuration, constraints and scripts for the logic |
 | layout/ | the slicer's layout script and its plot script (KLayout) |
 | lullground/ | channel generator, PRBS, waveform reader, eye, bit and energy measurement, the budget model and its block runs, the behavioural link, the logic bench and the lane bench |
 | signoff/ | the locked limits, the sign-off configurations of the lane and the drawn slicer, and the list of open items |
 | tests/ | unit tests, the cocotb bench (tests/logic), test inputs (tests/cases) and planted faults (tests/faults) |
-| doc/ | design review, design notes and plots |
+| doc/ | datasheet (generated), design review, design notes and plots |
 
 ## Blocks
 
@@ -187,6 +236,8 @@ The slicer trim code t5..t0 is signed magnitude. t5 = 1 raises the input thresho
 ## Logic
 
 The logic in logic/ runs at 125 MHz on a 16-bit word, with a 16:8 stage at 250 MHz into tx_serializer and an 8:16 stage from rx_demux. Both 250 MHz clocks come from the analog blocks (ck250 of tx_clkgen and of rx_demux), and each side makes its word rate with an enable that is high in every other cycle. The sequencer is on the receive side, and the transmitter follows its mode through two-flop synchronisers. tx_serializer takes d0..d3 on the falling edge of ck250 and d4..d7 on the next rising edge, so the 16:8 stage launches d0..d3 on the rising edge and d4..d7 on the falling edge, half a period before the edge that takes each half. Each clock domain releases its reset through its own two-flop synchroniser (asserted at once, released on the second edge of that domain's clock). A watchdog on the transmit clock sets a status bit when the receive clock has not toggled for 16 transmit cycles, and the bit comes straight from a transmit-domain flop, so it can be read with the receive clock stopped. `make synth` maps the logic onto the PDK's standard cells with Yosys and fails on any latch or error.
+
+The flow's constraints are in flow/constraint.sdc. Both 250 MHz clocks are constrained at 4 ns, which also covers the 125 MHz word rate, an enable on each of them. tx_d_o[3:0] are timed against the falling edge and tx_d_o[7:4] against the rising edge of clk_tx_i, with 0.3 ns of setup and 0.1 ns of hold for tx_serializer's flops. rx_q_i arrives 0.5 to 1.0 ns after the falling edge of clk_rx_i, because rx_demux's q changes about 0.7 ns after that edge in its schematic testbench at slow and fast. The trims, the delay lines, the termination and the driver enable are levels held for many words and need only settle within one period. The two clocks are asynchronous, and every crossing (the synchronisers' first flops and status bit 6, read from a transmit-domain flop) is bounded to one period, so the gray-coded mode bits arrive within a cycle of each other. Recovery and removal are timed from the synchronised resets.
 
 | register | address | width | function |
 |---|---|---|---|
