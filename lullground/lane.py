@@ -31,8 +31,9 @@ LATENCY_ALLOWANCE = 4 * WORD
 Q_AFTER_CK250 = 0.6e-9
 ENERGY_PERIODS = 2
 
-# codes of the clock path's fit, each step under one clock period at every corner, so the delay unwraps
-FIT_CODES = (0, 42, 85, 127)
+# Codes of the clock path's fit. The first two lie less than a clock period apart at every corner, so
+# their step unwraps by itself, and the last is unwrapped against the line through them.
+FIT_CODES = (0, 42, 127)
 
 # An edge already inside the line when the code changes leaves with a mixture of both loads, and the
 # line from ckr to ck takes about 4.1 ns at code 127 at slow, so each code is timed from 4.5 ns on.
@@ -275,12 +276,21 @@ def edge_delay(edges, reference, start, end, period):
 
 
 def unwrap_codes(codes, delays, period):
-    """Delays of increasing codes made continuous, each step taken as the least positive one modulo period."""
+    """Delays of increasing codes made continuous.
+
+    The first step is taken as the least positive one modulo period. Every later delay is taken within
+    half a period of the line through the delays before it, so a step of more than a period unwraps too.
+    """
     codes = np.asarray(codes)
-    if len(codes) < 2 or np.any(np.diff(codes) <= 0):
-        raise LaneError("the clock path's codes must rise")
-    steps = np.diff(delays) % period
-    return delays[0] + np.concatenate([[0.0], np.cumsum(steps)])
+    delays = np.asarray(delays, dtype=float)
+    if len(codes) < 2 or len(delays) != len(codes) or np.any(np.diff(codes) <= 0):
+        raise LaneError("the clock path's codes must rise, one delay a code")
+    unwrapped = [delays[0], delays[0] + (delays[1] - delays[0]) % period]
+    for index in range(2, len(codes)):
+        slope = (unwrapped[-1] - unwrapped[0]) / (codes[index - 1] - codes[0])
+        predicted = unwrapped[0] + slope * (codes[index] - codes[0])
+        unwrapped.append(delays[index] + period * np.round((predicted - delays[index]) / period))
+    return np.array(unwrapped)
 
 
 def fit_codes(codes, delays):
@@ -589,6 +599,53 @@ def model_eye(plan, eye, shape):
     return measure.eye(eye.t, wave, eye.bits[eye.start:], eye.t_first + eye.start * UI, UI)
 
 
+def continued_pulse(samples, count, record_ui):
+    """A pulse record continued to record_ui UI with the geometric decay of its last model.TAIL_UI.
+
+    The decay is pooled over the phases as the budget's tail's remainder takes it, and every phase of the
+    last whole UI is carried on with it. A record at least record_ui long is returned as it is.
+    """
+    samples = np.asarray(samples, dtype=float)
+    whole = len(samples) // count
+    if whole >= record_ui:
+        return samples
+    half = model.TAIL_UI // 2
+    if whole < 2 * half:
+        raise LaneError(f"the pulse covers {whole} whole UI, under the {2 * half} UI that its tail's fit needs")
+    window = samples[(whole - 2 * half) * count:whole * count].reshape(2 * half, count)
+    first, second = np.abs(window[:half].sum(axis=0)).sum(), np.abs(window[half:].sum(axis=0)).sum()
+    if np.abs(window).mean() < model.TAIL_FLOOR:
+        ratio = 0.0
+    elif 0 < second < first * np.exp(-half / model.TAIL_MAX_TAU_UI):
+        ratio = (second / first) ** (1 / half)
+    else:
+        raise LaneError(f"the pulse's tail does not decay within {model.TAIL_MAX_TAU_UI} UI, so it cannot be continued")
+    last = samples[(whole - 1) * count:whole * count]
+    tail = last[None, :] * ratio ** np.arange(1, record_ui - whole + 2)[:, None]
+    return np.concatenate((samples[:whole * count], tail.ravel()))[:record_ui * count + 1]
+
+
+# the lone one of the model bench's pulse runs is serial bit 16
+LONE_BIT = 8 * blocks.SETTLE_WORDS + blocks.LONE_STREAM
+
+
+def model_pad_eye(plan, shape, launch):
+    """The model's PRBS7 eye at the receiver pad, without jitter or noise, on the lane's own bits and aggressor.
+
+    The victim's bits are launched from the pulse run's own launch of its lone one, and the aggressor's
+    at the lane bench's times, and the eye is measured as the lane bench measures the transistor pad.
+    """
+    count = model.samples_per_ui(shape.step, shape.ui)
+    record = max(model.MIN_RECORD_UI + 1, len(shape.victim) // count)
+    victim = continued_pulse(shape.victim, count, record)
+    aggressor = None if shape.aggressor is None else continued_pulse(shape.aggressor, count, record)
+    shape = dataclasses.replace(shape, victim=victim, aggressor=aggressor)
+    t = np.arange(0.0, plan.stop, 1e-12)
+    wave = model.superpose(t, shape, plan.bits(), launch - LONE_BIT * UI, plan.aggressor_bits() if plan.route.aggressor else None, 0.0)
+    eye = pad_eye(plan, t, wave)
+    return measure.eye(eye.t, eye.pad, eye.bits[eye.start:], eye.t_first + eye.start * UI, UI)
+
+
 def error_pct(modelled, transistor):
     if not transistor > 0:
         raise LaneError(f"the transistor eye is closed ({transistor:.4g}), so the model cannot be compared with it")
@@ -691,6 +748,13 @@ def model_main(corner):
     receiver_figures = {"trim_zero_threshold_mv": threshold, "trim_step_mv": trim_step,
                         "clock_launch_phase_ps": path.launch_phase * 1e12, "delay_step_ps": path.step * 1e12}
     print_figures(receiver_figures)
+
+    # the model's estimate of the pad eye that the lane bench measures on transistors
+    data_start = path.word_phase + D_AFTER_CK250
+    plan = Plan(route, corner, words_needed(data_start), data_start, 0, 0, 0)
+    eye = model_pad_eye(plan, shape, figures["launch_ns"] * 1e-9)
+    print_figures({"pad_eye_mv": eye.height * 1e3, "pad_eye_ui": eye.width})
+
     training = trained_codes(corner, route, shape, threshold, trim_step, path)
     trained = trained_figures(shape, training, path, band)
     print_figures({"opening_trained_mv": trained["opening_trained_mv"], "opening_trained_ui": trained["opening_trained_ui"],

@@ -277,6 +277,68 @@ def test_model_eye_sees_a_different_aggressor(tmp_path):
     assert lane.error_pct(modelled.height, transistor.height) > 4
 
 
+def exponential_tail(record_ui, tau_ui=35.0):
+    # a one-UI lone pulse of 100 mV and a tail of 2 mV at 1 UI decaying with tau_ui
+    x = np.arange(record_ui * 500 + 1) / 500
+    return 0.1 * np.interp(x, [0.0, 0.8, 1.0], [0, 1, 0], right=0.0) + 0.002 * np.where(x > 1, np.exp(-(x - 1) / tau_ui), 0.0)
+
+
+def test_continued_pulse_follows_a_geometric_tail():
+    full = exponential_tail(101)
+    continued = lane.continued_pulse(full[:71 * 500 + 1], 500, 101)
+    assert len(continued) == len(full)
+    assert continued[:71 * 500] == pytest.approx(full[:71 * 500], abs=0)
+    assert continued[71 * 500:] == pytest.approx(full[71 * 500:], rel=1e-9, abs=1e-15)
+
+
+def test_continued_pulse_keeps_a_long_record():
+    full = exponential_tail(101)
+    assert np.array_equal(lane.continued_pulse(full, 500, 101), full)
+
+
+def test_continued_pulse_of_a_silent_tail_is_zero():
+    record = exponential_tail(71, tau_ui=1.0)
+    continued = lane.continued_pulse(record, 500, 101)
+    assert len(continued) == 101 * 500 + 1 and not continued[71 * 500:].any()
+
+
+@pytest.mark.parametrize("record", [exponential_tail(71, tau_ui=-200.0), exponential_tail(71, tau_ui=500.0), exponential_tail(25)])
+def test_continued_pulse_refuses_a_tail_that_does_not_decay_or_is_short(record):
+    with pytest.raises(lane.LaneError):
+        lane.continued_pulse(record, 500, 101)
+
+
+@pytest.mark.parametrize("aggressor_mv, height_mv", [(0.0, 200.0), (10.0, 180.0), (30.0, 140.0)])
+def test_model_pad_eye_of_a_known_pulse(tmp_path, aggressor_mv, height_mv):
+    # the lone pulse and its aggressor each span one UI and peak together, so the eye loses the aggressor on each level
+    plan = make_plan(tmp_path)
+    eye = lane.model_pad_eye(plan, long_lopsided_pulse(aggressor_mv), 13e-9)
+    assert eye.height * 1e3 == pytest.approx(height_mv, abs=0.5)
+    assert eye.width == pytest.approx(1.0, abs=0.01)
+
+
+def test_model_pad_eye_of_a_short_record_matches_the_lane_eye(tmp_path):
+    # a pulse cut to the model bench's 71 UI and continued gives the eye of its whole record
+    import dataclasses
+
+    plan = make_plan(tmp_path)
+    full = long_lopsided_pulse(10.0)
+    full = dataclasses.replace(full, victim=exponential_tail(101, tau_ui=10.0))
+    cut = dataclasses.replace(full, victim=full.victim[:71 * 500 + 1], aggressor=full.aggressor[:71 * 500 + 1])
+    t, pad = superposed_record(plan, full, 13e-9 - lane.LONE_BIT * lane.UI)
+    eye = lane.pad_eye(plan, t, pad)
+    lane_eye = lane.measure.eye(eye.t, eye.pad, eye.bits[eye.start:], eye.t_first + eye.start * lane.UI, lane.UI)
+    modelled = lane.model_pad_eye(plan, cut, 13e-9)
+    assert modelled.height == pytest.approx(lane_eye.height, abs=0.2e-3)
+    assert modelled.width == pytest.approx(lane_eye.width, abs=0.01)
+
+
+def test_model_pad_eye_of_a_missing_aggressor_fails(tmp_path):
+    plan = make_plan(tmp_path)
+    with pytest.raises(lane.model.ModelError):
+        lane.model_pad_eye(plan, lopsided_pulse(), 13e-9)
+
+
 def test_error_pct():
     assert lane.error_pct(90.0, 100.0) == pytest.approx(10.0)
     assert lane.error_pct(110.0, 100.0) == pytest.approx(10.0)
@@ -351,6 +413,14 @@ def lopsided_pulse():
     return pulse.Pulse("tt", "short", 1e-12, lane.UI, victim, None)
 
 
+def long_lopsided_pulse(aggressor_mv=0.0):
+    """lopsided_pulse on the long route, with an aggressor of the same shape scaled to its peak."""
+    import dataclasses
+
+    shape = lopsided_pulse()
+    return dataclasses.replace(shape, route="long", aggressor=shape.victim * aggressor_mv / 100)
+
+
 def test_trained_figures_at_the_code_of_the_clock_path():
     # the specification's terms: 85.17 ps of jitter and 7.0345 + 15 = 22.03 mV a level
     # 22.03 mV clears at 0.1763 and 0.9559 UI, so the edges lie at 0.2614 and 0.8708 UI
@@ -383,7 +453,8 @@ def test_model_bench_prints_the_model_figures(tmp_path, monkeypatch, capsys):
 
     def bench(corner, jobs):
         corners.append(corner)
-        return {"opening_mv": 21.5, "opening_ui": 0.31, "cpu_s": 1.0}, lopsided_pulse(), 0.0, {name: job() for name, job in jobs.items()}
+        return ({"opening_mv": 21.5, "opening_ui": 0.31, "launch_ns": 13.0, "cpu_s": 1.0}, long_lopsided_pulse(), 0.0,
+                {name: job() for name, job in jobs.items()})
 
     trainings = []
     monkeypatch.setattr(blocks, "model_bench", bench)
@@ -398,6 +469,9 @@ def test_model_bench_prints_the_model_figures(tmp_path, monkeypatch, capsys):
     assert (printed["trained_code"], printed["margin_steps"], printed["window_codes"], printed["narrow_eye"]) == ("45", "9", "9", "0")
     assert float(printed["delay_step_ps"]) == pytest.approx(10.0) and float(printed["trim_step_mv"]) == pytest.approx(1.7)
     assert "cpu_s" in printed
+    # the lone pulse spans one UI, so the pad eye is twice its 100 mV peak and about a UI wide
+    assert float(printed["pad_eye_mv"]) == pytest.approx(200.0, abs=0.5)
+    assert float(printed["pad_eye_ui"]) == pytest.approx(1.0, abs=0.01)
     assert (corners[0].name, corners[0].vdd, corners[0].vswing) == ("slow", 1.14, 0.19)
     # the receiver's threshold and trim step are what training gets
     assert trainings[0][3:5] == (-3.0, 1.7)
@@ -413,7 +487,8 @@ def test_model_bench_prints_the_best_phase_before_training_fails(tmp_path, monke
     def untrained(*arguments):
         raise lane.LaneError("the logic did not finish training; see train.log")
 
-    monkeypatch.setattr(blocks, "model_bench", lambda corner, jobs: ({"opening_mv": 8.4, "cpu_s": 1.0}, lopsided_pulse(), 0.0,
+    monkeypatch.setattr(blocks, "model_bench", lambda corner, jobs: ({"opening_mv": 8.4, "launch_ns": 13.0, "cpu_s": 1.0},
+                                                                      long_lopsided_pulse(), 0.0,
                                                                       {name: job() for name, job in jobs.items()}))
     monkeypatch.setattr(lane, "receiver", lambda corner, route: (-3.0, 1.7, lane.ClockPath(200e-12, 350e-12, 10e-12, 2e-12, 1.6e-9, 40e-12, 0.5e-12)))
     monkeypatch.setattr(lane, "trained_codes", untrained)
@@ -654,13 +729,26 @@ def test_sampling_trial_that_missed_a_crossing_fails():
 
 # clock path fit
 
-def test_unwrap_and_fit_of_a_linear_line():
+@pytest.mark.parametrize("step_ps", [7.0, 14.0, 19.0])
+def test_unwrap_and_fit_of_a_linear_line(step_ps):
+    # at 14 and 19 ps the last step spans more than a period
     codes = np.array(lane.FIT_CODES)
-    wrapped = (0.2e-9 + 14e-12 * codes) % 1e-9
+    wrapped = (0.2e-9 + step_ps * 1e-12 * codes) % 1e-9
     delays = lane.unwrap_codes(codes, wrapped, 1e-9)
-    assert delays == pytest.approx(0.2e-9 + 14e-12 * codes, abs=1e-15)
+    assert delays == pytest.approx(0.2e-9 + step_ps * 1e-12 * codes, abs=1e-15)
     start, step, residual = lane.fit_codes(codes, delays)
-    assert (start, step, residual) == (pytest.approx(0.2e-9, abs=1e-15), pytest.approx(14e-12, rel=1e-9), pytest.approx(0, abs=1e-15))
+    assert (start, step, residual) == (pytest.approx(0.2e-9, abs=1e-15), pytest.approx(step_ps * 1e-12, rel=1e-9), pytest.approx(0, abs=1e-15))
+
+
+def test_unwrap_of_four_codes_with_unequal_steps():
+    codes = np.array([0, 10, 60, 127])
+    true = 0.9e-9 + 14e-12 * codes + 3e-12 * np.array([0, 1, -1, 0])
+    assert lane.unwrap_codes(codes, true % 1e-9, 1e-9) == pytest.approx(true, abs=1e-15)
+
+
+def test_unwrap_needs_one_delay_a_code():
+    with pytest.raises(lane.LaneError):
+        lane.unwrap_codes([0, 42, 127], np.zeros(2), 1e-9)
 
 
 def test_fit_of_a_bowed_line():
