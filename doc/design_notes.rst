@@ -1584,3 +1584,105 @@ library writes each preprocessed PCell module to a file of fixed name under the 
 draw the slicer at the same time, so one drawing deleted the file that the other was loading. The
 earlier runs had passed by their timing. `make slicer-layout` and `make slicer-plot` now point
 TMPDIR at build/layout/tmp of their own tree, so each drawing has its own folder.
+
+Bench run time
+--------------
+
+Where the model bench's CPU goes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model bench at slow (`signoff sim signoff/lane.toml model --corner slow`, schematic blocks
+with the extracted slicer) took 721 CPU s and 409 s of wall time at bafeb5e on a lightly loaded
+machine. The logs print no CPU time of their own, so each run's share below is its wall time
+from the writing of its deck to the writing of its log, with two runs at once. After the word
+clock's run, the receiver's runs follow one another in one place and the block runs in the
+other.
+
+=====================================  =========  ======================
+run                                    time       place
+=====================================  =========  ======================
+word clock                             15 s       alone, first
+slicer threshold, three codes          59 s       receiver
+slicer sampling delay                  40 s       receiver
+clock path, four codes, 50 ns          268 s      receiver
+lone one                               132 s      block runs
+all zeros                              151 s      block runs
+aggressor                              37 s       block runs
+slicer band                            40 s       block runs
+training in Icarus                     25 s       alone, last
+=====================================  =========  ======================
+
+The two places hold 367 s and 360 s, so no other order of the runs on the two ngspice slots
+shortens the bench. The clock path and the two pulse runs take nearly three quarters of the CPU.
+
+Clock path at three codes
+~~~~~~~~~~~~~~~~~~~~~~~~~
+The clock path now times codes 0, 42 and 127, which leaves one 8 ns slot out of its 50 ns run.
+The step from code 42 to 127 is more than a clock period at slow (about 1,210 ps), so the delay
+at code 127 is unwrapped against the line through codes 0 and 42 rather than as the least
+positive step. The step from 0 to 42 stays under a period at every corner. On the records of the
+run above, the line through codes 0, 42 and 127 lies within 0.09 ps of the four-code line at
+codes 28, 101 and 117, and its residual at code 42 is 0.56 ps.
+
+The model bench at slow with three codes gave the same figures within their noise: the opening
+22.25 mV and 0.326 UI, trained code 28 with trim codes -1 and -1, the opening at the trained code
+19.72 mV and 0.1011 UI against 19.72 mV and 0.1010 UI, and the launch phase and step 346.03 ps
+and 14.266 ps against 346.06 ps and 14.266 ps. The clock path fell from 4,675 to 3,927 time
+points and from 268 s to 221 s, but the bench read 747 CPU s against 721 s because the machine
+was busier (the runs that did not change took 4% longer). tt and fast were not run with three
+codes. No lane run was made with them.
+
+Lane deck settings tried on a short run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The lane deck of the long route at slow was run for 16 words (64 ns, 88 decisions after the
+clock has settled) with the codes that the model bench trained (trim -1 and -1, delay code 28),
+once as the lane bench writes it and once for each setting below, two runs at a time. Decisions,
+the receive clock's edges and the pad's zero crossings are compared with the unchanged deck as
+lullground/step_study.py compares them, and ck's rising crossing after ph2's is taken modulo one
+UI as the lane bench takes its sampling instant. Iterations and time points are from ngspice's
+rusage, and they set the CPU time, since device evaluation takes 89% of it. CPU seconds vary by
+about a tenth with the machine's load.
+
+================  ===========  ==========  =====  =================  ========  ===================  ============
+setting           time points  iterations  CPU    decisions changed  ck later  pad crossings later  ck after ph2
+================  ===========  ==========  =====  =================  ========  ===================  ============
+unchanged         6,600        25,179      378 s                                                    90.68 ps
+tanh bench clock  5,457        21,899      326 s  0 of 88            2.94 ps   1.85 ps              +1.05 ps
+reltol 2e-3       6,083        23,099      385 s  0 of 88            0.44 ps   -0.10 ps             +0.57 ps
+trtol 14          6,072        23,466      387 s  0 of 88            0.44 ps   -0.10 ps             +0.57 ps
+method gear       8,526        31,904      509 s  0 of 88            13.24 ps  3.11 ps              +12.38 ps
+interp            6,600        25,179      410 s  0 of 88            0.00 ps   0.16 ps              -0.12 ps
+================  ===========  ==========  =====  =================  ========  ===================  ============
+
+The later columns are means over the settled record. reltol and trtol both widen the bound on the
+truncation error, and their waveforms lie within 0.01 ps of each other. interp changes only the points written, so its run
+solved the same time points and moved only the crossings read from its output.
+
+The bench clock with tanh-shaped edges (40 ps from 10 to 90 %, as the 50 ps ramps of the pulse
+source, but without corners) saves a sixth of the time points, because each corner of a pulse
+source cuts the step to a tenth and drops the integration to first order. It also moves ck
+1.05 ps later against ph2, because tx_clkgen's input stage sees another edge. In the model bench
+with that clock in the clock path, the clock path fell to 2,879 time points, but the launch phase
+moved from 346.03 to 347.12 ps and the opening at the trained code fell from 0.1011 to 0.0991 UI
+from its nearer edge, under the 0.1 UI of opening_trained_margin. None of the settings was kept,
+so no whole lane run was made. At slow the trained phase lies 0.5 ps inside that row's limit, so
+any change that moves the receive clock by half a picosecond against the launch changes its
+verdict.
+
+Model's pad eye and the series-resistor fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model bench prints the model's PRBS7 eye at the long route's receiver pad, without jitter or
+noise, as pad_eye_mv and pad_eye_ui. It superposes the pulse on the bits and the aggressor's PRBS9
+of a lane run at that corner, launching the victim's bits from the pulse run's own launch of its
+lone one, and measures the eye as the lane bench measures the transistor pad. The model bench's
+pulse is 71 UI long, so it is continued to 101 UI with the geometric decay of its last 30 UI, as
+the budget's tail remainder takes it. At slow it reads 104.2 mV and 0.894 UI, against the 104.1 mV
+and 0.89 UI that the lane bench's model gave on its own 101 UI pulse and the 102.0 mV of the
+transistors.
+
+On a copy with tests/faults/driver_series_resistor.patch applied, the model bench at slow gave a
+pad eye of 89.0 mV and 0.882 UI, above the 80 mV and 0.5 UI of the binding pad-eye row, so the
+fault stays listed as not caught and no row was added for the pad eye. The larger source is a
+copy in the clock driver too, so the clock path's launch phase moved to 358.25 ps, training
+landed on code 96 with a margin of 16 steps, and the opening at the trained code fell to 7.9 mV,
+under the 10 mV of opening_trained_height, while the opening at the best phase stayed at 13.2 mV
+and 0.235 UI.
