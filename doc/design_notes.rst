@@ -1627,9 +1627,10 @@ The model bench at slow with three codes gave the same figures within their nois
 22.25 mV and 0.326 UI, trained code 28 with trim codes -1 and -1, the opening at the trained code
 19.72 mV and 0.1011 UI against 19.72 mV and 0.1010 UI, and the launch phase and step 346.03 ps
 and 14.266 ps against 346.06 ps and 14.266 ps. The clock path fell from 4,675 to 3,927 time
-points and from 268 s to 221 s, but the bench read 747 CPU s against 721 s because the machine
-was busier (the runs that did not change took 4% longer). tt and fast were not run with three
-codes. No lane run was made with them.
+points, which is about 6% of the bench's CPU. Two runs of the bench read 747 and 734 CPU s
+against 721 s, with the clock path at 221 and 238 s, so the saving lies within the spread that the
+machine's load gives. tt and fast were not run with three codes, and no lane run was made with
+them.
 
 Lane deck settings tried on a short run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
