@@ -1629,8 +1629,15 @@ The model bench at slow with three codes gave the same figures within their nois
 and 14.266 ps against 346.06 ps and 14.266 ps. The clock path fell from 4,675 to 3,927 time
 points, which is about 6% of the bench's CPU. Two runs of the bench read 747 and 734 CPU s
 against 721 s, with the clock path at 221 and 238 s, so the saving lies within the spread that the
-machine's load gives. tt and fast were not run with three codes, and no lane run was made with
-them.
+machine's load gives. tt and fast were not run with three codes.
+
+lane_long at slow with three codes (`signoff sim signoff/lane.toml lane_long --corner slow`,
+schematic blocks with the extracted slicer, 328 bits simulated) trained on code 28 with trim codes
+-1 and -1 and compared 273 bits with no error. Its pad eye was 101.95 mV and 0.833 UI, the model's
+104.06 mV and 0.894 UI (2.1 % and 7.3 %), the phase error -1.17 ps with a fit residual of 0.56 ps,
+the opening at the trained code 19.71 mV and 0.1011 UI, and the duty error of ck over the three
+codes 11.2 ps, all as in the sign-off run of 14128b8 with four codes. The lane deck took 2.83 CPU
+s a simulated bit and the bench 1,713 CPU s on a lightly loaded machine.
 
 Lane deck settings tried on a short run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1655,8 +1662,9 @@ interp            6,600        25,179      410 s  0 of 88            0.00 ps   0
 ================  ===========  ==========  =====  =================  ========  ===================  ============
 
 The later columns are means over the settled record. reltol and trtol both widen the bound on the
-truncation error, and their waveforms lie within 0.01 ps of each other. interp changes only the points written, so its run
-solved the same time points and moved only the crossings read from its output.
+truncation error, and their waveforms lie within 0.01 ps of each other. interp changes only the
+points written, so its run solved the same time points and moved only the crossings read from its
+output.
 
 The bench clock with tanh-shaped edges (40 ps from 10 to 90 %, as the 50 ps ramps of the pulse
 source, but without corners) saves a sixth of the time points, because each corner of a pulse
@@ -1678,12 +1686,12 @@ lone one, and measures the eye as the lane bench measures the transistor pad. Th
 pulse is 71 UI long, so it is continued to 101 UI with the geometric decay of its last 30 UI, as
 the budget's tail remainder takes it. At slow it reads 104.2 mV and 0.894 UI, against the 104.1 mV
 and 0.89 UI that the lane bench's model gave on its own 101 UI pulse and the 102.0 mV of the
-transistors.
+transistors in the sign-off run of 14128b8.
 
 On a copy with tests/faults/driver_series_resistor.patch applied, the model bench at slow gave a
 pad eye of 89.0 mV and 0.882 UI, above the 80 mV and 0.5 UI of the binding pad-eye row, so the
-fault stays listed as not caught and no row was added for the pad eye. The larger source is a
-copy in the clock driver too, so the clock path's launch phase moved to 358.25 ps, training
-landed on code 96 with a margin of 16 steps, and the opening at the trained code fell to 7.9 mV,
-under the 10 mV of opening_trained_height, while the opening at the best phase stayed at 13.2 mV
-and 0.235 UI.
+fault stays listed as not caught and no row was added for the pad eye. The clock driver is a copy
+of gr_driver and carries the longer resistor too, so the clock path's launch phase moved to
+358.25 ps, training landed on code 96 with a margin of 16 steps, and the opening at the trained
+code fell to 7.9 mV, under the 10 mV of opening_trained_height, while the opening at the best phase
+stayed at 13.2 mV and 0.235 UI.
