@@ -1636,8 +1636,8 @@ schematic blocks with the extracted slicer, 328 bits simulated) trained on code 
 -1 and -1 and compared 273 bits with no error. Its pad eye was 101.95 mV and 0.833 UI, the model's
 104.06 mV and 0.894 UI (2.1 % and 7.3 %), the phase error -1.17 ps with a fit residual of 0.56 ps,
 the opening at the trained code 19.71 mV and 0.1011 UI, and the duty error of ck over the three
-codes 11.2 ps, all as in the sign-off run of 14128b8 with four codes. The lane deck took 2.83 CPU
-s a simulated bit and the bench 1,713 CPU s on a lightly loaded machine.
+codes 11.2 ps, all as in the sign-off run of 14128b8 with four codes. The lane deck took
+2.83 CPU s a simulated bit and the bench 1,713 CPU s on a lightly loaded machine.
 
 Lane deck settings tried on a short run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
