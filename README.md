@@ -41,7 +41,7 @@ All figures below come from ngspice 45 with the PDK's models, junction areas fro
 | model opening at 1e-12 at the trained code, from the lane's own pulse | 22.5 mV, 0.081 UI to the nearer edge | 19.7 mV, 0.101 UI | 17.2 mV, 0.038 UI | 10 mV and 0.1 UI at slow |
 | slicer's sampling delay after ck (measured by the bench) | 107.3 ps | 153.8 ps | 75.2 ps | |
 | sampling instant at the trained code less the model's phase | -1.1 ps | -1.2 ps | -0.7 ps | ±10 ps |
-| ck duty error with the lane's loads, codes 0, 42, 85 and 127 | 16.0 ps | 11.2 ps | 6.5 ps | reported |
+| ck duty error with the lane's loads, codes 0, 42, 85 and 127 (run of 14128b8) | 16.0 ps | 11.2 ps | 6.5 ps | reported |
 | MOS devices | 1,882 | 1,882 | 1,882 | |
 | CPU seconds per simulated bit of the lane deck | 4.9 | 3.7 | 5.5 | |
 
@@ -267,7 +267,7 @@ The model prints its opening at two phases, each in seconds after the launch edg
 
 ## Lane bench
 
-`python -m lullground.lane long|short` is the command bench of `lane_long` and `lane_short`. It reads the corner's model header and the blocks' netlist from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and runs in `$SIGNOFF_DIR`. At its corner it first measures what the link needs: the slicer's threshold, trim step and sampling delay, the clock path's phase and delay step, and the victim and aggressor pulses. It trains the RTL on that link in Icarus (`python -m lullground.train`, with the window register set from the delay step), then runs the whole transistor lane with the trained trim codes and the trained code's 127 unit lines. Eight PRBS7 streams (serial bit 8n+k on dk) and the 2 GHz clock come from bench sources with 50 Ω source resistance and 50 ps edges, and every static control comes through 1 kΩ. On the long route a neighbouring lane is a bench source running PRBS9 at the same levels into the coupled aggressor line, whose far end has its own rx_term and pad_esd. Every net between blocks carries an estimated wire capacitance. The capture register of the logic is reduced to the gate load that its flops present. The bench counts received bits on the receive word clock's own edges, searches the latency on both sides, compares at least 254 bits after settling, and prints errors, bits compared, the PRBS7 eye at the receiver pad with its centre against 0 V, the model's eye on the same bits, and the energy per bit of each supply group over two whole PRBS7 periods. It also prints the model's opening at its trained code from its own pulse, and its own sampling instant at that code: the even slicer's clock crossing against the launch of the bit it samples (a rising edge of ph2), modulo one UI, plus the slicer's sampling delay, less the model's phase for that code (lane_long.phase_error_ps, within 10 ps either way at every corner, the centring budget). The slicer's sampling delay is measured by stepping a 100 mV data step across its clock edge and bisecting the step's place for the flip of the decision, and the clock path's step is fitted over codes 0, 42, 85 and 127 of one run.
+`python -m lullground.lane long|short` is the command bench of `lane_long` and `lane_short`. It reads the corner's model header and the blocks' netlist from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and runs in `$SIGNOFF_DIR`. At its corner it first measures what the link needs: the slicer's threshold, trim step and sampling delay, the clock path's phase and delay step, and the victim and aggressor pulses. It trains the RTL on that link in Icarus (`python -m lullground.train`, with the window register set from the delay step), then runs the whole transistor lane with the trained trim codes and the trained code's 127 unit lines. Eight PRBS7 streams (serial bit 8n+k on dk) and the 2 GHz clock come from bench sources with 50 Ω source resistance and 50 ps edges, and every static control comes through 1 kΩ. On the long route a neighbouring lane is a bench source running PRBS9 at the same levels into the coupled aggressor line, whose far end has its own rx_term and pad_esd. Every net between blocks carries an estimated wire capacitance. The capture register of the logic is reduced to the gate load that its flops present. The bench counts received bits on the receive word clock's own edges, searches the latency on both sides, compares at least 254 bits after settling, and prints errors, bits compared, the PRBS7 eye at the receiver pad with its centre against 0 V, the model's eye on the same bits, and the energy per bit of each supply group over two whole PRBS7 periods. It also prints the model's opening at its trained code from its own pulse, and its own sampling instant at that code: the even slicer's clock crossing against the launch of the bit it samples (a rising edge of ph2), modulo one UI, plus the slicer's sampling delay, less the model's phase for that code (lane_long.phase_error_ps, within 10 ps either way at every corner, the centring budget). The slicer's sampling delay is measured by stepping a 100 mV data step across its clock edge and bisecting the step's place for the flip of the decision, and the clock path's step is fitted over codes 0, 42 and 127 of one run, the delay at code 127 unwrapped against the line through the first two, because that step is more than one clock period at slow.
 
 | supply group | blocks |
 |---|---|
