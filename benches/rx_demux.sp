@@ -142,6 +142,8 @@ meas tran charge integ i(vdut) from=2.025n to=128.025n
 let energy = -charge * 2 * half / 252 * 1e15
 if charge lt 0
   echo "energy_fj_per_bit = $&energy"
+else
+  echo "error: no supply charge drawn by rx_demux"
 end
 
 * clocked nodes against the rails, a sign of a stage left floating
@@ -169,13 +171,13 @@ let word_after = -1
 meas tran q_switch when v(q0)=$half_vdd cross=4
 meas tran word_before when v(ck250)=$half_vdd rise=last to=$&q_switch
 meas tran word_after when v(ck250)=$half_vdd rise=1 from=$&q_switch
-if word_before gt 0
-  if word_after gt q_switch
-    let setup = (word_after - q_switch) * 1e9
-    let hold = (q_switch - word_before) * 1e9
-    echo "q_setup_ns = $&setup"
-    echo "q_hold_ns = $&hold"
-  end
+if word_before gt 0 and word_after gt q_switch
+  let setup = (word_after - q_switch) * 1e9
+  let hold = (q_switch - word_before) * 1e9
+  echo "q_setup_ns = $&setup"
+  echo "q_hold_ns = $&hold"
+else
+  echo "error: no change of q0 between two edges of ck250"
 end
 
 * every change of re and ro against the shift registers' own clock
@@ -216,6 +218,8 @@ if changes gt 100
   let input_hold_ps = input_hold * 1e12
   echo "input_setup_ps = $&input_setup_ps"
   echo "input_hold_ps = $&input_hold_ps"
+else
+  echo "error: only $&changes changes of re and ro"
 end
 
 * words on a 10 ps grid
@@ -226,6 +230,16 @@ end
 * the captured word is read 3 ns later.
 linearize v(qegen) v(qogen) v(ck250) v(captured0) v(captured1) v(captured2) v(captured3) v(captured4) v(captured5) v(captured6) v(captured7)
 let half = $half_vdd
+
+* a vector that is missing or short would leave the error count at zero
+let short = 0
+foreach node qegen qogen ck250 captured0 captured1 captured2 captured3 captured4 captured5 captured6 captured7
+  let points = 0
+  let points = length(v($node))
+  if points lt 12700
+    let short = short + 1
+  end
+end
 let even_sent = vector(130)
 let odd_sent = vector(130)
 let m = 0
@@ -238,7 +252,10 @@ while m lt 127
 end
 
 * the newest pair in a word is searched over eight latencies
+* The latency whose count lies farthest from half the bits is kept, so an inverted output counts
+* every bit rather than the fewer errors of a wrong latency.
 let best_errors = 1000
+let best_score = -1
 let best_latency = 0
 let latency = 2
 while latency lt 10
@@ -264,13 +281,23 @@ while latency lt 10
     end
     let m = m + 1
   end
-  if errors lt best_errors
+  let score = abs(errors - 4 * words)
+  if score gt best_score
+    let best_score = score
     let best_errors = errors
     let best_latency = latency
   end
   let latency = latency + 1
 end
 let bits = 8 * words
+if short gt 0
+  echo "error: $&short vectors missing or short"
+  let best_errors = 999
+end
+if words lt 20
+  echo "error: only $&words words of ck250"
+  let best_errors = 999
+end
 echo "errors = $&best_errors"
 echo "bits = $&bits"
 echo "latency_cycles = $&best_latency"

@@ -286,25 +286,32 @@ while k lt pairs + 3
 end
 
 * pair k is sampled at edge k, reaches re and ro after edge k + 2 and is read 650 ps later
+* a find that fails leaves 1 kV, which no node reaches
 let even_sent = vector(pairs + 1)
 let odd_sent = vector(pairs + 1)
 let even_got = vector(pairs)
 let odd_got = vector(pairs)
+let unfound = 0
 let k = 0
 while k lt pairs
-  let level = 0
+  let level = 1000
   let at = centre + k * 1n
   meas tran level find v(datagen) at=$&at
+  let unfound = unfound + (level eq 1000)
   let even_sent[k] = level gt 0
+  let level = 1000
   let at = at + 500p
   meas tran level find v(datagen) at=$&at
+  let unfound = unfound + (level eq 1000)
   let odd_sent[k] = level gt 0
-  let level = 0
+  let level = 1000
   let at = rise[k + 2] + 650p
   meas tran level find v(re) at=$&at
+  let unfound = unfound + (level eq 1000)
   let even_got[k] = level gt half
-  let level = 0
+  let level = 1000
   meas tran level find v(ro) at=$&at
+  let unfound = unfound + (level eq 1000)
   let odd_got[k] = level gt half
   let k = k + 1
 end
@@ -336,6 +343,9 @@ let slack_e1 = 1
 let slack_o1 = 1
 let q_latest = 0
 let q_earliest = 1
+let moved_e1 = 0
+let moved_o1 = 0
+let moved_q = 0
 let k = 0
 while k lt pairs
   let t_start = rise[k] + 1p
@@ -343,6 +353,7 @@ while k lt pairs
   let cross = -1
   meas tran cross when v(xdut.xe1.master)=v(xdut.xe1.masterb) cross=last from=$&t_start to=$&t_stop
   if cross gt 0
+    let moved_e1 = moved_e1 + 1
     if t_stop - cross lt slack_e1
       let slack_e1 = t_stop - cross
     end
@@ -350,6 +361,7 @@ while k lt pairs
   let cross = -1
   meas tran cross when v(qe)=$half_vdd cross=last from=$&t_start to=$&t_stop
   if cross gt 0
+    let moved_q = moved_q + 1
     if cross - rise[k] gt q_latest
       let q_latest = cross - rise[k]
     end
@@ -367,6 +379,7 @@ while k lt pairs
   let cross = -1
   meas tran cross when v(xdut.xo1.master)=v(xdut.xo1.masterb) cross=last from=$&t_start to=$&t_stop
   if cross gt 0
+    let moved_o1 = moved_o1 + 1
     if t_stop - cross lt slack_o1
       let slack_o1 = t_stop - cross
     end
@@ -374,6 +387,7 @@ while k lt pairs
   let cross = -1
   meas tran cross when v(qo)=$half_vdd cross=last from=$&t_start to=$&t_stop
   if cross gt 0
+    let moved_q = moved_q + 1
     if cross - fall[k] gt q_latest
       let q_latest = cross - fall[k]
     end
@@ -423,6 +437,12 @@ if missing gt 0
   let errors_20mv = 999
   let swapped = 999
 end
+if unfound gt 0
+  echo "error: $&unfound levels of the data, re or ro not found"
+  let errors_100mv = 999
+  let errors_20mv = 999
+  let swapped = 999
+end
 echo "errors_100mv = $&errors_100mv"
 echo "errors_20mv = $&errors_20mv"
 echo "swapped_pairs = $&swapped"
@@ -432,12 +452,22 @@ let slack_e1_ps = slack_e1 * 1e12
 let slack_o1_ps = slack_o1 * 1e12
 let q_latest_ps = q_latest * 1e12
 let q_earliest_ps = q_earliest * 1e12
-echo "setup_slack_e1_ps = $&slack_e1_ps"
-echo "setup_slack_o1_ps = $&slack_o1_ps"
-echo "slicer_q_latest_ps = $&q_latest_ps"
-echo "slicer_q_earliest_ps = $&q_earliest_ps"
+if moved_e1 gt 0 and moved_o1 gt 0
+  echo "setup_slack_e1_ps = $&slack_e1_ps"
+  echo "setup_slack_o1_ps = $&slack_o1_ps"
+else
+  echo "error: no master of E1 or O1 moved"
+end
+if moved_q gt 0
+  echo "slicer_q_latest_ps = $&q_latest_ps"
+  echo "slicer_q_earliest_ps = $&q_earliest_ps"
+else
+  echo "error: neither slicer's q moved"
+end
 if charge lt 0
   echo "energy_fj_per_bit = $&energy"
+else
+  echo "error: no supply charge drawn by the retimer"
 end
 .endc
 .end

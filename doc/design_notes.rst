@@ -1584,3 +1584,41 @@ library writes each preprocessed PCell module to a file of fixed name under the 
 draw the slicer at the same time, so one drawing deleted the file that the other was loading. The
 earlier runs had passed by their timing. `make slicer-layout` and `make slicer-plot` now point
 TMPDIR at build/layout/tmp of their own tree, so each drawing has its own folder.
+
+Receiver bench counts
+---------------------
+
+The bit and swap counts of benches/rx_retimer.sp and the word check of benches/rx_demux.sp are
+tested on behavioural stand-ins of the slicers, the delay line, rx_retimer, rx_demux and the
+capture flops (tests/test_receiver_benches.py), with planted stand-in faults in tests/faults/
+whose counts follow by hand from the decks' own patterns.
+
+Failed finds read as bits
+~~~~~~~~~~~~~~~~~~~~~~~~~
+rx_retimer.sp read each level with a find that started from 0 for re and ro and from the previous
+level for the data, and a find that fails keeps its old value. A probe left out of the save list
+therefore read as a string of zeros, and the counts measured the pattern rather than the retimer.
+With re left out, the stand-ins without any fault gave 10 and 17 wrong bits and 20 swapped pairs.
+Each find now starts from 1 kV, and a level left there fails the bench with 999 in every count.
+
+Timing figures with nothing measured
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+When no crossing of E1's or O1's master was found, the setup slacks kept their starting value
+of 1 s and were printed as 1e12 ps (seen with stand-in flops whose nodes had other names), and the
+slicer's q times likewise. Each pair of figures is now printed only when at least one crossing was
+found, and an error is printed otherwise.
+
+No words counted as no errors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+rx_demux.sp printed errors = 0 when ck250 never rose, since no word was compared, and also when a
+captured output was left out of ``linearize``, since every comparison then failed and left the
+count at zero. Both were seen on the stand-ins. The bench now checks that each vector it reads is
+there and long enough and that at least 20 words were read, and prints 999 otherwise.
+
+Latency search hid an inverted output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+rx_demux.sp kept the latency with the fewest errors. With every output inverted, the true latency
+counts all 224 bits wrong, while latencies 2, 4 and 5 match 117 of them by chance, so the bench
+reported 107 errors at latency 2. It now keeps the latency whose count lies farthest from half
+the bits, which is the same latency in a run without errors and counts every bit of an inverted
+output.
