@@ -1622,3 +1622,23 @@ counts all 224 bits wrong, while latencies 2, 4 and 5 match 117 of them by chanc
 reported 107 errors at latency 2. It now keeps the latency whose count lies farthest from half
 the bits, which is the same latency in a run without errors and counts every bit of an inverted
 output.
+
+Flying capacitor droop
+----------------------
+
+Droop read before the middle of the bit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+benches/gr_driver_pulse.sp reads the droop at the middle of the zero gate's window. At fast that
+window is 467.5 ps long, while the next slot turns on 500 ps after this one, so the reading falls
+16 ps before the middle of the bit. There the capacitor gives 9.39 mV at the pad against the
+8.91 mV printed (7.42 against 7.05 mV at tt and 5.62 against 5.30 mV at slow). The bench is
+unchanged, and both figures stand in the open item.
+
+Larger flying capacitor
+~~~~~~~~~~~~~~~~~~~~~~~
+Each flying capacitor was tried as five 72 um squares of cap_cmim (38.9 pF nominal) in place of
+four 74.16 um squares. The printed droop fell to 7.59, 5.99 and 4.50 mV at fast, tt and slow
+(7.99, 6.30 and 4.76 mV at the middle of the bit), with the source resistance and the energy
+from vdd unchanged and 1% more from the swing rail. It needs 0.104 mm² of MIM per driver
+against the 0.09 mm² planned, and it would move every lane figure and the planted
+flying-capacitor fault, so the cell keeps its 33 pF and the droop at fast stays open.
