@@ -1757,3 +1757,61 @@ of gr_driver and carries the longer resistor too, so the clock path's launch pha
 358.25 ps, training landed on code 96 with a margin of 16 steps, and the opening at the trained
 code fell to 7.9 mV, under the 10 mV of opening_trained_height, while the opening at the best phase
 stayed at 13.2 mV and 0.235 UI.
+
+Receiver bench counts
+---------------------
+
+The bit and swap counts of benches/rx_retimer.sp and the word check of benches/rx_demux.sp are
+tested on behavioural stand-ins of the slicers, the delay line, rx_retimer, rx_demux and the
+capture flops (tests/test_receiver_benches.py), with planted stand-in faults in tests/faults/
+whose counts follow by hand from the decks' own patterns.
+
+Failed finds read as bits
+~~~~~~~~~~~~~~~~~~~~~~~~~
+rx_retimer.sp read each level with a find that started from 0 for re and ro and from the previous
+level for the data, and a find that fails keeps its old value. A probe left out of the save list
+therefore read as a string of zeros, and the counts measured the pattern rather than the retimer.
+With re left out, the stand-ins without any fault gave 10 and 17 wrong bits and 20 swapped pairs.
+Each find now starts from 1 kV, and a level left there fails the bench with 999 in every count.
+
+Timing figures with nothing measured
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+When no crossing of E1's or O1's master was found, the setup slacks kept their starting value
+of 1 s and were printed as 1e12 ps (seen with stand-in flops whose nodes had other names), and the
+slicer's q times likewise. Each pair of figures is now printed only when at least one crossing was
+found, and an error is printed otherwise.
+
+No words counted as no errors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+rx_demux.sp printed errors = 0 when ck250 never rose, since no word was compared, and also when a
+captured output was left out of ``linearize``, since every comparison then failed and left the
+count at zero. Both were seen on the stand-ins. The bench now checks that each vector it reads is
+there and long enough and that at least 20 words were read, and prints 999 otherwise.
+
+Latency search hid an inverted output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+rx_demux.sp kept the latency with the fewest errors. With every output inverted, the true latency
+counts all 224 bits wrong, while latencies 2, 4 and 5 match 117 of them by chance, so the bench
+reported 107 errors at latency 2. It now keeps the latency whose count lies farthest from half
+the bits, which is the same latency in a run without errors and counts every bit of an inverted
+output.
+
+Flying capacitor droop
+----------------------
+
+Droop read before the middle of the bit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+benches/gr_driver_pulse.sp reads the droop at the middle of the zero gate's window. At fast that
+window is 467.5 ps long, while the next slot turns on 500 ps after this one, so the reading falls
+16 ps before the middle of the bit. There the capacitor gives 9.39 mV at the pad against the
+8.91 mV printed (7.42 against 7.05 mV at tt and 5.62 against 5.30 mV at slow). The bench is
+unchanged, and both figures stand in the open item.
+
+Larger flying capacitor
+~~~~~~~~~~~~~~~~~~~~~~~
+Each flying capacitor was tried as five 72 um squares of cap_cmim (38.9 pF nominal) in place of
+four 74.16 um squares. The printed droop fell to 7.59, 5.99 and 4.50 mV at fast, tt and slow
+(7.99, 6.30 and 4.76 mV at the middle of the bit), with the source resistance and the energy
+from vdd unchanged and 1% more from the swing rail. It needs 0.104 mm² of MIM per driver
+against the 0.09 mm² planned, and it would move every lane figure and the planted
+flying-capacitor fault, so the cell keeps its 33 pF and the droop at fast stays open.
