@@ -112,7 +112,20 @@ At the crossings of the specification's ranges (`make crossed`, each block testb
 | ss, 1.14 V, 125 °C, fast passives | the slicer decides 5 mV in 594 ps, later than the 450 ps planned, as at slow (q 612 ps, trim range 65.0 mV) |
 | ff, 1.26 V, -40 °C, slow passives | none (slicer 288 ps for 5 mV, q 305 ps, trim range 92.75 mV) |
 
-The whole lane runs at ss, 1.14 V, -40 °C too (`make lane-cold`, schematic blocks with the extracted slicer, commit 7d8dfde with the 10 ps step). lane_long carried 267 compared bits of 328 simulated with no error, with a pad eye of 103.5 mV and 0.85 UI and the model within 3.0 % and 6.7 % of it, and lane_short 267 bits with no error and a pad eye of 351 mV and 0.90 UI. The 128-code delay sweep was not run at the crossed corners. Each failure is listed in `signoff/pending`.
+The whole lane runs at ss, 1.14 V, -40 °C too (`make lane-cold`, schematic blocks with the extracted slicer, commit 7d8dfde with the 10 ps step). lane_long carried 267 compared bits of 328 simulated with no error, with a pad eye of 103.5 mV and 0.85 UI and the model within 3.0 % and 6.7 % of it, and lane_short 267 bits with no error and a pad eye of 351 mV and 0.90 UI. Each failure is listed in `signoff/pending`.
+
+The 128-code delay sweep (benches/delay_line.sp in benches/crossed.toml, schematic, one run a crossing outside CI) meets the step and range at every crossing:
+
+| crossed corner | largest step | smallest step | range | duty error |
+|---|---|---|---|---|
+| ss, 1.14 V, -40 °C, slow passives | 12.9 ps | 11.6 ps | 1,563 ps | 13.3 ps |
+| ff, 1.14 V, 125 °C, fast passives | 11.9 ps | 10.7 ps | 1,448 ps | 17.8 ps |
+| ss, 1.14 V, 125 °C, fast passives | 15.0 ps | 13.6 ps | 1,816 ps | 11.6 ps |
+| ff, 1.26 V, -40 °C, slow passives | 9.3 ps | 7.9 ps | 1,086 ps | 9.6 ps |
+
+gr_driver's testbench reads its droop 467.5 ps after the drive window opens, about 16 ps before the middle of the bit, because the window is shorter than the 500 ps slot. At the middle of the bit the droop is 9.4, 7.4 and 5.6 mV at fast, tt and slow, against the 8.9, 7.1 and 5.3 mV printed. Five capacitor squares of 72 µm in place of four of 74.16 µm (38.9 pF) bring it to 8.0 mV at fast, but need 0.104 mm² of MIM per driver against the 0.09 mm² planned and were not kept (see `signoff/pending`).
+
+The counting of benches/rx_retimer.sp and benches/rx_demux.sp is tested in tests/test_receiver_benches.py on stand-in cells with known delays, with planted swaps, inversions and a skipped flop in tests/faults/, and a level or measure that is not found now fails the testbench.
 
 The logic's benches run 43 cases: 33 of lane_logic around the behavioural link, 3 of lane_logic for the flow's needs and 7 of lane_prbs_check alone. In the sign-off run above the logic bench reported 0 failures, 0 outputs unknown after reset, and 2 calibration cases that ended in a flagged time-out (trim beyond range on each slicer).
 
