@@ -942,7 +942,7 @@ Clock receiver at the crossed corners
 
 Self-biased inverters in weak inversion when slow and cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The stall of the first receiver at ss, 1.14 V and -40 C has three causes. Vtn and |Vtp| add up
+The stall of the first receiver at ss, 1.14 V and -40 C has three causes. Vtn and \|Vtp\| add up
 to about 1.21 V there, more than the supply, so an inverter held at its own trip point runs in
 weak inversion (3.6 uA and 147 uS in 1u/2u). The first stage, with its feedback resistor ending
 on the coupled input, gave a gain of about 1 from the pad at 1 GHz. The weak

@@ -222,7 +222,7 @@ The lane with the slicer's third drawing was read netlist by netlist and its mod
      - benches/slicer.sp at every corner, with stand-in tests in which one output alone above half the supply must not count.
      - yes, the 450 ps is not met
    * - 30
-     - At ss, 1.14 V, -40 °C |Vtp| + Vtn of the PMOS-input StrongARM is about 1.11 V of 1.14 V, and 12.5 mV stays undecided before the clock falls.
+     - At ss, 1.14 V, -40 °C \|Vtp\| + Vtn of the PMOS-input StrongARM is about 1.11 V of 1.14 V, and 12.5 mV stays undecided before the clock falls.
      - medium
      - The topology is kept. Three sizings were tried on the extracted netlist with its wiring (latch NMOS at 0.2 µm, larger clock inverter, input pair and tail), which brought the undecided band to 3.25 mV, but none decided 5 mV before the clock fell, so the cell is unchanged.
      - benches/slicer.sp in benches/crossed.toml at slow_cold, three attempts recorded in the open items.
