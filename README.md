@@ -20,7 +20,7 @@ The IP is signed off by `signoff`, a sign-off command installed on the design ma
 
 ## Results
 
-All figures below come from ngspice 45 with the PDK's models, junction areas from the PDK's own calculation and the wire loads estimated in the cells and the lane deck. The slicer is drawn and extracted (capacitance only) in every run, and every other block is simulated from its schematic. The lane figures come from the lane benches of the sign-off configuration (`make lane-long CORNER=tt`, which runs `signoff sim signoff/lane.toml lane_long --corner tt`, and likewise lane_short and the other corners). Each lane run trains the logic in Icarus on the model of that corner's blocks, with the margin search, and runs the transistor lane with the trained codes. The lane, model and slicer figures below are from one whole sign-off run (`bash .ci/run` on a fresh clone of commit 14128b8, with the full-thermometer delay line, the measured sampling delay and a 15 ps step cap with KLU in the lane and pulse decks), in which each lane run simulated 328 bits and compared those after settling and the lane's latency.
+All figures below come from ngspice 45 with the PDK's models, junction areas from the PDK's own calculation and the wire loads estimated in the cells and the lane deck. The slicer is drawn and extracted (capacitance only) in every run, and every other block is simulated from its schematic. The lane figures come from the lane benches of the sign-off configuration (`make lane-long CORNER=tt`, which runs `signoff sim signoff/lane.toml lane_long --corner tt`, and likewise lane_short and the other corners). Each lane run trains the logic in Icarus on the model of that corner's blocks, with the margin search, and runs the transistor lane with the trained codes. The lane, model and slicer figures below are from one whole sign-off run (`bash .ci/run` on a fresh clone of commit 2289a88, with the full-thermometer delay line, the measured sampling delay, the clock path fitted over three codes and a 15 ps step cap with KLU in the lane and pulse decks), in which each lane run simulated 328 bits and compared those after settling and the lane's latency.
 
 | figure (lane_long, long route) | tt | slow | fast | limit |
 |---|---|---|---|---|
@@ -37,17 +37,17 @@ All figures below come from ngspice 45 with the PDK's models, junction areas fro
 | delay line | 0.42 pJ/bit | 0.27 pJ/bit | 0.46 pJ/bit | reported |
 | trained trim codes (even, odd) | 0, 0 | -1, -1 | +1, +1 | |
 | trained delay code, margin h, window | 117, 17, 8 codes | 28, 18, 6 codes | 101, 14, 10 codes | |
-| model's phase at the trained code, after launch | 1,077 ps | 1,246 ps | 979 ps | |
-| model opening at 1e-12 at the trained code, from the lane's own pulse | 22.5 mV, 0.081 UI to the nearer edge | 19.7 mV, 0.101 UI | 17.2 mV, 0.038 UI | 10 mV and 0.1 UI at slow |
+| model's phase at the trained code, after launch | 1,077 ps | 1,245 ps | 980 ps | |
+| model opening at 1e-12 at the trained code, from the lane's own pulse | 22.5 mV, 0.081 UI to the nearer edge | 19.7 mV, 0.101 UI | 17.0 mV, 0.037 UI | 10 mV and 0.1 UI at slow |
 | slicer's sampling delay after ck (measured by the bench) | 107.3 ps | 153.8 ps | 75.2 ps | |
-| sampling instant at the trained code less the model's phase | -1.1 ps | -1.2 ps | -0.7 ps | ±10 ps |
-| ck duty error with the lane's loads, codes 0, 42, 85 and 127 (run of 14128b8) | 16.0 ps | 11.2 ps | 6.5 ps | reported |
+| sampling instant at the trained code less the model's phase | -1.2 ps | -1.2 ps | -1.1 ps | ±10 ps |
+| ck duty error with the lane's loads, codes 0, 42 and 127 | 16.0 ps | 11.2 ps | 6.5 ps | reported |
 | MOS devices | 1,882 | 1,882 | 1,882 | |
-| CPU seconds per simulated bit of the lane deck | 4.9 | 3.7 | 5.5 | |
+| CPU seconds per simulated bit of the lane deck | 3.1 | 2.5 | 3.7 | |
 
 The delay line's energy at tt and fast rose from 0.30 and 0.35 pJ/bit because training now lands at codes 117 and 101, which load the line with more units than the codes 22 and 32 of the zero-threshold centre.
 
-The short route at the typical corner (lane_short): 0 errors in 271 bits compared, a pad eye of 375.5 mV and 0.93 UI centred 1.3 mV above 0 V, 3.12 pJ/bit in the data path, 2.22 pJ/bit in the clock driver, 0.31 in the clock receiver and 0.35 in the delay line, trained trim codes -1 and -1, delay code 60 at the largest margin (h = 31, where a threshold saturates, as the short route's tall eye allows), a sampling instant 0.16 ps before the model's phase, 1,881 MOS devices and 4.7 CPU s per simulated bit.
+The short route at the typical corner (lane_short): 0 errors in 271 bits compared, a pad eye of 375.5 mV and 0.93 UI centred 1.3 mV above 0 V, 3.12 pJ/bit in the data path, 2.22 pJ/bit in the clock driver, 0.31 in the clock receiver and 0.35 in the delay line, trained trim codes -1 and -1, delay code 60 at the largest margin (h = 31, where a threshold saturates, as the short route's tall eye allows), a sampling instant 0.10 ps before the model's phase, 1,881 MOS devices and 3.0 CPU s per simulated bit.
 
 A run of a few hundred bits shows that the lane carries data. It proves no low error rate, and ngspice's devices are silent in transient, so no noise is in these runs.
 
@@ -63,7 +63,7 @@ A run of a few hundred bits shows that the lane carries data. It proves no low e
 | slicer term, each level | 0.12 mV | 1.21 mV | 0.04 mV | |
 | cursors past the record (tail's remainder), at the best phase | 1.48 mV | 1.21 mV | 1.65 mV | |
 
-The model's openings are estimates at an error rate of 1e-12 with 0.1 UI peak-to-peak DJ, 2.5 ps rms RJ, 1 mV rms noise and 15 mV of offset, on pulses from the blocks at the corner. The first rows are taken at the best phase, where the jittered eye is tallest, and the trained rows at the phase of the delay code that the logic trains on the model bench's own model (margin h = 18 trim steps, window 6 codes). The slow column comes from the model bench of the sign-off run above, which took 983 CPU s. The tt and fast best-phase columns come from model bench runs of the same pulse code with a 10 ps step cap (`signoff sim signoff/lane.toml model --corner tt` and `--corner fast`), made before the step was changed, whose slow run gave 22.5 mV and 0.327 UI against 22.2 mV and 0.326 UI with the 15 ps cap, and their best phases from later runs of the model bench with the 15 ps cap. At tt and fast the trained figures are in the lane table above: the margin search lands 0.081 and 0.038 UI from the nearer edge there, under the 0.1 UI that the row holds at slow only. Why the centre of the run at ±h falls nearer an edge of the opening at those corners was not studied.
+The model's openings are estimates at an error rate of 1e-12 with 0.1 UI peak-to-peak DJ, 2.5 ps rms RJ, 1 mV rms noise and 15 mV of offset, on pulses from the blocks at the corner. The first rows are taken at the best phase, where the jittered eye is tallest, and the trained rows at the phase of the delay code that the logic trains on the model bench's own model (margin h = 18 trim steps, window 6 codes). The slow column comes from the model bench of the sign-off run above, which took 587 CPU s and also printed the model's PRBS7 eye at the receiver pad on the lane bench's bits, without jitter or noise: 104.2 mV and 0.894 UI, the model's estimate of the binding pad-eye row. The tt and fast best-phase columns come from model bench runs of the same pulse code with a 10 ps step cap (`signoff sim signoff/lane.toml model --corner tt` and `--corner fast`), made before the step was changed, whose slow run gave 22.5 mV and 0.327 UI against 22.2 mV and 0.326 UI with the 15 ps cap, and their best phases from later runs of the model bench with the 15 ps cap. At tt and fast the trained figures are in the lane table above: the margin search lands 0.081 and 0.037 UI from the nearer edge there, under the 0.1 UI that the row holds at slow only. Why the centre of the run at ±h falls nearer an edge of the opening at those corners was not studied.
 
 | block figure (`make blocks`; schematic, the slicer extracted) | tt | slow | fast | limit |
 |---|---|---|---|---|
@@ -131,7 +131,7 @@ The logic's benches run 43 cases: 33 of lane_logic around the behavioural link, 
 
 ![eye, long route, tt](doc/plots/eye_long_tt.png) ![eye, long route, slow](doc/plots/eye_long_slow.png) ![eye, short route, tt](doc/plots/eye_short_tt.png)
 
-The eye plots are made by `python -m lullground.eyeplot` from the records of the lane runs of the sign-off run above (bits 40 to 299 at the pad, 39 to 299 at slow). The red lines mark where the even slicer (solid) and the odd slicer (dashed) sample at the trained code, from ck's crossings in the same record plus the slicer's sampling delay that the lane bench measured, placed on the bit boundaries of the pad.
+The eye plots are made by `python -m lullground.eyeplot` from the records of the lane runs of the sign-off run of 14128b8, whose lane figures equal those above (bits 40 to 299 at the pad, 39 to 299 at slow). The red lines mark where the even slicer (solid) and the odd slicer (dashed) sample at the trained code, from ck's crossings in the same record plus the slicer's sampling delay that the lane bench measured, placed on the bit boundaries of the pad.
 
 ![eye, long route, fast](doc/plots/eye_long_fast.png)
 
@@ -187,7 +187,7 @@ Run the unit tests and the whole sign-off, as CI does:
 
     make check
 
-`make check` draws the slicer (`make slicer-layout`, which writes build/layout/slicer.gds), runs `pytest` on `tests/` beside `signoff run signoff/slicer.toml` (the drawn slicer), then runs `signoff run signoff/lane.toml`, and prints the open items and the start of each stage. On 8 cores a whole run on a fresh clone of commit 91f0b10 took 64 minutes: 45 s for the Python environment, 10.2 minutes for the unit tests beside the slicer's sign-off, 45 minutes for the lane configuration's rows and 7.6 minutes for its planted faults, with every figure of the lane and model benches the same as in the run of 14128b8, which took 71 minutes on a machine loaded with other runs. The lane rows grew from 36.5 minutes and the faults from 3.3 minutes in the run of cac7fc5 because every model and lane bench now also runs the slicer's sampling-delay search, the clock path at four codes and a training with the margin search. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
+`make check` draws the slicer (`make slicer-layout`, which writes build/layout/slicer.gds), runs `pytest` on `tests/` beside `signoff run signoff/slicer.toml` (the drawn slicer), then runs `signoff run signoff/lane.toml`, and prints the open items and the start of each stage. On 8 cores a whole run on a fresh clone of commit 2289a88 took 61 minutes (3,652 s), on a machine that also ran a release run of the lane configuration: 27 s for the Python environment, 8.5 minutes for the 564 unit tests beside the slicer's sign-off, 45 minutes for the lane configuration's rows, which now include the flow bench (about 12 minutes on 2 threads beside the lane benches), and 6.9 minutes for its four planted faults. The lane benches cost 2.5 to 3.7 CPU s per simulated bit in that run against 3.4 to 4.8 in the run of 91f0b10 (64 minutes), with the same decisions. CPU time per bit varies with the load of the machine, and the cause of this difference was not measured. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
 
 | target | what it runs |
 |---|---|
