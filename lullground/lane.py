@@ -602,26 +602,20 @@ def model_eye(plan, eye, shape):
 def continued_pulse(samples, count, record_ui):
     """A pulse record continued to record_ui UI with the geometric decay of its last model.TAIL_UI.
 
-    The decay is pooled over the phases as the budget's tail's remainder takes it, and every phase of the
-    last whole UI is carried on with it. A record at least record_ui long is returned as it is.
+    The decay is model.tail_fit's, pooled over the phases as the budget's tail's remainder takes it, and
+    every phase of the last whole UI is carried on with it. A record at least record_ui long is returned
+    as it is.
     """
     samples = np.asarray(samples, dtype=float)
     whole = len(samples) // count
     if whole >= record_ui:
         return samples
-    half = model.TAIL_UI // 2
-    if whole < 2 * half:
-        raise LaneError(f"the pulse covers {whole} whole UI, under the {2 * half} UI that its tail's fit needs")
-    window = samples[(whole - 2 * half) * count:whole * count].reshape(2 * half, count)
-    first, second = np.abs(window[:half].sum(axis=0)).sum(), np.abs(window[half:].sum(axis=0)).sum()
-    if np.abs(window).mean() < model.TAIL_FLOOR:
-        ratio = 0.0
-    elif 0 < second < first * np.exp(-half / model.TAIL_MAX_TAU_UI):
-        ratio = (second / first) ** (1 / half)
-    else:
-        raise LaneError(f"the pulse's tail does not decay within {model.TAIL_MAX_TAU_UI} UI, so it cannot be continued")
+    try:
+        whole, _, ratio = model.tail_fit(samples, count)
+    except model.ModelError as error:
+        raise LaneError(str(error)) from error
     last = samples[(whole - 1) * count:whole * count]
-    tail = last[None, :] * ratio ** np.arange(1, record_ui - whole + 2)[:, None]
+    tail = last[None, :] * (ratio ** (1 / (model.TAIL_UI // 2))) ** np.arange(1, record_ui - whole + 2)[:, None]
     return np.concatenate((samples[:whole * count], tail.ravel()))[:record_ui * count + 1]
 
 

@@ -134,29 +134,41 @@ def aggressor_pulse(t, far, launch, times):
     return 0.5 * (np.interp(at, t, far) - far[0])
 
 
-def tail_remainder(samples, count):
-    """Sum of |p| at each phase over the cursors past the record, from a geometric fit to its last TAIL_UI.
+def tail_fit(samples, count):
+    """The whole UI of a record, the second half of its last TAIL_UI at each phase, and the tail's ratio over that half.
 
-    The tail's ratio over half the window is the ratio of the window's two halves, pooled over the phases,
-    since one slow pole sets the decay at every phase while its sign and size differ. Each phase then adds
-    its own second half times q / (1 - q), the closed form of the series beyond it. The cursor that
-    a phase holds past the last whole UI is in the record already, so its remainder starts one UI later.
+    The ratio is that of the window's two halves, pooled over the phases, since one slow pole sets the
+    decay at every phase while its sign and size differ. A silent window gives a ratio of 0.
     """
     whole = len(samples) // count
     half = TAIL_UI // 2
     if whole < TAIL_UI:
         raise ModelError(f"the pulse covers {whole} whole UI, under the {TAIL_UI} UI that its tail's fit needs")
     window = samples[(whole - 2 * half) * count:whole * count].reshape(2 * half, count)
+    second = np.abs(window[half:].sum(axis=0))
     if np.abs(window).mean() < TAIL_FLOOR:
-        return np.zeros(count)
-    first, second = np.abs(window[:half].sum(axis=0)), np.abs(window[half:].sum(axis=0))
+        return whole, second, 0.0
+    first = np.abs(window[:half].sum(axis=0))
     ratio = second.sum() / first.sum() if first.sum() > 0 else math.inf
     tau = -half / math.log(ratio) if 0 < ratio < 1 else math.inf
     if not tau <= TAIL_MAX_TAU_UI:
         raise ModelError(f"the pulse's tail does not decay within {TAIL_MAX_TAU_UI} UI over its last {TAIL_UI} UI "
                          f"(ratio {ratio:.3g} over {half} UI), so its cursors past the record cannot be summed")
+    return whole, second, ratio
+
+
+def tail_remainder(samples, count):
+    """Sum of |p| at each phase over the cursors past the record, from a geometric fit to its last TAIL_UI.
+
+    Each phase adds its own second half of the fit's window times q / (1 - q), the closed form of the
+    series beyond it. The cursor that a phase holds past the last whole UI is in the record already, so
+    its remainder starts one UI later.
+    """
+    whole, second, ratio = tail_fit(samples, count)
+    if ratio == 0.0:
+        return np.zeros(count)
     remainder = second * ratio / (1 - ratio)
-    remainder[:len(samples) - whole * count] *= ratio ** (1 / half)
+    remainder[:len(samples) - whole * count] *= ratio ** (1 / (TAIL_UI // 2))
     return remainder
 
 
