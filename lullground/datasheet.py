@@ -58,14 +58,18 @@ class DatasheetError(RuntimeError):
     pass
 
 
+def read_text(path, prefix=""):
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"{prefix}{path} does not exist") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{prefix}{path} cannot be read ({error})") from None
+
+
 def read_json(path, what):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise DatasheetError(f"{what}: {path} does not exist") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{what}: {path} cannot be read ({error})") from None
+    text = read_text(path, f"{what}: ")
     try:
         return json.loads(text)
     except json.JSONDecodeError as error:
@@ -85,12 +89,7 @@ def number(text, where):
 def read_figures(path):
     """Every "name = number" line of a bench's log; a name printed twice with two values is refused."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise DatasheetError(f"{path} does not exist") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{path} cannot be read ({error})") from None
+    lines = read_text(path).splitlines()
     figures = {}
     for line in lines:
         match = FIGURE_LINE.match(line)
@@ -106,12 +105,7 @@ def read_figures(path):
 def read_values(path, label):
     """{row: {where: (value, unit)}} of a run's spec/values.csv."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise DatasheetError(f"{label} run: {path} does not exist") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{label} run: {path} cannot be read ({error})") from None
+    text = read_text(path, f"{label} run: ")
     reader = csv.DictReader(text.splitlines())
     if reader.fieldnames is None or not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames):
         raise DatasheetError(f"{label} run: {path} has no row, where, value, unit and netlist columns")
