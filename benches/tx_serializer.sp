@@ -1,8 +1,9 @@
-tx_serializer prbs7 through tx_clkgen
+tx_serializer prbs7 through tx_clkgen, and the capture window of its inputs
 
-* word_phase is set by a first run to the power-up phase of ck250, so each
-* word reaches d0..d7 1 ns after a rising edge of ck250
-.param word_phase=0
+* set from a first run to the power-up phase of ck250
+.param low_delay=0 high_delay=0
+.param sweep_low_delay=0 sweep_high_delay=0 sweep_low_delay_odd=0 sweep_high_delay_odd=0
+.param sweep_width=4n sweep_period=8n
 
 vring vdd_ring 0 pwl(0 0 2n {vdd})
 vserial vdd_serial 0 pwl(0 0 2n {vdd})
@@ -12,23 +13,35 @@ vswing swing 0 pwl(0 0 2n {vswing})
 vclock clock_source 0 pulse(0 {vdd} 3n 50p 50p 200p 500p)
 rclock clock_source ck2g 50
 
-* prbs7 words, bit 8n+i on d(i)
-vd0 data0 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 29n 0 29.05n {vdd} 33n {vdd} 33.05n 0 53n 0 53.05n {vdd}) td={word_phase}
-rd0 data0 d0 50
-vd1 data1 0 pwl(0 0 13n 0 13.05n {vdd} 17n {vdd} 17.05n 0 21n 0 21.05n {vdd} 25n {vdd} 25.05n 0 37n 0 37.05n {vdd} 53n {vdd} 53.05n 0) td={word_phase}
-rd1 data1 d1 50
-vd2 data2 0 pwl(0 0 13n 0 13.05n {vdd} 17n {vdd} 17.05n 0 21n 0 21.05n {vdd} 29n {vdd} 29.05n 0 37n 0 37.05n {vdd} 49n {vdd} 49.05n 0 53n 0 53.05n {vdd}) td={word_phase}
-rd2 data2 d2 50
-vd3 data3 0 pwl(0 0 9n 0 9.05n {vdd} 29n {vdd} 29.05n 0 33n 0 33.05n {vdd} 37n {vdd} 37.05n 0 53n 0 53.05n {vdd}) td={word_phase}
-rd3 data3 d3 50
-vd4 data4 0 pwl(0 0 13n 0 13.05n {vdd} 17n {vdd} 17.05n 0 25n 0 25.05n {vdd} 29n {vdd} 29.05n 0 37n 0 37.05n {vdd} 45n {vdd} 45.05n 0 49n 0 49.05n {vdd}) td={word_phase}
-rd4 data4 d4 50
-vd5 data5 0 pwl(0 0 5n 0 5.05n {vdd} 13n {vdd} 13.05n 0 17n 0 17.05n {vdd} 33n {vdd} 33.05n 0 37n 0 37.05n {vdd} 45n {vdd} 45.05n 0) td={word_phase}
-rd5 data5 d5 50
-vd6 data6 0 pwl(0 0 5n 0 5.05n {vdd} 9n {vdd} 9.05n 0 17n 0 17.05n {vdd} 21n {vdd} 21.05n 0 25n 0 25.05n {vdd} 37n {vdd} 37.05n 0 41n 0 41.05n {vdd} 53n {vdd} 53.05n 0) td={word_phase}
-rd6 data6 d6 50
-vd7 data7 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 13n 0 13.05n {vdd} 17n {vdd} 17.05n 0 21n 0 21.05n {vdd} 25n {vdd} 25.05n 0 29n 0 29.05n {vdd} 33n {vdd} 33.05n 0 37n 0 37.05n {vdd}) td={word_phase}
-rd7 data7 d7 50
+* prbs7 words, bit 8n+i on d(i), each half launched after its own edge of ck250
+vd0 data0 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 29n 0 29.05n {vdd} 33n {vdd} 33.05n 0) td={low_delay}
+vd1 data1 0 pwl(0 0 13n 0 13.05n {vdd} 17n {vdd} 17.05n 0 21n 0 21.05n {vdd} 25n {vdd} 25.05n 0 37n 0 37.05n {vdd} 45n {vdd} 45.05n 0) td={low_delay}
+vd2 data2 0 pwl(0 0 13n 0 13.05n {vdd} 17n {vdd} 17.05n 0 21n 0 21.05n {vdd} 29n {vdd} 29.05n 0 37n 0 37.05n {vdd} 45n {vdd} 45.05n 0) td={low_delay}
+vd3 data3 0 pwl(0 0 9n 0 9.05n {vdd} 29n {vdd} 29.05n 0 33n 0 33.05n {vdd} 37n {vdd} 37.05n 0) td={low_delay}
+vd4 data4 0 pwl(0 0 13n 0 13.05n {vdd} 17n {vdd} 17.05n 0 25n 0 25.05n {vdd} 29n {vdd} 29.05n 0 37n 0 37.05n {vdd} 45n {vdd} 45.05n 0) td={high_delay}
+vd5 data5 0 pwl(0 0 5n 0 5.05n {vdd} 13n {vdd} 13.05n 0 17n 0 17.05n {vdd} 33n {vdd} 33.05n 0 37n 0 37.05n {vdd} 45n {vdd} 45.05n 0) td={high_delay}
+vd6 data6 0 pwl(0 0 5n 0 5.05n {vdd} 9n {vdd} 9.05n 0 17n 0 17.05n {vdd} 21n {vdd} 21.05n 0 25n 0 25.05n {vdd} 37n {vdd} 37.05n 0 41n 0 41.05n {vdd} 45n {vdd} 45.05n 0) td={high_delay}
+vd7 data7 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 13n 0 13.05n {vdd} 17n {vdd} 17.05n 0 21n 0 21.05n {vdd} 25n {vdd} 25.05n 0 29n 0 29.05n {vdd} 33n {vdd} 33.05n 0 37n 0 37.05n {vdd} 45n {vdd} 45.05n 0) td={high_delay}
+
+* capture sweep after the words, in series with them
+* every bit toggles once a word, one step later against its capture edge each word. odd bits
+* start a word later, so at every offset one bit of each half rises and one falls
+vs0 sweep0 data0 pulse(0 {vdd} {sweep_low_delay} 50p 50p {sweep_width} {sweep_period})
+vs1 sweep1 data1 pulse(0 {vdd} {sweep_low_delay_odd} 50p 50p {sweep_width} {sweep_period})
+vs2 sweep2 data2 pulse(0 {vdd} {sweep_low_delay} 50p 50p {sweep_width} {sweep_period})
+vs3 sweep3 data3 pulse(0 {vdd} {sweep_low_delay_odd} 50p 50p {sweep_width} {sweep_period})
+vs4 sweep4 data4 pulse(0 {vdd} {sweep_high_delay} 50p 50p {sweep_width} {sweep_period})
+vs5 sweep5 data5 pulse(0 {vdd} {sweep_high_delay_odd} 50p 50p {sweep_width} {sweep_period})
+vs6 sweep6 data6 pulse(0 {vdd} {sweep_high_delay} 50p 50p {sweep_width} {sweep_period})
+vs7 sweep7 data7 pulse(0 {vdd} {sweep_high_delay_odd} 50p 50p {sweep_width} {sweep_period})
+rd0 sweep0 d0 50
+rd1 sweep1 d1 50
+rd2 sweep2 d2 50
+rd3 sweep3 d3 50
+rd4 sweep4 d4 50
+rd5 sweep5 d5 50
+rd6 sweep6 d6 50
+rd7 sweep7 d7 50
 
 xclkgen ck2g ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ck250 vdd_ring 0 tx_clkgen
 xdut d0 d1 d2 d3 d4 d5 d6 d7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ck250 s0 s1 s2 s3 vdd_serial 0 tx_serializer
@@ -72,18 +85,69 @@ xcw_s3 s3 0 cparasitic c=10f
 .control
 set num_threads=1
 
-* ck250 phase after power-up
-tran 5p 12n 0 25p uic
+* the logic's flops put their output about 0.25 ns after the edge at slow and 0.1 ns at fast,
+* and the later figure is used at every corner
+let launch_delay = 250p
+let sweep_first = -195p
+let sweep_step = 15p
+let sweep_words = 20
+let word_time = 4n + sweep_step
+
+* ck250 edges after power-up
+tran 5p 15n 0 25p uic
 let start = -1
-meas tran start when v(ck250)=0.5 rise=1 td=7n
-let phase = start - 4n*floor(start/4n)
+let start_fall = -1
+meas tran supply find v(vdd_ring) at=6n
+let half = supply/2
+meas tran start when v(ck250)=$&half rise=1 td=7n
+meas tran start_fall when v(ck250)=$&half fall=1 td=$&start
+let missing = 0
 if start lt 0
-  let phase = 0
+  let missing = 1
+  let start = 7n
 end
-alterparam word_phase = $&phase
+if start_fall lt start
+  let missing = missing + 1
+  let start_fall = start + 2n
+end
+let phase = start - 4n*floor(start/4n)
+let high_time = start_fall - start
+
+* word n launched on rising edge n (low half) and falling edge n (high half)
+let low_delay = phase + launch_delay - 1n
+let high_delay = phase + high_time + launch_delay - 1n
+if low_delay lt 0
+  let low_delay = low_delay + 4n
+  let high_delay = high_delay + 4n
+end
+
+* the sweep's first rising edge, past the last word
+let sweep_start = phase + 52n
+let sweep_high_delay = sweep_start + sweep_first - 25p
+let sweep_low_delay = sweep_high_delay + high_time
+let sweep_high_delay_odd = sweep_high_delay + word_time
+let sweep_low_delay_odd = sweep_low_delay + word_time
+let sweep_width = word_time - 50p
+let sweep_period = 2*word_time
+let stop = sweep_start + (sweep_words + 1)*4n + 2n
+alterparam low_delay = $&low_delay
+alterparam high_delay = $&high_delay
+alterparam sweep_low_delay = $&sweep_low_delay
+alterparam sweep_high_delay = $&sweep_high_delay
+alterparam sweep_low_delay_odd = $&sweep_low_delay_odd
+alterparam sweep_high_delay_odd = $&sweep_high_delay_odd
+alterparam sweep_width = $&sweep_width
+alterparam sweep_period = $&sweep_period
+
+* vectors of this run are gone after the next one, so keep what is needed as text
+set startup_missing = $&missing
+set low_first = $&sweep_low_delay
+set high_first = $&sweep_high_delay
+set stop_time = $&stop
 reset
 
-tran 5p 48n 0 25p uic
+tran 5p $stop_time 0 25p uic
+let missing = $startup_missing
 meas tran supply find v(vdd_serial) at=30n
 let half = supply/2
 
@@ -92,11 +156,10 @@ compose sent values 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 
 * sample each drive window at its middle, in line order
 let windows = 64
 let got = vector(64)
-let missing = 0
 let start = -1
 meas tran start when v(ck250)=$&half rise=1 td=7n
 if start lt 0
-  let missing = 1
+  let missing = missing + 1
 end
 let margin = 1
 let previous = -1
@@ -136,7 +199,7 @@ end
 * errors at the best word alignment, s(k) carrying d(k) and d(k+4)
 let errors = windows
 let offset = 0
-while offset lt 41
+while offset lt 48
   let count = 0
   let window = 0
   while window lt windows
@@ -151,6 +214,131 @@ while offset lt 41
   let offset = offset + 4
 end
 
+* distance of every word change at the pins from the edges that take its half
+let word_setup = 4n
+let word_hold = 4n
+let bit = 0
+while bit lt 8
+  if bit lt 4
+    set edge = fall
+  else
+    set edge = rise
+  end
+  let count = 1
+  let crossing = 0
+  while crossing lt 44n
+    let crossing = -1
+    meas tran crossing when v(d$&bit)=$&half cross=$&count td=14n
+    if crossing lt 0
+      let missing = missing + 1
+      let crossing = 44n
+    end
+    if crossing lt 44n
+      let taken = -1
+      let earlier = -1
+      let look = crossing - 4n
+      meas tran taken when v(ck250)=$&half $edge=1 td=$&crossing
+      meas tran earlier when v(ck250)=$&half $edge=1 td=$&look
+      if taken - crossing lt word_setup
+        let word_setup = taken - crossing
+      end
+      if crossing - earlier lt word_hold
+        let word_hold = crossing - earlier
+      end
+    end
+    let count = count + 1
+  end
+  let bit = bit + 1
+end
+
+* capture sweep, each bit read at its own flop 1.5 ns after the edge
+* setup is the last offset before the edge that is still taken, scanning from the early side,
+* and hold the first offset after it that is no longer taken, scanning from the late side
+let setup = vector(8)
+let hold = vector(8)
+let offsets = vector(sweep_words)
+let taken_new = vector(sweep_words)
+let taken_old = vector(sweep_words)
+let bit = 0
+while bit lt 8
+  if bit lt 4
+    set edge = fall
+    let node = bit
+    let first = $low_first + 25p
+  else
+    set edge = rise
+    let node = bit - 4
+    let first = $high_first + 25p
+  end
+  if (bit - 2*floor(bit/2)) eq 1
+    let first = first + word_time
+  end
+  let k = 0
+  while k lt sweep_words
+    let crossing = -1
+    let capture = -1
+    let look = first + k*word_time - 1n
+    meas tran crossing when v(d$&bit)=$&half cross=1 td=$&look
+    let look = crossing - 2n
+    meas tran capture when v(ck250)=$&half $edge=1 td=$&look
+    if crossing lt 0 or capture lt 0
+      let missing = missing + 1
+    end
+    let after = crossing + 1n
+    let before = crossing - 1n
+    let read = capture + 1.5n
+    meas tran new find v(d$&bit) at=$&after
+    meas tran old find v(d$&bit) at=$&before
+    if bit lt 4
+      meas tran held find v(xdut.low$&node) at=$&read
+    else
+      meas tran held find v(xdut.high$&node) at=$&read
+    end
+    if (new gt half) eq (old gt half)
+      let missing = missing + 1
+    end
+    let offsets[k] = crossing - capture
+    let taken_new[k] = (held gt half) eq (new gt half)
+    let taken_old[k] = (held gt half) eq (old gt half)
+    let k = k + 1
+  end
+
+  let k = 0
+  while k lt sweep_words
+    if taken_new[k] eq 0
+      break
+    end
+    let k = k + 1
+  end
+  if k eq 0 or k eq sweep_words
+    let missing = missing + 1
+    let setup[bit] = 1
+  else
+    let setup[bit] = -offsets[k - 1]
+  end
+
+  let k = sweep_words - 1
+  while k ge 0
+    if taken_old[k] eq 0
+      break
+    end
+    let k = k - 1
+  end
+  if k lt 0 or k eq sweep_words - 1
+    let missing = missing + 1
+    let hold[bit] = 1
+  else
+    let hold[bit] = offsets[k + 1]
+  end
+  let bit = bit + 1
+end
+
+* worse bit of each half
+let setup_low = vecmax(setup[0,3])
+let setup_high = vecmax(setup[4,7])
+let hold_low = vecmax(hold[0,3])
+let hold_high = vecmax(hold[4,7])
+
 * energy over four words, 32 bits at 2 Gb/s
 meas tran charge_serial integ i(vserial) from=24n to=40n
 meas tran charge_ring integ i(vring) from=24n to=40n
@@ -158,9 +346,27 @@ let energy_serial = -charge_serial*supply/32*1e12
 let energy_tx = -(charge_serial + charge_ring)*supply/32*1e12
 
 let margin_ps = margin*1e12
+let word_setup_ps = word_setup*1e12
+let word_hold_ps = word_hold*1e12
+let setup_low_ps = setup_low*1e12
+let setup_high_ps = setup_high*1e12
+let hold_low_ps = hold_low*1e12
+let hold_high_ps = hold_high*1e12
+let setup_ps = vecmax(setup)*1e12
+let hold_ps = vecmax(hold)*1e12
+let step_ps = sweep_step*1e12
 echo "errors = $&errors"
 echo "bits = $&windows"
 echo "window_setup_margin_ps = $&margin_ps"
+echo "word_setup_ps = $&word_setup_ps"
+echo "word_hold_ps = $&word_hold_ps"
+echo "setup_ps = $&setup_ps"
+echo "hold_ps = $&hold_ps"
+echo "setup_low_ps = $&setup_low_ps"
+echo "setup_high_ps = $&setup_high_ps"
+echo "hold_low_ps = $&hold_low_ps"
+echo "hold_high_ps = $&hold_high_ps"
+echo "sweep_step_ps = $&step_ps"
 echo "energy_serializer_pj_per_bit = $&energy_serial"
 echo "energy_tx_pj_per_bit = $&energy_tx"
 echo "missing_edges = $&missing"

@@ -1,8 +1,10 @@
 .subckt tx_serializer d0 d1 d2 d3 d4 d5 d6 d7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ck250 s0 s1 s2 s3 vdd vss
 
 * word capture
-* d0..d3 are taken on the falling edge of ck250 and d4..d7 on the next rising edge,
-* so d must change between 0.5 ns and 1.5 ns after a rising edge of ck250
+* d0..d3 are taken on the falling edge of ck250 and d4..d7 on the next rising edge.
+* each half must stay still from about 90 ps before its own edge to 35 ps after it at slow,
+* and from 60 ps before to 20 ps after at fast. the 16:8 stage launches each half 2 ns
+* before the edge that takes it
 * 0.6u/1.2u for the clock gates of eight flops and two selects, about 25 fF
 XMNckn ck250n ck250 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMPckn ck250n ck250 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1

@@ -333,3 +333,151 @@ The same reading of the lane with the slicer's third drawing covered the trainin
      - The model bench trains the RTL on its own model and prints the trained-code figures, and the planted model faults aim at the model bench.
      - The model bench's trained figures and the CI wall time printed by .ci/run.
      - yes
+
+Review of the signed-off lane
+-----------------------------
+
+The lane with every row of the specification met was read and run block by block. The model bench was run at tt, slow and fast with the opening of each slicer at its own sampling phase, beside an independent peak-distortion calculation on the same pulses, the centre of the bathtub at 1e-12 and two other centring rules. The clock path was simulated for a 10 mV step of each supply at the trained codes and over 12 mismatch samples at codes 0 and 117, clock_rx was simulated without a clock, the cocotb bench was run with slips in scratch copies of the RTL and four new cases, the logic was timed against flow/constraint.sdc, and decks of 1, 2 and 4 data wires on one clock were run. A second reading of the changed plan, by arithmetic alone, added rows 62 to 66, and the pad records of the signed-off lane runs added row 67. No limit was eased. Rows marked as being built are covered by the named bench once the cell lands, and rows marked no are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Exists
+   * - 46
+     - The link samples the even and the odd bit at one phase and keeps only the size of the clock path's duty error, and the trained rows and phase_error look at the even slicer alone. At fast, code 101, with the mismatch run's worst duty error of +35.7 ps, the odd slicer samples 17 ps outside the model's opening at 1e-12. At slow with the nominal +8.5 ps it lies 0.084 UI from the nearer edge, under the 0.1 UI that the even slicer meets with 0.101 UI.
+     - high
+     - The clock-path run records ck and ckb and prints the signed offset of the odd sampling instant at each code, the link samples the odd bit at that offset, the trained rows hold the worse slicer, and the lane bench prints the phase error of both slicers.
+     - Trained rows on the worse slicer (model bench), phase error of both slicers (lane benches), odd offset per code (benches/clock_path.sp).
+     - no
+   * - 47
+     - At the largest margin h the passing run is only the window wide and sits at the top of a lopsided eye, which peaks 0.05 UI from its late edge. The trained phase lies +46.6, +31.0 and +63.6 ps from the centre of the model's bathtub at 1e-12 at tt, slow and fast, 0.081, 0.101 and 0.037 UI from the nearer edge, and the trained rows are held at slow only.
+     - high
+     - Training centres midway between the centres of the zero-threshold run and the run at the largest h. On the signed-off pulses this lands within 12 ps of the bathtub's centre, with openings of 15.5, 13.8 and 14.2 mV and 0.158, 0.139 and 0.164 UI to the nearer edge at tt, slow and fast.
+     - Trained rows at tt, slow and fast on the model bench, with the trained phase less the bathtub's centre printed and held within 15 ps.
+     - no
+   * - 48
+     - Slow corner in Icarus with the neighbouring lane silent: training stops at h = 19 and code 30, where the opening is 18.6 mV and 0.044 UI (12.9 mV and 0.027 UI for the odd slicer). In the model's sweep h = 17, 18 and 19 give codes 27, 28 and 30, so the trained code follows one step of h, which the neighbour's traffic sets.
+     - high
+     - The centring rule of row 47, which gives codes 24 to 26 for the same steps of h.
+     - cocotb case at slow with the neighbour silent, whose code must land within one code of the case with the neighbour running.
+     - no
+   * - 49
+     - The path from clock_rx's pad to y is 2.0 to 3.9 ns of CMOS on the raw supply, with no matching delay in the data path. A 10 mV rise of every supply moves it by -47.8 ps at tt, code 117, -35.0 ps at tt, code 31, -30.4 ps at fast, code 101, -53.6 ps at slow, code 28 and -67.4 ps at slow, code 95. 10 mV of ripple is 60 to 96 % of the 50 ps of DJ, and at fast 6 mV of drift after training uses the 18.5 ps left to the opening's edge.
+     - high
+     - clock_rx runs from vclk_rx, and the delay line and the duty corrector from vclk_line, two rails of about 1.0 V made by clock_supply from a MOS threshold-referenced reference, each with its own pass device on its own input supply and its own MIM decoupling. The phase from the pad to y and yb must move by at most 10 ps for a 10 mV step of vdd at every code at tt, slow and fast.
+     - benches/clock_supply.sp (rails, line regulation, start-up), row clock_supply_ps from benches/clock_path.sp at codes 0, 64 and 127. A lane run with seeded supply noise on the receiver is not built.
+     - being built
+   * - 50
+     - The code lines th0 to th126 are the gates of the delay line's MOS loads and come straight from the logic, so the logic's supply moves the clock's phase by +15.7, +9.3 and +18.4 ps per 10 mV at tt, code 117, fast, code 101 and slow, code 95.
+     - high
+     - The code lines are driven again inside the delay line from vclk_line, or each load unit is a MIM capacitor behind a series switch, so the logic's level reaches the phase only through the supply figure of row 49, which is taken with the code lines moving with vdd.
+     - benches/delay_line.sp on vclk_line (phase change for 10 mV on the code lines at code 127), row clock_supply_ps with the code lines' level stepping with vdd.
+     - being built
+   * - 51
+     - The duty row is taken at code 0 only. Over twelve mismatch samples at tt the duty error of y is -5.4 to 35.6 ps (sigma 11.8 ps) at code 0 and -25.9 to 45.1 ps (sigma 20.9 ps) at code 117, and the odd sampling instant at 117 lies -25.4 to 50.0 ps from its place. ck at clock_rx's output stays within -0.7 to 7.2 ps, so the spread comes from the delay line, whose switched-on units slow the chain's edges.
+     - high
+     - duty_corrector sits between the delay line's output z and ck and ckb, with a signed code d4..d0 that moves the falling edge of y against its rising edge by at least 45 ps each way in steps of at most 6 ps. The duty row is held over the mismatch run at codes 0, 64 and 127, each at the corrector code that the bench's own search finds. Training the corrector in the logic is not built (row 63).
+     - benches/duty_corrector.sp (range, step, monotonic), rows clock_duty_mismatch and clock_duty_corrected from benches/clock_duty.sp (30 samples at tt).
+     - being built
+   * - 52
+     - Training keeps the widest bounded run whatever its delay. At tt it trains at code 117, while a code near 25 gives the same phase a clock period earlier with 0.94 ns less delay and 27 % less supply sensitivity. lane_sweep replaces the best run only when a later one is strictly wider, so one code of width picks the period.
+     - medium
+     - Of two bounded runs a clock period apart, the earlier is kept unless it is narrower by more than two codes.
+     - cocotb case with two runs a period apart.
+     - no
+   * - 53
+     - Without a clock, clock_rx's sqin and sq rest at their trip points (0.58 to 0.65 V), ck sits 20 to 67 mV below the rail and the receiver draws 411 to 983 µA. With a gain of 19 to 62 from the pad, a few mV of crosstalk on an idle clock wire toggles ck, so the watchdog does not see the stop.
+     - medium
+     - A squelch in clock_rx holds ck and ckb still while the pad clock stays under a stated amplitude between the crosstalk on an idle wire (about 6 mV) and the smallest clock that must pass (about 25 mV), without moving the crossings of a clock that passes.
+     - benches/clock_rx.sp, idle-wire case with the data lane's crosstalk on the clock pad.
+     - being built
+   * - 54
+     - The error count starts in the first cycle of the mission state, while lane_align still skips marker words, and the first PRBS7 word after a marker fails the checker on the marker's ones. After training on the typical long route, errors reads 5 and stays there over 178 clean mission words.
+     - medium
+     - The count starts with the word after the aligner's first word that is not a marker.
+     - cocotb case that reads errors after training with a clean mission stream.
+     - no
+   * - 55
+     - Status bit 6 reaches reg_rdata_o from a transmit-domain flop through the combinational read multiplexer, timed as an ordinary 4 ns path between asynchronous clocks, and it clears three transmit cycles after the receive clock returns, so a short stop leaves no trace.
+     - medium
+     - A two-flop synchroniser into the reading clock's domain, a sticky bit cleared by a write, the raw level on its own port, and the constraint on the synchroniser's first flop only.
+     - cocotb case with a short stop of the receive clock, and the synchroniser check of row 57.
+     - no
+   * - 56
+     - errors is read only after reset, and trim_even, trim_odd and tx_en are never written in a case. A trim write left ungated while training is busy passes every case.
+     - medium
+     - Cases for each register write, for the count, saturation and clearing of errors, and for writes while busy, among them a write of trim_even in the middle of a sweep.
+     - cocotb register cases.
+     - no
+   * - 57
+     - lane_sync cut to one stage passes every case, because a simulation without delays cannot see the depth of a synchroniser.
+     - medium
+     - A structural check in the synthesis test that each synchroniser's first flop drives only its second flop, both on the capturing clock.
+     - tests/test_logic_synth.py.
+     - no
+   * - 58
+     - The logic, flow/constraint.sdc and tx_serializer agree that d0..d3 are taken on the falling edge of ck250 and d4..d7 on the next rising edge, but benches/tx_serializer.sp drove all eight bits 1 ns after the rising edge, the cell's comment gave the old window, and the 0.3 ns of setup and 0.1 ns of hold that the constraints give the cell's flops were never measured.
+     - low
+     - The bench drives each half through 50 ohm with 50 ps edges after its own launch edge, as the 16:8 stage does, and then slides each half's change across the edge that takes it in 15 ps steps within the same transient, printing the setup and hold of the worse bit of each half at tt, slow and fast.
+     - benches/tx_serializer.sp (setup_ps, hold_ps, word_setup_ps, word_hold_ps).
+     - being built
+   * - 59
+     - One output stage of the delay line rises in 50, 83 and 146 ps when it clocks 1, 2 and 4 wires, and sixteen wires of the module load a phase with about 0.45 pF.
+     - medium
+     - A buffered spine fed from the middle of the module carries ck and ckb to a local buffer at each wire, each with a small fine-deskew trim of load units that is set after the module's sweep. The shared delay line and corrector sit ahead of the spine.
+     - The module's clock-path bench with the spine's load (clock_leaf).
+     - no
+   * - 60
+     - Every ground of the lane deck is the ideal node 0. Sixteen wires switching together through 5 to 25 pH of shared bump inductance give 12 to 61 mV on the transmitting die's ground at each edge and 1.3 to 6.4 mV on the receiving die's (0.1 to 0.4 mV at the sampling phase), and every 0.1 ohm of on-die ground shared by the returns adds 2.6 mV at the slicers, which compare the pad with that ground.
+     - medium
+     - Each die's ground is a node tied to the package plane through its bumps' resistance and inductance. Every block and the slicers' reference sit on it, the other fifteen wires' return currents are stand-in sources into it in the one-wire lane, and the model counts a bounded ground term on both levels.
+     - The one-wire lane with the module's stand-ins, the model's ground term.
+     - no
+   * - 61
+     - ngspice costs 0.9 + 2.1 × N CPU s a simulated bit for N data wires on one clock (1,135 MOS devices a wire, 746 shared), so sixteen wires take about 34 CPU s a bit, 3.1 CPU hours and 5 GB a corner for 328 bits, which no CI run can hold.
+     - medium
+     - CI keeps the one-wire lanes with the module's stand-ins for the ground network and the spine's load, and the sixteen-wire deck is a make target whose runs are recorded with their bits and errors.
+     - The sixteen-wire make target and its recorded runs.
+     - no
+   * - 62
+     - clock_rx biased itself through a diode-connected PMOS and 8.4 kohm of rppd, 39 µA at ss, 1.14 V, -40 °C, where the PMOS needs about 0.81 V. On a regulated rail of 1.0 V the current falls to about 25 µA and the gain from the pad from 42 to between 11 and 22, against the 20 required.
+     - high
+     - clock_rx's stages take their bias from clock_supply's reference current of about 40 µA, sunk from the node of clock_rx's own diode-connected PMOS, and vclk and the regulator's dropout are stated at ss, 1.14 V, -40 °C, where clock_rx's gain sets the limit.
+     - benches/clock_supply.sp (reference current, dropout at slow_cold), benches/clock_rx.sp (gain of at least 20 at every corner and crossing).
+     - being built
+   * - 63
+     - Training from the centres of the passing runs cannot set the corrector finer than one delay step. At slow, with a step of 14.9 ps and a duty error of 9.4 ps, the even run spans codes 20.95 to 35.95 and the odd run lies 0.63 code away, so both pass codes 21 to 35, their centres coincide at corrector code 0 and the whole error stays. A fine-deskew trim swept at the shared code cannot bound a run wider than the window with its few codes either.
+     - high
+     - The corrector and each wire's fine trim are set as verniers at the codes next to a run's edges, reading the odd bits' pass and fail against the even bits', with the other trims held at mid-range during the shared sweep. The trained residual is printed and held.
+     - cocotb cases with duty errors of 0.5 and 0.95 of a delay step.
+     - no
+   * - 64
+     - At ss, 1.14 V the line's range is 1,816 ps at 125 °C and 1,563 ps at -40 °C, about 0.09 % per kelvin, so the 2.9 ns path at slow's trained code drifts about 2.3 ps/K with vclk held, and a threshold-referenced vclk that falls about 1 mV/K adds 3 to 7 ps/K. About 4 K of warming after training uses the 10 ps centring budget.
+     - high
+     - The clock-path bench prints the phase's drift at codes 0, 64 and 127 for -10 K and +10 K about each corner's temperature at tt, slow and fast. The datasheet is to state the temperature change after which the lane must be retrained and the time a retraining takes, which is not written yet.
+     - Reported row clock_temp_ps_per_k (clock-path temperature bench).
+     - being built
+   * - 65
+     - The lane, clock-path, duty and delay decks ramp their supplies in 1 ns and expect ck settled within 5 ps by 22 ns, so vclk must be within about 1 mV by then. A start-up of 2 µs in every run would add 10,000 to 15,000 CPU s to each lane run and about 1,900 CPU s to each duty sample.
+     - high
+     - clock_supply brings vclk within 0.5 mV of its final value 15 ns after a 1 ns ramp of vdd at every corner. Its reference is threshold-referenced MOS, because an HBT operating point can fail under KLU, which the lane deck uses.
+     - benches/clock_supply.sp (settle_ns, at most 15 ns, at every corner).
+     - being built
+   * - 66
+     - At slow one aggressor costs 6.2 mV on each level, so a second neighbour at the same coupling takes the best-phase opening from 22.2 to 9.8 mV, under 10 mV, and the trained-phase opening from 13.8 to 1.4 mV. Every 0.1 ohm of on-die ground shared by the returns adds 2.6 mV a level.
+     - high
+     - The module's channel couples each neighbour at half of the lane's present coupling (by spacing or a ground wire between data wires), so both together peak at 3 % at the victim's pad, the shared on-die ground in the deck stays under 0.05 ohm, and the module's model prints its opening at the trained phase with both neighbours and the ground term, held at 10 mV.
+     - The module's model bench.
+     - no
+   * - 67
+     - The model builds the pad from plus or minus the pulse, half the difference of the lone-one and all-zeros runs, so whatever every bit has in common is lost. On the lane_long pad records at tt, slow and fast the midpoint of the ones' and zeros' means sits near +1 mV through the eye and rises to +5.9, +4.2 and +7.2 mV in a kick about 100 ps before each crossing at the pad, in every UI and whatever the data. The trained phases sit on that kick (about +3 mV at slow and +5 mV at fast), so the zeros stand that much nearer the threshold than the model's opening says.
+     - high
+     - The model carries the common part c(t), the all-zeros run plus the sum of the pulses, as a phase-dependent shift of both levels in the opening, the link and the model's pad eye. The kick is traced to its source in gr_driver and cut there where the driver's figures allow.
+     - Model unit tests with a known common part, the model's pad eye against the lane's on the same bits.
+     - no

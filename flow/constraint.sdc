@@ -52,9 +52,9 @@ set_output_delay -clock clk_rx -max 1.0 $core_outputs
 set_output_delay -clock clk_rx -min -0.1 $core_outputs
 
 # levels into the analog blocks
-# trims, delay code, termination and driver enable hold for many words and no analog block
-# clocks them, so each is only held to settle within one period of its launch
-set levels [get_ports {trim_even_o[*] trim_odd_o[*] dly_th_o[*] rx_term_en_o tx_en_o}]
+# trims, delay code, corrector code, termination and driver enable hold for many words and
+# no analog block clocks them, so each is only held to settle within one period of its launch
+set levels [get_ports {trim_even_o[*] trim_odd_o[*] dly_th_o[*] duty_o[*] rx_term_en_o tx_en_o}]
 set_max_delay -to $levels $clk_period
 
 # crossings

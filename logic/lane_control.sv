@@ -30,6 +30,7 @@ module lane_control import lane_pkg::*; #(
   input  logic        saturated_i,
   input  logic        rx_stopped_i,
   output logic [3:0]  window_o,
+  output logic [4:0]  duty_o,
 
   // codes, held by their phases
   input  logic [5:0]  trim_even_i,
@@ -72,7 +73,8 @@ module lane_control import lane_pkg::*; #(
     RegErrors   = 4'd6,
     RegControl  = 4'd7,
     RegMargin   = 4'd8,
-    RegWindow   = 4'd9
+    RegWindow   = 4'd9,
+    RegDuty     = 4'd10
   } register_e;
 
   localparam logic [3:0] WindowReset = 4'd6;
@@ -92,6 +94,7 @@ module lane_control import lane_pkg::*; #(
   logic                  narrow_q, narrow_d;
   logic [4:0]            margin_q, margin_d;
   logic [3:0]            window_q, window_d;
+  logic [4:0]            duty_q, duty_d;
   logic [15:0]           errors_q, errors_d;
   logic                  error_q, error_d;
   logic                  tx_en_out_q, tx_en_out_d;
@@ -101,12 +104,13 @@ module lane_control import lane_pkg::*; #(
   logic                  busy;
   logic                  expired;
   logic [LimitWidth-1:0] limit;
-  logic                  write_route, write_tx_en, write_errors, write_control, write_window;
+  logic                  write_route, write_tx_en, write_errors, write_control, write_window, write_duty;
   tx_mode_e              mode_d;
   logic                  unused_wdata;
 
-  // the codes take their bits of a write in lane_logic, and nothing here is wider than four
-  assign unused_wdata = ^reg_wdata_i[15:4];
+  // the trims and the delay code take their bits of a write in lane_logic, and nothing held
+  // here is wider than five
+  assign unused_wdata = ^reg_wdata_i[15:5];
 
   assign busy = restart_q || (state_q == CtlTrim) || (state_q == CtlSweep) || (state_q == CtlAlign);
 
@@ -130,6 +134,7 @@ module lane_control import lane_pkg::*; #(
   assign write_errors     = reg_we_i && (reg_addr_i == RegErrors);
   assign write_control    = reg_we_i && (reg_addr_i == RegControl);
   assign write_window     = reg_we_i && (reg_addr_i == RegWindow);
+  assign write_duty       = reg_we_i && (reg_addr_i == RegDuty) && !busy;
 
   // sequencer
   // a phase that runs out of words or whose search fails halts training and leaves
@@ -154,6 +159,7 @@ module lane_control import lane_pkg::*; #(
     narrow_d            = narrow_q;
     margin_d            = margin_q;
     window_d            = window_q;
+    duty_d              = duty_q;
     errors_d            = errors_q;
     error_d             = word_valid_i && word_error_i;
 
@@ -257,6 +263,9 @@ module lane_control import lane_pkg::*; #(
     if (write_window) begin
       window_d = reg_wdata_i[3:0];
     end
+    if (write_duty) begin
+      duty_d = reg_wdata_i[4:0];
+    end
   end
 
   // lane controls, registered from the next state
@@ -292,6 +301,7 @@ module lane_control import lane_pkg::*; #(
       narrow_q            <= 1'b0;
       margin_q            <= '0;
       window_q            <= WindowReset;
+      duty_q              <= '0;
       errors_q            <= '0;
       error_q             <= 1'b0;
       tx_en_out_q         <= 1'b0;
@@ -313,6 +323,7 @@ module lane_control import lane_pkg::*; #(
       narrow_q            <= narrow_d;
       margin_q            <= margin_d;
       window_q            <= window_d;
+      duty_q              <= duty_d;
       errors_q            <= errors_d;
       error_q             <= error_d;
       tx_en_out_q         <= tx_en_out_d;
@@ -322,8 +333,9 @@ module lane_control import lane_pkg::*; #(
   end
 
   // register reads, in the same cycle as reg_addr_i
-  // writes to trim_even, trim_odd and dly are ignored while training is busy, and any
-  // write to errors clears it
+  // writes to trim_even, trim_odd, dly and duty are ignored while training is busy, and
+  // any write to errors clears it
+  // duty reads sign extended, so a code written as a 16-bit signed word reads back whole
   // busy is read at the control address, since the status byte is full
   always_comb begin
     unique case (reg_addr_i)
@@ -338,6 +350,7 @@ module lane_control import lane_pkg::*; #(
       RegControl:  reg_rdata_o = {15'b0, busy};
       RegMargin:   reg_rdata_o = {11'b0, margin_q};
       RegWindow:   reg_rdata_o = {12'b0, window_q};
+      RegDuty:     reg_rdata_o = {{11{duty_q[4]}}, duty_q};
       default:     reg_rdata_o = '0;
     endcase
   end
@@ -351,5 +364,6 @@ module lane_control import lane_pkg::*; #(
   assign mode_o      = mode_q;
   assign term_en_o   = term_en_q;
   assign window_o    = window_q;
+  assign duty_o      = duty_q;
 
 endmodule

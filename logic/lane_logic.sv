@@ -31,6 +31,7 @@ module lane_logic #(
   output logic [5:0]  trim_even_o,
   output logic [5:0]  trim_odd_o,
   output logic [126:0] dly_th_o,
+  output logic [4:0]  duty_o,
 
   input  logic        reg_we_i,
   input  logic [3:0]  reg_addr_i,
@@ -144,6 +145,7 @@ module lane_logic #(
     .saturated_i         (trim_even_saturated || trim_odd_saturated),
     .rx_stopped_i        (rx_stopped),
     .window_o            (window),
+    .duty_o,
     .trim_even_i         (trim_even),
     .trim_odd_i          (trim_odd),
     .dly_i               (dly),

@@ -68,6 +68,40 @@ def supplies(corner):
     return [f"v{name} {name} 0 {ramp(corner.vdd)}" for name in SUPPLIES]
 
 
+# seeded supply noise on the receive clock path, a first-order low-pass of white samples
+NOISE_SUPPLIES = ("vdd_clock_rx", "vdd_delay")
+NOISE_PEAK_TO_PEAK = 10e-3
+NOISE_CORRELATION = 1e-9
+NOISE_SAMPLE = 50e-12
+
+
+def supply_noise(seed, start, stop, peak_to_peak=NOISE_PEAK_TO_PEAK, correlation=NOISE_CORRELATION, sample=NOISE_SAMPLE):
+    """Times and values of a seeded noise that starts at 0 at start and spans exactly peak_to_peak up to stop.
+
+    Gaussian samples every sample seconds pass a first-order low-pass whose autocorrelation falls to 1/e
+    after correlation seconds.
+    """
+    if not isinstance(seed, (int, np.integer)) or isinstance(seed, bool) or seed < 0:
+        raise LaneError(f"noise seed {seed!r} is not a whole number of at least 0")
+    if not 0 <= start < stop:
+        raise LaneError(f"noise window {start!r} to {stop!r} s is empty")
+    count = int(np.ceil((stop - start) / sample)) + 1
+    white = np.random.default_rng(seed).standard_normal(count)
+    keep = np.exp(-sample / correlation)
+    values = np.empty(count)
+    values[0] = 0.0
+    for k in range(1, count):
+        values[k] = keep * values[k - 1] + np.sqrt(1 - keep * keep) * white[k]
+    values *= peak_to_peak / (values.max() - values.min())
+    return start + sample * np.arange(count), values
+
+
+def noisy_supply(name, level, seed, start, stop):
+    times, values = supply_noise(seed, start, stop)
+    points = [(0.0, 0.0), (POWER_UP, level), *zip(times, level + values)]
+    return f"v{name} {name} 0 {pwl(points)}"
+
+
 def trim_bits(code):
     """t0..t5 of a signed trim: t5 = 1 raises the threshold, t4..t0 the magnitude."""
     if not -31 <= code <= 31:
@@ -376,6 +410,7 @@ class Plan:
     trim_even: int
     trim_odd: int
     delay: int
+    noise_seed: int | None = None
 
     @property
     def stop(self):
@@ -408,7 +443,12 @@ def lane_deck(plan):
     corner, route = plan.corner, plan.route
     vdd, swing = corner.vdd, corner.vswing
     streams = prbs.split_words(plan.bits())
-    lines = [f"lull-ground lane, {route.name} route, corner {corner.name}", *includes(corner, route), *supplies(corner),
+    rails = supplies(corner)
+    if plan.noise_seed is not None:
+        # each noisy rail takes a seed of its own, so the rails are not correlated
+        rails = [noisy_supply(name, vdd, plan.noise_seed + k, SETTLE, plan.stop) if name in NOISE_SUPPLIES else line
+                 for k, (name, line) in enumerate(zip(SUPPLIES, rails))]
+    lines = [f"lull-ground lane, {route.name} route, corner {corner.name}", *includes(corner, route), *rails,
              f"vvswing_data vswing_data 0 {ramp(swing)}", f"vvswing_clock vswing_clock 0 {ramp(swing)}",
              f"vck ck_src 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {UI / 2 - EDGE} {UI})", f"rck ck_src ck2g {SOURCE_OHM}"]
 
@@ -763,6 +803,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("route", choices=[*sorted(ROUTES), "model"])
     parser.add_argument("--words", type=int, default=None, help="PRBS7 words of 8 bits (default: enough for the compared bits and the energy window)")
+    parser.add_argument("--supply-noise", type=int, default=None, metavar="SEED",
+                        help="seeded noise of 10 mV peak to peak and 1 ns correlation on the receive clock path's two input supplies from the settling time on")
     args = parser.parse_args(argv)
     corner = Corner.from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
@@ -785,7 +827,10 @@ def main(argv=None):
     word_phase = path.word_phase
     data_start = word_phase + D_AFTER_CK250
     words = args.words or words_needed(data_start)
-    plan = Plan(route, corner, words, data_start, trim_even, trim_odd, delay)
+    plan = Plan(route, corner, words, data_start, trim_even, trim_odd, delay, args.supply_noise)
+    if args.supply_noise is not None:
+        print_figures({"noise_seed": args.supply_noise, "noise_peak_to_peak_mv": NOISE_PEAK_TO_PEAK * 1e3,
+                       "noise_corner_mhz": 1e-6 / (2 * np.pi * NOISE_CORRELATION)})
 
     deck, _ = lane_deck(plan)
     devices = mos_devices(deck, corner.folder)

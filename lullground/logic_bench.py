@@ -18,7 +18,8 @@ CASES = (
      "trim_nearer_short", "driver_disabled", "window_at_code_zero", "short_crossing_between_codes",
      "narrow_eye_latency", "lopsided_slow", "short_tall_eye", "narrow_eye", "trimmed_far_slow"]
     + [f"align_rotation_{rotation:02d}" for rotation in range(16)]
-    + ["route_change", "route_change_in_sweep", "route_change_in_margin", "reset_outputs_known"]
+    + ["route_change", "route_change_in_sweep", "route_change_in_margin", "duty_codes", "duty_upper_bits",
+       "reset_outputs_known"]
 )
 
 # lane_logic cases of the flow's needs, in a module of their own
@@ -37,7 +38,7 @@ TRIM_RANGE_CASES = ("trim_beyond_range_even", "trim_beyond_range_odd")
 # relative run time, for spreading the cases over the simulators; a training is 1
 WEIGHTS = {"route_change": 2, "trimmed_far_slow": 2, "route_change_in_sweep": 1.5, "route_change_in_margin": 1.5,
            "trim_beyond_range_even": 0.1, "trim_beyond_range_odd": 0.1, "driver_disabled": 0.2,
-           "reset_outputs_known": 0.1, "reset_synchronisers": 0.1}
+           "duty_upper_bits": 0.1, "reset_outputs_known": 0.1, "reset_synchronisers": 0.1}
 JOBS_MOST = 4
 
 

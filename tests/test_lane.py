@@ -833,3 +833,44 @@ def test_sampling_deck_on_a_slicer_of_known_aperture(tmp_path, aperture_ps):
     delays = lane.slicer_sampling(corner)
     assert delays.rise * 1e12 == pytest.approx(aperture_ps, abs=1.5)
     assert delays.fall * 1e12 == pytest.approx(aperture_ps, abs=1.5)
+
+
+def test_supply_noise_seeded_and_scaled():
+    times, values = lane.supply_noise(3, 20e-9, 120e-9)
+    again = lane.supply_noise(3, 20e-9, 120e-9)[1]
+    other = lane.supply_noise(4, 20e-9, 120e-9)[1]
+    assert np.array_equal(values, again)
+    assert not np.allclose(values, other)
+    assert values.max() - values.min() == pytest.approx(10e-3, rel=1e-9)
+    assert values[0] == 0.0
+    assert times[0] == pytest.approx(20e-9) and times[-1] >= 120e-9
+    assert np.all(np.diff(times) > 0)
+
+
+def test_supply_noise_correlation_time():
+    # a long record, so the autocorrelation at one and at five correlation times is well estimated
+    _, values = lane.supply_noise(11, 0.0, 40e-6)
+    values = values - values.mean()
+    lag = int(round(lane.NOISE_CORRELATION / lane.NOISE_SAMPLE))
+    rho = lambda k: np.dot(values[:-k], values[k:]) / np.dot(values, values)
+    assert rho(lag) == pytest.approx(np.exp(-1), abs=0.05)
+    assert rho(5 * lag) == pytest.approx(np.exp(-5), abs=0.05)
+    assert rho(lag // 2) > rho(lag) > rho(2 * lag)
+
+
+@pytest.mark.parametrize("seed, start, stop", [(-1, 0.0, 1e-9), (1.5, 0.0, 1e-9), (True, 0.0, 1e-9), (1, 2e-9, 1e-9), (1, -1e-9, 1e-9)])
+def test_supply_noise_refuses(seed, start, stop):
+    with pytest.raises(lane.LaneError):
+        lane.supply_noise(seed, start, stop)
+
+
+def test_noisy_rails_in_lane_deck(tmp_path):
+    corner = lane.Corner(tmp_path / "h", tmp_path / "n", tmp_path, 1.2, 0.2, "tt")
+    plan = lane.Plan(lane.ROUTES["long"], corner, 4, 10e-9, 0, 0, 0, 5)
+    deck, _ = lane.lane_deck(plan)
+    rails = {line.split()[0]: line for line in deck.splitlines() if line.startswith("vvdd_")}
+    for name in lane.NOISE_SUPPLIES:
+        assert rails[f"v{name}"].count(" ") > 100
+    assert rails["vvdd_data"].count(" ") < 10
+    quiet = lane.Plan(lane.ROUTES["long"], corner, 4, 10e-9, 0, 0, 0)
+    assert all(line.count(" ") < 10 for line in lane.lane_deck(quiet)[0].splitlines() if line.startswith("vvdd_"))

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
 
 # registers
-ROUTE, TX_EN, TRIM_EVEN, TRIM_ODD, DLY, STATUS, ERRORS, CONTROL, MARGIN, WINDOW = range(10)
+ROUTE, TX_EN, TRIM_EVEN, TRIM_ODD, DLY, STATUS, ERRORS, CONTROL, MARGIN, WINDOW, DUTY = range(11)
 ADDRESSES = 16
 (TRIM_TIMEOUT_EVEN, TRIM_TIMEOUT_ODD, SWEEP_TIMEOUT, ALIGNED, TRAINED, NARROW_EYE, RX_STOPPED,
  SATURATED) = (1 << bit for bit in range(8))
@@ -24,7 +24,7 @@ BUSY = 1
 
 # register values while reset is held, training pending
 RESET_VALUES = {ROUTE: 0, TX_EN: 1, TRIM_EVEN: 0, TRIM_ODD: 0, DLY: 0, STATUS: 0, ERRORS: 0, CONTROL: BUSY, MARGIN: 0,
-                WINDOW: link.WINDOW_DEFAULT}
+                WINDOW: link.WINDOW_DEFAULT, DUTY: 0}
 
 CLOCK_NS = 4
 
@@ -38,14 +38,14 @@ RESET_WATCH_CYCLES = 400
 POLL_CYCLES = 16
 
 OUTPUTS = ("tx_d_o", "tx_en_o", "rx_word_o", "rx_valid_o", "rx_term_en_o", "trim_even_o", "trim_odd_o",
-           "dly_th_o", "reg_rdata_o")
+           "dly_th_o", "duty_o", "reg_rdata_o")
 
 # outputs that the link reads, each kept from its last change since a read of a 127-bit vector on every edge
 # costs more than the link itself
 HELD = ("dly_th_o", "trim_even_o", "trim_odd_o", "rx_term_en_o")
 
 # every output but the two that transmit() reads on each of its edges, checked at each change
-WATCHED = ("rx_word_o", "rx_valid_o", "reg_rdata_o") + HELD
+WATCHED = ("rx_word_o", "rx_valid_o", "reg_rdata_o", "duty_o") + HELD
 
 # sequencer states for the training trace, in the order of their enumerations in the RTL
 CONTROL_STATES = ("trim", "sweep", "align", "mission", "halt")
@@ -651,6 +651,78 @@ async def trimmed_far_slow(dut):
 @cocotb.test()
 async def trim_nearer_short(dut):
     await training_case(dut, "trim_nearer_short", case_params("trim_nearer_short.json"))
+
+
+# duty-cycle corrector code
+
+def duty_word(code):
+    """The sign-extended word that the duty register reads for a code of -16 to +15."""
+    return code & 0xFFFF
+
+
+async def check_duty(lane, code, written):
+    data = await lane.read(DUTY)
+    lines = lane.value("duty_o", None)
+    if data != duty_word(code):
+        shown = "unknown" if data is None else f"{data:#06x}"
+        lane.miss(f"duty reads {shown} after a write of {written:#06x}, {duty_word(code):#06x} expected")
+    if lines != code & 0x1F:
+        lane.miss(f"duty_o is {lines} after a write of {written:#06x}, {code & 0x1F} expected")
+    return data
+
+
+async def other_registers(lane):
+    # errors is left out, because it counts the bench's mission words, which are not prbs7
+    return {address: await lane.read(address) for address in range(ADDRESSES) if address not in (DUTY, ERRORS)}
+
+
+@cocotb.test()
+async def duty_codes(dut):
+    lane = Lane(dut, case_params("lane_tt_short.json"))
+    await lane.bring_up()
+
+    # dropped while training runs, as a write of the trims or the delay code is
+    control = await lane.read(CONTROL)
+    if control is None or not control & BUSY:
+        lane.miss("training not busy after bring-up")
+    await lane.write(DUTY, duty_word(7))
+    await check_duty(lane, 0, duty_word(7))
+
+    result = await lane.train()
+    if not (result.get("status") or 0) & TRAINED:
+        record("duty_codes", lane, result)
+        return
+
+    # both ends of the range and the codes either side of zero, each followed by duty_o
+    before = await other_registers(lane)
+    readings = []
+    for code in (-16, -1, 0, 15, -16):
+        await lane.write(DUTY, duty_word(code))
+        readings.append((code, await check_duty(lane, code, duty_word(code))))
+    if await other_registers(lane) != before:
+        lane.miss("a write of duty changed another register")
+    record("duty_codes", lane, dict(result, duty=readings))
+
+
+@cocotb.test()
+async def duty_upper_bits(dut):
+    # training halts at the even trim's end of range, which leaves the port idle within a few hundred words
+    lane = Lane(dut, case_params("trim_beyond_range_even.json"))
+    await lane.bring_up()
+    result = await lane.train()
+    if result.get("cycles") is None:
+        record("duty_upper_bits", lane, result)
+        return
+
+    # only bits 4 to 0 are taken, so +16 lands on -16, -17 on +15, and the rest of a word is dropped
+    before = await other_registers(lane)
+    readings = []
+    for written, code in ((0x0010, -16), (0xFFEF, 15), (0xA5A9, 9), (0x5A56, -10)):
+        await lane.write(DUTY, written)
+        readings.append((written, await check_duty(lane, code, written)))
+    if await other_registers(lane) != before:
+        lane.miss("a write of duty changed another register")
+    record("duty_upper_bits", lane, dict(result, duty=readings))
 
 
 @cocotb.test()
