@@ -1815,3 +1815,445 @@ four 74.16 um squares. The printed droop fell to 7.59, 5.99 and 4.50 mV at fast,
 from vdd unchanged and 1% more from the swing rail. It needs 0.104 mm² of MIM per driver
 against the 0.09 mm² planned, and it would move every lane figure and the planted
 flying-capacitor fault, so the cell keeps its 33 pF and the droop at fast stays open.
+
+Receive clock path on a regulated supply
+----------------------------------------
+
+The receive clock path on its regulated supply is built as cells of its own in circuits/regulated/
+(clock_supply, clock_rx, delay_line and duty_corrector), with testbenches in benches/regulated/ and
+the command bench lullground/clock_temp.py, all judged by benches/regulated.toml
+(``make regulated``), which CI does not run. The lane deck still carries the signed-off
+unregulated path, because the regulated path does not yet meet its rows.
+
+Reference followed the input supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With uncascoded 1 um PMOS mirrors in the reference core, vref moved 2.6 mV for a 10 mV step of
+vdd_rx. A self-biased cascode on every PMOS mirror and an NMOS cascode on the degenerated device
+brought this only to 1.3 mV, because the 4u/1u mirrors needed 0.74 V of Vsg and left the NMOS
+cascode in triode. With 12u/1u mirrors vref moves 0.3 mV at tt.
+
+Reference followed vdd_rx at ss and 125 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+vrefr reaches 0.7 V at ss and 125 C, where the core's NMOS cascode, gated from vrefr, ran with
+40 mV of drain voltage, and the tap moved 1.2 mV for 10 mV of vdd_rx. Gating the cascode from
+pbias made it worse at every corner (1.4 mV at tt). The cascode is now gated from vmid, halfway up
+the upper resistor, and the tap moves 0.51 mV at slow and 0.23 mV at tt. At slow_fast_passives
+it still moves 1.2 mV.
+
+Rails rose with temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The core runs in moderate inversion, so its current rises faster than absolute temperature, and
+vref rose 1.2 mV/K above 27 C. The divider's NMOS level shift, meant to cancel the rise, turned out
+almost free of temperature at 16 uA, near its zero-temperature-coefficient density. The input
+pairs now take a tap at three fifths of the PTAT drop, which halves the slope.
+
+vclk still rose 0.5 to 0.9 mV/K, because the tap's diode, one unit at one unit's current, also sat
+near its zero-temperature-coefficient density. mn3 is now eight units, whose Vgs falls about
+0.55 mV/K, and the tap takes a longer PTAT drop, so the rails move -0.07 and -0.04 mV/K at tt.
+
+Second operating point of a compensated core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A resistor across the core's diode, added to give a CTAT current, gave the core a stable state at
+a few microamperes at tt, and at fast and ss at -40 C, which the start-up circuit did not leave.
+The resistor was dropped.
+
+Offset from the mirror ratio
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The pass device runs at about 0.2 V of drain voltage against 0.55 V on its diode, and its current
+falls about 40 % through drain-induced barrier lowering. The input pair therefore ran 35 mV out of
+balance and lost most of its gain. The mirror ratio is now set for half the tail current at the
+bench loads at tt (21 for the line, 22.5 for rx).
+
+Low loop gain leaves the rails on the supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Because the pass device mirrors the diode on the gate side, the DC loop gain is about the pair's
+gm/Id times the pass current times the load resistance, scaled by the divider, whatever the sizes.
+The broken-loop AC run gave 4.3 at tt (39 MHz, 91 degrees), 7.0 at fast and 0.7 at slow, where
+about 90 mV across the pass device puts it in triode. The rails then moved 1.2 to 1.3 mV for
+10 mV at tt and 5 to 9 mV at the corners in dropout. A PMOS current source across the gate-side
+diode, taking half of the pair's current, raised the gain to 7.4 and the crossover to 51 MHz at
+tt, but the source's own offset pulled the rails to 0.91 V and they moved 2.5 mV. With two thirds
+of the current the rails sat at 0.90 V and moved 3.4 mV. The current source was dropped.
+
+Preamplifier out of its operating range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A PMOS-input preamplifier ahead of the current-mirror stage raised the loop gain at tt from 4.3 to
+about 18. With 1.5u/1u diode loads its own gain was 2.6. Narrower diodes gave 4.4 but left the
+input pair 0.1 V of drain voltage, and the loop gain at slow fell to 0.07. Resistor loads with a
+small diode put the output common mode near 0.43 V at ss and -40 C, where the second pair's tail
+went into triode, the start-up comparator stayed half on and both rails ran a relaxation
+oscillation with a period of about 20 ns. Each load is now a 2u/1u diode beside 80 kohm, which
+sits one Vgs above vss and tracks the second pair's Vgs.
+
+Rails in dropout at ss and 1.14 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The process spread of the rails remains, because the core runs in strong inversion and its PTAT
+drop grows as beta and the resistance fall. ss with either passive corner lifts the rails about
+0.11 V above tt, which left the pass devices in dropout at 1.14 V. The target is now 0.87 V at
+tt, which leaves at least 150 mV across each pass device at slow_fast_passives.
+
+Rails slewed at 10 to 40 mV/ns during start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+During start-up the pass current is capped at the mirror ratio times the tail current, less the
+load. A comparator on a copy of the return-branch current now drives an NMOS that pulls the pass
+gate to ground while the return branch is nearly off. The pull-down was first a PMOS, whose body
+effect, with its well on the input supply, stopped the gate near 0.45 V, so it is an NMOS behind
+an inverter. With a comparator threshold of 0.6 of a reference unit and 0.25 um tail devices, the
+boost stayed partly on in steady state and the rx rail oscillated with a period of a few
+nanoseconds. The threshold is 0.3 of a unit and the tail devices keep 0.5 um.
+
+Start-up node held high for tens of nanoseconds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The start-up node was discharged by an NMOS gated from nbias, which sits near 0.32 V and sank well
+under 1 uA. The start-up device therefore kept injecting current into the core, and vref crept for
+40 ns. The discharge device is gated from vrefr.
+
+Reference crept for 20 to 30 ns after start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The NMOS cascode, gated from vrefr, left the degenerated device near triode, so the core current
+depended on vref and the two settled together through a slow positive loop. A 40 um cascode, which
+needs less Vgs, brings vref within 3 % at 14 ns at tt. At slow vref still creeps with a time
+constant near 8 ns. A buffered bias branch for the tails, meant to unload nbias, slowed the start
+instead and was dropped.
+
+Core start slowed by its own loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The preamplifier tails were first mirrored from pbias, and their 48 um2 of gate doubled the creep
+of the reference after start-up. The tails are now rppd resistors from vdd_rx. At slow the core
+still needed 40 ns, because the start-up device pushed current through the 3.6 kohm cascode
+resistor and was released once vrefr crossed a threshold, with the core at a fraction of its
+current. The start-up device now pulls pbias directly, and the release device is weaker.
+
+Start-up overshoot and load recovery
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+When the boost lets go, the pass gate returns only through its diode, whose current falls to
+nearly nothing as the rail passes its target. The rails overshoot and come back at the load
+current into 43 pF, and the same path sets the recovery after the load stops and starts again.
+Both are open. The rails settle within 0.5 mV 43 to 55 ns after the 1 ns ramp, against the 15 ns
+of clock_supply_settle, and move 0.4 to 3.1 mV for a 10 mV step of vdd at the seven corners (DC
+line regulation).
+
+Stage PMOS out of saturation on the regulated rail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the rppd bias removed and iref sunk by clock_supply, clock_rx's 3u/4u stages on a 0.95 V rail
+lost gain as the current rose. At ss and -40 C the gain to sqin fell from 23.5 at 30 uA to 13.3 at
+50 uA, and at ss and 125 C from 17.2 to 10.7. The NMOS needed about 0.7 V of gate voltage for four
+reference units, which left the stage PMOS 0.25 V of drain voltage. The stage devices and the bias
+PMOS were doubled (6u/8u, bias 2u), which keeps the mirror ratio and moves both devices toward weak
+inversion. The gain to sqin became 29 to 46 at the same corners on the bench supply, and 30 to 40
+at every corner on clock_supply as it then stood.
+
+Duty error from a squelch gate on sq
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The squelch first gated the inverter after the squaring stage, as a NOR and then as a NAND with a
+doubled stack. Either moved that inverter's trip point away from the squaring stage's own on the
+slow edges of sq, and at slow_cold the high time of ck became 581 ps of 1000 ps with the squelch
+fully open. The gate now sits in the output inverters, as NANDs of mid and midb with open, where
+the edges are sharp, and the high time became 497 ps.
+
+Duty of ck and ckb from the squelch's NAND stacks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Each output inverter first held a stacked NMOS of its own, gated by open, and both stack devices
+were doubled to keep the falling edge. The 4u gates loaded mid and midb more than the plain
+inverters had, and the transmission gate and the midb inverter answered that load differently.
+The duty error of ckb reached 38.8 ps at slow_cold, with 13.9 ps of skew. The output inverters are
+again 2u/3.8u and share one 12u foot NMOS gated by open, with the two 0.5u holders kept. mid and
+midb now carry the load of plain inverters, and the cell has 29 MOS devices.
+
+Duty cycle of sq2 on the lowered rail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+clock_supply now sets vclk_rx between 0.80 V (fast_hot) and 0.97 V (slow_cold). On that rail the
+trip point of the squaring stage, whose input is biased from the mean of sq through the feedback
+resistor, lies below half the rail, and the high time of sq2 came out about 30 ps short of its low
+time at slow_cold. ck (through the transmission gate) and ckb (through one more inverter) took
+that error with opposite signs, 29.7 ps against -36.9 ps. A wider sq2 inverter (4u/8u) made it
+worse (63 ps against -37 ps), because it slowed the edges of sq. The PMOS of the sq2 inverter went
+from 4u to 4.4u, which lifts its trip point a little, and the errors became -1.3 ps and -7.6 ps for
+a 50 mV clock. The error still depends on the edge rate, because a faster clock at the pad crosses
+the trip point with less of the mean's correction, and it was -27 ps and 17 ps for a 200 mV clock
+with 50 ps edges.
+
+Squelch threshold follows the inversion level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A detector NMOS on a stage node, compared with a pull-up, gives a threshold set by how hard it
+rectifies. The stages run near weak inversion at the cold corners and in strong inversion at the
+hot ones, and clock_supply's iref rises from about 23 uA at slow_cold to 69 uA at fast_hot, so the
+mean detector current for the same pad clock differs several times between the corners. At s3 the
+ratio of mean to resting detector current for a 1 GHz sine at the pad was 3.2 at 6 mV and 4.7 at
+9 mV at slow_cold, against 1.2 at 6 mV and 2.9 at 25 mV at fast_hot. Four attempts were run on
+the schematic at slow_cold and fast_hot:
+
+1. Detector on gn3 with its pull-up mirrored from iref, detector widths 0.5u, 0.75u and 1u. The
+   detector's rest current did not track the pull-up, so hold never rose in most cases, and where
+   it did the threshold was 18 to 39 mV on a slow ramp.
+2. Detector on gn3 against a replica biased from gn3 through a 34 kohm, 600 fF filter, with a
+   pull-up of 1.15 and 1.3 times the replica (l = 0.13u) and 1.2 times with l = 0.5u. The 6 mV
+   idle sine already opened the squelch at slow_cold, and at fast hold stayed near 0.23 V with no
+   clock.
+3. Detector on s3 against the same replica, pull-up 3.5 times. The threshold at the cold corner
+   was near 7 mV, but a 50 mV clock lifted the mean current only a little past the pull-up, so
+   hold hovered, ck lagged by 13 ns at 200 mV at slow_cold and the duty error reached 67 ps.
+4. Detector on s3 with a pull-up of half the replica current plus a share of iref, an inverter on
+   hold and a NAND in the output stage. With 0.3 iref the squelch held up to 9 mV at slow_cold and
+   opened at 12 mV, but never opened at fast_hot up to 50 mV. With 0.225 iref it opened at 6 mV at
+   slow_cold and between 25 and 50 mV at fast_hot.
+
+The cell kept 0.175 iref, which favours passing the clock at the hot corners. A threshold that
+holds from cold to hot needs a reference that does not depend on the detector's inversion level,
+for example a degenerated detector whose rectification starts only when the clock cuts it off, or
+an iref from clock_supply that holds within the stated 25 %.
+
+Squelch threshold on the lowered rail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With vclk_rx at 0.80 V at fast_hot, the gain to sqin fell from 38.9 to 19.5, and the smallest pad
+clock that opened the squelch rose from 13.25 mV to 32.75 mV. Three attempts were run, each with
+benches/regulated/clock_rx.sp in its present form:
+
+1. The replica share of the pull-up cut from 0.5 to 0.4 (XMPU 0.4u). The smallest clock was
+   26.75 mV at fast_hot and 23.75 mV at fast, so a 25 mV clock was still held at fast_hot.
+2. The mirror ratio cut from 4 to 3.2 (XMPR 2.5u) for the gain, with the iref share kept at 0.176
+   (XMPI 0.44u) and a replica share of 0.3 (XMPU 0.3u). The gain became 21.9 at fast_hot, 22.9 at
+   fast and 25.5 at slow_cold, but the smallest clock was 27.5 mV at slow_cold and between 24.5 mV
+   and 26 mV at fast_hot, because the lower stage current lowered the swing at s3.
+3. As attempt 2, with the iref share cut to 0.144 (XMPI 0.36u). A 25 mV clock opened the squelch
+   after 12.8 ns at slow_cold and 12.5 ns at fast_hot, and the 6 mV idle sine kept hold above
+   0.62 V at slow_cold.
+
+The cell keeps the setting of attempt 3.
+
+Outputs not settled at 30 ns
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+clock_supply brings vclk_rx up between 10 and 20 ns at slow_cold, and the squelch opens about
+10 ns later, so a cycle at 30 ns still showed a high time of 653 ps. benches/regulated/clock_rx.sp
+then took its settled duty, delay and energy at 50 ns, and kept the cycle at 15 ns as the early
+figure.
+
+Operating point of clock_supply in the clock_rx testbench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+benches/regulated/clock_rx.sp starts every transient from the operating point, so that the rails
+and the squelch need no start-up time. At ss and ff at -40 C the operating point of clock_supply
+failed under gmin stepping, source stepping and the transient operating point, and a KLU solver
+and a longer ramp of the transient operating point failed as well. A shunt of 1e12 ohm on every
+node together with a nodeset on vrx, vline and iref converged at both corners, and the testbench
+carries both.
+
+Testbench time
+~~~~~~~~~~~~~~
+A corner of the first clock_rx testbench took 20 to 40 CPU minutes, mostly in ten searches of
+106 ns each that waited for clock_supply and the squelch to settle after start-up. The testbench
+now runs one transient of 60 ns from the operating point (idle sine, then a 50 mV and a 200 mV
+clock) and seven trials of 36 ns that bisect between 2 mV and 50 mV to 0.75 mV. A trial passes
+when ck and ckb both show six full-swing periods after 29 ns. A corner takes about 4 CPU minutes.
+
+Figures lost between plots of the bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The idle-edge count, release and attack of benches/regulated/clock_rx.sp were computed with let
+after the squelch transient, and the search that follows makes new plots, so the final echo found
+no such vectors. The figures are now carried in shell variables. A let with a less-than sign was
+read as an input redirection, so the comparison uses lt.
+
+Code lines moved the phase through MOS loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The code lines reach the delay line at the logic's level, and as gates of MOS load units they moved
+the phase by 9 to 18 ps per 10 mV. Two replacements were measured at code 127 on a 1.0 V bench rail
+for the line, with the lines stepped from the corner's vdd by 10 mV. An inverter on the line's rail
+re-driving each line, with a PMOS load unit that turns on with its gate low, moved the phase at y
+by +0.07 ps at tt and +0.05 ps at slow, at 416 MOS devices. A MIM capacitor (cap_cmim) on each node
+with an NMOS switch on its bottom plate moved it by +0.16 ps at tt and +0.38 ps at slow in a
+16-node chain, at 162 MOS devices and 128 capacitors. The MIM unit was kept for its device count.
+In the final 32-node chain it moves y by +0.68 ps at slow, +0.28 ps at tt and +0.14 ps at fast,
+at 194 MOS devices and 128 capacitors.
+
+Clock pulse lost at slow with eight units a node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With 16 loaded nodes of eight units each, a 500 ps clock pulse at code 127 at slow reached only
+0.65 V at node 8 and never reached node 16, because each node's edge at that load takes longer
+than the pulse. The step fixes the product of the driver's resistance and the unit capacitance,
+so only fewer units a node shorten the edge. The chain now has 32 loaded nodes of four units each,
+and the same pulse leaves z 488 ps wide at a delay of 4.10 ns.
+
+Range at fast short with the smallest capacitor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With 1.14 um square units and 0.75/1.5 um chain inverters the range was 997 ps at fast against
+1020 ps, with an average step of 15.9 ps at slow. The units are now 1.18 um square.
+
+Idle MIM unit loads its first falling edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The bottom plate of a switched-off unit rests at ground. When its node falls for the first time,
+the plate is pushed below ground, the switch conducts and the unit loads that edge as if it were
+on. At tt the first rising edge after the operating point came 200 ps later than every later one
+(1137 ps against 934 ps at code 0), which would have given a negative step from code 0 to 1.
+benches/regulated/delay_line.sp sends one clock pulse ahead of the first slot. Placing the units
+only on the nodes that rest low avoids the effect, but needs twice the chain length and raised the
+delay at code 0 from 0.93 ns to 1.89 ns at tt, so it was not used. In the lane the same effect
+makes a step down reach one falling edge of the affected node one cycle late, which moves no edge
+by more than one step.
+
+Corrector output stuck at slow in the sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At slow the sweep found no edge on y or yb at codes 0 and 127, although z carried 475 to 490 ps
+pulses for the 500 ps clock pulse. Inside the duty_corrector of that time the node shaped fell
+only to 0.39 V on a 1.0 V rail, so that corrector did not pass a 1 GHz clock at slow. The line's
+figures at slow and tt were then taken with the line's former complementary output stage in the
+corrector's place, which has the same 1u/2u input. The rebuilt corrector meets its range and step
+at every corner on its own testbench, and benches/regulated/delay_line.sp now loads z with it.
+
+MOS load units cannot load one edge alone at 1.0 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first correctors loaded the input inverter's output with binary PMOS units and a second node
+with a replica of the code-0 load. On a 1.0 V rail the units' channels turn on and off near the
+middle of the swing (\|Vtp\| and Vtn are 0.35 to 0.55 V), so each unit also loaded the tail of the
+other edge. At tt one code moved the high time of y by 0.4 to 6.8 ps depending on the code, the
+step from -1 to 0 was negative, and at slow the chain did not swing fully. Pairing the PMOS units
+with NMOS units on the same node and adding a sharpening inverter did not help, because the edge
+after the loaded node followed its slow tail. The cell now times each edge of y in a chain of its
+own and picks the chain with a pass-gate multiplexer on front, so the units load only the falling
+edge of y and its rising edge stays within 1 ps over all 32 codes.
+
+Replica pulse too short at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A version that gated the code chain with the replica through a NOR shortened a pulse by the whole
+replica delay, and at slow the code node no longer reset between edges. Two parallel chains of the
+same two stages, selected by front, shorten no pulse.
+
+Multiplexer output not settled before the next edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With 0.5u/1u second stages, merged still sat 70 mV above ground at code 15 when the replica edge
+arrived, and the rising edge of y moved by 20 ps over the codes. The second stages are 1.5u/3u.
+
+Slow recovery of the sixteen-unit gate line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With every code-line driver at 0.3u, the step from -1 to 0 was 7.7 ps at slow against 4.4 ps
+elsewhere, because the sixteen-unit line was pulled furthest by each edge and recovered slowest.
+Each driver is now as wide as the units it holds, and the step is 4.4 ps.
+
+First cycle after a code change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The high time of the first cycle after the lines change is about 1.3 ps short of its settled
+value, which showed as steps of 3.2 and 6.1 ps in a row at slow. benches/regulated/duty_corrector.sp
+gives each code four clock cycles and times the cycle that starts 2.2 ns after the change.
+
+Lane integration left out
+~~~~~~~~~~~~~~~~~~~~~~~~~
+An integration of the path into the lane deck was written and left out of the lane, because the
+regulated path misses its rows. Its lane_rx ran clock_rx from vclk_rx and the delay line and
+duty_corrector from vclk_line, both made by clock_supply from vdd_clock_rx and vdd_delay, so the
+clock receiver's and the delay line's energy groups kept their bench supplies. The corrector's code
+lines dc0 to dc4 were ports of lane_rx, driven from static sources through 1 kohm like the trims
+and the delay code. The vclk rails were taken as wide routes of about 100 um (vclk_rx) and 300 um
+(vclk_line) at 0.3 fF/um, and the regulated testbenches keep these routes.
+
+Clock timed at half of vdd on a 1.0 V rail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+On the regulated path ck swings on vclk_line, about 1.0 V, so a crossing taken at half of vdd lands
+on the upper part of its edge and shifts every rising edge later and every falling edge earlier.
+The integration timed ck in the lane bench at half of its own rail, read from the run as the
+settled median in Python. benches/regulated/clock_path.sp and benches/regulated/clock_duty.sp
+time y and yb at half of their own rail, averaged over the timed part. The slicer's sampling-delay
+deck still drives its clock from full-swing inverters on vdd.
+
+Retimer testbench clocked from a bench pulse
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+benches/rx_retimer.sp feeds the delay line from a rail-to-rail bench pulse. Into the regulated
+line, on a rail of about 1.0 V, that pulse crosses the line's trip point about 8 ps off the
+middle of its edges, which on the behavioural stand-ins moved the odd flop's setup slack by
+16 ps. The integration drove the whole path as the lane does, from a 50 mV pad clock through
+pad_esd, rx_term and clock_rx, and took the sampling phase from the first edge of ck after 18 ns
+in place of 2.5 ns. benches/rx_retimer.sp keeps its bench pulse on the unregulated line.
+
+Delay probes on the old line's inner nodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+benches/clock_path.sp times the delay from the pad to y by following one edge through every fourth
+node of the line (xdelay.n1 to xdelay.n33), because the line is longer than a clock period. The
+line on the regulated rail has other inner nodes, and every measure of that chain failed.
+benches/regulated/clock_path.sp times the phase from a rising pad crossing to the next rise of y,
+modulo the period, in a window that opens 7 ns after each code change, and prints it as phase0_ps
+to phase127_ps in place of delay0_ps and delay24_ps. Its supply figure is the change of that phase
+between two runs, wrapped to within half a period, which holds while 10 mV moves the path by less
+than 500 ps.
+
+Duty search cost
+~~~~~~~~~~~~~~~~
+The first duty search of benches/regulated/clock_duty.sp ran four transients of 35 ns a sample,
+each with its own 18 ns of start-up, and took about 5.5 CPU minutes at tt on the cells as they
+then stood. It now measures corrector codes 0, +8 and -8 at every delay code in one run, in slots
+of 3.3 ns that change only the corrector's code, and the two codes about the interpolated zero and
+one beyond in a second run. The two runs took 3.2 to 3.6 CPU minutes.
+
+Path timed before its rails settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+benches/regulated/clock_path.sp and benches/regulated/clock_duty.sp time their first edge at
+18.2 ns, which assumes that clock_supply brings its rails within 0.5 mV 15 ns after the 1 ns ramp.
+On the cells as they stood, the rails were still moving 18 to 50 ns after power-up, and the period
+of y in the clock-path bench was up to 105 ps away from the pad's, so every phase it printed was
+read on a moving path. Both benches now print the worst period error and refuse their duty and
+supply figures (1000) where it exceeds 5 ps, the tolerance to which the lane bench holds ck
+settled. lullground/clock_temp.py refuses a window whose edges spread by more than 5 ps for the
+same reason.
+
+Delay sweep on a rail that falls through the sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With clock_supply in place of a 1.0 V bench rail, benches/regulated/delay_line.sp at tt found 5
+crowded slots and a vclk_line drift of -134 mV over its timed part. The sweep clocks the line once
+a slot, so its rail is nearly unloaded. The line rail overshoots to 1.086 V after the 1 ns ramp,
+the pass device cannot pull it down, and only the divider's bleed of about 0.44 mV/ns discharges
+the 43 pF. Alone with its bias diode, vclk_line came down to 0.947 V about 400 ns after the ramp.
+A second sweep ran the line at 1 GHz from 0.2 ns to 45 ns, as in the lane, and opened its first
+slot at 62 ns. It read vclk_line at 0.909 V with a drift of -22.8 mV, code 0 at 2,514 ps, steps of
+about 90 ps at codes 0 to 3 and about 16 ps above code 60, and 126 crowded slots, because the
+slots are sized from a probe of codes 0 and 127 taken while the rail was higher. The sweep is
+still open. It needs a rail that holds its level under a light load, or a sweep that clocks the
+line at 1 GHz throughout with slots long enough to empty the chain after each code change.
+
+Line rail level depends on its load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Alone, vclk_line settles at 0.947 V at tt, while the corrector testbench, which clocks the line at
+1 GHz throughout, reads 0.875 V, about 70 mV lower. clock_supply's own testbench shows the same
+(the line rail rises by 161 to 185 mV at tt when its load stops), because the pass device can only
+source current. The load regulation of the rails is a figure of their own still to be set.
+
+Energy of one code behind a regulator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+On an ideal rail the supply's charge in one slot is the cells' own. Behind clock_supply the 43 pF
+decoupling carries the slot's edges and the pass device refills it over tens of nanoseconds, so
+vdd_line's charge in one slot belongs partly to earlier codes. The delay testbench reads the
+line's and the corrector's own charge in each slot through a 0 V source between the rail and the
+cells, and adds vdd_line's quiescent draw beyond the cells for one 1 GHz cycle. That source must
+give way to a reading that needs no element between the blocks before the bench is gated.
+
+Corrector driven by the line on the real rail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+benches/regulated/duty_corrector.sp now drives the corrector from the delay line at code 0 on
+vclk_line from clock_supply, and times every edge at half of the rail's measured average over the
+timed part, which starts at 62 ns. At tt it reads 66.1 ps and 79.1 ps of range, steps of 3.0 to
+5.49 ps, 7.9 ps of duty error at code 0 and a rail of 0.875 V that drifts 1.7 mV over the sweep.
+The phase of the corrector's input within a code slot now follows the line's insertion delay, so
+a timed cycle that ends after the next code change is counted as a crowded slot and voids the
+figures.
+
+Serializer testbench and make targets
+-------------------------------------
+
+Serializer testbench drove the old window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+benches/tx_serializer.sp drove all eight inputs 1 ns after the rising edge of ck250, the window of
+the 16:8 stage before the half-period launch, and the cell's comment still gave that window. The
+setup and hold of the flops, which flow/constraint.sdc sets at 0.3 ns and 0.1 ns, had never been
+measured. The testbench now launches d0..d3 after the rising edge and d4..d7 after the falling
+edge, each through 50 ohm with 50 ps edges, and then slides every input across the edge that takes
+it in 15 ps steps within the same transient. Each flop is read at its own output, and the first
+failing offset from the early side and from the late side gives the setup and the hold.
+
+The worse bit needs 88 ps of setup and 32 ps of hold at slow and 57 ps and 17 ps at fast, in both
+cases on the d4..d7 half, against the 0.3 ns and 0.1 ns of flow/constraint.sdc. A falling input
+on d4..d7 is still taken up to about 18 ps after the rising edge of ck250 at slow, which sets the
+hold.
+
+Bench targets without the drawn slicer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+On a fresh clone, ``make lane-long`` stopped at once, because no bench target depended on the
+slicer's GDS, which every configuration names. build/layout/slicer.gds is now a file target that
+depends on the layout scripts, and every target that runs a bench depends on it and on the venv.
+``make slicer-layout`` still draws every time, because the planted layout faults patch the script
+and then call it. tests/test_make_targets.py reads the make database and fails when a target that
+runs a bench on a configuration naming the slicer's layout does not reach that file.

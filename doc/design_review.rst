@@ -337,7 +337,7 @@ The same reading of the lane with the slicer's third drawing covered the trainin
 Review of the signed-off lane
 -----------------------------
 
-The lane with every row of the specification met was read and run block by block. The model bench was run at tt, slow and fast with the opening of each slicer at its own sampling phase, beside an independent peak-distortion calculation on the same pulses, the centre of the bathtub at 1e-12 and two other centring rules. The clock path was simulated for a 10 mV step of each supply at the trained codes and over 12 mismatch samples at codes 0 and 117, clock_rx was simulated without a clock, the cocotb bench was run with slips in scratch copies of the RTL and four new cases, the logic was timed against flow/constraint.sdc, and decks of 1, 2 and 4 data wires on one clock were run. A second reading of the changed plan, by arithmetic alone, added rows 62 to 66, and the pad records of the signed-off lane runs added row 67. No limit was eased. Rows marked as being built are covered by the named bench once the cell lands, and rows marked no are not built yet.
+The lane with every row of the specification met was read and run block by block. The model bench was run at tt, slow and fast with the opening of each slicer at its own sampling phase, beside an independent peak-distortion calculation on the same pulses, the centre of the bathtub at 1e-12 and two other centring rules. The clock path was simulated for a 10 mV step of each supply at the trained codes and over 12 mismatch samples at codes 0 and 117, clock_rx was simulated without a clock, the cocotb bench was run with slips in scratch copies of the RTL and four new cases, the logic was timed against flow/constraint.sdc, and decks of 1, 2 and 4 data wires on one clock were run. A second reading of the changed plan, by arithmetic alone, added rows 62 to 66, and the pad records of the signed-off lane runs added row 67. No limit was eased. Rows marked cell and bench, not in the lane, are covered by cells in circuits/regulated/ and testbenches in benches/regulated/, judged by benches/regulated.toml (``make regulated``, which CI does not run), while the lane keeps the signed-off unregulated path. Rows marked no are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -370,21 +370,21 @@ The lane with every row of the specification met was read and run block by block
    * - 49
      - The path from clock_rx's pad to y is 2.0 to 3.9 ns of CMOS on the raw supply, with no matching delay in the data path. A 10 mV rise of every supply moves it by -47.8 ps at tt, code 117, -35.0 ps at tt, code 31, -30.4 ps at fast, code 101, -53.6 ps at slow, code 28 and -67.4 ps at slow, code 95. 10 mV of ripple is 60 to 96 % of the 50 ps of DJ, and at fast 6 mV of drift after training uses the 18.5 ps left to the opening's edge.
      - high
-     - clock_rx runs from vclk_rx, and the delay line and the duty corrector from vclk_line, two rails of about 1.0 V made by clock_supply from a MOS threshold-referenced reference, each with its own pass device on its own input supply and its own MIM decoupling. The phase from the pad to y and yb must move by at most 10 ps for a 10 mV step of vdd at every code at tt, slow and fast.
-     - benches/clock_supply.sp (rails, line regulation, start-up), row clock_supply_ps from benches/clock_path.sp at codes 0, 64 and 127. A lane run with seeded supply noise on the receiver is not built.
-     - being built
+     - clock_rx runs from vclk_rx, and the delay line and the duty corrector from vclk_line, two rails of 0.78 to 0.99 V over the corners (0.87 V at tt) made by clock_supply from a MOS threshold-referenced reference, each with its own pass device on its own input supply and its own MIM decoupling. The phase from the pad to y and yb must move by at most 10 ps for a 10 mV step of vdd at every code at tt, slow and fast.
+     - circuits/regulated/clock_supply.spice on benches/regulated/clock_supply.sp (rails, line regulation, start-up), and row clock_supply_ps from benches/regulated/clock_path.sp at codes 0, 64 and 127, judged by benches/regulated.toml and not yet in the lane. The rails still move 0.4 to 3.1 mV for a 10 mV step of vdd (DC, at the seven corners), and the path had not settled when the clock-path bench measured it (row 65). The lane run with seeded noise on the receive clock path's supplies (benches/supply_noise.toml, ``make lane-noise``) runs on the unregulated path.
+     - cell and bench, not in the lane
    * - 50
      - The code lines th0 to th126 are the gates of the delay line's MOS loads and come straight from the logic, so the logic's supply moves the clock's phase by +15.7, +9.3 and +18.4 ps per 10 mV at tt, code 117, fast, code 101 and slow, code 95.
      - high
      - The code lines are driven again inside the delay line from vclk_line, or each load unit is a MIM capacitor behind a series switch, so the logic's level reaches the phase only through the supply figure of row 49, which is taken with the code lines moving with vdd.
-     - benches/delay_line.sp on vclk_line (phase change for 10 mV on the code lines at code 127), row clock_supply_ps with the code lines' level stepping with vdd.
-     - being built
+     - circuits/regulated/delay_line.spice, whose load units are MIM capacitors behind NMOS switches, on benches/regulated/delay_line.sp, and row clock_supply_ps from benches/regulated/clock_path.sp with the code lines' level stepping with vdd, judged by benches/regulated.toml and not yet in the lane. The new units move the phase by under 1 ps for 10 mV on the code lines, and row clock_supply_ps waits on the settled path of row 65.
+     - cell and bench, not in the lane
    * - 51
      - The duty row is taken at code 0 only. Over twelve mismatch samples at tt the duty error of y is -5.4 to 35.6 ps (sigma 11.8 ps) at code 0 and -25.9 to 45.1 ps (sigma 20.9 ps) at code 117, and the odd sampling instant at 117 lies -25.4 to 50.0 ps from its place. ck at clock_rx's output stays within -0.7 to 7.2 ps, so the spread comes from the delay line, whose switched-on units slow the chain's edges.
      - high
      - duty_corrector sits between the delay line's output z and ck and ckb, with a signed code d4..d0 that moves the falling edge of y against its rising edge by at least 45 ps each way in steps of at most 6 ps. The duty row is held over the mismatch run at codes 0, 64 and 127, each at the corrector code that the bench's own search finds. Training the corrector in the logic is not built (row 63).
-     - benches/duty_corrector.sp (range, step, monotonic), rows clock_duty_mismatch and clock_duty_corrected from benches/clock_duty.sp (30 samples at tt).
-     - being built
+     - circuits/regulated/duty_corrector.spice on benches/regulated/duty_corrector.sp (range, step, monotonic), and rows clock_duty_mismatch and clock_duty_corrected from benches/regulated/clock_duty.sp (30 samples at tt), judged by benches/regulated.toml and not yet in the lane. The corrector meets its range and step at every corner on its own bench. benches/regulated/clock_duty.sp refuses its duty figures while the path has not settled (row 65).
+     - cell and bench, not in the lane
    * - 52
      - Training keeps the widest bounded run whatever its delay. At tt it trains at code 117, while a code near 25 gives the same phase a clock period earlier with 0.94 ns less delay and 27 % less supply sensitivity. lane_sweep replaces the best run only when a later one is strictly wider, so one code of width picks the period.
      - medium
@@ -395,8 +395,8 @@ The lane with every row of the specification met was read and run block by block
      - Without a clock, clock_rx's sqin and sq rest at their trip points (0.58 to 0.65 V), ck sits 20 to 67 mV below the rail and the receiver draws 411 to 983 µA. With a gain of 19 to 62 from the pad, a few mV of crosstalk on an idle clock wire toggles ck, so the watchdog does not see the stop.
      - medium
      - A squelch in clock_rx holds ck and ckb still while the pad clock stays under a stated amplitude between the crosstalk on an idle wire (about 6 mV) and the smallest clock that must pass (about 25 mV), without moving the crossings of a clock that passes.
-     - benches/clock_rx.sp, idle-wire case with the data lane's crosstalk on the clock pad.
-     - being built
+     - circuits/regulated/clock_rx.spice with its squelch, on benches/regulated/clock_rx.sp (idle-wire case with the data lane's crosstalk on the clock pad, row clock_rx_idle), judged by benches/regulated.toml and not yet in the lane. The squelch's band is not yet shown at every corner, because its holding and passing amplitudes are measured at fast_hot and slow_cold only. A 25 mV clock opens it at both, and the 6 mV idle sine holds it at slow_cold.
+     - cell and bench, not in the lane
    * - 54
      - The error count starts in the first cycle of the mission state, while lane_align still skips marker words, and the first PRBS7 word after a marker fails the checker on the marker's ones. After training on the typical long route, errors reads 5 and stays there over 178 clean mission words.
      - medium
@@ -426,7 +426,7 @@ The lane with every row of the specification met was read and run block by block
      - low
      - The bench drives each half through 50 ohm with 50 ps edges after its own launch edge, as the 16:8 stage does, and then slides each half's change across the edge that takes it in 15 ps steps within the same transient, printing the setup and hold of the worse bit of each half at tt, slow and fast.
      - benches/tx_serializer.sp (setup_ps, hold_ps, word_setup_ps, word_hold_ps).
-     - being built
+     - yes
    * - 59
      - One output stage of the delay line rises in 50, 83 and 146 ps when it clocks 1, 2 and 4 wires, and sixteen wires of the module load a phase with about 0.45 pF.
      - medium
@@ -449,8 +449,8 @@ The lane with every row of the specification met was read and run block by block
      - clock_rx biased itself through a diode-connected PMOS and 8.4 kohm of rppd, 39 µA at ss, 1.14 V, -40 °C, where the PMOS needs about 0.81 V. On a regulated rail of 1.0 V the current falls to about 25 µA and the gain from the pad from 42 to between 11 and 22, against the 20 required.
      - high
      - clock_rx's stages take their bias from clock_supply's reference current of about 40 µA, sunk from the node of clock_rx's own diode-connected PMOS, and vclk and the regulator's dropout are stated at ss, 1.14 V, -40 °C, where clock_rx's gain sets the limit.
-     - benches/clock_supply.sp (reference current, dropout at slow_cold), benches/clock_rx.sp (gain of at least 20 at every corner and crossing).
-     - being built
+     - circuits/regulated/clock_rx.spice, biased from clock_supply's reference current, on benches/regulated/clock_supply.sp (reference current, dropout at slow_cold) and benches/regulated/clock_rx.sp (gain of at least 20 at every corner and crossing), judged by benches/regulated.toml and not yet in the lane. On clock_supply's rail of 0.80 to 0.97 V, with the mirror ratio of 3.2 that the cell keeps, the gain to the squaring stage is 21.9 at fast_hot, 22.9 at fast and 25.5 at slow_cold, and the cell waits on the supply's rails and start-up (rows 49 and 65).
+     - cell and bench, not in the lane
    * - 63
      - Training from the centres of the passing runs cannot set the corrector finer than one delay step. At slow, with a step of 14.9 ps and a duty error of 9.4 ps, the even run spans codes 20.95 to 35.95 and the odd run lies 0.63 code away, so both pass codes 21 to 35, their centres coincide at corrector code 0 and the whole error stays. A fine-deskew trim swept at the shared code cannot bound a run wider than the window with its few codes either.
      - high
@@ -461,14 +461,14 @@ The lane with every row of the specification met was read and run block by block
      - At ss, 1.14 V the line's range is 1,816 ps at 125 °C and 1,563 ps at -40 °C, about 0.09 % per kelvin, so the 2.9 ns path at slow's trained code drifts about 2.3 ps/K with vclk held, and a threshold-referenced vclk that falls about 1 mV/K adds 3 to 7 ps/K. About 4 K of warming after training uses the 10 ps centring budget.
      - high
      - The clock-path bench prints the phase's drift at codes 0, 64 and 127 for -10 K and +10 K about each corner's temperature at tt, slow and fast. The datasheet is to state the temperature change after which the lane must be retrained and the time a retraining takes, which is not written yet.
-     - Reported row clock_temp_ps_per_k (clock-path temperature bench).
-     - being built
+     - Reported row clock_temp_ps_per_k from the command bench lullground/clock_temp.py, judged by benches/regulated.toml and not yet in the lane. It refuses a window whose edges spread by more than 5 ps, so its figure waits on the settled path of row 65.
+     - cell and bench, not in the lane
    * - 65
      - The lane, clock-path, duty and delay decks ramp their supplies in 1 ns and expect ck settled within 5 ps by 22 ns, so vclk must be within about 1 mV by then. A start-up of 2 µs in every run would add 10,000 to 15,000 CPU s to each lane run and about 1,900 CPU s to each duty sample.
      - high
      - clock_supply brings vclk within 0.5 mV of its final value 15 ns after a 1 ns ramp of vdd at every corner. Its reference is threshold-referenced MOS, because an HBT operating point can fail under KLU, which the lane deck uses.
-     - benches/clock_supply.sp (settle_ns, at most 15 ns, at every corner).
-     - being built
+     - benches/regulated/clock_supply.sp (settle_ns, at most 15 ns, at every corner), judged by benches/regulated.toml and not yet in the lane. The rails settle 43 to 55 ns after the 1 ns ramp, and in benches/regulated/clock_path.sp the path had not settled when it was measured.
+     - cell and bench, not in the lane
    * - 66
      - At slow one aggressor costs 6.2 mV on each level, so a second neighbour at the same coupling takes the best-phase opening from 22.2 to 9.8 mV, under 10 mV, and the trained-phase opening from 13.8 to 1.4 mV. Every 0.1 ohm of on-die ground shared by the returns adds 2.6 mV a level.
      - high

@@ -41,6 +41,7 @@ REGISTERS = (
     ("control", "7", "1", "bit 0 reads busy, and a write of 1 to it starts training again"),
     ("margin", "8", "5", "vertical margin h that training found, in trim steps"),
     ("window", "9", "4", "narrowest run accepted at ±h, in delay codes, 6 after reset"),
+    ("duty", "10", "5", "duty corrector code, two's complement, read sign extended, 0 after reset"),
 )
 STATUS_BITS = (
     ("0", "trim time-out, even slicer"),
@@ -785,7 +786,7 @@ class Sheet:
                 + grid([(None, "figure"), (None, "value"), (None, "limit"), (None, "status")], rows) + "\n"
                 + self.pending_text() + "\n"
                 + "The register map below is written by hand, since the run holds no register. "
-                  "Addresses 10 to 15 read 0, and writes to trim_even, trim_odd and dly are ignored while training "
+                  "Addresses 11 to 15 read 0, and writes to trim_even, trim_odd, dly and duty are ignored while training "
                   "is busy.\n\n"
                 + registers + "\n\n" + status + "\n")
 

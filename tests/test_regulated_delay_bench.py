@@ -1,5 +1,6 @@
 """benches/delay_line.sp on a behavioural delay line whose delay is linear in the units its lines count."""
 
+import math
 import re
 from pathlib import Path
 
@@ -23,12 +24,15 @@ def unit_ps(ohm):
     return STAGES * STAGE_RC * STAGE_CAP * ohm * 1e12
 
 
-def run_deck(tmp_path, settings=None, standins=None, vdd=VDD, down=False):
-    """Run the bench as signoff does, with the stand-ins in place of the cells and the line given its parameters."""
+def run_deck(tmp_path, settings=None, standins=None, vdd=VDD, down=False, supply=None):
+    """Run the bench as signoff does, with the stand-ins in place of the cells and the line and the supply given
+    their parameters."""
     lines = DECK.read_text().splitlines()[1:]
     for index, line in enumerate(lines):
         if line.startswith("+ ") and line.split()[-1] == "delay_line":
             lines[index] = line + "".join(f" {key}={value}" for key, value in (settings or {}).items())
+        if line.startswith("x") and line.split()[-1] == "clock_supply":
+            lines[index] = line + "".join(f" {key}={value}" for key, value in (supply or {}).items())
         if down and line.startswith(".param down="):
             lines[index] = ".param down=1"
     cells = tmp_path / "cells.spice"
@@ -56,6 +60,25 @@ def test_steps_and_range_of_the_worse_edge(tmp_path, y_ohm, yb_ohm):
     assert yb_range / y_range == pytest.approx(yb_ohm / y_ohm, rel=0.02)
     assert figures["range_ps"] == pytest.approx(min(y_range, yb_range), abs=0.01)
     assert figures["insertion_ps"] == pytest.approx(unit_ps(600), rel=0.1)
+
+    # the stand-in supply gives 0.85 of its input on both rails, settled long before the first slot
+    assert figures["vclk_line_v"] == pytest.approx(0.85 * VDD, abs=1e-3)
+    assert figures["vclk_rx_v"] == pytest.approx(0.85 * VDD, abs=1e-3)
+    assert abs(figures["vclk_line_drift_mv"]) < 0.05
+
+
+def test_rail_level_and_drift_are_read_from_the_run(tmp_path):
+    # A rail at 0.8 of its input that settles with 20 ns still rises by 0.96 V times the mean of
+    # exp(-t/20 ns) over the first 10 ns of the timed part, 62 to 72 ns, and its average stays within
+    # a few mV of 0.96 V over the rest of the sweep.
+    rail, settle, lead = 0.8 * VDD, 20e-9, 62e-9
+    rise = rail * settle / 10e-9 * (math.exp(-lead / settle) - math.exp(-(lead + 10e-9) / settle))
+    figures, delays, errors = run_deck(tmp_path, supply=dict(rail=0.8, settle="20n"))
+    assert errors == []
+    assert sorted(delays) == list(range(128))
+    assert figures["vclk_line_drift_mv"] == pytest.approx(rise * 1e3, rel=0.03)
+    assert figures["vclk_line_v"] == pytest.approx(rail, abs=3e-3)
+    assert figures["range_ps"] == pytest.approx(127 * unit_ps(11), rel=0.03)
 
 
 def test_a_line_that_takes_a_unit_away_is_a_negative_step(tmp_path):
@@ -109,8 +132,10 @@ def test_edge_too_late_for_its_slot_fails(tmp_path):
     assert not figures.keys() & set(FIGURES)
 
 
-def test_missing_cell_fails(tmp_path):
-    standins = re.sub(r"(?s)\.subckt delay_line a .*?\.ends\n", "", STANDINS.read_text())
+@pytest.mark.parametrize("cell", ["delay_line", "clock_supply"])
+def test_missing_cell_fails(tmp_path, cell):
+    standins = re.sub(rf"(?s)\.subckt {cell} .*?\.ends\n", "", STANDINS.read_text())
+    assert standins != STANDINS.read_text()
     figures, _, errors = run_deck(tmp_path, standins=standins)
     assert errors and not figures.keys() & set(FIGURES)
 

@@ -3,9 +3,9 @@ clock receiver duty cycle, gain, smallest clock and squelch
 
 * Every transient starts from the operating point, where clock_supply's rails and iref and the squelch
 * are settled, so no start-up needs to be simulated. The supplies' own settling is timed on clock_supply.
-* The nodeset and a shunt of 1e12 ohm on every node let the operating point of clock_supply converge
+* The nodeset and a shunt of 1e10 ohm on every node let the operating point of clock_supply converge
 * at ss and ff at -40 C, where gmin and source stepping fail.
-.option rshunt=1e12
+.option rshunt=1e10
 .nodeset v(vrx)=0.9 v(vline)=0.95 v(iref)=0.3
 vsupply_rx vdd_rx 0 dc {vdd}
 vsupply_line vdd_line 0 dc {vdd}

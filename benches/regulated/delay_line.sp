@@ -5,8 +5,7 @@ delay line code sweep
 
 * One transient steps the code, a slot for each code. The lines change at the start of a slot and
 * the clock rises after settle, so a code is timed only on settled lines and an empty chain. The
-* first slot opens at 62 ns, once clock_supply's rails have settled within 0.5 mV after their ramp,
-* which takes 45 to 55 ns.
+* first slot opens at 62 ns, after clock_supply's rails have come up.
 .param first_code=0 direction=127 base=8n grow=0 settle=0.8n high=0.5n edge=50p lead=62n
 .func ramp1(x) = min(max(x, 0), 1)
 .func slot(t) = floor(2*max(t, 0)/((base - grow/2) + sqrt((base - grow/2)*(base - grow/2) + 2*grow*max(t, 0))))
@@ -34,10 +33,14 @@ xmiref iref iref vclk_rx vclk_rx sg13_lv_pmos w=2.5u l=0.13u ng=1
 vsense_line vclk_line line_rail 0
 
 * clock at the rail's level with 50 ps edges through the source impedance
-* One pulse 3 ns ahead of the first slot, with the rails settled, gives every switched-off load unit
-* an edge of each direction before a code is timed, because the first falling edge of an idle
+* The line runs at 1 GHz until 45 ns, because clock_supply's line rail overshoots after its ramp and
+* an idle line's load bleeds it down over some 400 ns. The same burst gives every switched-off load
+* unit edges of both directions before a code is timed, because the first falling edge of an idle
 * unit's node after power-up still sees its capacitor.
-bclk clk 0 v = v(vclk_line)*(clock_level(time - lead) + ramp1((time - lead + 3n)/edge) - ramp1((time - lead + 3n - high)/edge))
+.param burst_end=45n
+.func cycle_phase(t) = t - 1n*floor(t/1n)
+.func burst(t) = u(t)*u(burst_end - t)*(ramp1(cycle_phase(t)/edge) - ramp1((cycle_phase(t) - high)/edge))
+bclk clk 0 v = v(vclk_line)*(clock_level(time - lead) + burst(time - 0.2n))
 rclk clk a 50
 
 * code lines as the logic drives them, line k high while the code is above k, each with 50 ps

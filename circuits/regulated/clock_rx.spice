@@ -44,11 +44,13 @@ XMP3 s3 gp3 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
 XCQ s3 sqin cap_cmim w=8u l=8u
 * about 12.6 kOhm, shorter than the stage resistors because sqin swings widest and settles last
 XRQ sq sqin vss rppd w=0.5u l=24u
-* 1u/2u holds its own trip point, which sq2 shares
+* 1u/2u holds its own trip point
 XMNQ sq sqin vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMPQ sq sqin vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* 4.4u lifts the trip point of sq2 a little above that of sq, which lengthens the high time of sq2
+* by about 30 ps at ss and -40 C on the regulated rail
 XMNS sq2 sq vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMPS sq2 sq vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMPS sq2 sq vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1
 
 * squelch
 * The detector and its replica see the same bias, because s3 and gn3 are equal at dc. Once the mean
@@ -57,12 +59,12 @@ XMPS sq2 sq vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XMND hold s3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMNR replica quiet vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMPM replica replica vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-* 0.3 of the replica current and about a sixth of iref. The replica current grows six times from the
+* 0.3 of the replica current and an eighth of iref. The replica current grows six times from the
 * cold to the hot crossing and iref three times, while the detector rectifies hardest in the weak
 * inversion of the cold corners, so the iref share sets the threshold there and the replica share
 * keeps it from rising at the hot ones.
 XMPU hold replica vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMPI hold iref vdd vdd sg13_lv_pmos w=0.44u l=0.13u ng=1
+XMPI hold iref vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 * about 34 kOhm and 600 fF, 20 ns, so quiet carries the bias of gn3 without its clock
 XRS gn3 quiet vss rppd w=0.5u l=64u
 XCS quiet vss cap_cmim w=20u l=20u
@@ -76,18 +78,17 @@ XMPO open hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * the transmission gate stands in for one inverter, so ck and ckb take the same number of stages
 XMN4 mid vdd sq2 vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMP4 mid vss sq2 vdd sg13_lv_pmos w=4u l=0.13u ng=1
-* 2.4u/4.2u makes midb's edges match those of mid through the transmission gate, which brings
-* ckb within a few ps of ck
-XMN5 midb sq2 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1
-XMP5 midb sq2 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=1
+* 4.8u makes midb's rise match its fall, which brings ckb within a few ps of ck
+XMN5 midb sq2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMP5 midb sq2 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
 * The output inverters share one foot, which open switches, so the squelch holds ck and ckb high.
 * A gate stacked in each inverter would load mid and midb unequally and move the crossings of ck and ckb.
-* 2u/3.8u keeps the edges of ck fast enough that its duty stays within a few ps from ss hot to ff cold
+* 2u/3.8u as in plain output inverters, so only the foot slows the falling edges a little
 XMN8 ck mid foot vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMP8 ck mid vdd vdd sg13_lv_pmos w=3.8u l=0.13u ng=1
 XMN9 ckb midb foot vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMP9 ckb midb vdd vdd sg13_lv_pmos w=3.8u l=0.13u ng=1
-* five times an output nmos, so the foot moves little while one output falls
+* six times an output nmos, so the foot moves little while one output falls
 XMG foot open vss vss sg13_lv_nmos w=12u l=0.13u ng=1
 * small, since they only hold ck and ckb high while the squelch is closed
 XMH8 ck open vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1

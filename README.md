@@ -84,6 +84,7 @@ The model's openings are estimates at an error rate of 1e-12 with 0.1 UI peak-to
 | slicer offset before trim, worse slicer, 30 samples | mean -2.1 mV, sigma 8.7 mV, -16.75 to +15.25 mV | | | reported |
 | tx_clkgen phase spacing error (benches/tx_clkgen.sp) | 1.9 ps | 2.9 ps | 1.6 ps | 15 ps budget |
 | tx_serializer errors in 64 bits, window setup margin (benches/tx_serializer.sp) | 0, 289 ps | 0, 203 ps | 0, 348 ps | |
+| tx_serializer setup and hold its flops need, worse half (d4..d7), 15 ps resolution | 73.6, 16.6 ps | 87.9, 32.0 ps | 56.7, 16.5 ps | 0.3 ns and 0.1 ns in flow/constraint.sdc |
 | gr_driver source resistance (benches/gr_driver_pulse.sp) | 50.1 Ω | 58.0 Ω | 45.4 Ω | |
 | gr_driver droop at mid-UI, long route | 7.1 mV | 5.3 mV | 8.9 mV | 8 mV planned |
 
@@ -127,7 +128,7 @@ gr_driver's testbench reads its droop 467.5 ps after the drive window opens, abo
 
 The counting of benches/rx_retimer.sp and benches/rx_demux.sp is tested in tests/test_receiver_benches.py on stand-in cells with known delays, with planted swaps, inversions and a skipped flop in tests/faults/, and a level or measure that is not found now fails the testbench.
 
-The logic's benches run 43 cases: 33 of lane_logic around the behavioural link, 3 of lane_logic for the flow's needs and 7 of lane_prbs_check alone. In the sign-off run above the logic bench reported 0 failures, 0 outputs unknown after reset, and 2 calibration cases that ended in a flagged time-out (trim beyond range on each slicer).
+The logic's benches run 45 cases: 35 of lane_logic around the behavioural link (two of them write the duty register at -16, -1, 0 and +15, while busy, and with values on the unused upper bits), 3 of lane_logic for the flow's needs and 7 of lane_prbs_check alone. In the sign-off run above the logic bench reported 0 failures, 0 outputs unknown after reset, and 2 calibration cases that ended in a flagged time-out (trim beyond range on each slicer).
 
 ![eye, long route, tt](doc/plots/eye_long_tt.png) ![eye, long route, slow](doc/plots/eye_long_slow.png) ![eye, short route, tt](doc/plots/eye_short_tt.png)
 
@@ -178,16 +179,17 @@ The PDK's extraction rules hold one nominal model, so both corners are timed on 
 
 The project needs ngspice 45, the ihp-sg13g2 PDK under `$PDK_ROOT`, Python 3 with `venv`, Icarus Verilog 13, Yosys with read_slang, Verilator, KLayout, Magic, Netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Set up the Python environment and run the lane at one corner:
+Run the lane at one corner:
 
-    make venv
     make lane-long CORNER=tt
 
 Run the unit tests and the whole sign-off, as CI does:
 
     make check
 
-`make check` draws the slicer (`make slicer-layout`, which writes build/layout/slicer.gds), runs `pytest` on `tests/` beside `signoff run signoff/slicer.toml` (the drawn slicer), then runs `signoff run signoff/lane.toml`, and prints the open items and the start of each stage. On 8 cores a whole run on a fresh clone of commit 2289a88 took 61 minutes (3,652 s), on a machine that also ran a release run of the lane configuration: 27 s for the Python environment, 8.5 minutes for the 564 unit tests beside the slicer's sign-off, 45 minutes for the lane configuration's rows, which now include the flow bench (about 12 minutes on 2 threads beside the lane benches), and 6.9 minutes for its four planted faults. The lane benches cost 2.5 to 3.7 CPU s per simulated bit in that run against 3.4 to 4.8 in the run of 91f0b10 (64 minutes), with the same decisions. CPU time per bit varies with the load of the machine, and the cause of this difference was not measured. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
+On a fresh clone, `make lane-long CORNER=tt` creates the Python environment in `.venv` from requirements.txt, draws the slicer into build/layout/slicer.gds and runs `signoff sim signoff/lane.toml lane_long --corner tt`. Every target that runs a bench builds those two first, and tests/test_make_targets.py checks it from the make database. The slicer is drawn again only when its layout script is newer than its GDS, and `make slicer-layout` redraws it unconditionally.
+
+`make check` draws the slicer when it is not drawn yet, runs `pytest` on `tests/` beside `signoff run signoff/slicer.toml` (the drawn slicer), then runs `signoff run signoff/lane.toml`, and prints the open items and the start of each stage. On 8 cores a whole run on a fresh clone of commit 2289a88 took 61 minutes (3,652 s), on a machine that also ran a release run of the lane configuration: 27 s for the Python environment, 8.5 minutes for the 564 unit tests beside the slicer's sign-off, 45 minutes for the lane configuration's rows, which now include the flow bench (about 12 minutes on 2 threads beside the lane benches), and 6.9 minutes for its four planted faults. The lane benches cost 2.5 to 3.7 CPU s per simulated bit in that run against 3.4 to 4.8 in the run of 91f0b10 (64 minutes), with the same decisions. CPU time per bit varies with the load of the machine, and the cause of this difference was not measured. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
 
 | target | what it runs |
 |---|---|
@@ -206,13 +208,15 @@ Run the unit tests and the whole sign-off, as CI does:
 | `make model-long` | the model's long runs at tt, slow and fast on the long route and at tt on the short route (benches/model_long.toml), outside CI |
 | `make datasheet RUN=... RUN_NAME=...` | doc/datasheet.rst from the reports of a sign-off run (with LONG_RUN and FLOW_RUN for the long runs and a flow run) |
 | `make eye-long-fast`, `make training-trace` | the eye at fast and the training trace from a sign-off run's records |
+| `make regulated` | the receive clock path on its regulated supply, on its own benches at every corner and crossing (benches/regulated.toml), outside CI |
+| `make lane-noise` | lane_long at tt with seeded noise on the receive clock path's two supplies (benches/supply_noise.toml), outside CI |
 
 ## Contents
 
 | folder | content |
 |---|---|
-| circuits/ | one transistor subcircuit per block, sizes explained beside each device |
-| benches/ | channel models, the lane's top level, the block testbenches (plain ngspice decks) and the configurations of the block and crossed-corner runs |
+| circuits/ | one transistor subcircuit per block, sizes explained beside each device; circuits/regulated holds the receive clock path on its regulated supply, not yet in the lane |
+| benches/ | channel models, the lane's top level, the block testbenches (plain ngspice decks) and the configurations of the block and crossed-corner runs; benches/regulated holds the testbenches of the regulated clock path |
 | logic/ | the lane's logic in synthesisable SystemVerilog, one module a file |
 | flow/ | the OpenROAD flow's configuration, constraints and scripts for the logic |
 | layout/ | the slicer's layout script and its plot script (KLayout) |
@@ -246,6 +250,39 @@ The delay line has a complementary output yb beside y, because the odd slicer sa
 
 The slicer trim code t5..t0 is signed magnitude. t5 = 1 raises the input threshold, so a slicer that decides one at too low an input is trimmed with t5 = 1.
 
+## Regulated receive clock path
+
+The lane's receive clock path (clock_rx and delay_line) runs from the raw supply, and its phase moves 30 to 54 ps for a 10 mV step of vdd. Its replacement is built in circuits/regulated as cells of its own and judged by benches/regulated.toml (`make regulated`, outside CI). It is not yet in the lane, because it does not yet meet its rows, so the lane deck and signoff/lane.toml keep the signed-off path and every lane figure above comes from it. The open rows are listed in `signoff/pending`.
+
+| cell | function | ports |
+|---|---|---|
+| clock_supply | two rails, vclk_rx for clock_rx and vclk_line for the delay line and the corrector, each a current-mirror regulator with a PMOS-input preamplifier and 43 pF of MIM, from a cascoded beta-multiplier reference; iref sinks its reference current from clock_rx's bias diode | vclk_rx vclk_line iref vdd_rx vdd_line vss |
+| clock_rx | the receiver above on vclk_rx, biased from iref (mirror ratio 3.2), with a squelch that holds ck and ckb high while the pad clock is small | pad ck ckb iref vdd vss |
+| delay_line | 32 loaded inverters with 127 units of a 1.18 µm square MIM capacitor behind an NMOS switch on its own code line, single output z | a z vdd vss th0..th126 |
+| duty_corrector | the falling edge of y moved against its rising edge by a two's complement code d4..d0 through binary PMOS capacitor units on a second chain, which a multiplexer selects for the falling edge only, then y and yb | a y yb d0..d4 vdd vss |
+
+The code lines reach a load unit only at its switch's gate, so the logic's level moves the phase at code 127 by +0.28, +0.68 and +0.14 ps per 10 mV at tt, slow and fast (schematic, a 1.0 V bench rail), against +9 to +18 ps with the lane's MOS loads.
+
+| clock_supply (benches/regulated/clock_supply.sp, schematic) | tt | slow | fast | ss, 1.14 V, -40 °C | ff, 1.14 V, 125 °C | ss, 125 °C, fast passives | ff, 1.26 V, -40 °C, slow passives |
+|---|---|---|---|---|---|---|---|
+| vclk_rx, vclk_line | 0.871, 0.877 V | 0.925, 0.934 V | 0.820, 0.824 V | 0.948, 0.955 V | 0.821, 0.828 V | 0.981, 0.988 V | 0.784, 0.789 V |
+| rail change for +10 mV of both input supplies, rx and line | 0.86, 0.77 mV | 3.11, 2.88 mV | 0.47, 0.43 mV | 2.94, 2.33 mV | 1.25, 1.07 mV | 5.00, 4.72 mV | 0.12, 0.57 mV |
+| rails within 0.5 mV after a 1 ns ramp (15 ns required) | 43.5 ns | 51.5 ns | 47.5 ns | 52.5 ns | 51.5 ns | 53.5 ns | 54.5 ns |
+| iref | 32.9 µA | 39.3 µA | 29.7 µA | 19.5 µA | 54.2 µA | 51.0 µA | 22.7 µA |
+| quiescent current from vdd_rx | 345 µA | 379 µA | 352 µA | 169 µA | 605 µA | 464 µA | 284 µA |
+
+The bench steps the supplies at 60 ns, while the rails at the slow corners still creep, so its rail changes there exceed the DC changes of the same cell with resistive loads (1.54 and 1.65 mV at slow, 3.05 and 3.14 mV at ss, 125 °C with fast passives).
+
+| clock_rx on clock_supply (benches/regulated/clock_rx.sp, schematic) | tt | slow | fast | ss, 1.14 V, -40 °C | ff, 1.14 V, 125 °C | ss, 125 °C, fast passives | ff, 1.26 V, -40 °C, slow passives |
+|---|---|---|---|---|---|---|---|
+| gain, pad to squaring stage, 1 GHz (20 required) | 27.0 | 30.5 | 22.9 | 25.5 | 21.9 | 26.2 | 24.8 |
+| duty error of ck, skew of ckb | 25.7, 6.2 ps | 14.4, 2.7 ps | 28.8, 14.1 ps | 27.3, 6.0 ps | 9.9, 4.6 ps | 12.8, 4.3 ps | 42.1, 19.0 ps |
+| largest pad clock held, smallest passed | 15.5, 16.25 mV | 11.0, 11.75 mV | 20.75, 21.5 mV | 23.75, 24.5 mV | 10.25, 11.0 mV | 10.25, 11.0 mV | 20.75, 21.5 mV |
+| edges of ck and ckb with a 6 mV 1 GHz sine at the pad | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| squelch release after a 50 mV clock starts | 4.26 ns | 6.28 ns | 3.30 ns | 5.35 ns | 6.12 ns | 5.40 ns | 4.36 ns |
+
+The squelch's band lies between 10 and 25 mV at every corner, but on the lowered rails the duty error of ck grew to 10 to 42 ps, against 4 to 10 ps on the raw supply, and it follows the edge rate at the pad. The duty corrector, driven by the delay line at code 0 on vclk_line from clock_supply (benches/regulated/duty_corrector.sp at tt), moves y's high time by +66.1 and -79.1 ps in steps of 3.0 to 5.49 ps, with 7.9 ps of duty error at code 0. The delay line's 128-code sweep on clock_supply finds no figure yet, because the line rail falls through the sweep, and the clock path from the pad to y had not settled in benches/regulated/clock_path.sp when its supply step was measured (see `signoff/pending` and the design notes).
+
 ## Logic
 
 The logic in logic/ runs at 125 MHz on a 16-bit word, with a 16:8 stage at 250 MHz into tx_serializer and an 8:16 stage from rx_demux. Both 250 MHz clocks come from the analog blocks (ck250 of tx_clkgen and of rx_demux), and each side makes its word rate with an enable that is high in every other cycle. The sequencer is on the receive side, and the transmitter follows its mode through two-flop synchronisers. tx_serializer takes d0..d3 on the falling edge of ck250 and d4..d7 on the next rising edge, so the 16:8 stage launches d0..d3 on the rising edge and d4..d7 on the falling edge, half a period before the edge that takes each half. Each clock domain releases its reset through its own two-flop synchroniser (asserted at once, released on the second edge of that domain's clock). A watchdog on the transmit clock sets a status bit when the receive clock has not toggled for 16 transmit cycles, and the bit comes straight from a transmit-domain flop, so it can be read with the receive clock stopped. `make synth` maps the logic onto the PDK's standard cells with Yosys and fails on any latch or error.
@@ -263,8 +300,9 @@ The flow's constraints are in flow/constraint.sdc. Both 250 MHz clocks are const
 | control | 7 | 1 | writing 1 to bit 0 starts training again; bit 0 reads busy |
 | margin | 8 | 5 | vertical margin h that training found, in trim steps |
 | window | 9 | 4 | narrowest run accepted at ±h, in delay codes, 6 after reset |
+| duty | 10 | 5 | duty corrector code, two's complement from -16 to +15 on duty_o[4:0], read sign extended, 0 after reset; training does not set it yet |
 
-Addresses 10 to 15 read 0. Writes to trim_even, trim_odd and dly are ignored while training is busy.
+Addresses 11 to 15 read 0. Writes to trim_even, trim_odd, dly and duty are ignored while training is busy.
 
 After reset or a change of route the sequencer trims each slicer with the data driver off and the termination on, so both slicer inputs rest at ground, and searches the code at which ones and zeros are equally likely. A trim that reaches either end of its range without a crossing ends training with its time-out bit set, before the phase's limit. The sweep then steps the delay code over all 128 codes with PRBS7 running. After each change it drops four words (a change may take about 27 ns to reach the logic's input, against 8 to 20 ns for the transistor path) and scores the code with a self-synchronising PRBS7 check of the rebuilt serial stream. A run of seven or more zeros is an error, the checker seeds only from a word holding a one, and a one-bit slip of PRBS phase between adjacent passing codes is an eye edge. A passing run needs a failing code or a slip on each side, and code 127 is never joined to code 0. A sweep in which every code passes without a slip, or no run is bounded, ends in the sweep time-out.
 
