@@ -128,7 +128,7 @@ gr_driver's testbench reads its droop 467.5 ps after the drive window opens, abo
 
 The counting of benches/rx_retimer.sp and benches/rx_demux.sp is tested in tests/test_receiver_benches.py on stand-in cells with known delays, with planted swaps, inversions and a skipped flop in tests/faults/, and a level or measure that is not found now fails the testbench.
 
-The logic's benches run 45 cases: 35 of lane_logic around the behavioural link (two of them write the duty register at -16, -1, 0 and +15, while busy, and with values on the unused upper bits), 3 of lane_logic for the flow's needs and 7 of lane_prbs_check alone. In the sign-off run above the logic bench reported 0 failures, 0 outputs unknown after reset, and 2 calibration cases that ended in a flagged time-out (trim beyond range on each slicer).
+The logic's benches run 45 cases: 35 of lane_logic around the behavioural link (two of them write the duty register at -16, -1, 0 and +15, while busy, and with values on the unused upper bits), 3 of lane_logic for the flow's needs and 7 of lane_prbs_check alone. In the sign-off run of 335f542 the logic bench reported 0 failures, 0 outputs unknown after reset, and 2 calibration cases that ended in a flagged time-out (trim beyond range on each slicer).
 
 ![eye, long route, tt](doc/plots/eye_long_tt.png) ![eye, long route, slow](doc/plots/eye_long_slow.png) ![eye, short route, tt](doc/plots/eye_short_tt.png)
 
@@ -171,6 +171,8 @@ The logic goes through the PDK's stock OpenROAD flow (OpenROAD-flow-scripts, pla
 | cell area, die | 79,333 µm² (45% of the core), 456.4 µm × 456.4 µm | |
 | run time | about 12 minutes wall and 21 CPU minutes on 2 threads | |
 
+With the duty register added, the flow bench of the CI run of 335f542 gave 0 route and 0 antenna violations, setup and hold slack of +0.230 and +0.155 ns with the slow Liberty and +0.997 and +0.060 ns with the fast Liberty. The cell count and area above were not read again.
+
 The PDK's extraction rules hold one nominal model, so both corners are timed on the same parasitics. With every RC scaled by 1.11 at slow the setup slack is 0.048 ns, and scaled by 0.89 at fast the hold slack is 0.065 ns (not part of the bench). The PDK's slow and fast Liberty are at 1.08 V and 1.32 V, wider than the specified 1.14 V to 1.26 V.
 
 ![logic layout](doc/plots/logic_layout.png)
@@ -189,7 +191,7 @@ Run the unit tests and the whole sign-off, as CI does:
 
 On a fresh clone, `make lane-long CORNER=tt` creates the Python environment in `.venv` from requirements.txt, draws the slicer into build/layout/slicer.gds and runs `signoff sim signoff/lane.toml lane_long --corner tt`. Every target that runs a bench builds those two first, and tests/test_make_targets.py checks it from the make database. The slicer is drawn again only when its layout script is newer than its GDS, and `make slicer-layout` redraws it unconditionally.
 
-`make check` draws the slicer when it is not drawn yet, runs `pytest` on `tests/` beside `signoff run signoff/slicer.toml` (the drawn slicer), then runs `signoff run signoff/lane.toml`, and prints the open items and the start of each stage. On 8 cores a whole run on a fresh clone of commit 2289a88 took 61 minutes (3,652 s), on a machine that also ran a release run of the lane configuration: 27 s for the Python environment, 8.5 minutes for the 564 unit tests beside the slicer's sign-off, 45 minutes for the lane configuration's rows, which now include the flow bench (about 12 minutes on 2 threads beside the lane benches), and 6.9 minutes for its four planted faults. The lane benches cost 2.5 to 3.7 CPU s per simulated bit in that run against 3.4 to 4.8 in the run of 91f0b10 (64 minutes), with the same decisions. CPU time per bit varies with the load of the machine, and the cause of this difference was not measured. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
+`make check` draws the slicer when it is not drawn yet, runs `pytest` on `tests/` beside `signoff run signoff/slicer.toml` (the drawn slicer), then runs `signoff run signoff/lane.toml`, and prints the open items and the start of each stage. On 8 cores a whole run on a fresh clone of commit 335f542 took 113 minutes (6,762 s), on a machine that also ran the regulated path's block simulations and a lane run with supply noise: 1 minute for the Python environment, 37.6 minutes for the 611 unit tests beside the slicer's sign-off (which took 21 minutes), 62 minutes for the lane configuration's rows, which include the flow bench, and 12 minutes for its four planted faults. Its lane figures equal those of the run of 2289a88 above. The run of 2289a88 took 61 minutes (3,652 s) on a machine that also ran a release run. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
 
 | target | what it runs |
 |---|---|
@@ -280,6 +282,8 @@ The bench steps the supplies at 60 ns, while the rails at the slow corners still
 | largest pad clock held, smallest passed | 15.5, 16.25 mV | 11.0, 11.75 mV | 20.75, 21.5 mV | 23.75, 24.5 mV | 10.25, 11.0 mV | 10.25, 11.0 mV | 20.75, 21.5 mV |
 | edges of ck and ckb with a 6 mV 1 GHz sine at the pad | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | squelch release after a 50 mV clock starts | 4.26 ns | 6.28 ns | 3.30 ns | 5.35 ns | 6.12 ns | 5.40 ns | 4.36 ns |
+
+`make lane-noise` ran lane_long at tt on the lane's present, unregulated path with seeded noise of 10 mV peak to peak and a 1 ns correlation time (a first-order low-pass at 159 MHz of Gaussian samples every 50 ps, seed 7 on vdd_clock_rx and 8 on vdd_delay, from 22 ns on), at commit 335f542. The bench counted no bits, because ck's phase kept moving by more than 5 ps until 165.7 ns of its 170 ns run, so the errors under noise are not known. Its other figures were a pad eye of 96.2 mV and 0.858 UI, trained code 117 and a median sampling instant 0.56 ps before the model's phase. The run simulated 328 bits with 1,882 MOS devices at 6.0 CPU s a bit.
 
 The squelch's band lies between 10 and 25 mV at every corner, but on the lowered rails the duty error of ck grew to 10 to 42 ps, against 4 to 10 ps on the raw supply, and it follows the edge rate at the pad. The duty corrector, driven by the delay line at code 0 on vclk_line from clock_supply (benches/regulated/duty_corrector.sp at tt), moves y's high time by +66.1 and -79.1 ps in steps of 3.0 to 5.49 ps, with 7.9 ps of duty error at code 0. The delay line's 128-code sweep on clock_supply finds no figure yet, because the line rail falls through the sweep, and the clock path from the pad to y had not settled in benches/regulated/clock_path.sp when its supply step was measured (see `signoff/pending` and the design notes).
 
