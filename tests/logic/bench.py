@@ -676,6 +676,19 @@ async def other_registers(lane):
     return {address: await lane.read(address) for address in range(ADDRESSES) if address not in (DUTY, ERRORS)}
 
 
+async def write_duty(lane, writes):
+    """Writes each (word, code) to duty and returns each check of duty_o and the read-back, and checks that no
+    other register moved."""
+    before = await other_registers(lane)
+    readings = []
+    for written, code in writes:
+        await lane.write(DUTY, written)
+        readings.append(await check_duty(lane, code, written))
+    if await other_registers(lane) != before:
+        lane.miss("a write of duty changed another register")
+    return readings
+
+
 @cocotb.test()
 async def duty_codes(dut):
     lane = Lane(dut, case_params("lane_tt_short.json"))
@@ -694,14 +707,9 @@ async def duty_codes(dut):
         return
 
     # both ends of the range and the codes either side of zero, each followed by duty_o
-    before = await other_registers(lane)
-    readings = []
-    for code in (-16, -1, 0, 15, -16):
-        await lane.write(DUTY, duty_word(code))
-        readings.append((code, await check_duty(lane, code, duty_word(code))))
-    if await other_registers(lane) != before:
-        lane.miss("a write of duty changed another register")
-    record("duty_codes", lane, dict(result, duty=readings))
+    codes = (-16, -1, 0, 15, -16)
+    readings = await write_duty(lane, [(duty_word(code), code) for code in codes])
+    record("duty_codes", lane, dict(result, duty=list(zip(codes, readings))))
 
 
 @cocotb.test()
@@ -715,14 +723,9 @@ async def duty_upper_bits(dut):
         return
 
     # only bits 4 to 0 are taken, so +16 lands on -16, -17 on +15, and the rest of a word is dropped
-    before = await other_registers(lane)
-    readings = []
-    for written, code in ((0x0010, -16), (0xFFEF, 15), (0xA5A9, 9), (0x5A56, -10)):
-        await lane.write(DUTY, written)
-        readings.append((written, await check_duty(lane, code, written)))
-    if await other_registers(lane) != before:
-        lane.miss("a write of duty changed another register")
-    record("duty_upper_bits", lane, dict(result, duty=readings))
+    writes = [(0x0010, -16), (0xFFEF, 15), (0xA5A9, 9), (0x5A56, -10)]
+    readings = await write_duty(lane, writes)
+    record("duty_upper_bits", lane, dict(result, duty=[(written, reading) for (written, _), reading in zip(writes, readings)]))
 
 
 @cocotb.test()
