@@ -263,7 +263,7 @@ The lane's receive clock path (clock_rx and delay_line) runs from the raw supply
 | delay_line | 32 loaded inverters with 127 units of a 1.18 µm square MIM capacitor behind an NMOS switch on its own code line, single output z | a z vdd vss th0..th126 |
 | duty_corrector | the falling edge of y moved against its rising edge by a two's complement code d4..d0 through binary PMOS capacitor units on a second chain, which a multiplexer selects for the falling edge only, then y and yb | a y yb d0..d4 vdd vss |
 
-The code lines reach a load unit only at its switch's gate, so the logic's level moves the phase at code 127 by +0.28, +0.68 and +0.14 ps per 10 mV at tt, slow and fast (schematic, a 1.0 V bench rail), against +9 to +18 ps with the lane's MOS loads.
+The figures in this section come from single runs of the benches named, on the cells as committed in 42fd16a, outside CI, and all are from the schematic. The code lines reach a load unit only at its switch's gate, so the logic's level moves the phase at code 127 by +0.28, +0.68 and +0.14 ps per 10 mV at tt, slow and fast (schematic, a 1.0 V bench rail), against +9 to +18 ps with the lane's MOS loads.
 
 | clock_supply (benches/regulated/clock_supply.sp, schematic) | tt | slow | fast | ss, 1.14 V, -40 °C | ff, 1.14 V, 125 °C | ss, 125 °C, fast passives | ff, 1.26 V, -40 °C, slow passives |
 |---|---|---|---|---|---|---|---|
