@@ -460,7 +460,7 @@ The lane with every row of the specification met was read and run block by block
    * - 64
      - At ss, 1.14 V the line's range is 1,816 ps at 125 °C and 1,563 ps at -40 °C, about 0.09 % per kelvin, so the 2.9 ns path at slow's trained code drifts about 2.3 ps/K with vclk held, and a threshold-referenced vclk that falls about 1 mV/K adds 3 to 7 ps/K. About 4 K of warming after training uses the 10 ps centring budget.
      - high
-     - The clock-path bench prints the phase's drift at codes 0, 64 and 127 for -10 K and +10 K about each corner's temperature at tt, slow and fast. The datasheet is to state the temperature change after which the lane must be retrained and the time a retraining takes, which is not written yet.
+     - The clock-path bench prints the phase's drift at codes 0, 64 and 127 for -10 K and +10 K about each corner's temperature at tt, slow and fast. The datasheet is to state the temperature change after which the lane must be retrained. Until a run bounds it, the datasheet asks for retraining after any change and gives the time of one training at slow.
      - Reported row clock_temp_ps_per_k from the command bench lullground/clock_temp.py, judged by benches/regulated.toml and not yet in the lane. It refuses a window whose edges spread by more than 5 ps, so its figure waits on the settled path of row 65.
      - cell and bench, not in the lane
    * - 65
@@ -480,4 +480,10 @@ The lane with every row of the specification met was read and run block by block
      - high
      - The model carries the common part c(t), the all-zeros run plus the sum of the pulses, as a phase-dependent shift of both levels in the opening, the link and the model's pad eye. The kick is traced to its source in gr_driver and cut there where the driver's figures allow.
      - Model unit tests with a known common part, the model's pad eye against the lane's on the same bits.
+     - no
+   * - 68
+     - Codes trained at 27 °C, 1.2 V and held at 125 °C, 1.14 V sample the next bit, a slip the PRBS7 check passes.
+     - high
+     - Retrain after any change of temperature or supply.
+     - None.
      - no

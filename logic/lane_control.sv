@@ -229,8 +229,8 @@ module lane_control import lane_pkg::*; #(
           end
         end
 
-        // errors counts mission words that fail the self-synchronising prbs7 check,
-        // so it reads as an error count only while the mission words are prbs7
+        // errors means bit errors only while mission words are prbs7, and counting starts
+        // while lane_align still passes marker words, so the hand-over leaves a few counts
         CtlMission: begin
           if (error_q && errors_q != 16'hFFFF) begin
             errors_d = errors_q + 16'd1;

@@ -37,7 +37,8 @@ REGISTERS = (
     ("trim_odd", "3", "6", "trimmed code of the odd slicer, signed magnitude"),
     ("dly", "4", "7", "delay code, which a write walks one code a word"),
     ("status", "5", "8", "flags, see below"),
-    ("errors", "6", "16", "saturating count of mission words that fail the PRBS7 check, cleared by a write"),
+    ("errors", "6", "16", "saturating count of words that fail the PRBS7 check from the start of mission, cleared by a "
+     "write"),
     ("control", "7", "1", "bit 0 reads busy, and a write of 1 to it starts training again"),
     ("margin", "8", "5", "vertical margin h that training found, in trim steps"),
     ("window", "9", "4", "narrowest run accepted at ±h, in delay codes, 6 after reset"),
@@ -766,7 +767,21 @@ class Sheet:
                   "opening in this table comes from each lane run's own pulse and is an estimate under the "
                   "assumptions of the budget model. The sampling instant is measured in the transistor lane at the "
                   f"trained code ({self.source}).\n\n"
-                + grid(self.channel_header(), rows) + "\n" + self.pending_text())
+                + grid(self.channel_header(), rows) + "\n" + self.pending_text()
+                + "\nTrained codes hold only at the temperature and supply at which training ran. The receive clock "
+                  "path (clock_rx and delay_line, 2.0 to 3.9 ns of CMOS on the raw supply) has no matching delay in "
+                  "the data path, and a 10 mV rise of every supply moves it by -30 to -54 ps at the trained codes of "
+                  "tt, slow and fast (schematic runs of the clock path with a 10 mV step of every supply, recorded in "
+                  "the design review). At fast about 6 mV uses the 18.5 ps that training leaves to the nearer edge of "
+                  "the model's opening at the trained phase. Codes trained at 27 °C and 1.2 V and held at 125 °C and "
+                  "1.14 V make the lane sample the neighbouring bit, so every word slips by one bit. The PRBS7 check "
+                  "synchronises itself to the slipped stream, so once the sample lies in that bit neither the status "
+                  "nor the errors register shows the slip. No lane run holds its codes across a change of temperature "
+                  "or supply, so no change is known to be safe, and the lane must be retrained by a write of 1 to bit "
+                  "0 of the control register after any change of either. A retraining repeats the whole sequence from "
+                  "the slicer trims on. One training of the RTL in Icarus on the model of lane_long at slow ended "
+                  "158.8 µs after it began (the training trace of the CI run of 91f0b10), and no run gives the time "
+                  "at the other corners.\n")
 
     def channel_columns(self):
         return [("long", c) for c in self.long_corners] + [("short", c) for c in self.short_corners]
@@ -787,7 +802,10 @@ class Sheet:
                 + self.pending_text() + "\n"
                 + "The register map below is written by hand, since the run holds no register. "
                   "Addresses 11 to 15 read 0, and writes to trim_even, trim_odd, dly and duty are ignored while training "
-                  "is busy.\n\n"
+                  "is busy. The errors register counts from the first cycle of mission, while the aligner still "
+                  "passes marker words, so the marker's hand-over leaves a few counts after every training (5 in a "
+                  "cocotb run of the logic on the typical long route), and a write must clear it before it is read."
+                  "\n\n"
                 + registers + "\n\n" + status + "\n")
 
     def layout(self):

@@ -110,6 +110,15 @@ def test_flow_figures_when_the_run_holds_them(run):
         build(run, flow_run=run / "flow", flow_run_name="a typed-in flow run")
 
 
+def test_retraining_and_error_count_stated(run):
+    text = build(run)
+    training = text.split("\nTraining\n")[1].split("\nEnergy per bit\n")[0]
+    assert "retrained by a write of 1 to bit 0 of the control register after any change" in training
+    assert "158.8 µs" in training
+    logic = text.split("\nLogic\n")[1]
+    assert "the marker's hand-over leaves a few counts after every training" in logic
+
+
 def test_long_runs_absent(run):
     assert "The long runs of the model are not part of this datasheet." in build(run)
     assert "the long runs of the model" in build(run).split("Not in this run")[1]

@@ -300,7 +300,7 @@ The flow's constraints are in flow/constraint.sdc. Both 250 MHz clocks are const
 | trim_even, trim_odd | 2, 3 | 6 each | trimmed slicer codes; the slicers carry the trimmed code ± h during the margin search |
 | dly | 4 | 7 | delay code on the line; a write walks there one code a word |
 | status | 5 | 8 | bit 0 and 1 trim time-out (even, odd), 2 sweep time-out, 3 aligned, 4 trained, 5 narrow eye, 6 receive clock stopped, 7 a slicer's threshold saturated |
-| errors | 6 | 16 | saturating count of mission words that fail the PRBS7 check; a write clears it |
+| errors | 6 | 16 | saturating count of words that fail the PRBS7 check from the first cycle of mission, while the aligner still passes marker words, so the marker's hand-over leaves a few counts after every training (5 in a cocotb run on the typical long route); a write clears it and must precede a reading |
 | control | 7 | 1 | writing 1 to bit 0 starts training again; bit 0 reads busy |
 | margin | 8 | 5 | vertical margin h that training found, in trim steps |
 | window | 9 | 4 | narrowest run accepted at ±h, in delay codes, 6 after reset |
@@ -311,6 +311,8 @@ Addresses 11 to 15 read 0. Writes to trim_even, trim_odd, dly and duty are ignor
 After reset or a change of route the sequencer trims each slicer with the data driver off and the termination on, so both slicer inputs rest at ground, and searches the code at which ones and zeros are equally likely. A trim that reaches either end of its range without a crossing ends training with its time-out bit set, before the phase's limit. The sweep then steps the delay code over all 128 codes with PRBS7 running. After each change it drops four words (a change may take about 27 ns to reach the logic's input, against 8 to 20 ns for the transistor path) and scores the code with a self-synchronising PRBS7 check of the rebuilt serial stream. A run of seven or more zeros is an error, the checker seeds only from a word holding a one, and a one-bit slip of PRBS phase between adjacent passing codes is an eye edge. A passing run needs a failing code or a slip on each side, and code 127 is never joined to code 0. A sweep in which every code passes without a slip, or no run is bounded, ends in the sweep time-out.
 
 The eye is lopsided, so training does not centre on the middle of the run that passes at the zero threshold. It sweeps again with both slicers' thresholds raised by h trim steps about their trimmed codes and then lowered by h, and a code counts only where it passed both. h is searched one bit at a time from 16 down to 1 and kept where the widest bounded run at ±h is at least `window` codes wide. The lane and model benches set the window from the corner's measured delay step, so that it spans the 85.2 ps of total jitter at 1e-12 (0.1 UI of DJ and 2 × 7.03 × 2.5 ps of RJ). Training centres on that run, stores h in the margin register and restores the trimmed codes. A threshold that would pass ±31 stops there, sets the saturated bit, and the search goes on, since the other side still narrows the run. If even h = 1 leaves a run narrower than the window, training centres on the zero-threshold run and sets the narrow-eye bit. Every change of the delay code walks one code a word (lane_delay_walk), at the start and end of each sweep, between sweeps and on a register write, and a sweep counts its dropped words only after the line has arrived. The transmitter then sends the 0x00FF word marker, whose 16 rotations all differ, the aligner finds the word boundary, and mission words flow. Each phase has a limit in words that covers its longest search.
+
+Trained codes hold only at the temperature and supply at which training ran. The receive clock path (clock_rx and delay_line, 2.0 to 3.9 ns of CMOS on the raw supply) has no matching delay in the data path, and a 10 mV rise of every supply moves it by -30 to -54 ps at the trained codes of tt, slow and fast (schematic runs of the clock path recorded in the design review). Codes trained at 27 °C and 1.2 V and held at 125 °C and 1.14 V make the lane sample the neighbouring bit, so every word slips by one bit, and once the sample lies in that bit the self-synchronising PRBS7 check passes the slipped stream without a count. No lane run holds its codes across a change of temperature or supply, so the lane is retrained by a write of 1 to bit 0 of control after any change of either. A retraining repeats the whole sequence from the trims, and the training at slow in the training trace above ended 158.8 µs after it began.
 
 The cocotb bench in tests/logic closes both loops around the behavioural link of lullground/link.py. The link superposes the corner's pulses on the bits sent, samples at phase0 + code × step of the clock path, and decides with each slicer's offset against its trim code, with the transistor path's latency. The expected trained code is the centre of the widest run at the margin that the link's own ±h search finds on its worst and best readings of noise and crosstalk. Its cases are the trim at +30 and -30 mV on each slicer, an offset beyond the trim range on each slicer, the nearer trim code under noise, the data driver disabled, a passing window that straddles code 0, the short route with a crossing between two codes, single-code eyes at 8 to 20 ns of latency, a lopsided eye like the slow corner's that must train within two codes of the model's best phase, the short route's tall eye (h reaches 31), a narrow eye, slicers trimmed to -12 and +20 that must centre within a code of the same eye without offset, word alignment from each of the 16 starting rotations, route changes during training, in the middle of a sweep and in the middle of the margin search, and a reset test that reads every register address. Every case fails on an unknown output after reset and on a delay code that moves by more than one code between words. Three cases of lane_logic check the half-period launch, the reset synchronisers and the watchdog, and a unit bench with lane_prbs_check as its toplevel checks that all-zero and all-one words fail, PRBS7 words pass, a one-bit slip recovers within seven bits, and an all-zero mission stream counts errors. `python -m lullground.logic_bench` runs them in up to four Icarus processes and is the command bench `logic`, which prints failures, reset_unknown and timeouts_flagged (the figures logic.failures, logic.reset_unknown and logic.timeouts_flagged of the sign-off rows, the last counting the two trim-range cases) and lists each failed case.
 
