@@ -22,6 +22,8 @@ DJ_UI = 0.1
 RJ_PS = 2.5
 NOISE_MV = 1.0
 OFFSET_MV = 15.0
+# clock path's move for a 10 mV rise of every supply at fast's trained code, from the design review's runs
+FAST_SUPPLY_PS_PER_10MV = 30.4
 Q = NormalDist().inv_cdf(1 - BER)
 
 ROUTES = ("long", "short")
@@ -761,6 +763,11 @@ class Sheet:
             + [phase.limit.text() + ", long route", phase.status],
             ["slicer's sampling delay after ck (ps)"] + self.per_channel("slicer_sampling_delay_ps", 1) + ["", ""],
         ]
+        drift = ""
+        if "fast" in self.long_corners:
+            left_ps = self.lane_figure("long", "fast", "opening_trained_ui") * UI_PS
+            drift = (f"At fast about {fmt(10 * left_ps / FAST_SUPPLY_PS_PER_10MV, 0)} mV uses the {fmt(left_ps, 1)} "
+                     "ps that training leaves to the nearer edge of the model's opening at the trained phase. ")
         return (section("Training")
                 + "\nEvery lane run first measures its corner's blocks, trains the RTL in Icarus on the model of "
                   "those blocks with the margin search, and runs the transistor lane with the codes found. The model "
@@ -772,9 +779,8 @@ class Sheet:
                   "path (clock_rx and delay_line, 2.0 to 3.9 ns of CMOS on the raw supply) has no matching delay in "
                   "the data path, and a 10 mV rise of every supply moves it by -30 to -54 ps at the trained codes of "
                   "tt, slow and fast (schematic runs of the clock path with a 10 mV step of every supply, recorded in "
-                  "the design review). At fast about 6 mV uses the 18.5 ps that training leaves to the nearer edge of "
-                  "the model's opening at the trained phase. Codes trained at 27 °C and 1.2 V and held at 125 °C and "
-                  "1.14 V make the lane sample the neighbouring bit, so every word slips by one bit. The PRBS7 check "
+                  "the design review). " + drift + "Codes trained at 27 °C and 1.2 V and held at 125 °C and 1.14 V "
+                  "make the lane sample the neighbouring bit, so every word slips by one bit. The PRBS7 check "
                   "synchronises itself to the slipped stream, so once the sample lies in that bit neither the status "
                   "nor the errors register shows the slip. No lane run holds its codes across a change of temperature "
                   "or supply, so no change is known to be safe, and the lane must be retrained by a write of 1 to bit "

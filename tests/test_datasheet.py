@@ -115,6 +115,8 @@ def test_retraining_and_error_count_stated(run):
     training = text.split("\nTraining\n")[1].split("\nEnergy per bit\n")[0]
     assert "retrained by a write of 1 to bit 0 of the control register after any change" in training
     assert "158.8 µs" in training
+    # typed-in fast margin of 0.04 UI: 20 ps, which 30.4 ps per 10 mV uses in about 7 mV
+    assert "At fast about 7 mV uses the 20.0 ps" in training
     logic = text.split("\nLogic\n")[1]
     assert "the marker's hand-over leaves a few counts after every training" in logic
 
